@@ -1,0 +1,46 @@
+# Builds the primitives from source and signs them off; `make test` runs the tests.
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+VENV := build/venv
+PY := $(VENV)/bin/python
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PRIMITIVES := build/primitives
+
+.PHONY: all venv primitives signoff test studies clean
+
+all: signoff
+
+# The project itself is not installed into the environment: every command runs from the
+# project root, so a patched copy of the tree (a planted fault) runs its own sources.
+$(VENV)/done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet $$($(PYTHON) -c 'import tomllib; print(" ".join(tomllib.load(open("pyproject.toml", "rb"))["project"]["dependencies"]))')
+	touch $@
+
+venv: $(VENV)/done
+
+primitives: venv
+	$(PY) -m mazetta.primitives --out $(PRIMITIVES)
+	mkdir -p $(PRIMITIVES)/lef
+	for cell in $$($(PY) -m mazetta.primitives --list); do \
+	  CELL=$$cell GDS=$(PRIMITIVES)/gds/$$cell.gds LEF=$(PRIMITIVES)/lef/$$cell.lef \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) mazetta/primitives/lef.tcl > $(PRIMITIVES)/lef/$$cell.log 2>&1; \
+	  grep -q "MACRO $$cell" $(PRIMITIVES)/lef/$$cell.lef || { cat $(PRIMITIVES)/lef/$$cell.log; exit 1; }; \
+	done
+
+signoff: primitives
+	signoff run signoff/primitives.toml
+
+test: venv
+	$(PY) -m pytest -q tests
+
+# design studies; each writes its report under build/studies
+studies: venv
+	$(PY) -m mazetta.studies.res_tempco --out build/studies/res_tempco
+
+clean:
+	rm -rf build

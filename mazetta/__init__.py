@@ -1,0 +1,1 @@
+"""mazetta: the coherent correlator front end of an IR-UWB tag on SKY130."""

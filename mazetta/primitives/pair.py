@@ -1,0 +1,176 @@
+"""Common-centroid ABBA pair with dummies: common source, separate drains and gates, a body tap.
+
+One description (the unit sequence) gives both the layout and the schematic netlist.
+"""
+
+from dataclasses import dataclass
+
+from laygo2.object.database import Design
+from laygo2.object.physical import Pin
+
+from mazetta.tech.sky130 import templates
+from mazetta.tech.sky130.grids import placement, routing_li1_met1, routing_met1_met2
+from mazetta.tech.sky130.library import LIBRARY, LIBNAME
+
+PORTS = ("DA", "GA", "DB", "GB", "S", "B")
+MODEL = "sky130_fd_pr__nfet_01v8"
+
+# placement, in grid steps: units start two columns in and three rows up from the tap
+UNIT_COLUMN = 2
+UNIT_ROW = 3
+TRACK_STEP = 2  # met2 rows in use are two routing rows apart
+
+
+@dataclass(frozen=True)
+class PairParams:
+    name: str
+    width: int      # finger width, nm
+    length: int     # gate length, nm
+    fingers: int    # fingers per device
+    dummies: int = 1  # dummy units (two fingers each) at each end
+
+    def __post_init__(self):
+        if not isinstance(self.name, str) or not self.name.isidentifier():
+            raise ValueError(f"pair name {self.name!r} is not a valid cell name")
+        templates.check_mos_params(self.fingers, self.width, self.length)
+        if self.fingers % 4:
+            raise ValueError(f"an ABBA pair needs a multiple of 4 fingers per device, got {self.fingers}")
+        if isinstance(self.dummies, bool) or not isinstance(self.dummies, int) or self.dummies < 1:
+            raise ValueError(f"a pair needs at least one dummy unit at each end, got {self.dummies!r}")
+
+
+@dataclass(frozen=True)
+class Finger:
+    name: str
+    drain: str
+    gate: str
+    source: str
+
+
+def unit_sequence(params):
+    """Roles of the two-finger units from left to right: D for a dummy, A and B for the halves.
+
+    Groups alternate ABBA and BAAB. Neighbouring units share a source region, which then
+    carries two fingers' current, while the two end regions carry one; alternating the
+    groups gives each half one of those lightly loaded ends.
+    """
+    core = "".join("ABBA" if group % 2 == 0 else "BAAB" for group in range(params.fingers // 4))
+    return "D" * params.dummies + core + "D" * params.dummies
+
+
+def fingers(params):
+    """Every finger of the pair, left to right, with its nets."""
+    result = []
+    count = {"A": 0, "B": 0, "D": 0}
+    for role in unit_sequence(params):
+        drain = {"A": "DA", "B": "DB", "D": "S"}[role]
+        gate = {"A": "GA", "B": "GB", "D": "B"}[role]
+        for _ in range(2):
+            result.append(Finger(f"X{role}{count[role]}", drain, gate, "S"))
+            count[role] += 1
+    return result
+
+
+def netlist(params):
+    """The schematic: one subcircuit, one device per finger."""
+    width = params.width / 1000
+    length = params.length / 1000
+    lines = [f"* {params.name}: ABBA pair, {params.fingers} fingers of {width:g} um by {length:g} um per half",
+             f".subckt {params.name} {' '.join(PORTS)}"]
+    for finger in fingers(params):
+        lines.append(f"{finger.name} {finger.drain} {finger.gate} {finger.source} B {MODEL} "
+                     f"w={width:g} l={length:g}")
+    lines.append(f".ends {params.name}")
+    return "\n".join(lines) + "\n"
+
+
+def _track_rows(unit, unit_y, grid):
+    """met2 rows that can land a via on every diffusion stripe, low to high."""
+    stripe = unit.pins()["sd0"]
+    low = unit_y + stripe.xy[0][1] + 160
+    high = unit_y + stripe.xy[1][1] - 160
+    rows = [row for row in range(0, high // templates.ROW + 1, TRACK_STEP) if low <= row * templates.ROW <= high]
+    if len(rows) < 3:
+        raise ValueError(f"finger width leaves {len(rows)} met2 tracks over the diffusion; 3 are needed")
+    return rows
+
+
+def layout(params):
+    """The pair as a laygo2 design."""
+    grid = placement()
+    li_m1 = routing_li1_met1()
+    m1_m2 = routing_met1_met2()
+    design = Design(name=params.name, libname=LIBNAME)
+
+    sequence = unit_sequence(params)
+    units = {role: LIBRARY.mos("n", 2, params.width, params.length, gate)
+             for role, gate in (("A", "top"), ("B", "bottom"), ("D", "bottom"))}
+    unit_width = int(units["A"].size()[0])
+    unit_columns = unit_width // templates.COLUMN
+    total_columns = 2 * UNIT_COLUMN + unit_columns * len(sequence)
+
+    body = LIBRARY.tap("p", total_columns).generate(name="TAP")
+    design.place(body, grid, [0, 0])
+
+    placed = []
+    for index, role in enumerate(sequence):
+        instance = units[role].generate(name=f"U{index}{role}")
+        design.place(instance, grid, [UNIT_COLUMN + index * unit_columns, UNIT_ROW])
+        placed.append((role, instance))
+
+    unit_y = UNIT_ROW * templates.ROW
+    rows = _track_rows(units["A"], unit_y, m1_m2)
+    track = {"DB": [rows[0]], "DA": [rows[-1]], "S": rows[1:-1]}
+
+    # diffusion stripes to their met2 tracks
+    column = lambda x: int(x) // templates.COLUMN
+    reached = {net: set() for net in track}
+    for role, instance in placed:
+        for region in range(3):
+            pin = instance.pins[f"sd{region}"]
+            x = (pin.xy[0][0] + pin.xy[1][0]) // 2
+            net = "S" if region != 1 or role == "D" else f"D{role}"
+            reached[net].add(column(x))
+    for net, columns in reached.items():
+        for x in sorted(columns):
+            for row in track[net]:
+                design.append(m1_m2.via([x, row]))
+    for net, rows_of_net in track.items():
+        for row in rows_of_net:
+            wire = m1_m2.route([[min(reached[net]), row], [max(reached[net]), row]])
+            design.append(wire)
+
+    # gate rows on met1
+    for role, net in (("A", "GA"), ("B", "GB")):
+        pads = [instance.pins["g"] for unit_role, instance in placed if unit_role == role]
+        y = (pads[0].xy[0][1] + pads[0].xy[1][1]) // 2
+        x0 = min(pad.xy[0][0] for pad in pads)
+        x1 = max(pad.xy[1][0] for pad in pads)
+        row = y // templates.ROW
+        design.append(li_m1.route([[column(x0 + 145), row], [column(x1 - 145), row]]))
+
+    # dummy gates to the body tap
+    tap_row = body.pins["b"]
+    tap_y = (tap_row.xy[0][1] + tap_row.xy[1][1]) // 2
+    for role, instance in placed:
+        if role != "D":
+            continue
+        pad = instance.pins["g"]
+        x = (pad.xy[0][0] + pad.xy[1][0]) // 2
+        y = (pad.xy[0][1] + pad.xy[1][1]) // 2
+        design.append(m1_m2.route([[column(x), tap_y // templates.ROW], [column(x), y // templates.ROW]]))
+
+    # ports, labelled at the middle of their wires
+    middle = (placed[0][1].xy[0] + placed[-1][1].xy[0] + unit_width) // 2
+    ports = {}
+    for net, rows_of_net in track.items():
+        y = m1_m2[[0, rows_of_net[len(rows_of_net) // 2]]][1]
+        ports[net] = ("met2", y, 130)
+    for role, net in (("A", "GA"), ("B", "GB")):
+        pad = next(instance.pins["g"] for unit_role, instance in placed if unit_role == role)
+        ports[net] = ("met1", (pad.xy[0][1] + pad.xy[1][1]) // 2, 115)
+    ports["B"] = ("met1", tap_y, 115)
+    for net, (layer, y, half) in ports.items():
+        design.append(Pin(xy=[[middle - 60, y - half + 15], [middle + 60, y + half - 15]],
+                          layer=[layer, "pin"], netname=net, name=net))
+    return design

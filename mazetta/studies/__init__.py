@@ -1,0 +1,1 @@
+"""Studies of the plan's assumptions, each a small simulation with its own report."""

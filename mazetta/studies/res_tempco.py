@@ -1,0 +1,90 @@
+"""res_xhigh_po resistance over temperature with both of the kit's model sets.
+
+signoff simulates with libs.tech/combined, whose body resistor ignores its temperature
+coefficient in ngspice; libs.tech/ngspice applies one. The study runs the same unit with
+each set and reports the change from 27 C.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+MODEL_SETS = ("combined", "ngspice")
+TEMPERATURES = (-40, 27, 125)
+DECK = Path(__file__).resolve().parents[2] / "benches" / "res_tempco.sp"
+
+
+def parse(log):
+    """Resistance by temperature from the deck's output; every temperature must be there once."""
+    values = {}
+    current = None
+    for line in log.splitlines():
+        match = re.fullmatch(r"\s*temp = (-?\d+)\s*", line)
+        if match:
+            current = int(match.group(1))
+            continue
+        match = re.fullmatch(r"\s*ohms = (\S+)\s*", line)
+        if match:
+            if current is None or current in values:
+                raise ValueError(f"resistance printed without a new temperature: {line.strip()}")
+            try:
+                values[current] = float(match.group(1))
+            except ValueError:
+                raise ValueError(f"resistance is not a number: {line.strip()}") from None
+            if not values[current] > 0:
+                raise ValueError(f"resistance at {current} C is not positive: {values[current]}")
+            current = None
+    missing = [t for t in TEMPERATURES if t not in values]
+    if missing:
+        raise ValueError(f"no resistance at {', '.join(map(str, missing))} C")
+    return values
+
+
+def change_pct(values):
+    """Change of the resistance from 27 C, in percent, at the other temperatures."""
+    return {t: 100 * (values[t] / values[27] - 1) for t in TEMPERATURES if t != 27}
+
+
+def run(model_set, pdk_root, folder):
+    if model_set not in MODEL_SETS:
+        raise ValueError(f"unknown model set {model_set!r}")
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"res_tempco_{model_set}.sp"
+    deck.write_text(f"* res_xhigh_po over temperature, libs.tech/{model_set} models\n"
+                    f".lib {pdk_root}/sky130A/libs.tech/{model_set}/sky130.lib.spice tt\n"
+                    f".include {DECK}\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                            env={**os.environ, "OMP_NUM_THREADS": "1"}, timeout=600)
+    (folder / f"res_tempco_{model_set}.out").write_text(result.stdout + result.stderr)
+    if result.returncode:
+        raise RuntimeError(f"ngspice failed on the {model_set} models:\n{result.stderr[-2000:]}")
+    return parse(result.stdout)
+
+
+def report(results):
+    lines = ["res_xhigh_po unit, 2.85 um by 5.73 um, tt (written by python -m mazetta.studies.res_tempco)",
+             "", "| model set | R at 27 C (ohm) | change at -40 C | change at 125 C |", "|---|---|---|---|"]
+    for model_set, values in results.items():
+        change = change_pct(values)
+        lines.append(f"| libs.tech/{model_set} | {values[27]:.0f} | {change[-40]:+.1f} % | {change[125]:+.1f} % |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m mazetta.studies.res_tempco")
+    parser.add_argument("--out", default="build/studies/res_tempco")
+    args = parser.parse_args(argv)
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    folder = Path(args.out)
+    results = {model_set: run(model_set, pdk_root, folder / model_set) for model_set in MODEL_SETS}
+    text = report(results)
+    (folder / "report.md").write_text(text)
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,197 @@
+"""Our own unit templates: transistors, taps, contacts and vias, drawn as rectangles in nm."""
+
+import math
+
+from .geometry import Drawing, snap, snap_down
+from .rules import nm
+
+# placement pitch of columns and rows
+COLUMN = 230
+ROW = 200
+
+# gate row and diffusion offsets inside a transistor unit
+GATE_ROW_Y = 200
+DIFF_Y = 500
+
+
+def cut_centres(start, stop, size, space):
+    """Centres of as many cuts as fit between start and stop, centred, on the 5 nm grid."""
+    length = stop - start
+    if length < size:
+        return []
+    count = (length - size) // (size + space) + 1
+    span = (count - 1) * (size + space) + size
+    first = start + (length - span) / 2 + size / 2
+    # keep the whole column on the grid so that cuts stay one pitch apart
+    first = snap_down(first)
+    return [first + index * (size + space) for index in range(count)]
+
+
+def finger_pitch(length):
+    """Distance between poly fingers: a whole number of columns that fits a diffusion contact."""
+    needed = length + 2 * nm("licon.11") + nm("licon.1")
+    needed = max(needed, length + nm("poly.2"))
+    return COLUMN * math.ceil(needed / COLUMN)
+
+
+def check_mos_params(fingers, width, length):
+    for name, value in (("fingers", fingers), ("width", width), ("length", length)):
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise TypeError(f"transistor {name} must be an integer (nm), got {value!r}")
+    if fingers < 1:
+        raise ValueError(f"transistor needs at least one finger, got {fingers}")
+    if width < 420:
+        raise ValueError(f"finger width {width} nm is below 420 nm, too narrow for a contact column")
+    if length < nm("poly.1a"):
+        raise ValueError(f"gate length {length} nm is below poly.1a")
+    if width % 5 or length % 10:
+        raise ValueError("finger width must be on the 5 nm grid and length on a 10 nm grid")
+
+
+def mos(kind, fingers, width, length, gate="bottom"):
+    """A transistor unit of `fingers` poly fingers with every diffusion region contacted to met1.
+
+    Regions sit at x = 0, pitch, 2 pitch, ...; the diffusion reaches past the placement box
+    by half a contact so that units placed side by side share their end regions exactly.
+    """
+    if kind not in ("n", "p"):
+        raise ValueError(f"transistor kind must be 'n' or 'p', got {kind!r}")
+    if gate not in ("top", "bottom"):
+        raise ValueError(f"gate side must be 'top' or 'bottom', got {gate!r}")
+    check_mos_params(fingers, width, length)
+
+    pitch = finger_pitch(length)
+    name = f"{kind}mos_f{fingers}_w{width}_l{length}_{gate[0]}"
+    drawing = Drawing(name)
+    licon = nm("licon.1")
+    half = licon // 2 + licon % 2  # 85 nm
+
+    # diffusion and its implant
+    end = half + nm("licon.5a")
+    diff_top = DIFF_Y + width
+    total = fingers * pitch
+    drawing.add("diff", -end, DIFF_Y, total + end, diff_top)
+    implant = "nsdm" if kind == "n" else "psdm"
+    grow = nm("nsd.5a") if kind == "n" else nm("psd.5a")
+    drawing.add(implant, -end - grow, DIFF_Y - grow, total + end + grow, diff_top + grow)
+    if kind == "p":
+        well = nm("diff/tap.8")
+        drawing.add("nwell", -end - well, DIFF_Y - well, total + end + well, diff_top + well)
+
+    # gate rows sit on the row grid
+    top_row = ROW * math.ceil((diff_top + 300) / ROW)
+    height = top_row + ROW
+    drawing.size = (total, height)
+
+    # diffusion contacts, li1 and met1 stripes
+    li_end = nm("li.5")
+    cut_lo = DIFF_Y + li_end
+    cut_hi = diff_top - li_end
+    cuts = cut_centres(cut_lo, cut_hi, licon, nm("licon.2"))
+    mcon = nm("ct.1_a")
+    met1_half = 130
+    for region in range(fingers + 1):
+        x = region * pitch
+        for y in cuts:
+            drawing.add("licon1", x - half, y - half, x + half, y + half)
+        li_y0 = cuts[0] - half - li_end
+        li_y1 = cuts[-1] + half + li_end
+        drawing.add("li1", x - half, li_y0, x + half, li_y1)
+        end_m1 = nm("m1.5")
+        for y in cut_centres(li_y0 + end_m1, li_y1 - end_m1, mcon, nm("ct.2")):
+            drawing.add("mcon", x - half, y - half, x + half, y + half)
+        drawing.pins[f"sd{region}"] = drawing.add("met1", x - met1_half, li_y0, x + met1_half, li_y1)
+
+    # poly fingers, the gate bar and its contacts
+    gate_y = GATE_ROW_Y if gate == "bottom" else top_row
+    bar_half = half + nm("licon.8")
+    cap = nm("poly.8")
+    if fingers == 1:
+        contacts_x = [pitch // 2]
+    else:
+        contacts_x = [region * pitch for region in range(1, fingers, 2)]
+    finger_x = [(index * 2 + 1) * pitch // 2 for index in range(fingers)]
+    for x in finger_x:
+        if gate == "bottom":
+            drawing.add("poly", x - length // 2, gate_y - bar_half, x + length // 2, diff_top + cap)
+        else:
+            drawing.add("poly", x - length // 2, DIFF_Y - cap, x + length // 2, gate_y + bar_half)
+    poly_side = half + nm("licon.8a")
+    bar_x0 = min(finger_x[0] - length // 2, contacts_x[0] - poly_side)
+    bar_x1 = max(finger_x[-1] + length // 2, contacts_x[-1] + poly_side)
+    drawing.add("poly", bar_x0, gate_y - bar_half, bar_x1, gate_y + bar_half)
+    npc_grow = 100
+    drawing.add("npc", contacts_x[0] - half - npc_grow, gate_y - half - npc_grow,
+                contacts_x[-1] + half + npc_grow, gate_y + half + npc_grow)
+    for x in contacts_x:
+        drawing.add("licon1", x - half, gate_y - half, x + half, gate_y + half)
+        drawing.add("mcon", x - half, gate_y - half, x + half, gate_y + half)
+    pad_side = half + 90
+    drawing.add("li1", contacts_x[0] - pad_side, gate_y - half, contacts_x[-1] + pad_side, gate_y + half)
+    m1_side = half + nm("m1.5")
+    drawing.pins["g"] = drawing.add("met1", contacts_x[0] - m1_side, gate_y - 115,
+                                    contacts_x[-1] + m1_side, gate_y + 115)
+    return drawing
+
+
+def tap(kind, columns):
+    """A body tap strip `columns` columns long, contacted to a met1 line at y = ROW."""
+    if kind not in ("n", "p"):
+        raise ValueError(f"tap kind must be 'n' or 'p', got {kind!r}")
+    if isinstance(columns, bool) or not isinstance(columns, int) or columns < 2:
+        raise ValueError(f"a tap needs at least 2 columns, got {columns!r}")
+    name = f"{kind}tap_c{columns}"
+    drawing = Drawing(name)
+    length = columns * COLUMN
+    drawing.size = (length, 2 * ROW)
+    licon = nm("licon.1")
+    half = licon // 2 + licon % 2
+    edge = nm("licon.7")
+    y = ROW
+    tap_half = half + edge
+    drawing.add("tap", 0, y - tap_half, length, y + tap_half)
+    implant = "psdm" if kind == "p" else "nsdm"
+    grow = nm("psd.5a") if kind == "p" else nm("nsd.5a")
+    drawing.add(implant, -grow, y - tap_half - grow, length + grow, y + tap_half + grow)
+    if kind == "n":
+        well = nm("diff/tap.10")
+        drawing.add("nwell", -well, y - tap_half - well, length + well, y + tap_half + well)
+    cuts = cut_centres(edge, length - edge, licon, nm("licon.2"))
+    for x in cuts:
+        drawing.add("licon1", x - half, y - half, x + half, y + half)
+    li_x0 = cuts[0] - half - nm("li.5")
+    li_x1 = cuts[-1] + half + nm("li.5")
+    drawing.add("li1", li_x0, y - half, li_x1, y + half)
+    end_m1 = nm("m1.5")
+    for x in cut_centres(li_x0 + end_m1, li_x1 - end_m1, nm("ct.1_a"), nm("ct.2")):
+        drawing.add("mcon", x - half, y - half, x + half, y + half)
+    drawing.pins["b"] = drawing.add("met1", li_x0, y - 115, li_x1, y + 115)
+    return drawing
+
+
+def via_stack(name, cut, size, lower, lower_pad, upper, upper_pad):
+    """A single cut centred on the origin with its landing pads on both layers."""
+    drawing = Drawing(name)
+    half = size // 2
+    drawing.add(cut, -half, -half, half, half)
+    drawing.add(lower, -lower_pad[0] // 2, -lower_pad[1] // 2, lower_pad[0] // 2, lower_pad[1] // 2)
+    drawing.add(upper, -upper_pad[0] // 2, -upper_pad[1] // 2, upper_pad[0] // 2, upper_pad[1] // 2)
+    return drawing
+
+
+def mcon_via():
+    size = nm("ct.1_a")
+    return via_stack("via_mcon", "mcon", size, "li1", (size, size + 2 * 90),
+                     "met1", (size + 2 * nm("791_m1.4"), size + 2 * nm("m1.5")))
+
+
+def via1():
+    size = nm("via.1a_a")
+    return via_stack("via_1", "via", size, "met1", (size + 2 * nm("via.4a"), size + 2 * nm("via.5a")),
+                     "met2", (size + 2 * nm("m2.5"), size + 2 * nm("m2.4")))
+
+
+def via2():
+    size = nm("via2.1a_a")
+    return via_stack("via_2", "via2", size, "met2", (size + 2 * nm("via2.5"), size + 2 * nm("via2.4")),
+                     "met3", (size + 2 * nm("m3.4"), size + 2 * nm("m3.4")))

@@ -1,0 +1,6 @@
+kit = "nokit"
+[cell.pair_x]
+generator = "abba_pair"
+finger_width = 3.25
+length = 0.15
+fingers = 8

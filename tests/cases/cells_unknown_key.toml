@@ -1,0 +1,7 @@
+kit = "sky130"
+[cell.pair_x]
+generator = "abba_pair"
+finger_width = 3.25
+length = 0.15
+fingers = 8
+finger_witdh = 3.0

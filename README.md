@@ -1,0 +1,40 @@
+# mazetta
+
+mazetta is the coherent correlator front end of a wearable IR-UWB tag, designed on SKY130 with 1.8 V devices. It has two layers. The primitives layer is a Python library of layout primitives (matched pairs, mirrors, resistor and capacitor arrays, rings and inverters), drawn with our own templates and placed with laygo2 on our own grids. The blocks layer is built only from those primitives: first a Gilbert-cell correlator with integrate-and-dump and a 6-bit offset trim, then a charge-pump PLL for the template clock.
+
+Today the repository holds the technology module, the common-centroid ABBA pair at the RF-pair and quad sizes, its offset bench and its sign-off. What is not built or not met yet is listed in `signoff/pending`.
+
+## Building on a fresh machine
+
+```
+make          # builds everything from source and runs sign-off
+make test     # runs the tests
+```
+
+Both targets make their own Python environment in `build/venv`. Continuous integration runs `bash .ci/run`, which installs the packages it needs and calls both targets.
+
+## Tools
+
+The project needs these tools on the machine:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF checks, specification rows and faults |
+| Magic, Netgen, KLayout, ngspice | called by `signoff`; Magic also writes each primitive's LEF |
+| the sky130A process kit in `$PDK_ROOT` | rule decks, models and the Magic technology file |
+| Python 3.11 or newer | generators and tests |
+
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+The Python packages come from PyPI and are pinned in `pyproject.toml`: laygo2, gdstk, klayout, numpy, matplotlib, PyYAML and pytest. laygo2 imports matplotlib and PyYAML without declaring them. Every package that the plan names is served by the registries.
+
+## Repository
+
+| Path | Content |
+|---|---|
+| `mazetta/tech/sky130` | layer map, design rules, grids, unit templates and GDS export |
+| `mazetta/primitives` | the primitives, their cell list (`cells.toml`) and the LEF script |
+| `benches` | ngspice decks |
+| `signoff` | sign-off configurations, the locked limits and the pending list |
+| `tests` | pytest, with `tests/cases` (our inputs) and `tests/faults` (planted faults) |
+| `doc` | design notes and the design review table |
