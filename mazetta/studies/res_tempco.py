@@ -14,6 +14,13 @@ from pathlib import Path
 
 MODEL_SETS = ("combined", "ngspice")
 TEMPERATURES = (-40, 27, 125)
+
+# hand calculation from the libs.tech/ngspice model text of the 2.85 um by 5.73 um unit:
+# the body (2000 ohm/sq) has tc1 and tc2, the two contact heads have none
+WIDTH, LENGTH, SHEET = 2.85, 5.73, 2000.0
+TC1, TC2 = -1.47e-3, 2.7e-6
+HEAD = -46.62 / WIDTH**2 + 331.73 / WIDTH + 20.576
+HAND_TOLERANCE_PCT = 1.5
 DECK = Path(__file__).resolve().parents[2] / "benches" / "res_tempco.sp"
 
 
@@ -48,6 +55,24 @@ def change_pct(values):
     return {t: 100 * (values[t] / values[27] - 1) for t in TEMPERATURES if t != 27}
 
 
+def hand_change_pct(celsius):
+    """Expected change from 27 C of the libs.tech/ngspice unit, in percent."""
+    body = LENGTH * SHEET / WIDTH
+    share = body / (body + 2 * HEAD)
+    delta = celsius - 27
+    return 100 * share * (TC1 * delta + TC2 * delta**2)
+
+
+def check_against_hand(values, tolerance=HAND_TOLERANCE_PCT):
+    """The libs.tech/ngspice change at 125 C must lie within tolerance points of the hand value."""
+    simulated = change_pct(values)[125]
+    expected = hand_change_pct(125)
+    if abs(simulated - expected) > tolerance:
+        raise ValueError(f"simulated change at 125 C is {simulated:+.2f} %, the hand calculation "
+                         f"gives {expected:+.2f} %, more than {tolerance} points apart")
+    return simulated - expected
+
+
 def run(model_set, pdk_root, folder):
     if model_set not in MODEL_SETS:
         raise ValueError(f"unknown model set {model_set!r}")
@@ -70,6 +95,9 @@ def report(results):
     for model_set, values in results.items():
         change = change_pct(values)
         lines.append(f"| libs.tech/{model_set} | {values[27]:.0f} | {change[-40]:+.1f} % | {change[125]:+.1f} % |")
+    lines += ["", f"Hand calculation for libs.tech/ngspice (body tc1 and tc2, heads without): "
+              f"{hand_change_pct(-40):+.1f} % at -40 C and {hand_change_pct(125):+.1f} % at 125 C; "
+              f"the simulated change at 125 C lies {check_against_hand(results['ngspice']):+.2f} points from it."]
     return "\n".join(lines) + "\n"
 
 
