@@ -1,10 +1,9 @@
 Design review
 =============
 
-The plan of the correlator was reviewed twice before any block was drawn. The first review found
-nine faults (R1 to R9), each fixed in the plan. The second, by reading the plan and the
-specification, raised three cases (S1 to S3). This table follows each one to the test or run that
-covers it. "Planned" means that the test lands with the part it tests, and the part has a row in
+Two design reviews of the plan came before any block was drawn. The first found nine faults
+(R1 to R9), each fixed in the plan. The second raised three cases (S1 to S3) from reading the plan
+and the specification. This table follows each one to the test or run that covers it. "Planned" means that the test lands with the part it tests, and the part has a row in
 ``signoff/pending`` until then.
 
 .. list-table::

@@ -84,7 +84,11 @@ def netlist(params):
     return "\n".join(lines) + "\n"
 
 
-def _track_rows(unit, unit_y, grid):
+def _centre(pin):
+    return (pin.xy[0][0] + pin.xy[1][0]) // 2, (pin.xy[0][1] + pin.xy[1][1]) // 2
+
+
+def _track_rows(unit, unit_y):
     """met2 rows that can land a via on every diffusion stripe, low to high."""
     stripe = unit.pins()["sd0"]
     low = unit_y + stripe.xy[0][1] + 160
@@ -119,7 +123,7 @@ def layout(params):
         placed.append((role, instance))
 
     unit_y = UNIT_ROW * templates.ROW
-    rows = _track_rows(units["A"], unit_y, m1_m2)
+    rows = _track_rows(units["A"], unit_y)
     track = {"DB": [rows[0]], "DA": [rows[-1]], "S": rows[1:-1]}
 
     # diffusion stripes to their met2 tracks
@@ -127,8 +131,7 @@ def layout(params):
     reached = {net: set() for net in track}
     for role, instance in placed:
         for region in range(3):
-            pin = instance.pins[f"sd{region}"]
-            x = (pin.xy[0][0] + pin.xy[1][0]) // 2
+            x = _centre(instance.pins[f"sd{region}"])[0]
             net = "S" if region != 1 or role == "D" else f"D{role}"
             reached[net].add(column(x))
     for net, columns in reached.items():
@@ -137,27 +140,20 @@ def layout(params):
                 design.append(m1_m2.via([x, row]))
     for net, rows_of_net in track.items():
         for row in rows_of_net:
-            wire = m1_m2.route([[min(reached[net]), row], [max(reached[net]), row]])
-            design.append(wire)
+            design.append(m1_m2.route([[min(reached[net]), row], [max(reached[net]), row]]))
 
     # gate rows on met1
-    for role, net in (("A", "GA"), ("B", "GB")):
-        pads = [instance.pins["g"] for unit_role, instance in placed if unit_role == role]
-        y = (pads[0].xy[0][1] + pads[0].xy[1][1]) // 2
-        x0 = min(pad.xy[0][0] for pad in pads)
-        x1 = max(pad.xy[1][0] for pad in pads)
-        row = y // templates.ROW
-        design.append(li_m1.route([[column(x0 + 145), row], [column(x1 - 145), row]]))
+    for role in "AB":
+        pads = [_centre(instance.pins["g"]) for unit_role, instance in placed if unit_role == role]
+        row = pads[0][1] // templates.ROW
+        design.append(li_m1.route([[column(pads[0][0]), row], [column(pads[-1][0]), row]]))
 
     # dummy gates to the body tap
-    tap_row = body.pins["b"]
-    tap_y = (tap_row.xy[0][1] + tap_row.xy[1][1]) // 2
+    tap_y = _centre(body.pins["b"])[1]
     for role, instance in placed:
         if role != "D":
             continue
-        pad = instance.pins["g"]
-        x = (pad.xy[0][0] + pad.xy[1][0]) // 2
-        y = (pad.xy[0][1] + pad.xy[1][1]) // 2
+        x, y = _centre(instance.pins["g"])
         design.append(m1_m2.route([[column(x), tap_y // templates.ROW], [column(x), y // templates.ROW]]))
 
     # ports, labelled at the middle of their wires
@@ -165,11 +161,11 @@ def layout(params):
     ports = {}
     for net, rows_of_net in track.items():
         y = m1_m2[[0, rows_of_net[len(rows_of_net) // 2]]][1]
-        ports[net] = ("met2", y, 130)
-    for role, net in (("A", "GA"), ("B", "GB")):
+        ports[net] = ("met2", y, int(m1_m2.hwidth[0]) // 2)
+    for role in "AB":
         pad = next(instance.pins["g"] for unit_role, instance in placed if unit_role == role)
-        ports[net] = ("met1", (pad.xy[0][1] + pad.xy[1][1]) // 2, 115)
-    ports["B"] = ("met1", tap_y, 115)
+        ports[f"G{role}"] = ("met1", _centre(pad)[1], int(li_m1.hwidth[0]) // 2)
+    ports["B"] = ("met1", tap_y, int(li_m1.hwidth[0]) // 2)
     for net, (layer, y, half) in ports.items():
         design.append(Pin(xy=[[middle - 60, y - half + 15], [middle + 60, y + half - 15]],
                           layer=[layer, "pin"], netname=net, name=net))
