@@ -2,7 +2,7 @@
 
 import math
 
-from .geometry import Drawing, snap, snap_down
+from .geometry import Drawing, snap_down
 from .rules import nm
 
 # placement pitch of columns and rows
@@ -41,7 +41,7 @@ def check_mos_params(fingers, width, length):
     if fingers < 1:
         raise ValueError(f"transistor needs at least one finger, got {fingers}")
     if width < 420:
-        raise ValueError(f"finger width {width} nm is below 420 nm, too narrow for a contact column")
+        raise ValueError(f"finger width {width} nm is below the 420 nm minimum of nfet_01v8 and pfet_01v8")
     if length < nm("poly.1a"):
         raise ValueError(f"gate length {length} nm is below poly.1a")
     if width % 5 or length % 10:
@@ -64,7 +64,7 @@ def mos(kind, fingers, width, length, gate="bottom"):
     name = f"{kind}mos_f{fingers}_w{width}_l{length}_{gate[0]}"
     drawing = Drawing(name)
     licon = nm("licon.1")
-    half = licon // 2 + licon % 2  # 85 nm
+    half = licon // 2
 
     # diffusion and its implant
     end = half + nm("licon.5a")
@@ -145,7 +145,7 @@ def tap(kind, columns):
     length = columns * COLUMN
     drawing.size = (length, 2 * ROW)
     licon = nm("licon.1")
-    half = licon // 2 + licon % 2
+    half = licon // 2
     edge = nm("licon.7")
     y = ROW
     tap_half = half + edge
