@@ -1,4 +1,5 @@
-# Builds the primitives from source and signs them off; `make test` runs the tests.
+# Builds the gm/ID tables, the sizing and the primitives from source and signs them off;
+# `make test` runs the tests.
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
 
@@ -8,10 +9,13 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PRIMITIVES := build/primitives
+GMID := build/gmid
+SIZING := build/sizing
+JOBS ?= $(shell nproc)
 
-.PHONY: all venv primitives signoff test studies clean
+.PHONY: all venv gmid sizing resize primitives signoff test studies clean
 
-all: signoff
+all: sizing signoff
 
 # The project itself is not installed into the environment: every command runs from the
 # project root, so a patched copy of the tree (a planted fault) runs its own sources.
@@ -22,6 +26,22 @@ $(VENV)/done: pyproject.toml
 	touch $@
 
 venv: $(VENV)/done
+
+# gm/ID tables: one ngspice run per device family and corner, JOBS at a time
+$(GMID)/done: $(VENV)/done $(wildcard mazetta/gmid/*.py)
+	$(PY) -m mazetta.gmid --out $(GMID) --jobs $(JOBS)
+	touch $@
+
+gmid: $(GMID)/done
+
+# the sizing record and doc/sizing.rst, written under build/; a test holds the committed copies equal
+sizing: gmid
+	$(PY) -m mazetta.sizing --tables $(GMID) --record $(SIZING)/record.toml --doc $(SIZING)/sizing.rst --jobs $(JOBS)
+
+# rewrite the committed record and document after a change to the sizing
+resize: sizing
+	cp $(SIZING)/record.toml mazetta/sizing/record.toml
+	cp $(SIZING)/sizing.rst doc/sizing.rst
 
 primitives: venv
 	$(PY) -m mazetta.primitives --out $(PRIMITIVES)
@@ -35,7 +55,7 @@ primitives: venv
 signoff: primitives
 	signoff run signoff/primitives.toml
 
-test: venv
+test: venv gmid
 	$(PY) -m pytest -q tests
 
 # design studies; each writes its report under build/studies

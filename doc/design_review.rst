@@ -3,8 +3,10 @@ Design review
 
 Two design reviews of the plan came before any block was drawn. The first found nine faults
 (R1 to R9), each fixed in the plan. The second raised three cases (S1 to S3) from reading the plan
-and the specification. This table follows each one to the test or run that covers it. "Planned" means that the test lands with the part it tests, and the part has a row in
-``signoff/pending`` until then.
+and the specification, and a reading of the changes for those added S4 and S5. This table follows
+each one to the test or run that covers it. "Planned" means that the test lands with the part it
+tests, and the part has a row in the pending list until then. Figures marked "make sizing" come
+from that run, as reported in Sizing of the correlator.
 
 .. list-table::
    :header-rows: 1
@@ -48,17 +50,23 @@ and the specification. This table follows each one to the test or run that cover
      - Size at ss_hot_rclow with 10 percent margin after losses, cover the documented coefficient
        in the sizing code, and rerun the resistor-dependent benches with the libs.tech/ngspice
        models at -40 and 125 C.
-     - The sizing code prints the gain at all nine corners, ``signoff sim`` of large_signal at
-       ss_hot_rclow gives 2.2 V/V or more, and the temperature study's report is committed.
-       Planned with the sizing code and the temperature study. S1 below sharpens this case.
+     - The sizing estimates the gain at all nine corners and again at the eight others with the
+       coefficient applied. Its worst is 2.21 V/V at ff_hot_rclow+tc after the estimated losses,
+       with the tail set to the least current that keeps 2.2 V/V everywhere (make sizing). The
+       extracted large_signal run at ss_hot_rclow and the temperature study are planned with the
+       block. S1 below sharpens this case.
    * - R5
      - Minimum quads and 4-unit loads leave a 3.2 sigma trim range, so 2 to 6 percent of 40-sample
        seed sets lose a sample.
      - medium
      - The offset budget (total sigma at most a quarter of the smallest trim range) is a sizing
        constraint: loads of 8 units or more and quads near 48 um by 0.3 um.
-     - ``make mc`` reports the share of 500 samples outside the trim range, and the static bench
-       holds the step at ss_cold_rchigh and the range at ss_hot_rclow. Planned with the trim DAC.
+     - The sizing holds the untrimmed offset sigma within a quarter of the smallest trim range in
+       3 sigma at every condition; the largest ratio is 0.106 (make sizing). That offset is the
+       switched-state mean, where the quads' mismatch mostly does not reach the output, so 16-unit
+       loads and 32 um by 0.15 um quads suffice. With the LO at rest the quads alone would give 13 to
+       25 mV, which no quad that keeps the bandwidth brings within the budget. ``make mc`` and the
+       static bench's step and range rows are planned with the trim DAC.
    * - R6
      - A quad device 10 percent longer is trimmed out, so such a fault would pass.
      - medium
@@ -96,9 +104,12 @@ and the specification. This table follows each one to the test or run that cover
      - ``make studies`` (run on 2026-12-19) simulated the 2.85 um by 5.73 um unit at tt. With
        libs.tech/combined, which signoff uses, it changes by -0.1 % at -40 C and -0.4 % at
        125 C. With libs.tech/ngspice it changes by +10.7 % and -11.4 %, about half the case's
-       figures, because that model set applies -1.47e-3/K to the body. The case still holds:
-       2.2 V/V at ss_hot_rclow becomes 1.95 V/V, and a 1.90 mV step at res high becomes 2.10 mV
-       at -40 C. Not built yet; listed as unbuilt:case:resistor_tempco.
+       figures, because that model set applies -1.47e-3/K to the body. The sizing now evaluates
+       every corner but tt again with that coefficient (the +tc conditions). Its DAC reference is
+       fed by a resistor of the loads' unit and half the tail tracks 1/Rload, and every sizing
+       check holds at all seventeen conditions (make sizing). With the combined card's
+       -2.47e-3/K the gain estimate would fall to 2.01 V/V at ss_hot_rclow. The temperature study
+       that gates the extracted block is not built yet; listed as unbuilt:case:resistor_tempco.
    * - S2
      - Offset trimmed with the LO at rest is wrong once the template switches, because the quads'
        VT mismatch then no longer splits the current, yet the trim current stays.
@@ -114,4 +125,26 @@ and the specification. This table follows each one to the test or run that cover
      - medium
      - Sweep all 64 codes in the mismatch samples at the res-high and res-low corners, hold the
        largest and smallest steps to the same rows, and size the unit current and sink area from it.
-     - Shown by reasoning only. Not built yet; listed as unbuilt:case:trim_steps_in_mismatch.
+     - The sizing takes the DAC unit's current sigma from the kit's threshold mismatch (1 um by
+       8 um, 0.95 to 1.72 percent) and holds the 31 to 32 step under 2 mV (largest 1.75 mV), over
+       0.3 mV and the range over 30 mV in 3 sigma at every condition (make sizing). A test puts a
+       unit sigma just past its budget and sees it fail. The mismatch rows themselves need the DAC;
+       listed as unbuilt:case:trim_steps_in_mismatch.
+   * - S4
+     - The temperature study on extracted netlists with the libs.tech/ngspice set would run a
+       different resistor model from the one it gates, and read a higher gain than sign-off.
+     - high
+     - The study runs sign-off's combined models and wraps each extracted unit name in a
+       subcircuit that scales the body length by the coefficient's factor.
+     - A bare-unit check in the study (within 2 percent of about 773 and 1313 Ohm) and a study test
+       in which an unwrapped unit fails. Planned with the temperature study. The sizing applies the
+       coefficient the same way, to the body of the combined set's unit, and a test compares it
+       with the resistor study.
+   * - S5
+     - A doubled quad length moves the switched-state offset by only 5.5 to 7.8 mV, which the trim
+       removes, so long_quad_device would not fail its row.
+     - high
+     - None in the design. The offset bench measures the fault; if it is not caught it stays with a
+       pending row that says why, and missing_load_unit proves the row.
+     - Both fault entries in the correlator's configuration. Planned with the trim DAC and the
+       offset bench; listed as unbuilt:fault:long_quad_device and unbuilt:fault:missing_load_unit.

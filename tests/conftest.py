@@ -22,3 +22,39 @@ def kit():
     if not path.is_dir():
         pytest.fail(f"the sky130A kit is not at {path}; these tests read its rule decks")
     return path
+
+
+TABLES = ROOT / "build" / "gmid"
+
+
+@pytest.fixture
+def tables():
+    """The gm/ID tables that `make gmid` builds; a test that needs them fails without them."""
+    if not (TABLES / "done").is_file():
+        pytest.fail(f"no gm/ID tables in {TABLES}; run make gmid")
+    return TABLES
+
+
+@pytest.fixture
+def ngspice(tmp_path):
+    """Run a deck body after the tt model cards and return what it prints as name = value."""
+    import re
+    import subprocess
+
+    from mazetta.gmid import models
+
+    def run(body, process="tt", res="nom", cap="nom", temp=27):
+        folder = models.prepare(tmp_path / "ngspice")
+        (folder / "check.sp").write_text(f"* second simulation\n{models.header(process, res, cap)}.temp {temp}\n"
+                                         f"{body}\n.end\n")
+        result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True, text=True)
+        if result.returncode:
+            pytest.fail(f"ngspice failed:\n{result.stdout[-1500:]}{result.stderr[-1500:]}")
+        values = {}
+        for line in result.stdout.splitlines():
+            match = re.fullmatch(r"\s*([\w()@.\[\]]+)\s*=\s*(\S+)\s*", line)
+            if match:
+                values[match.group(1).lower()] = float(match.group(2))
+        return values
+
+    return run

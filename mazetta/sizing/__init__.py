@@ -1,0 +1,1 @@
+"""Sizing of the correlator as code, from the gm/ID tables and the kit's passive models."""

@@ -1,0 +1,191 @@
+"""The correlator's every size, derived from a few choices by the rules below."""
+
+import math
+from dataclasses import dataclass
+
+from . import devices
+from .design import Condition, Design, evaluate
+from .devices import Mos, at, diode
+from .resistor import MIM_DENSITY, MIM_DW, Array, Unit
+
+IBIAS = 20e-6
+BIAS_WIDTH, BIAS_LONGEST = 0.69, 10.0
+GATE_UNIT_WIDTH = 5.73
+RF_LENGTH = 0.15
+PAIR_FINGERS = 8
+TAIL_LENGTH, TAIL_FINGER = 0.5, 5.0
+TAIL_SATURATION = 0.1         # tail V* this far below its drain
+NARROW_FINGER = 1.0
+DAC_REFERENCE_UNITS = 16
+DAC_SINK_DRAIN = 0.8
+INTEGRATOR_OHMS, INTEGRATOR_FARADS = 40e3, 0.5e-12
+COUPLING_LOSS = 0.02
+RF_HIGHPASS = 2e6
+ARRAY_ERROR = 0.03
+
+
+@dataclass(frozen=True)
+class Choice:
+    load: Array
+    tail_ma: float
+    share: float
+    gm_id_rf: float
+    quad_width: float
+    quad_length: float
+    dac_step_mv: float
+    dac_length: float
+    tail_node: float = 0.22
+    quad_source: float = 0.6
+
+
+def fit(target, unit, max_series=64, max_parallel=16, tolerance=0.01):
+    """The smallest series and parallel array of a unit within a tolerance of a resistance
+    (27 C, nominal sheet), or else the nearest one."""
+    ohms = unit.ohms(temp=27)
+    candidates = []
+    for parallel in range(1, max_parallel + 1):
+        series = max(1, round(target * parallel / ohms))
+        if series <= max_series:
+            array = Array(unit, series, parallel)
+            candidates.append((abs(array.ohms(temp=27) / target - 1), array))
+    close = [item for item in candidates if item[0] <= tolerance]
+    if close:
+        return min(close, key=lambda item: (item[1].units, item[0]))[1]
+    error, array = min(candidates, key=lambda item: item[0])
+    if error > ARRAY_ERROR:
+        raise ValueError(f"no array of {unit} comes within {ARRAY_ERROR:.0%} of {target:.0f} ohm")
+    return array
+
+
+def bias_array(target, width=BIAS_WIDTH, longest=BIAS_LONGEST):
+    """Units in series of one width, each cut to the length that makes the total."""
+    probe = Unit(width, 1.0)
+    head = probe.head(temp=27)
+    per_um = 2000.0 / (probe.weff - 0.0672 * max(0.69 - width, 0.0))
+    series = max(1, math.ceil(target / (2 * head + per_um * (longest - 0.0592))))
+    length = (target / series - 2 * head) / per_um + 0.0592
+    return Array(Unit(width, round(max(length, 0.5), 2)), series, 1)
+
+
+def mim_side(farads):
+    """Side of a square cap_mim_m3_1 of a capacitance at the nominal corner, on a 0.05 um grid."""
+    side = math.sqrt(farads / MIM_DENSITY["nom"]) - MIM_DW["nom"]
+    return math.ceil(side / 0.05) * 0.05
+
+
+def _snap(value, step=0.05):
+    return round(round(value / step) * step, 3)
+
+
+def gate_array(ohms):
+    """A short wide unit, or several in parallel, for the quad gate resistors."""
+    for parallel in range(1, 9):
+        head = Unit(GATE_UNIT_WIDTH, 1.0).head(temp=27)
+        weff = GATE_UNIT_WIDTH - 0.056
+        length = (ohms * parallel - 2 * head) * weff / 2000.0 + 0.0592
+        if length >= 0.5:
+            return Array(Unit(GATE_UNIT_WIDTH, round(length, 2)), 1, parallel)
+    raise ValueError(f"no gate resistor of {ohms:.0f} ohm from {GATE_UNIT_WIDTH} um units")
+
+
+def dac_parts(choice, tables, tt):
+    """DAC unit sink and the resistor that feeds its reference diode, for the step at tt."""
+    unit = Mos("dac_unit", NARROW_FINGER, choice.dac_length, 1)
+    rload = choice.load.ohms(temp=27)
+    unit_current = choice.dac_step_mv * 1e-3 / (2 * rload)
+    gate = unit.table(tables, tt.table).vgs("id_w", unit_current / unit.width, unit.length, DAC_SINK_DRAIN)
+    reference = Mos("dac_reference", NARROW_FINGER, choice.dac_length, DAC_REFERENCE_UNITS)
+    current = at(reference, tables, tt.table, gate, gate).id
+    # the step follows the resistor, and the search sets the step, so the fewest units will do
+    return unit, fit((tt.vdd - gate) / current, choice.load.unit, tolerance=ARRAY_ERROR)
+
+
+def build(choice, tables, spec, iterations=3):
+    tt = spec.corner("tt")
+    corner, vdd = tt.table, tt.vdd
+    tail_current = choice.tail_ma * 1e-3
+    nfet4 = Mos("probe", 4.0, RF_LENGTH, 1)
+
+    # RF pair at its gm/ID
+    vds_rf = choice.quad_source - choice.tail_node
+    table = nfet4.table(tables, corner)
+    vgs = table.vgs("gm_id", choice.gm_id_rf, RF_LENGTH, vds_rf, choice.tail_node)
+    density = table.lookup("id_w", RF_LENGTH, vgs, vds_rf, choice.tail_node)
+    rf = Mos("rf", max(_snap(tail_current / 2 / density / PAIR_FINGERS), 0.5), RF_LENGTH, PAIR_FINGERS)
+    quad = Mos("quad", _snap(choice.quad_width / PAIR_FINGERS), choice.quad_length, PAIR_FINGERS)
+
+    # tail at a V* below its drain, and its reference diode
+    probe = Mos("probe", TAIL_FINGER, TAIL_LENGTH, 1)
+    table = probe.table(tables, corner)
+    vgs = table.vgs("gm_id", 2 / (choice.tail_node - TAIL_SATURATION), TAIL_LENGTH, choice.tail_node)
+    width = tail_current / table.lookup("id_w", TAIL_LENGTH, vgs, choice.tail_node)
+    fingers = 2 * math.ceil(width / TAIL_FINGER / 2)
+    tail = Mos("tail", TAIL_FINGER, TAIL_LENGTH, fingers)
+    reference_current = IBIAS / (1 - choice.share) if choice.share < 1 else 2.5 * IBIAS
+    reference = Mos("tail_reference", TAIL_FINGER, TAIL_LENGTH,
+                    max(1, round(fingers * reference_current / tail_current)))
+    gate = devices.solve(lambda v: at(tail, tables, corner, v, choice.tail_node).id - tail_current, 0.3, 1.5)
+    tracking = at(reference, tables, corner, gate, gate).id - (IBIAS if choice.share < 1 else 0.0)
+    tail_resistor = bias_array((vdd - gate) / tracking) if choice.share > 0 and tracking > 0 else None
+
+    unit, dac_resistor = dac_parts(choice, tables, tt)
+
+    replica_rf = Mos("replica_rf", NARROW_FINGER, RF_LENGTH, 1)
+    replica_lo = Mos("replica_lo", NARROW_FINGER, choice.quad_length, 1)
+    rf_density = tail_current / 2 / rf.width
+    lo_density = tail_current / 4 / quad.width
+    tail_bottom, source_bottom = choice.tail_node, choice.quad_source - 0.08
+
+    design = None
+    for _ in range(iterations):
+        current_a = rf_density * replica_rf.width
+        current_b = lo_density * replica_lo.width
+        rfcm = tail_bottom + diode(replica_rf, tables, corner, current_a, tail_bottom).vgs
+        locm = source_bottom + diode(replica_lo, tables, corner, current_b, source_bottom).vgs
+        arrays = {
+            "replica_rf_top": bias_array((vdd - rfcm) / current_a),
+            "replica_rf_bottom": bias_array(tail_bottom / current_a),
+            "replica_lo_top": bias_array((vdd - locm) / current_b),
+            "replica_lo_bottom": bias_array(source_bottom / current_b),
+        }
+        previous = design
+        design = Design(
+            load=choice.load, rf=rf, quad=quad, tail=tail, tail_reference=reference, tail_resistor=tail_resistor,
+            dac_unit=unit, dac_reference_units=DAC_REFERENCE_UNITS, dac_resistor=dac_resistor,
+            dac_switch=Mos("dac_switch", NARROW_FINGER, 0.15, 1),
+            replica_rf=replica_rf, replica_lo=replica_lo, **arrays,
+            gate_resistor=previous.gate_resistor if previous else gate_array(200.0),
+            integrator_resistor=bias_array(INTEGRATOR_OHMS),
+            integrator_cap=(mim_side(INTEGRATOR_FARADS),) * 2,
+            coupling_cap=previous.coupling_cap if previous else (mim_side(1e-12),) * 2,
+            rf_bias_resistor=previous.rf_bias_resistor if previous else bias_array(80e3),
+            dump_n=Mos("dump_n", 2.0, 0.15, 1), dump_p=Mos("dump_p", 4.0, 0.15, 1, "pfet"),
+            ibias=IBIAS)
+        figures = evaluate(design, tables, Condition(tt), detail=False)
+        if figures.problems:
+            raise ValueError(f"at tt: {figures.problems[0]}")
+        value = figures.values
+
+        # move the replicas' bottom nodes by what the core misses its targets by
+        tail_bottom += choice.tail_node - value["tail_v"]
+        source_bottom += choice.quad_source - value["source_v"]
+
+        # gate resistor matches the LO path to the RF path; coupling and bias from the RF gate
+        rg = value["rf_delay_ps"] * 1e-12 / (value["quad_gate_ff"] * 1e-15)
+        design = _with(design, gate_resistor=gate_array(rg))
+        gate_cap = value["rf_gate_ff"] * 1e-15
+        coupling = gate_cap * (1 - COUPLING_LOSS) / COUPLING_LOSS
+        side = mim_side(coupling)
+        design = _with(design, coupling_cap=(side, side),
+                       rf_bias_resistor=bias_array(1 / (2 * math.pi * RF_HIGHPASS * coupling)))
+    return design
+
+
+def _with(design, **changes):
+    from dataclasses import replace
+    return replace(design, **changes)
+
+
+# DAC switch drivers, at the smallest drawable size
+INVERTER_N = Mos("inverter_n", 0.42, 0.15, 1)
+INVERTER_P = Mos("inverter_p", 0.84, 0.15, 1, "pfet")

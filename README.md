@@ -2,7 +2,7 @@
 
 mazetta is the coherent correlator front end of a wearable IR-UWB tag, designed on SKY130 with 1.8 V devices. It has two layers. The primitives layer is a Python library of layout primitives (matched pairs, mirrors, resistor and capacitor arrays, rings and inverters), drawn with our own templates and placed with laygo2 on our own grids. The blocks layer is built only from those primitives: first a Gilbert-cell correlator with integrate-and-dump and a 6-bit offset trim, then a charge-pump PLL for the template clock.
 
-Today the repository holds the technology module, the common-centroid ABBA pair at the RF-pair and quad sizes, its offset bench and its sign-off. What is not built or not met yet is listed in `signoff/pending`.
+Today the repository holds the technology module, the common-centroid ABBA pair with its offset bench and sign-off, the gm/ID tables of nfet_01v8 and pfet_01v8, and the sizing of the correlator. The sizing writes the record that the blocks will be drawn from (`mazetta/sizing/record.toml`) and a design note that explains its choices (`doc/sizing.rst`). What is not built or not met yet is listed in `signoff/pending`.
 
 ## Building on a fresh machine
 
@@ -12,6 +12,8 @@ make test     # runs the tests
 ```
 
 Both targets make their own Python environment in `build/venv`. Continuous integration runs `bash .ci/run`, which installs the packages it needs and calls both targets.
+
+`make` sweeps the gm/ID tables into `build/gmid` (`make gmid`, one single-threaded ngspice run per device and corner, `JOBS` at a time) and reruns the sizing into `build/sizing` (`make sizing`). A test holds the committed record and design note equal to the rebuilt ones. After a change to the sizing code, `make resize` rewrites both.
 
 ## Tools
 
@@ -33,6 +35,8 @@ The Python packages come from PyPI and are pinned in `pyproject.toml`: laygo2, g
 | Path | Content |
 |---|---|
 | `mazetta/tech/sky130` | layer map, design rules, grids, unit templates and GDS export |
+| `mazetta/gmid` | batch ngspice sweeps of the gm/ID tables and their lookup |
+| `mazetta/sizing` | the correlator's sizing, its checks and the generated record |
 | `mazetta/primitives` | the primitives, their cell list (`cells.toml`) and the LEF script |
 | `benches` | ngspice decks |
 | `signoff` | sign-off configurations, the locked limits and the pending list |
