@@ -317,8 +317,8 @@ Bias and the RF pair
 The tail is one NMOS mirror. Its diode takes IBIAS and the current of a res_xhigh_po resistor from
 VDD, and the ratio of the two sets the share of the tail that follows 1/Rload. That tracking current
 is (VDD - VGS)/R. It rises as the loads fall, which the gain needs, but it also rises where VGS is
-low, at ff and at 125 C, where the gain does not need it. So the gain is lowest at the low-
-resistance corners at 125 C with the coefficient applied, and the supply current is highest at
+low, at ff and at 125 C, where the gain does not need it. So the gain is lowest at the
+low-resistance corners at 125 C with the coefficient applied, and the supply current is highest at
 ff_hot_rclow+tc.
 
 For each share and each gm/ID of the RF pair at tt, the search finds the least tail current that
@@ -659,7 +659,7 @@ Path delay
 The RF current reaches the quads through their common source node, and the RF source's 50 ohm
 charges the RF gates, while the LO drives the quad gates directly. A series res_xhigh_po resistor on
 each quad gate delays the LO by the same amount at tt. It comes out at 346 ohm against 37.5 fF of
-gate, for 13.0 ps. The skew that remains (RF delay less LO delay) is -0.00 ps at tt, +1.93 ps at
+gate, for 13.0 ps. The skew that remains (RF delay less LO delay) is 0.00 ps at tt, +1.93 ps at
 ss_hot_rchigh, -1.18 ps at ff_cold_rclow, against the 5 ps budget. The LO is taken as driven from a
 low impedance, as the template driver will be.
 
@@ -836,7 +836,7 @@ Estimated figures
      - 1.05
      - 3.18
      - 1.51
-     - -0.0
+     - 0.0
      - 1.21
      - 37.6
      - 290
@@ -1280,7 +1280,7 @@ Worst cases
 
 The sizing limits are the specification's with margin: 10 percent on the gain, the bandwidth and the
 linear range, 0.2 mA on the supply current, and the trim rows in 3 sigma. The skew budget applies at
-tt, ss_hot_rchigh and ff_cold_rclow, the corners of the correlation rows; the other conditions are
+tt, ss_hot_rchigh and ff_cold_rclow, the corners of the correlation rows. The other conditions are
 listed above for reference.
 
 Sensitivity to the combined card's coefficient
@@ -1288,9 +1288,11 @@ Sensitivity to the combined card's coefficient
 
 The combined set's card multiplies the whole sheet resistance where the libs.tech/ngspice card uses
 its deviation, which gives -2.47e-3/K. We take that for a slip in the model text and design to the
-libs.tech/ngspice coefficient. With -2.47e-3/K the estimates would read ss_hot_rclow+slip: gain 2.01
-V/V, supply 1.34 mA, bandwidth 2.23 GHz; ss_cold_rchigh+slip: gain 4.29 V/V, supply 0.882 mA,
-bandwidth 1.09 GHz; ff_hot_rclow+slip: gain 2.03 V/V, supply 1.37 mA, bandwidth 2.33 GHz.
+libs.tech/ngspice coefficient. With -2.47e-3/K the estimates would read:
+
+- ss_hot_rclow+slip: gain 2.01 V/V, supply 1.34 mA, bandwidth 2.23 GHz
+- ss_cold_rchigh+slip: gain 4.29 V/V, supply 0.882 mA, bandwidth 1.09 GHz
+- ff_hot_rclow+slip: gain 2.03 V/V, supply 1.37 mA, bandwidth 2.33 GHz
 
 Area
 ----

@@ -140,7 +140,12 @@ def _values(assessment, figure, reduce=max, corners=None):
 
 
 def _para(*sentences):
-    return textwrap.fill(" ".join(sentences), width=100).split("\n") + [""]
+    return textwrap.fill(" ".join(sentences), width=100, break_on_hyphens=False).split("\n") + [""]
+
+
+def _signed(value, digits=2):
+    value = round(value, digits)
+    return f"{0.0:.{digits}f}" if value == 0 else f"{value:+.{digits}f}"
 
 
 def _heading(text, mark="-"):
@@ -282,7 +287,7 @@ def document_text(result, tables, spec):
                  "resistor on each quad gate delays the LO by the same amount at tt. It comes out at",
                  f"{rg:.0f} ohm against {tt['quad_gate_ff']:.1f} fF of gate, for {tt['rf_delay_ps']:.1f} ps. The",
                  "skew that remains (RF delay less LO delay) is",
-                 ", ".join(f"{skews[name]:+.2f} ps at {name}" for name in searching.SKEW_CORNERS if name in skews)
+                 ", ".join(f"{_signed(skews[name])} ps at {name}" for name in searching.SKEW_CORNERS if name in skews)
                  + f", against the {searching.SKEW_BUDGET_PS:g} ps budget. The LO is taken as driven from a low",
                  "impedance, as the template driver will be.")
 
@@ -331,7 +336,7 @@ def document_text(result, tables, spec):
             continue
         v = f.values
         rows.append([f.condition, _f(v["rload_ohm"], 4), _f(v["tail_ma"]), _f(v["idd_ma"]), _f(v["conversion_gain"]),
-                     _f(v["rf_bw_ghz"]), f"{v['path_skew_ps']:+.1f}", _f(v["trim_step_mv"]),
+                     _f(v["rf_bw_ghz"]), _signed(v["path_skew_ps"], 1), _f(v["trim_step_mv"]),
                      _f(v["trim_range_up_mv"]), _f(v.get("p1db_mvpp")), _f(v["nf_dsb_db"])])
     out += _table(["Condition", "Rload (ohm)", "Tail (mA)", "Supply (mA)", "Gain (V/V)", "BW (GHz)", "Skew (ps)",
                    "Step (mV)", "Range up (mV)", "P1dB (mVpp)", "NF DSB (dB)"], rows)
@@ -357,15 +362,15 @@ def document_text(result, tables, spec):
     out += _para("The sizing limits are the specification's with margin: 10 percent on the gain, the bandwidth",
                  f"and the linear range, {searching.SUPPLY_MARGIN_MA:g} mA on the supply current, and the trim",
                  "rows in 3 sigma. The skew budget applies at tt, ss_hot_rchigh and ff_cold_rclow, the corners",
-                 "of the correlation rows; the other conditions are listed above for reference.")
+                 "of the correlation rows. The other conditions are listed above for reference.")
 
     slip = result["slip"]
     out += _heading("Sensitivity to the combined card's coefficient")
     out += _para("The combined set's card multiplies the whole sheet resistance where the libs.tech/ngspice card",
                  "uses its deviation, which gives -2.47e-3/K. We take that for a slip in the model text and",
-                 "design to the libs.tech/ngspice coefficient. With -2.47e-3/K the estimates would read",
-                 "; ".join(f"{name}: gain {_f(v['conversion_gain'])} V/V, supply {_f(v['idd_ma'])} mA, "
-                           f"bandwidth {_f(v['rf_bw_ghz'])} GHz" for name, v in slip.items()) + ".")
+                 "design to the libs.tech/ngspice coefficient. With -2.47e-3/K the estimates would read:")
+    out += [f"- {name}: gain {_f(v['conversion_gain'])} V/V, supply {_f(v['idd_ma'])} mA, "
+            f"bandwidth {_f(v['rf_bw_ghz'])} GHz" for name, v in slip.items()] + [""]
 
     parts = area_parts(design)
     out += _heading("Area")
