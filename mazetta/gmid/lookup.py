@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from mazetta.roots import solve
+
 from .sweep import CORNERS, FAMILIES, QUANTITIES
 
 AXES = ("length", "vsb", "vgs", "vds")
@@ -130,7 +132,7 @@ class Table:
     def vgs(self, figure, value, length, vds, vsb=0.0):
         """The VGS at which a figure takes a value.
 
-        Drain current rises with VGS over the whole grid, so it is bisected directly. gm/ID
+        Drain current rises with VGS over the whole grid, so it is solved over all of it. gm/ID
         and the others are not monotonic deep below threshold, so they are searched down
         from the top of the grid and the crossing nearest strong inversion is returned.
         """
@@ -142,40 +144,20 @@ class Table:
             if bottom > 0 or top < 0:
                 raise OutsideGrid(f"{figure} = {value:g} is not reached between VGS = {low:g} and {high:g} V "
                                   f"at L = {length:g}, VDS = {vds:g}, VSB = {vsb:g}")
-            return self._bisect(figure, value, length, vds, vsb, low, high, top)
+            return self._root(figure, value, length, vds, vsb, low, high)
         for upper, lower in zip(grid[::-1], grid[-2::-1]):
             high = self.lookup(figure, length, upper, vds, vsb) - value
             low = self.lookup(figure, length, lower, vds, vsb) - value
             if high == 0:
                 return float(upper)
             if (high > 0) != (low > 0):
-                return self._bisect(figure, value, length, vds, vsb, lower, upper, high)
+                return self._root(figure, value, length, vds, vsb, lower, upper)
         raise OutsideGrid(f"{figure} = {value:g} is not reached between VGS = {grid[0]:g} and {grid[-1]:g} V "
                           f"at L = {length:g}, VDS = {vds:g}, VSB = {vsb:g}")
 
-    def _bisect(self, figure, value, length, vds, vsb, lower, upper, at_upper):
-        """Regula falsi with the Illinois change, inside a bracket that holds the crossing."""
-        at_lower = self.lookup(figure, length, lower, vds, vsb) - value
-        side = 0
-        middle = upper
-        for _ in range(60):
-            middle = (lower * at_upper - upper * at_lower) / (at_upper - at_lower)
-            mid = self.lookup(figure, length, middle, vds, vsb) - value
-            if mid == 0:
-                return middle
-            if (mid > 0) == (at_upper > 0):
-                upper, at_upper = middle, mid
-                if side == 1:
-                    at_lower /= 2
-                side = 1
-            else:
-                lower, at_lower = middle, mid
-                if side == -1:
-                    at_upper /= 2
-                side = -1
-            if upper - lower < 1e-9 or abs(mid) < 1e-12 * max(abs(value), 1e-30):
-                break
-        return middle
+    def _root(self, figure, value, length, vds, vsb, lower, upper):
+        return solve(lambda vgs: self.lookup(figure, length, vgs, vds, vsb) - value, lower, upper)
+
 
 
 def path(folder, family, corner):

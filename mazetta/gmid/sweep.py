@@ -153,6 +153,19 @@ def simulator():
     return found[0]
 
 
+def figures(arrays, width):
+    """The figures of a gm/ID design, for readers of the stored table; NaN where no current flows."""
+    with np.errstate(divide="ignore", invalid="ignore"):
+        flowing = arrays["id"] > 0
+        return {
+            "id_w": arrays["id"] / width,
+            "gm_id": np.where(flowing, arrays["gm"] / arrays["id"], np.nan),
+            "gm_gds": arrays["gm"] / arrays["gds"],
+            "gm_cgg": arrays["gm"] / arrays["cgg"],
+            "vstar": np.where(flowing, 2 * arrays["id"] / arrays["gm"], np.nan),
+        }
+
+
 def run(family, corner, out, root=None):
     """Sweep one family at one corner in its own folder and store the table."""
     process, temp = CORNERS[corner]
@@ -167,7 +180,8 @@ def run(family, corner, out, root=None):
     arrays = {quantity: np.stack([part[quantity] for part in parts], axis=1) for quantity in QUANTITIES}
     path = Path(out) / f"{family.name}_{corner}.npz"
     np.savez(path, device=family.device, width=family.width, process=process, temp=temp, simulator=simulator(),
-             length=np.array(family.lengths), vsb=np.array(VSB), vgs=axis(*VGS), vds=axis(*VDS), **arrays)
+             length=np.array(family.lengths), vsb=np.array(VSB), vgs=axis(*VGS), vds=axis(*VDS),
+             **arrays, **figures(arrays, family.width))
     return path
 
 

@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass
 
 from mazetta.gmid import lookup
+from mazetta.roots import solve
 
 # nfet_01v8 threshold mismatch of one device (continuous/models_global.spice and the
 # subcircuit's delvto line): sigma = A / sqrt(W L), times three size factors
@@ -100,38 +101,3 @@ def diode(mos, tables, corner, current, vsb=0.0):
     density = current / mos.width
     vgs = solve(lambda v: table.lookup("id_w", mos.length, v, v, vsb) - density, 0.1, 1.8, steps=36)
     return at(mos, tables, corner, vgs, vgs, vsb)
-
-
-def solve(function, low, high, steps=60, tolerance=1e-9):
-    """Root of a function that changes sign between low and high.
-
-    Regula falsi with the Illinois change keeps the bracket and needs far fewer table
-    lookups than halving; `steps` bounds the count.
-    """
-    at_low, at_high = function(low), function(high)
-    if at_low == 0:
-        return low
-    if at_high == 0:
-        return high
-    if (at_low > 0) == (at_high > 0):
-        raise ValueError(f"no root between {low:g} and {high:g} ({at_low:g}, {at_high:g})")
-    side = 0
-    middle = low
-    for _ in range(steps):
-        middle = (low * at_high - high * at_low) / (at_high - at_low)
-        value = function(middle)
-        if value == 0 or high - low < tolerance:
-            return middle
-        if (value > 0) == (at_low > 0):
-            low, at_low = middle, value
-            if side == 1:
-                at_high /= 2
-            side = 1
-        else:
-            high, at_high = middle, value
-            if side == -1:
-                at_low /= 2
-            side = -1
-        if abs(high - low) < tolerance:
-            break
-    return middle

@@ -9,6 +9,7 @@ from mazetta.gmid.lookup import OutsideGrid
 from .build import NARROW_FINGER, Choice, build, dac_parts
 from .design import Condition, Figures, area_um2, evaluate, trim
 from .resistor import Array, Unit
+from mazetta.roots import solve
 
 GAIN_MARGIN = 1.1
 SUPPLY_MARGIN_MA = 0.2
@@ -140,7 +141,7 @@ def summarise(design, results, selected, spec):
 def smallest_tail(choice, tables, spec, low=0.6, high=1.5, step=0.01):
     """The least tail current at tt, on a 10 uA grid, that keeps the gain check everywhere.
 
-    The gain is watched at its usual worst conditions and found by regula falsi on the
+    The gain is watched at its usual worst conditions and its crossing found on the
     logarithms; every condition is then checked, and any that fails joins the watch.
     """
     gain_check = next(check for check in checks(spec) if check.name == "gain")
@@ -159,36 +160,23 @@ def smallest_tail(choice, tables, spec, low=0.6, high=1.5, step=0.01):
         found = margins(tail, where)
         return None if None in found else min(found)
 
+    def passing(log_tail):
+        found = shortfall(math.exp(log_tail), watch)
+        return -1.0 if found is None else found
+
     for _ in range(len(every)):
-        a, b = low, high
-        fa, fb = shortfall(a, watch), shortfall(b, watch)
-        if fb is None or fb < 0:
+        top = shortfall(high, watch)
+        if top is None or top < 0:
             return None
-        if fa is not None and fa >= 0:
-            tail = a
+        bottom = shortfall(low, watch)
+        if bottom is not None and bottom >= 0:
+            tail = low
         else:
-            if fa is None:
-                fa = -1.0
-            side = 0
-            tail = b
-            for _ in range(30):
-                c = math.exp((math.log(a) * fb - math.log(b) * fa) / (fb - fa))
-                fc = shortfall(c, watch)
-                if fc is None:
-                    fc = -1.0
-                if fc >= 0:
-                    b, fb, tail = c, fc, c
-                    if side == 1:
-                        fa /= 2
-                    side = 1
-                else:
-                    a, fa = c, fc
-                    if side == -1:
-                        fb /= 2
-                    side = -1
-                if b - a < step / 2:
-                    break
-        tail = round(math.ceil(tail / step - 1e-9) * step, 4)
+            root = math.exp(solve(passing, math.log(low), math.log(high), steps=30, tolerance=step / high / 2))
+            tail = math.ceil(root / step - 1e-9) * step
+            while passing(math.log(tail)) < 0:
+                tail += step
+        tail = round(tail, 4)
         failing = [condition for condition, margin in zip(every, margins(tail, every))
                    if margin is None or margin < 0]
         if not failing:
