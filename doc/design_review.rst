@@ -51,7 +51,7 @@ from that run, as reported in Sizing of the correlator.
        in the sizing code, and rerun the resistor-dependent benches with the libs.tech/ngspice
        models at -40 and 125 C.
      - The sizing estimates the gain at all nine corners and again at the eight others with the
-       coefficient applied. Its worst is 2.21 V/V at ff_hot_rclow+tc after the estimated losses,
+       coefficient applied. Its worst is 2.22 V/V at ff_hot_rclow+tc after the estimated losses,
        with the tail set to the least current that keeps 2.2 V/V everywhere (make sizing). The
        extracted large_signal run at ss_hot_rclow and the temperature study are planned with the
        block. S1 below sharpens this case.
@@ -62,7 +62,7 @@ from that run, as reported in Sizing of the correlator.
      - The offset budget (total sigma at most a quarter of the smallest trim range) is a sizing
        constraint: loads of 8 units or more and quads near 48 um by 0.3 um.
      - The sizing holds the untrimmed offset sigma within a quarter of the smallest trim range in
-       3 sigma at every condition; the largest ratio is 0.106 (make sizing). That offset is the
+       3 sigma at every condition; the largest ratio is 0.105 (make sizing). That offset is the
        switched-state mean, where the quads' mismatch mostly does not reach the output, so 16-unit
        loads and 32 um by 0.15 um quads suffice. With the LO at rest the quads alone would give 13 to
        25 mV, which no quad that keeps the bandwidth brings within the budget. ``make mc`` and the
@@ -108,7 +108,7 @@ from that run, as reported in Sizing of the correlator.
        every corner but tt again with that coefficient (the +tc conditions). Its DAC reference is
        fed by a resistor of the loads' unit and half the tail tracks 1/Rload, and every sizing
        check holds at all seventeen conditions (make sizing). With the combined card's
-       -2.47e-3/K the gain estimate would fall to 2.01 V/V at ss_hot_rclow. The temperature study
+       -2.47e-3/K the gain estimate would fall to 2.02 V/V at ss_hot_rclow. The temperature study
        that gates the extracted block is not built yet; listed as unbuilt:case:resistor_tempco.
    * - S2
      - Offset trimmed with the LO at rest is wrong once the template switches, because the quads'

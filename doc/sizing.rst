@@ -77,9 +77,9 @@ Chosen sizes
    * - tail_reference
      - tail mirror diode, fed by IBIAS and the tracking resistor
      - nfet_01v8
-     - 5
+     - 3.55
      - 0.5
-     - 2
+     - 3
    * - dac_unit
      - one DAC unit sink; bit k has 2^k of them
      - nfet_01v8
@@ -154,9 +154,9 @@ Chosen sizes
    * - tail_resistor
      - tracking resistor into the tail diode
      - 0.69
-     - 8.06
+     - 7.15
      - 2 x 1
-     - 5.085e+04
+     - 4.51e+04
    * - dac_resistor
      - DAC reference resistor, the loads' unit
      - 1.41
@@ -341,182 +341,182 @@ with the smallest estimated area. A share of 1 would leave IBIAS without a use.
      - 
    * - 0
      - 10
-     - 1.27
-     - 2.21 (ff_hot_rclow+tc)
-     - 1.37 (ff_hot_rclow+tc)
+     - 1.3
+     - 2.22 (ff_hot_rclow+tc)
+     - 1.36 (ff_hot_rclow+tc)
      - 1.14
-     - 10978
+     - 11027
      - supply
      - 
    * - 0
      - 12
-     - 1.09
-     - 2.25 (ff_hot_rclow+tc)
-     - 1.2 (ff_hot_rclow+tc)
+     - 1.11
+     - 2.2 (ff_hot_rclow+tc)
+     - 1.16 (ff_hot_rclow+tc)
      - 1.15
-     - 11569
+     - 11588
      - none
      - 
    * - 0
      - 14
-     - 0.96
-     - 2.2 (ff_hot_rclow+tc)
+     - 1
+     - 2.23 (ff_hot_rclow+tc)
      - 1.05 (ff_hot_rclow+tc)
      - 1.15
-     - 12540
+     - 12712
      - none
      - 
    * - 0
      - 16
-     - 0.86
-     - 2.23 (ff_hot_rclow+tc)
-     - 0.965 (ff_hot_rclow+tc)
+     - 0.9
+     - 2.22 (ff_hot_rclow+tc)
+     - 0.953 (ff_hot_rclow+tc)
      - 1.15
-     - 14565
+     - 14815
      - none
      - 
    * - 0.25
      - 10
-     - 1.23
-     - 2.2 (ss_hot_rclow+tc)
-     - 1.4 (ff_hot_rclow+tc)
-     - 1.14
-     - 12425
+     - 1.2
+     - 2.21 (ss_hot_rclow+tc)
+     - 1.5 (ff_hot_rclow+tc)
+     - 1.15
+     - 10960
      - supply
      - 
    * - 0.25
      - 12
-     - 1.05
-     - 2.21 (ff_hot_rclow+tc)
-     - 1.19 (ff_hot_rclow+tc)
+     - 0.98
+     - 2.2 (ff_hot_rclow+tc)
+     - 1.24 (ff_hot_rclow+tc)
      - 1.15
-     - 14935
+     - 11370
      - none
      - 
    * - 0.25
      - 14
-     - 0.92
+     - 0.86
      - 2.21 (ff_hot_rclow+tc)
-     - 1.06 (ff_hot_rclow+tc)
+     - 1.09 (ff_hot_rclow+tc)
      - 1.15
-     - 13983
+     - 12297
      - none
      - 
    * - 0.25
      - 16
-     - 0.83
+     - 0.77
      - 2.21 (ff_hot_rclow+tc)
-     - 0.956 (ff_hot_rclow+tc)
+     - 0.985 (ff_hot_rclow+tc)
      - 1.15
-     - 17024
+     - 14039
      - none
      - 
    * - 0.5
      - 10
      - 1.17
-     - 2.21 (ss_hot_rclow+tc)
-     - 1.56 (ff_hot_rclow+tc)
+     - 2.22 (ss_hot_rclow+tc)
+     - 1.57 (ff_hot_rclow+tc)
      - 1.15
-     - 10853
+     - 10846
      - supply
      - 
    * - 0.5
      - 12
-     - 0.95
-     - 2.22 (ff_hot_rclow+tc)
-     - 1.29 (ff_hot_rclow+tc)
+     - 0.94
+     - 2.2 (ff_hot_rclow+tc)
+     - 1.28 (ff_hot_rclow+tc)
      - 1.16
-     - 11209
+     - 11171
      - none
      - chosen
    * - 0.5
      - 14
-     - 0.83
-     - 2.23 (ff_hot_rclow+tc)
+     - 0.82
+     - 2.22 (ff_hot_rclow+tc)
      - 1.13 (ff_hot_rclow+tc)
      - 1.16
-     - 12064
+     - 12031
      - none
      - 
    * - 0.5
      - 16
      - 0.73
-     - 2.21 (ff_hot_rclow+tc)
-     - 1.01 (ff_hot_rclow+tc)
+     - 2.22 (ff_hot_rclow+tc)
+     - 1.02 (ff_hot_rclow+tc)
      - 1.15
-     - 13695
+     - 13689
      - none
      - 
    * - 0.75
      - 10
      - 1.15
      - 2.22 (ss_hot_rclow+tc)
-     - 1.68 (ff_hot_rclow+tc)
+     - 1.69 (ff_hot_rclow+tc)
      - 1.15
-     - 10782
+     - 10783
      - supply
      - 
    * - 0.75
      - 12
      - 0.91
-     - 2.21 (ff_hot_rclow+tc)
-     - 1.36 (ff_hot_rclow+tc)
+     - 2.22 (ff_hot_rclow+tc)
+     - 1.38 (ff_hot_rclow+tc)
      - 1.16
-     - 11076
+     - 11077
      - supply
      - 
    * - 0.75
      - 14
-     - 0.79
-     - 2.23 (ff_hot_rclow+tc)
+     - 0.78
+     - 2.2 (ff_hot_rclow+tc)
      - 1.2 (ff_hot_rclow+tc)
      - 1.16
-     - 11898
+     - 11836
      - none
      - 
    * - 0.75
      - 16
      - 0.7
      - 2.23 (ff_hot_rclow+tc)
-     - 1.08 (ff_hot_rclow+tc)
+     - 1.09 (ff_hot_rclow+tc)
      - 1.15
-     - 13491
+     - 13493
      - none
      - 
    * - 1
      - 10
      - 1.08
-     - 2.21 (ss_hot_rclow+tc)
-     - 1.98 (ff_hot_rclow+tc)
+     - 2.22 (ss_hot_rclow+tc)
+     - 2.02 (ff_hot_rclow+tc)
      - 1.14
-     - 10616
+     - 10612
      - RF pair headroom, supply, tail headroom
      - 
    * - 1
      - 12
-     - 0.81
+     - 0.8
      - 2.22 (ss_hot_rclow+tc)
      - 1.53 (ff_hot_rclow+tc)
-     - 1.16
-     - 10759
+     - 1.15
+     - 10727
      - supply, tail headroom
      - 
    * - 1
      - 14
-     - 0.66
-     - 2.23 (ff_hot_rclow+tc)
-     - 1.28 (ff_hot_rclow+tc)
+     - 0.65
+     - 2.22 (ff_hot_rclow+tc)
+     - 1.27 (ff_hot_rclow+tc)
      - 1.16
-     - 11350
+     - 11254
      - tail headroom
      - 
    * - 1
      - 16
      - 0.6
-     - 2.33 (ff_hot_rclow+tc)
-     - 1.17 (ff_hot_rclow+tc)
+     - 2.36 (ff_hot_rclow+tc)
+     - 1.19 (ff_hot_rclow+tc)
      - 1.16
-     - 12793
+     - 12799
      - tail headroom
      - 
 
@@ -546,110 +546,110 @@ largest at the three correlation corners, with the gate resistor matched at tt f
      - 
    * - 16
      - 0.15
-     - 2.06
+     - 2.04
      - 1.36
-     - 1.19
-     - 34
-     - 2.54
+     - 1.27
+     - 33.7
+     - 2.49
      - gain
      - 
    * - 16
      - 0.18
-     - 1.99
+     - 1.98
      - 1.36
-     - 1.63
-     - 27.1
-     - 2.23
+     - 1.62
+     - 26.8
+     - 2.21
      - gain
      - 
    * - 16
      - 0.25
-     - 1.8
+     - 1.79
      - 1.32
-     - 2.44
-     - 18.8
-     - 2.32
+     - 2.45
+     - 18.6
+     - 2.3
      - gain
      - 
    * - 24
      - 0.15
-     - 2.18
+     - 2.16
      - 1.24
-     - 1.54
-     - 28.7
-     - 1.32
+     - 1.57
+     - 28.4
+     - 1.29
      - gain
      - 
    * - 24
      - 0.18
-     - 2.15
+     - 2.14
      - 1.25
-     - 1.99
-     - 23
-     - 1.12
+     - 2.01
+     - 22.7
+     - 1.11
      - gain
      - 
    * - 24
      - 0.25
-     - 2.09
+     - 2.07
      - 1.2
-     - 2.95
-     - 16.6
-     - 1.04
+     - 2.99
+     - 16.4
+     - 1.01
      - gain
      - 
    * - 32
      - 0.15
-     - 2.23
+     - 2.22
      - 1.15
-     - 1.91
-     - 25.5
-     - 0.889
+     - 1.96
+     - 25.2
+     - 0.873
      - none
      - chosen
    * - 32
      - 0.18
-     - 2.22
+     - 2.2
      - 1.16
-     - 2.3
-     - 20.5
-     - 0.742
+     - 2.35
+     - 20.3
+     - 0.74
      - none
      - 
    * - 32
      - 0.25
-     - 2.18
+     - 2.17
      - 1.1
-     - 3.49
-     - 15.2
-     - 0.64
+     - 3.55
+     - 15
+     - 0.626
      - bandwidth, gain
      - 
    * - 48
      - 0.15
-     - 2.29
-     - 0.99
-     - 2.74
-     - 21.7
-     - 0.553
+     - 2.27
+     - 0.991
+     - 2.63
+     - 21.4
+     - 0.543
      - bandwidth
      - 
    * - 48
      - 0.18
-     - 2.28
+     - 2.26
      - 1
-     - 3.07
-     - 17.5
-     - 0.451
+     - 3.17
+     - 17.3
+     - 0.444
      - bandwidth
      - 
    * - 48
      - 0.25
-     - 2.26
+     - 2.25
      - 0.941
-     - 4.59
-     - 13.3
-     - 0.357
+     - 4.71
+     - 13.1
+     - 0.356
      - bandwidth
      - 
 
@@ -659,8 +659,8 @@ Path delay
 The RF current reaches the quads through their common source node, and the RF source's 50 ohm
 charges the RF gates, while the LO drives the quad gates directly. A series res_xhigh_po resistor on
 each quad gate delays the LO by the same amount at tt. It comes out at 346 ohm against 37.5 fF of
-gate, for 13.0 ps. The skew that remains (RF delay less LO delay) is 0.00 ps at tt, +1.93 ps at
-ss_hot_rchigh, -1.18 ps at ff_cold_rclow, against the 5 ps budget. The LO is taken as driven from a
+gate, for 13.0 ps. The skew that remains (RF delay less LO delay) is 0.00 ps at tt, +1.96 ps at
+ss_hot_rchigh, -1.20 ps at ff_cold_rclow, against the 5 ps budget. The LO is taken as driven from a
 low impedance, as the template driver will be.
 
 Trim DAC
@@ -717,101 +717,101 @@ trim range in 3 sigma, 34.7 mV, so within 8.67 mV. All figures are one sigma in 
      - 2.9
      - 18.1
    * - ss_cold_rclow
-     - 2.39
-     - 0.079
-     - 0.859
-     - 2.54
+     - 2.4
+     - 0.0795
+     - 0.861
+     - 2.55
      - 17.8
    * - ss_cold_rclow+tc
      - 2.49
-     - 0.0783
-     - 0.903
+     - 0.0785
+     - 0.904
      - 2.65
      - 18.8
    * - ss_cold_rchigh
-     - 2.77
-     - 0.0788
+     - 2.76
+     - 0.0779
      - 1.03
-     - 2.96
-     - 21.5
+     - 2.95
+     - 21.4
    * - ss_cold_rchigh+tc
-     - 2.93
-     - 0.0795
-     - 1.11
-     - 3.14
-     - 23
+     - 2.91
+     - 0.0781
+     - 1.1
+     - 3.12
+     - 22.9
    * - ss_hot_rclow
-     - 2.49
-     - 0.802
-     - 0.73
-     - 2.72
+     - 2.5
+     - 0.808
+     - 0.734
+     - 2.73
      - 13.9
    * - ss_hot_rclow+tc
-     - 2.38
-     - 0.791
-     - 0.701
-     - 2.6
-     - 13
+     - 2.39
+     - 0.8
+     - 0.706
+     - 2.62
+     - 13.1
    * - ss_hot_rchigh
-     - 2.89
-     - 0.853
-     - 0.855
-     - 3.13
+     - 2.88
+     - 0.849
+     - 0.852
+     - 3.12
      - 16.6
    * - ss_hot_rchigh+tc
      - 2.69
-     - 0.828
-     - 0.794
+     - 0.829
+     - 0.795
      - 2.93
      - 15.3
    * - ff_cold_rclow
-     - 2.44
-     - 0.048
-     - 1.64
-     - 2.94
-     - 20.1
+     - 2.45
+     - 0.0484
+     - 1.65
+     - 2.95
+     - 20.2
    * - ff_cold_rclow+tc
      - 2.54
-     - 0.0484
-     - 1.73
+     - 0.0485
+     - 1.74
      - 3.08
      - 21.2
    * - ff_cold_rchigh
-     - 2.82
-     - 0.0505
+     - 2.81
+     - 0.0501
      - 1.98
-     - 3.45
-     - 24
+     - 3.44
+     - 23.9
    * - ff_cold_rchigh+tc
-     - 2.98
-     - 0.052
-     - 2.12
-     - 3.66
-     - 25.5
+     - 2.96
+     - 0.0512
+     - 2.11
+     - 3.64
+     - 25.4
    * - ff_hot_rclow
-     - 2.55
+     - 2.57
      - 0.857
-     - 1.27
-     - 2.98
+     - 1.28
+     - 2.99
      - 14.2
    * - ff_hot_rclow+tc
-     - 2.44
-     - 0.831
+     - 2.46
+     - 0.842
      - 1.2
-     - 2.84
+     - 2.86
      - 13.4
    * - ff_hot_rchigh
-     - 2.95
-     - 0.876
-     - 1.55
+     - 2.94
+     - 0.873
+     - 1.54
      - 3.44
      - 16.8
    * - ff_hot_rchigh+tc
-     - 2.75
-     - 0.841
+     - 2.76
+     - 0.843
      - 1.41
      - 3.21
-     - 15.5
+     - 15.6
 
 Estimated figures
 -----------------
@@ -843,18 +843,18 @@ Estimated figures
      - 8.06
    * - ss_cold_rclow
      - 851.6
-     - 0.988
-     - 1.11
-     - 3.09
+     - 0.991
+     - 1.12
+     - 3.1
      - 1.78
      - +0.8
      - 1.14
      - 35.5
-     - 316
-     - 7.68
+     - 315
+     - 7.67
    * - ss_cold_rclow+tc
      - 931.6
-     - 0.942
+     - 0.943
      - 1.06
      - 3.3
      - 1.63
@@ -865,141 +865,141 @@ Estimated figures
      - 7.73
    * - ss_cold_rchigh
      - 1150
-     - 0.852
-     - 0.949
-     - 3.84
+     - 0.848
+     - 0.947
+     - 3.83
      - 1.28
      - -2.0
      - 1.18
      - 36.5
-     - 209
-     - 7.87
+     - 211
+     - 7.88
    * - ss_cold_rchigh+tc
      - 1280
-     - 0.812
-     - 0.901
-     - 4.14
+     - 0.805
+     - 0.897
+     - 4.12
      - 1.15
      - -3.1
      - 1.19
      - 36.8
-     - 230
-     - 7.94
+     - 233
+     - 7.96
    * - ss_hot_rclow
      - 847.3
-     - 1.03
-     - 1.16
+     - 1.04
+     - 1.17
      - 2.4
      - 1.76
      - +4.2
      - 1.19
      - 36.8
-     - 370
-     - 8.57
+     - 388
+     - 8.56
    * - ss_hot_rclow+tc
      - 760.9
      - 1.1
-     - 1.23
+     - 1.25
      - 2.22
      - 1.96
-     - +4.7
+     - +4.6
      - 1.17
      - 36.2
-     - 401
-     - 8.51
+     - 398
+     - 8.5
    * - ss_hot_rchigh
      - 1145
-     - 0.892
+     - 0.889
      - 0.993
-     - 2.98
+     - 2.97
      - 1.27
-     - +1.9
+     - +2.0
      - 1.23
      - 38.1
-     - 343
-     - 8.77
+     - 344
+     - 8.78
    * - ss_hot_rchigh+tc
      - 994.4
-     - 0.955
+     - 0.956
      - 1.07
      - 2.69
      - 1.46
      - +3.0
      - 1.21
      - 37.5
-     - 312
-     - 8.68
+     - 311
+     - 8.67
    * - ff_cold_rclow
      - 851.6
      - 1.01
-     - 1.13
-     - 3.17
+     - 1.14
+     - 3.18
      - 1.86
      - -1.2
      - 1.2
      - 37.2
-     - 217
-     - 7.44
+     - 215
+     - 7.43
    * - ff_cold_rclow+tc
      - 931.6
-     - 0.96
+     - 0.961
      - 1.08
      - 3.36
      - 1.7
      - -1.8
      - 1.21
      - 37.5
-     - 237
+     - 236
      - 7.51
    * - ff_cold_rchigh
      - 1150
-     - 0.867
-     - 0.968
-     - 3.88
+     - 0.863
+     - 0.967
+     - 3.87
      - 1.33
      - -4.0
      - 1.23
      - 38.2
-     - 268
-     - 7.67
+     - 269
+     - 7.68
    * - ff_cold_rchigh+tc
      - 1280
-     - 0.825
-     - 0.918
-     - 4.18
+     - 0.819
+     - 0.914
+     - 4.16
      - 1.19
      - -5.1
      - 1.24
      - 38.5
-     - 280
-     - 7.75
+     - 281
+     - 7.77
    * - ff_hot_rclow
      - 847.3
      - 1.06
-     - 1.19
-     - 2.37
+     - 1.2
+     - 2.38
      - 1.84
      - +2.6
      - 1.24
      - 38.5
-     - 381
-     - 8.45
+     - 380
+     - 8.43
    * - ff_hot_rclow+tc
      - 760.9
-     - 1.12
-     - 1.27
-     - 2.21
+     - 1.13
+     - 1.28
+     - 2.22
      - 2.05
-     - +3.1
+     - +3.0
      - 1.23
      - 38
-     - 359
-     - 8.36
+     - 356
+     - 8.33
    * - ff_hot_rchigh
      - 1145
-     - 0.91
+     - 0.909
      - 1.02
-     - 2.9
+     - 2.89
      - 1.32
      - +0.3
      - 1.29
@@ -1008,15 +1008,15 @@ Estimated figures
      - 8.7
    * - ff_hot_rchigh+tc
      - 994.4
-     - 0.976
-     - 1.09
+     - 0.978
+     - 1.1
      - 2.64
      - 1.52
      - +1.3
      - 1.27
      - 39.3
-     - 285
-     - 8.58
+     - 284
+     - 8.57
 
 The bias voltages, and the headroom that each device of the stack keeps above V* + 50 mV (the quad's
 with the output swing of a 100 mVpp input):
@@ -1046,11 +1046,11 @@ with the output swing of a 100 mVpp input):
      - 1.17
      - 1.37
      - 0.24
-     - 0.57
+     - 0.569
      - 1.36
-     - 0.059
+     - 0.058
      - 0.12
-     - 0.48
+     - 0.47
    * - ss_cold_rclow+tc
      - 1.17
      - 1.36
@@ -1066,25 +1066,25 @@ with the output swing of a 100 mVpp input):
      - 0.237
      - 0.569
      - 1.29
-     - 0.062
+     - 0.063
      - 0.13
-     - 0.38
+     - 0.39
    * - ss_cold_rchigh+tc
      - 1.15
      - 1.35
      - 0.236
-     - 0.568
-     - 1.26
-     - 0.063
+     - 0.569
+     - 1.27
+     - 0.064
      - 0.14
-     - 0.34
+     - 0.35
    * - ss_hot_rclow
      - 1.13
      - 1.33
      - 0.254
-     - 0.589
+     - 0.588
      - 1.34
-     - 0.018
+     - 0.017
      - 0.081
      - 0.42
    * - ss_hot_rclow+tc
@@ -1093,9 +1093,9 @@ with the output swing of a 100 mVpp input):
      - 0.255
      - 0.588
      - 1.36
-     - 0.014
-     - 0.074
-     - 0.45
+     - 0.013
+     - 0.073
+     - 0.44
    * - ss_hot_rchigh
      - 1.11
      - 1.32
@@ -1111,7 +1111,7 @@ with the output swing of a 100 mVpp input):
      - 0.252
      - 0.589
      - 1.31
-     - 0.021
+     - 0.02
      - 0.09
      - 0.38
    * - ff_cold_rclow
@@ -1129,7 +1129,7 @@ with the output swing of a 100 mVpp input):
      - 0.259
      - 0.627
      - 1.33
-     - 0.083
+     - 0.082
      - 0.17
      - 0.39
    * - ff_cold_rchigh
@@ -1145,9 +1145,9 @@ with the output swing of a 100 mVpp input):
      - 1.09
      - 1.31
      - 0.256
-     - 0.623
-     - 1.25
-     - 0.085
+     - 0.624
+     - 1.26
+     - 0.086
      - 0.18
      - 0.29
    * - ff_hot_rclow
@@ -1156,16 +1156,16 @@ with the output swing of a 100 mVpp input):
      - 0.272
      - 0.643
      - 1.33
-     - 0.039
+     - 0.038
      - 0.12
      - 0.36
    * - ff_hot_rclow+tc
      - 1.08
      - 1.3
-     - 0.273
-     - 0.643
+     - 0.272
+     - 0.642
      - 1.35
-     - 0.036
+     - 0.035
      - 0.11
      - 0.38
    * - ff_hot_rchigh
@@ -1202,45 +1202,45 @@ Worst cases
    * - gain
      - conversion_gain
      - min 2.2
-     - 2.209
+     - 2.219
      - ff_hot_rclow+tc
-     - +0.4 %
+     - +0.9 %
    * - supply
      - idd_ma
      - max 1.3
-     - 1.269
+     - 1.282
      - ff_hot_rclow+tc
-     - +2.4 %
+     - +1.4 %
    * - bandwidth
      - rf_bw_ghz
      - min 1.1
      - 1.146
      - ss_cold_rchigh+tc
-     - +4.1 %
+     - +4.2 %
    * - tail headroom
      - headroom_tail_v
      - min 0
-     - 0.01433
+     - 0.013
      - ss_hot_rclow+tc
-     - +0.014 V
+     - +0.013 V
    * - RF pair headroom
      - headroom_rf_v
      - min 0
-     - 0.07379
+     - 0.07306
      - ss_hot_rclow+tc
-     - +0.074 V
+     - +0.073 V
    * - quad headroom
      - headroom_quad_v
      - min 0
-     - 0.3871
+     - 0.3881
      - ff_hot_rchigh
-     - +0.387 V
+     - +0.388 V
    * - skew
      - path_skew_abs_ps
      - max 5
-     - 1.934
+     - 1.963
      - ss_hot_rchigh
-     - +61.3 %
+     - +60.7 %
    * - step in 3 sigma
      - trim_step_max_3s_mv
      - max 2
@@ -1268,15 +1268,15 @@ Worst cases
    * - offset budget
      - offset_budget_ratio
      - max 0.25
-     - 0.1056
+     - 0.1049
      - ff_cold_rchigh+tc
-     - +57.8 %
+     - +58.0 %
    * - linear range
      - p1db_mvpp
      - min 110
-     - 209.5
+     - 211.4
      - ss_cold_rchigh
-     - +90.4 %
+     - +92.2 %
 
 The sizing limits are the specification's with margin: 10 percent on the gain, the bandwidth and the
 linear range, 0.2 mA on the supply current, and the trim rows in 3 sigma. The skew budget applies at
@@ -1290,14 +1290,14 @@ The combined set's card multiplies the whole sheet resistance where the libs.tec
 its deviation, which gives -2.47e-3/K. We take that for a slip in the model text and design to the
 libs.tech/ngspice coefficient. With -2.47e-3/K the estimates would read:
 
-- ss_hot_rclow+slip: gain 2.01 V/V, supply 1.34 mA, bandwidth 2.23 GHz
-- ss_cold_rchigh+slip: gain 4.29 V/V, supply 0.882 mA, bandwidth 1.09 GHz
-- ff_hot_rclow+slip: gain 2.03 V/V, supply 1.37 mA, bandwidth 2.33 GHz
+- ss_hot_rclow+slip: gain 2.02 V/V, supply 1.35 mA, bandwidth 2.23 GHz
+- ss_cold_rchigh+slip: gain 4.26 V/V, supply 0.876 mA, bandwidth 1.09 GHz
+- ff_hot_rclow+slip: gain 2.04 V/V, supply 1.39 mA, bandwidth 2.33 GHz
 
 Area
 ----
 
-The estimated area is 11240 um2, against the stretch row's 10000 um2. It counts the drawn devices
+The estimated area is 11233 um2, against the stretch row's 10000 um2. It counts the drawn devices
 with their dummies, resistor units with their heads and spacing, capacitors with spacing, rings at
 60 percent of the devices they enclose, and 30 percent for routing.
 
@@ -1311,7 +1311,7 @@ with their dummies, resistor units with their heads and spacing, capacitors with
    * - quads
      - 103
    * - tail and reference
-     - 340
+     - 339
    * - DAC sinks
      - 1701
    * - DAC switches and drivers
@@ -1321,7 +1321,7 @@ with their dummies, resistor units with their heads and spacing, capacitors with
    * - loads
      - 1282
    * - bias resistors
-     - 743
+     - 739
    * - gate, integrator and RF bias resistors
      - 307
    * - integrator capacitors
@@ -1329,9 +1329,9 @@ with their dummies, resistor units with their heads and spacing, capacitors with
    * - coupling capacitors
      - 2003
    * - guard rings
-     - 1382
+     - 1381
    * - routing
-     - 2594
+     - 2592
 
 What the sizing could not reach
 -------------------------------

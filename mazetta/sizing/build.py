@@ -1,7 +1,7 @@
 """The correlator's every size, derived from a few choices by the rules below."""
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from . import devices
 from .design import Condition, Design, evaluate
@@ -34,7 +34,7 @@ class Choice:
     quad_length: float
     dac_step_mv: float
     dac_length: float
-    tail_node: float = 0.22
+    tail_node: float = 0.25
     quad_source: float = 0.6
 
 
@@ -57,20 +57,23 @@ def fit(target, unit, max_series=64, max_parallel=16, tolerance=0.01):
     return array
 
 
+def unit_length(width, ohms):
+    """Length in um of one unit of a width that makes a resistance at 27 C on the nominal sheet."""
+    probe = Unit(width, 1.0)
+    per_um = 2000.0 / (probe.weff - 0.0672 * max(0.69 - width, 0.0))
+    return (ohms - 2 * probe.head(temp=27)) / per_um + 0.0592
+
+
 def bias_array(target, width=BIAS_WIDTH, longest=BIAS_LONGEST):
     """Units in series of one width, each cut to the length that makes the total."""
-    probe = Unit(width, 1.0)
-    head = probe.head(temp=27)
-    per_um = 2000.0 / (probe.weff - 0.0672 * max(0.69 - width, 0.0))
-    series = max(1, math.ceil(target / (2 * head + per_um * (longest - 0.0592))))
-    length = (target / series - 2 * head) / per_um + 0.0592
-    return Array(Unit(width, round(max(length, 0.5), 2)), series, 1)
+    series = max(1, math.ceil(target / Unit(width, longest).ohms(temp=27)))
+    return Array(Unit(width, round(max(unit_length(width, target / series), 0.5), 2)), series, 1)
 
 
 def mim_side(farads):
     """Side of a square cap_mim_m3_1 of a capacitance at the nominal corner, on a 0.05 um grid."""
     side = math.sqrt(farads / MIM_DENSITY["nom"]) - MIM_DW["nom"]
-    return math.ceil(side / 0.05) * 0.05
+    return round(math.ceil(side / 0.05) * 0.05, 2)
 
 
 def _snap(value, step=0.05):
@@ -80,9 +83,7 @@ def _snap(value, step=0.05):
 def gate_array(ohms):
     """A short wide unit, or several in parallel, for the quad gate resistors."""
     for parallel in range(1, 9):
-        head = Unit(GATE_UNIT_WIDTH, 1.0).head(temp=27)
-        weff = GATE_UNIT_WIDTH - 0.056
-        length = (ohms * parallel - 2 * head) * weff / 2000.0 + 0.0592
+        length = unit_length(GATE_UNIT_WIDTH, ohms * parallel)
         if length >= 0.5:
             return Array(Unit(GATE_UNIT_WIDTH, round(length, 2)), 1, parallel)
     raise ValueError(f"no gate resistor of {ohms:.0f} ohm from {GATE_UNIT_WIDTH} um units")
@@ -122,8 +123,10 @@ def build(choice, tables, spec, iterations=3):
     fingers = 2 * math.ceil(width / TAIL_FINGER / 2)
     tail = Mos("tail", TAIL_FINGER, TAIL_LENGTH, fingers)
     reference_current = IBIAS / (1 - choice.share) if choice.share < 1 else 2.5 * IBIAS
-    reference = Mos("tail_reference", TAIL_FINGER, TAIL_LENGTH,
-                    max(1, round(fingers * reference_current / tail_current)))
+    # the diode's width sets the share, so its fingers are cut to the ratio rather than counted
+    width = tail.width * reference_current / tail_current
+    count = max(2, math.ceil(width / TAIL_FINGER))
+    reference = Mos("tail_reference", _snap(width / count), TAIL_LENGTH, count)
     gate = devices.solve(lambda v: at(tail, tables, corner, v, choice.tail_node).id - tail_current, 0.3, 1.5)
     tracking = at(reference, tables, corner, gate, gate).id - (IBIAS if choice.share < 1 else 0.0)
     tail_resistor = bias_array((vdd - gate) / tracking) if choice.share > 0 and tracking > 0 else None
@@ -182,7 +185,6 @@ def build(choice, tables, spec, iterations=3):
 
 
 def _with(design, **changes):
-    from dataclasses import replace
     return replace(design, **changes)
 
 

@@ -6,7 +6,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 
 from mazetta.gmid.lookup import OutsideGrid
-from .build import NARROW_FINGER, Choice, build, dac_parts
+from .build import NARROW_FINGER, Choice, build, dac_parts, unit_length
 from .design import Condition, Figures, area_um2, evaluate, trim
 from .resistor import Array, Unit
 from mazetta.roots import solve
@@ -191,10 +191,7 @@ def load_options(drop=LOAD_DROP, budget=LOAD_OFFSET_BUDGET_MV, target=1000.0):
     for width in LOAD_WIDTHS:
         for series in LOAD_SERIES:
             parallel = 4 * series
-            probe = Unit(width, 1.0)
-            unit_ohms = target * parallel / series
-            per_um = 2000.0 / probe.weff
-            length = round((unit_ohms - 2 * probe.head(temp=27)) / per_um + 0.0592, 2)
+            length = round(unit_length(width, target * parallel / series), 2)
             if length < 0.5:
                 continue
             array = Array(Unit(width, length), series, parallel)
@@ -263,7 +260,7 @@ def search(tables, spec, jobs=None):
     load = choose_load(options)
     record["loads"] = options
     base = Choice(load=load, tail_ma=1.0, share=0.5, gm_id_rf=12.0, quad_width=32.0, quad_length=0.18,
-                  dac_step_mv=1.3, dac_length=8.0, tail_node=0.25)
+                  dac_step_mv=1.3, dac_length=8.0)
 
     with _pool(jobs) as pool:
         # tail current for each share and gm/ID
