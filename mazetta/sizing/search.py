@@ -99,10 +99,6 @@ class Assessment:
     misses: list
     worst: dict
 
-    @property
-    def ok(self):
-        return not self.misses
-
 
 def assess(design, tables, spec, detail=False, only=None):
     """Figures at every condition (or those in `only`), each check's worst, and what misses."""
@@ -287,12 +283,11 @@ def search(tables, spec, jobs=None):
     record["dac"] = [(choice, dac_assessment(design, reference, choice, tables, spec))
                      for choice in (replace(base, dac_length=length, dac_step_mv=step)
                                     for length in DAC_LENGTHS for step in DAC_STEPS)]
-    trim_checks = ("step in 3 sigma", "monotonic in 3 sigma", "range in 3 sigma", "offset budget")
-
     def trim_score(item):
         choice, result = item
         missed = sum(miss[3] for miss in result.misses)
-        margins = [abs(result.worst[name][0] / result.worst[name][2].limit - 1) for name in trim_checks[:3]]
+        margins = [abs(result.worst[name][0] / result.worst[name][2].limit - 1)
+                   for name in ("step in 3 sigma", "monotonic in 3 sigma", "range in 3 sigma")]
         unit_area = choice.dac_length * NARROW_FINGER
         return (missed, unit_area, -round(min(margins), 2))
 
