@@ -6,7 +6,7 @@ from dataclasses import dataclass, replace
 from . import devices
 from .design import Condition, Design, evaluate
 from .devices import Mos, at, diode
-from .resistor import MIM_DENSITY, MIM_DW, Array, Unit
+from .resistor import MIM_DENSITY, MIM_DW, Array, Unit, unit_length
 
 IBIAS = 20e-6
 BIAS_WIDTH, BIAS_LONGEST = 0.69, 10.0
@@ -55,13 +55,6 @@ def fit(target, unit, max_series=64, max_parallel=16, tolerance=0.01):
     if error > ARRAY_ERROR:
         raise ValueError(f"no array of {unit} comes within {ARRAY_ERROR:.0%} of {target:.0f} ohm")
     return array
-
-
-def unit_length(width, ohms):
-    """Length in um of one unit of a width that makes a resistance at 27 C on the nominal sheet."""
-    probe = Unit(width, 1.0)
-    per_um = 2000.0 / (probe.weff - 0.0672 * max(0.69 - width, 0.0))
-    return (ohms - 2 * probe.head(temp=27)) / per_um + 0.0592
 
 
 def bias_array(target, width=BIAS_WIDTH, longest=BIAS_LONGEST):

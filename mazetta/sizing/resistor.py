@@ -26,10 +26,8 @@ POLY_CAP_FACTOR = {"nom": 1.0, "low": 0.81, "high": 1.19}
 # cap_mim_m3_1: area density and the edge shrink by cap corner
 MIM_DENSITY = {"nom": 2.0e-15, "low": 1.78e-15, "high": 2.23e-15}
 MIM_DW = {"nom": 0.15, "low": 0.055, "high": 0.245}
-MIM_MISMATCH = 4.7e-3
 
 WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
-TEMPCO_MODES = (None, "ngspice", "slip")
 
 
 def _narrow(width):
@@ -127,12 +125,16 @@ class Array:
             total += share * per_node * (node / self.series) ** 2
         return total
 
-    def capacitance(self, cap="nom"):
-        return self.units * self.unit.capacitance(cap)
-
     @property
     def area(self):
         return self.units * self.unit.area
+
+
+def unit_length(width, ohms):
+    """Length in um of one unit of a width that makes a resistance at 27 C on the nominal sheet."""
+    probe = Unit(width, 1.0)
+    per_um = SHEET["nom"] / (probe.weff - _narrow(width))
+    return (ohms - 2 * probe.head(temp=27)) / per_um + 0.0592
 
 
 def mim(width, length, cap="nom"):

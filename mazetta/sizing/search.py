@@ -6,9 +6,9 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 
 from mazetta.gmid.lookup import OutsideGrid
-from .build import NARROW_FINGER, Choice, build, dac_parts, unit_length
+from .build import NARROW_FINGER, Choice, build, dac_parts
 from .design import Condition, Figures, area_um2, evaluate, trim
-from .resistor import Array, Unit
+from .resistor import Array, Unit, unit_length
 from mazetta.roots import solve
 
 GAIN_MARGIN = 1.1

@@ -40,6 +40,11 @@ class Spec:
         raise KeyError(f"no corner {name}")
 
 
+def _passive(corner):
+    """signoff calls the typical passive corner typ; the model files call it nom."""
+    return "nom" if corner == "typ" else corner
+
+
 def load(path=LIMITS):
     try:
         data = tomllib.loads(Path(path).read_text())
@@ -51,8 +56,7 @@ def load(path=LIMITS):
     for entry in data.get("corner", []):
         try:
             corners.append(Corner(entry["name"], entry["process"], float(entry["temp"]),
-                                  {"typ": "nom"}.get(entry.get("res", "nom"), entry.get("res", "nom")),
-                                  {"typ": "nom"}.get(entry.get("cap", "nom"), entry.get("cap", "nom")),
+                                  _passive(entry.get("res", "nom")), _passive(entry.get("cap", "nom")),
                                   float(entry["vdd"])))
         except KeyError as error:
             raise ValueError(f"{path}: a corner lacks {error}") from None
