@@ -9,33 +9,10 @@ from . import pair
 DEFAULT_CELLS = Path(__file__).with_name("cells.toml")
 
 
-def _nm(cell, key, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise ValueError(f"cell {cell}: {key} must be a number in um, got {value!r}")
-    length = round(value * 1000)
-    if abs(length - value * 1000) > 1e-6 or length % 5:
-        raise ValueError(f"cell {cell}: {key} = {value} um is off the 5 nm grid")
-    return int(length)
-
-
-def _abba_pair(name, entry):
-    known = {"generator", "finger_width", "length", "fingers", "dummies"}
-    unknown = set(entry) - known
-    if unknown:
-        raise ValueError(f"cell {name}: unknown keys {', '.join(sorted(unknown))}")
-    for key in ("finger_width", "length", "fingers"):
-        if key not in entry:
-            raise ValueError(f"cell {name}: {key} is missing")
-    return pair.PairParams(
-        name=name,
-        width=_nm(name, "finger_width", entry["finger_width"]),
-        length=_nm(name, "length", entry["length"]),
-        fingers=entry["fingers"],
-        dummies=entry.get("dummies", 1),
-    )
-
-
-GENERATORS = {"abba_pair": (_abba_pair, pair.layout, pair.netlist)}
+# generator name -> module with parse(name, entry), layout(params) and netlist(params)
+GENERATORS = {
+    "abba_pair": pair,
+}
 
 
 def load(path=DEFAULT_CELLS):
@@ -59,7 +36,7 @@ def load(path=DEFAULT_CELLS):
         generator = entry.get("generator")
         if generator not in GENERATORS:
             raise ValueError(f"cell {name}: unknown generator {generator!r}")
-        result[name] = (generator, GENERATORS[generator][0](name, entry))
+        result[name] = (generator, GENERATORS[generator].parse(name, entry))
     return result
 
 
@@ -79,8 +56,8 @@ def build(out, path=DEFAULT_CELLS, only=None):
     for name, (generator, params) in cells.items():
         if only and name not in only:
             continue
-        _, layout, netlist = GENERATORS[generator]
-        write_gds(layout(params), out / "gds" / f"{name}.gds")
-        (out / "spice" / f"{name}.spice").write_text(netlist(params))
+        module = GENERATORS[generator]
+        write_gds(module.layout(params), out / "gds" / f"{name}.gds")
+        (out / "spice" / f"{name}.spice").write_text(module.netlist(params))
         written.append(name)
     return written

@@ -9,6 +9,8 @@ from laygo2.object.database import Design
 from laygo2.object.physical import Pin
 
 from mazetta.tech.sky130 import templates
+
+from . import entry as cell_entry
 from mazetta.tech.sky130.grids import placement, routing_li1_met1, routing_met1_met2
 from mazetta.tech.sky130.library import LIBRARY, LIBNAME
 
@@ -45,6 +47,18 @@ class Finger:
     drain: str
     gate: str
     source: str
+
+
+def parse(name, entry):
+    """PairParams from a [cell.NAME] table of the cell list."""
+    cell_entry.keys(name, entry, ("finger_width", "length", "fingers"), ("dummies",))
+    return PairParams(
+        name=name,
+        width=cell_entry.nm(name, "finger_width", entry["finger_width"]),
+        length=cell_entry.nm(name, "length", entry["length"]),
+        fingers=entry["fingers"],
+        dummies=entry.get("dummies", 1),
+    )
 
 
 def unit_sequence(params):
