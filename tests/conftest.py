@@ -58,3 +58,28 @@ def ngspice(tmp_path):
         return values
 
     return run
+
+
+SIGNOFF = ROOT / "build" / "signoff"
+
+
+@pytest.fixture
+def bench_log():
+    """What a bench printed as name = value in the last signoff run of a configuration, at one corner."""
+    import re
+
+    def read(config, bench, corner):
+        path = SIGNOFF / config / "spec" / bench / corner / "run.log"
+        if not path.is_file():
+            pytest.fail(f"no log at {path}; run signoff run signoff/{config}.toml first")
+        values = {}
+        for line in path.read_text().splitlines():
+            match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+            if match:
+                try:
+                    values[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    pytest.fail(f"{path}: {line!r} does not print a number")
+        return values
+
+    return read

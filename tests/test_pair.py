@@ -2,8 +2,7 @@ import klayout.db as kdb
 import pytest
 
 from mazetta.primitives import cells, pair
-from mazetta.tech.sky130 import templates
-from mazetta.tech.sky130.export import flatten, write_gds
+from mazetta.tech.sky130.export import flatten
 
 
 def params(fingers=8, width=3250, length=150, dummies=1, name="pair_t"):
@@ -106,8 +105,12 @@ def test_missing_cell_list_fails(tmp_path):
 
 
 def test_project_cell_list_reads():
+    import tomllib
+    from conftest import ROOT
+
     loaded = cells.load()
-    assert set(loaded) == {"pair_rf", "pair_quad"}
+    signed = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())["library"]["cells"]
+    assert sorted(loaded) == sorted(signed)
     assert loaded["pair_rf"][1] == pair.PairParams("pair_rf", 3250, 150, 8)
 
 

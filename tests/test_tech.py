@@ -56,7 +56,8 @@ def test_layers_are_in_the_kit_layer_properties(kit):
     for name, (layer, datatype) in layers.DRAWING.items():
         if name == "boundary":
             continue
-        assert (f"{name}.drawing", layer, datatype) in kit_layers, name
+        kit_name = layers.KIT_NAMES.get(name, f"{name}.drawing")
+        assert (kit_name, layer, datatype) in kit_layers, name
     for name, (layer, datatype) in layers.PIN.items():
         assert (f"{name}.pin", layer, datatype) in kit_layers, name
 

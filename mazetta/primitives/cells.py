@@ -4,7 +4,7 @@ import tomllib
 from pathlib import Path
 
 from mazetta import tech
-from . import pair
+from . import capacitors, inverter, mirror, pair, resistors, rings
 
 DEFAULT_CELLS = Path(__file__).with_name("cells.toml")
 
@@ -12,6 +12,11 @@ DEFAULT_CELLS = Path(__file__).with_name("cells.toml")
 # generator name -> module with parse(name, entry), layout(params) and netlist(params)
 GENERATORS = {
     "abba_pair": pair,
+    "res_array": resistors,
+    "mirror": mirror,
+    "inverter": inverter,
+    "cap_array": capacitors,
+    "ringed": rings,
 }
 
 
@@ -36,7 +41,9 @@ def load(path=DEFAULT_CELLS):
         generator = entry.get("generator")
         if generator not in GENERATORS:
             raise ValueError(f"cell {name}: unknown generator {generator!r}")
-        result[name] = (generator, GENERATORS[generator].parse(name, entry))
+        module = GENERATORS[generator]
+        parsed = module.parse(name, entry, dict(result)) if generator == "ringed" else module.parse(name, entry)
+        result[name] = (generator, parsed)
     return result
 
 

@@ -19,8 +19,14 @@ DRAWING = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "capm": (89, 44),
+    "urpm": (79, 20),
+    "polyres": (66, 13),
     "boundary": (235, 4),
 }
+
+# drawn layers whose name in the kit's layer properties is not NAME.drawing
+KIT_NAMES = {"urpm": "urpm", "polyres": "poly.res"}
 
 # pin shapes and text labels of the conducting layers
 PIN = {

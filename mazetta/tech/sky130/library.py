@@ -34,6 +34,9 @@ class TemplateLibrary:
     def mos(self, kind, fingers, width, length, gate="bottom"):
         return self.template(self.register(templates.mos(kind, fingers, width, length, gate)).name)
 
+    def xhigh_po(self, width, length):
+        return self.template(self.register(templates.xhigh_po(width, length)).name)
+
     def tap(self, kind, columns):
         return self.template(self.register(templates.tap(kind, columns)).name)
 

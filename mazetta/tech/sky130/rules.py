@@ -37,6 +37,12 @@ RULES = {
     "poly.5": ("magic", 0.055),           # poly to tap
     "poly.7": ("magic", 0.25),            # diffusion beyond the gate
     "poly.8": ("magic", 0.13),            # poly end cap beyond diffusion
+    "poly.9": ("magic", 0.48),            # poly resistor to diffusion and to other poly
+    # poly resistor implant and its contacts
+    "urpm.1a": ("klayout", 1.27),
+    "urpm.2": ("klayout", 0.84),
+    "licon.1b + 2 * li.5": ("magic", 0.35),   # resistor contact with its li1 enclosure, across
+    "licon.1c + li.5": ("magic", 2.16),       # resistor head beyond the body
     # local interconnect contact
     "licon.1": ("magic", 0.17),           # size
     "licon.2": ("klayout", 0.17),         # spacing
@@ -48,6 +54,7 @@ RULES = {
     "licon.8a": ("magic", 0.08),          # poly enclosure, one direction
     "licon.11": ("magic", 0.055),         # diffusion contact to gate
     "licon.14": ("magic", 0.19),          # poly contact to diffusion
+    "licon.9 + psdm.5a": ("magic", 0.235),  # poly contact to p-diffusion
     # local interconnect
     "li.1": ("klayout", 0.17),
     "li.3": ("klayout", 0.17),
@@ -71,6 +78,7 @@ RULES = {
     "m2.4": ("klayout", 0.055),
     "m2.5": ("klayout", 0.085),
     "m2.6": ("klayout", 0.0676),
+    "met2.3b": ("magic", 3.005),          # met2 wider than this needs more space to its neighbours
     # via2 and met3
     "via2.1a_a": ("klayout", 0.2),
     "via2.2": ("klayout", 0.2),
@@ -80,6 +88,20 @@ RULES = {
     "m3.2": ("klayout", 0.3),
     "m3.4": ("klayout", 0.065),           # met3 enclosure of via2
     "m3.6": ("klayout", 0.24),
+    # MIM capacitor (capm over a met3 bottom plate)
+    "capm.2a": ("klayout", 0.84),         # spacing
+    "capm.2b": ("klayout", 1.2),          # spacing of bottom plates, each capm grown by capm.3
+    "capm.3": ("klayout", 0.14),          # met3 enclosure of capm
+    "capm.4": ("klayout", 0.14),          # capm enclosure of via3
+    "capm.5": ("klayout", 0.14),          # capm to via3 outside it
+    "capm.8 - via2.4": ("magic", 0.1),    # capm to via2, Magic's via2 being the cut grown by via2.4
+    "capm.11": ("magic", 1.34),           # capm to unrelated met3; the KLayout deck's 0.5 is looser
+    # via3 and met4
+    "via3.1_a": ("klayout", 0.2),
+    "via3.2": ("klayout", 0.2),
+    "via3.5": ("klayout", 0.09),          # met3 enclosure on two adjacent edges
+    "m4.3": ("klayout", 0.065),           # met4 enclosure of via3
+    "m4.5ab": ("klayout", 0.4),           # spacing to met4 wider than 3 um
 }
 
 

@@ -66,26 +66,30 @@ def mos(kind, fingers, width, length, gate="bottom"):
     licon = nm("licon.1")
     half = licon // 2
 
+    # a gate contact keeps further from p-diffusion than from n-diffusion
+    gate_gap = half + (nm("licon.14") if kind == "n" else nm("licon.9 + psdm.5a"))
+    diff_y = max(DIFF_Y, GATE_ROW_Y + gate_gap)
+
     # diffusion and its implant
     end = half + nm("licon.5a")
-    diff_top = DIFF_Y + width
+    diff_top = diff_y + width
     total = fingers * pitch
-    drawing.add("diff", -end, DIFF_Y, total + end, diff_top)
+    drawing.add("diff", -end, diff_y, total + end, diff_top)
     implant = "nsdm" if kind == "n" else "psdm"
     grow = nm("nsd.5a") if kind == "n" else nm("psd.5a")
-    drawing.add(implant, -end - grow, DIFF_Y - grow, total + end + grow, diff_top + grow)
+    drawing.add(implant, -end - grow, diff_y - grow, total + end + grow, diff_top + grow)
     if kind == "p":
         well = nm("diff/tap.8")
-        drawing.add("nwell", -end - well, DIFF_Y - well, total + end + well, diff_top + well)
+        drawing.add("nwell", -end - well, diff_y - well, total + end + well, diff_top + well)
 
     # gate rows sit on the row grid
-    top_row = ROW * math.ceil((diff_top + 300) / ROW)
+    top_row = ROW * math.ceil((diff_top + max(300, gate_gap)) / ROW)
     height = top_row + ROW
     drawing.size = (total, height)
 
     # diffusion contacts, li1 and met1 stripes
     li_end = nm("li.5")
-    cut_lo = DIFF_Y + li_end
+    cut_lo = diff_y + li_end
     cut_hi = diff_top - li_end
     cuts = cut_centres(cut_lo, cut_hi, licon, nm("licon.2"))
     mcon = nm("ct.1_a")
@@ -115,7 +119,7 @@ def mos(kind, fingers, width, length, gate="bottom"):
         if gate == "bottom":
             drawing.add("poly", x - length // 2, gate_y - bar_half, x + length // 2, diff_top + cap)
         else:
-            drawing.add("poly", x - length // 2, DIFF_Y - cap, x + length // 2, gate_y + bar_half)
+            drawing.add("poly", x - length // 2, diff_y - cap, x + length // 2, gate_y + bar_half)
     poly_side = half + nm("licon.8a")
     bar_x0 = min(finger_x[0] - length // 2, contacts_x[0] - poly_side)
     bar_x1 = max(finger_x[-1] + length // 2, contacts_x[-1] + poly_side)
@@ -195,3 +199,135 @@ def via2():
     size = nm("via2.1a_a")
     return via_stack("via_2", "via2", size, "met2", (size + 2 * nm("via2.5"), size + 2 * nm("via2.4")),
                      "met3", (size + 2 * nm("m3.4"), size + 2 * nm("m3.4")))
+
+
+# res_xhigh_po comes in these body widths only (the kit's model subcircuits)
+XHIGH_PO_WIDTHS = (350, 690, 1410, 2850, 5730)
+XHIGH_PO_MODELS = {350: "0p35", 690: "0p69", 1410: "1p41", 2850: "2p85", 5730: "5p73"}
+
+# Magic writes resistor contact slots 0.52 um apart, which also meets the contact-count rule
+RES_SLOT_SPACE = 520
+RES_GAP = 500  # least space between neighbouring resistor bodies in an array
+
+
+def xhigh_po_pitch(width):
+    """Unit pitch of a resistor array: an even number of columns, so the body centre is on a column."""
+    return 2 * COLUMN * math.ceil((width + RES_GAP) / (2 * COLUMN))
+
+
+def xhigh_po(width, length):
+    """One res_xhigh_po unit standing upright: heads at the bottom (pin r0) and top (pin r1).
+
+    The poly starts at y = 0. The model's l is the length of the resistor marker, which
+    reaches from one contact row to the other, as Magic reads it back.
+    """
+    for name, value in (("width", width), ("length", length)):
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise TypeError(f"resistor {name} must be an integer (nm), got {value!r}")
+    if width not in XHIGH_PO_WIDTHS:
+        raise ValueError(f"res_xhigh_po width {width} nm is not one of {XHIGH_PO_WIDTHS}")
+    if length < 500 or length % 10:
+        raise ValueError(f"res_xhigh_po length {length} nm must be at least 500 nm on a 10 nm grid")
+
+    pitch = xhigh_po_pitch(width)
+    name = f"xhigh_po_w{width}_l{length}"
+    drawing = Drawing(name)
+    head = nm("licon.1c + li.5")
+    border = nm("li.5")
+    slot_width = nm("licon.1b + 2 * li.5") - 2 * border
+    slot_length = head - 2 * border
+    marker = border  # the marker reaches the contact's inner edge
+    total = length + 2 * (head - marker)
+    x0 = (pitch - width) // 2
+    x1 = x0 + width
+
+    # poly, its marker, implants and nitride cut; the implants fill the pitch so that units in a row merge
+    drawing.add("poly", x0, 0, x1, total)
+    drawing.add("polyres", x0, head - marker, x1, total - head + marker)
+    drawing.add("psdm", 0, -nm("psd.5a"), pitch, total + nm("psd.5a"))
+    drawing.add("npc", 0, -95, pitch, total + 95)
+    urpm_grow = 200
+    middle = (x0 + x1) // 2
+    half = max(pitch, nm("urpm.1a")) // 2
+    drawing.add("urpm", middle - half, -urpm_grow, middle + half, total + urpm_grow)
+
+    # contact slots, li1 and met1 on each head
+    count = (width - 2 * border + RES_SLOT_SPACE) // (slot_width + RES_SLOT_SPACE)
+    span = count * slot_width + (count - 1) * RES_SLOT_SPACE
+    first = x0 + (width - span) // 2
+    first -= first % 5
+    for pin, y0 in (("r0", border), ("r1", total - head + border)):
+        for index in range(count):
+            x = first + index * (slot_width + RES_SLOT_SPACE)
+            drawing.add("licon1", x, y0, x + slot_width, y0 + slot_length)
+        # li1 covers the whole head, which is how Magic reads a resistor contact back
+        li_x0, li_x1 = min(x0, first - border), max(x1, first + span + border)
+        li_y0, li_y1 = y0 - border, y0 + slot_length + border
+        drawing.add("li1", li_x0, li_y0, li_x1, li_y1)
+        mcon = nm("ct.1_a")
+        inset_x, inset_y = nm("791_m1.4"), nm("m1.5")
+        for x in cut_centres(li_x0 + inset_x, li_x1 - inset_x, mcon, nm("ct.2")):
+            for y in cut_centres(li_y0 + inset_y, li_y1 - inset_y, mcon, nm("ct.2")):
+                drawing.add("mcon", x - mcon // 2, y - mcon // 2, x + mcon // 2, y + mcon // 2)
+        drawing.pins[pin] = drawing.add("met1", li_x0, li_y0, li_x1, li_y1)
+
+    drawing.size = (pitch, ROW * math.ceil(total / ROW))
+    return drawing
+
+
+def ring_width():
+    """Width of a tap ring: one contact and its tap enclosure on both sides."""
+    return nm("licon.1") + 2 * nm("licon.7")
+
+
+def ring(kind, width, height):
+    """A closed tap ring around the hole (0, 0)-(width, height), contacted to a met1 ring.
+
+    A p ring is tap in psdm on the substrate; an n ring is tap in nsdm with an n-well that
+    covers the ring and the whole hole, for the PMOS devices it wraps.
+    """
+    if kind not in ("n", "p"):
+        raise ValueError(f"ring kind must be 'n' or 'p', got {kind!r}")
+    for name, value in (("width", width), ("height", height)):
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1000 or value % 5:
+            raise ValueError(f"ring {name} {value!r} nm must be at least 1000 nm on the 5 nm grid")
+    drawing = Drawing(f"{kind}ring_{width}x{height}")
+    band = ring_width()
+    centre = band // 2
+
+    def frame(layer, inner, outer):
+        """Four sides from `inner` outside the hole to `outer`, overlapping at the corners."""
+        drawing.add(layer, -outer, -outer, width + outer, -inner)
+        drawing.add(layer, -outer, height + inner, width + outer, height + outer)
+        drawing.add(layer, -outer, -inner, -inner, height + inner)
+        drawing.add(layer, width + inner, -inner, width + outer, height + inner)
+
+    frame("tap", 0, band)
+    implant, grow = ("psdm", nm("psd.5a")) if kind == "p" else ("nsdm", nm("nsd.5a"))
+    frame(implant, -grow, band + grow)
+    if kind == "n":
+        well = nm("diff/tap.10") + band
+        drawing.add("nwell", -well, -well, width + well, height + well)
+
+    # contacts along the horizontal sides run into the corners, the vertical ones stop short
+    licon, mcon = nm("licon.1"), nm("ct.1_a")
+    along = {"licon1": (licon, nm("licon.2")), "mcon": (mcon, nm("ct.2"))}
+    for cut, (size, space) in along.items():
+        half = size // 2
+        for y in (-centre, height + centre):
+            for x in cut_centres(-band + nm("licon.7"), width + band - nm("licon.7"), size, space):
+                drawing.add(cut, x - half, y - half, x + half, y + half)
+        for x in (-centre, width + centre):
+            for y in cut_centres(-centre + half + space, height + centre - half - space, size, space):
+                drawing.add(cut, x - half, y - half, x + half, y + half)
+
+    # li1 and met1 rings on the centre line
+    end = nm("licon.7") - nm("li.5")
+    for layer, half in (("li1", licon // 2), ("met1", 115)):
+        drawing.add(layer, -band + end, -centre - half, width + band - end, -centre + half)
+        drawing.add(layer, -band + end, height + centre - half, width + band - end, height + centre + half)
+        drawing.add(layer, -centre - half, -band + end, -centre + half, height + band - end)
+        drawing.add(layer, width + centre - half, -band + end, width + centre + half, height + band - end)
+    drawing.pins["ring"] = drawing.boxes[-4]
+    drawing.size = (width + 2 * band, height + 2 * band)
+    return drawing

@@ -1,0 +1,282 @@
+"""NMOS current mirror with dummies: one diode-connected input and one or more outputs in one row.
+
+Every device is built from two-finger units whose source regions are shared with their
+neighbours. The units are placed common-centroid where the counts allow, and one description
+(the unit sequence) gives both the layout and the schematic netlist.
+"""
+
+from dataclasses import dataclass
+
+from laygo2.object.database import Design
+from laygo2.object.physical import Pin, Rect
+
+from mazetta.tech.sky130 import templates
+from mazetta.tech.sky130.rules import nm
+
+from . import entry as cell_entry
+from mazetta.tech.sky130.grids import placement, routing_li1_met1, routing_met1_met2
+from mazetta.tech.sky130.library import LIBRARY, LIBNAME
+
+MODEL = "sky130_fd_pr__nfet_01v8"
+MAX_OUTPUTS = 9  # outputs are named by one digit in the unit sequence
+
+# placement, in grid steps: units start two columns in and three rows up from the tap
+UNIT_COLUMN = 2
+UNIT_ROW = 3
+TRACK_STEP = 2  # met2 rows in use are two routing rows apart
+
+
+@dataclass(frozen=True)
+class MirrorParams:
+    name: str
+    width: int        # finger width, nm
+    length: int       # gate length, nm
+    fingers: tuple    # fingers per device, the input first
+    dummies: int = 1  # dummy units (two fingers each) at each end
+
+    def __post_init__(self):
+        if not isinstance(self.name, str) or not self.name.isidentifier():
+            raise ValueError(f"mirror name {self.name!r} is not a valid cell name")
+        if not isinstance(self.fingers, (list, tuple)):
+            raise ValueError(f"mirror fingers must be a list of finger counts, got {self.fingers!r}")
+        if len(self.fingers) < 2:
+            raise ValueError(f"a mirror needs an input and at least one output in fingers, got {list(self.fingers)}")
+        if len(self.fingers) - 1 > MAX_OUTPUTS:
+            raise ValueError(f"a mirror has at most {MAX_OUTPUTS} outputs, got {len(self.fingers) - 1}")
+        for count in self.fingers:
+            if isinstance(count, bool) or not isinstance(count, int) or count < 2 or count % 2:
+                raise ValueError(f"mirror finger counts must be even whole numbers of at least 2, "
+                                 f"got {list(self.fingers)}")
+        object.__setattr__(self, "fingers", tuple(self.fingers))
+        templates.check_mos_params(2, self.width, self.length)
+        if isinstance(self.dummies, bool) or not isinstance(self.dummies, int) or self.dummies < 1:
+            raise ValueError(f"a mirror needs at least one dummy unit at each end, got {self.dummies!r}")
+
+    @property
+    def outputs(self):
+        return len(self.fingers) - 1
+
+
+@dataclass(frozen=True)
+class Finger:
+    name: str
+    drain: str
+    gate: str
+    source: str
+
+
+def parse(name, entry):
+    """MirrorParams from a [cell.NAME] table of the cell list."""
+    cell_entry.keys(name, entry, ("finger_width", "length", "fingers"), ("dummies",))
+    values = dict(
+        width=cell_entry.nm(name, "finger_width", entry["finger_width"]),
+        length=cell_entry.nm(name, "length", entry["length"]),
+        fingers=entry["fingers"],
+        dummies=entry.get("dummies", 1),
+    )
+    try:
+        return MirrorParams(name=name, **values)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"cell {name}: {error}") from None
+
+
+def roles(params):
+    """Role letters of the devices: I for the input, then 1, 2, ... for the outputs."""
+    return ["I"] + [str(index) for index in range(1, params.outputs + 1)]
+
+
+def drain_net(params, role):
+    if role == "D":
+        return "S"
+    if role == "I":
+        return "IN"
+    return "OUT" if params.outputs == 1 else f"OUT{role}"
+
+
+def unit_sequence(params):
+    """Roles of the two-finger units from left to right, D for a dummy.
+
+    Slots are filled from the centre out in mirrored pairs, so a device with an even number
+    of units is centred on the row. A device with an odd number of units needs the centre
+    slot, which only exists for an odd total and only one device can take. Where more devices
+    have odd unit counts, the row cannot be common-centroid: their single units take the
+    mirrored pairs nearest the centre, two devices to a pair, one on each side. With two such
+    devices (a 2:50 mirror has 1 and 25 units) both centroids end up at most half a unit off
+    the centre, which is as close as those counts allow; each further pair of odd devices
+    lands one slot further out. The remaining mirrored pairs are dealt out so that each
+    device's pairs are spread evenly from the centre to the ends, which keeps the input units
+    from bunching.
+    """
+    units = {role: count // 2 for role, count in zip(roles(params), params.fingers)}
+    total = sum(units.values())
+    slots = [None] * total
+    centre = total // 2
+
+    # mirrored slot pairs, nearest the centre first
+    if total % 2:
+        pairs = [(centre - 1 - step, centre + 1 + step) for step in range(total // 2)]
+    else:
+        pairs = [(centre - 1 - step, centre + step) for step in range(total // 2)]
+
+    # single units of devices with odd counts; the input is served first
+    odd = [role for role in units if units[role] % 2]
+    if total % 2:
+        slots[centre] = odd.pop(0)
+        units[slots[centre]] -= 1
+    for left_role, right_role in zip(odd[0::2], odd[1::2]):
+        left, right = pairs.pop(0)
+        slots[left], slots[right] = left_role, right_role
+        units[left_role] -= 1
+        units[right_role] -= 1
+
+    # the remaining pairs, each device at an even spread over distance from the centre
+    share = {role: units[role] // 2 / len(pairs) for role in units} if pairs else {}
+    dealt = {role: 0 for role in units}
+    for index, (left, right) in enumerate(pairs):
+        open_roles = [role for role in units if dealt[role] < units[role] // 2]
+        role = max(open_roles, key=lambda role: (index + 1) * share[role] - dealt[role])
+        slots[left] = slots[right] = role
+        dealt[role] += 1
+
+    return "D" * params.dummies + "".join(slots) + "D" * params.dummies
+
+
+def fingers(params):
+    """Every finger of the mirror, left to right, with its nets."""
+    result = []
+    count = {}
+    for role in unit_sequence(params):
+        drain = drain_net(params, role)
+        gate = "B" if role == "D" else "IN"
+        for _ in range(2):
+            index = count.get(role, 0)
+            result.append(Finger(f"X{role}_{index}", drain, gate, "S"))
+            count[role] = index + 1
+    return result
+
+
+def ports(params):
+    outputs = ["OUT"] if params.outputs == 1 else [f"OUT{index}" for index in range(1, params.outputs + 1)]
+    return ("IN", *outputs, "S", "B")
+
+
+def netlist(params):
+    """The schematic: one subcircuit, one device per finger."""
+    width = params.width / 1000
+    length = params.length / 1000
+    counts = ", ".join(str(count) for count in params.fingers)
+    lines = [f"* {params.name}: NMOS mirror, fingers {counts} (input first) of {width:g} um by {length:g} um",
+             f".subckt {params.name} {' '.join(ports(params))}"]
+    for finger in fingers(params):
+        lines.append(f"{finger.name} {finger.drain} {finger.gate} {finger.source} B {MODEL} "
+                     f"w={width:g} l={length:g}")
+    lines.append(f".ends {params.name}")
+    return "\n".join(lines) + "\n"
+
+
+def _centre(pin):
+    return (pin.xy[0][0] + pin.xy[1][0]) // 2, (pin.xy[0][1] + pin.xy[1][1]) // 2
+
+
+def track_rows(unit, unit_y, needed):
+    """met2 rows that can land a via on every diffusion stripe, low to high."""
+    stripe = unit.pins()["sd0"]
+    low = unit_y + stripe.xy[0][1] + 160
+    high = unit_y + stripe.xy[1][1] - 160
+    rows = [row for row in range(0, high // templates.ROW + 1, TRACK_STEP) if low <= row * templates.ROW <= high]
+    if len(rows) < needed:
+        raise ValueError(f"finger width leaves {len(rows)} met2 tracks over the diffusion; {needed} are needed")
+    return rows
+
+
+def layout(params):
+    """The mirror as a laygo2 design."""
+    grid = placement()
+    li_m1 = routing_li1_met1()
+    m1_m2 = routing_met1_met2()
+    design = Design(name=params.name, libname=LIBNAME)
+
+    sequence = unit_sequence(params)
+    active = LIBRARY.mos("n", 2, params.width, params.length, "top")
+    dummy = LIBRARY.mos("n", 2, params.width, params.length, "bottom")
+    unit_width = int(active.size()[0])
+    unit_columns = unit_width // templates.COLUMN
+    total_columns = 2 * UNIT_COLUMN + unit_columns * len(sequence)
+
+    body = LIBRARY.tap("p", total_columns).generate(name="TAP")
+    design.place(body, grid, [0, 0])
+
+    placed = []
+    for index, role in enumerate(sequence):
+        instance = (dummy if role == "D" else active).generate(name=f"U{index}{role}")
+        design.place(instance, grid, [UNIT_COLUMN + index * unit_columns, UNIT_ROW])
+        placed.append((role, instance))
+
+    # met2 rows: IN lowest, outputs highest, sources between
+    unit_y = UNIT_ROW * templates.ROW
+    rows = track_rows(active, unit_y, params.outputs + 2)
+    track = {"IN": [rows[0]], "S": rows[1:len(rows) - params.outputs]}
+    for offset, role in enumerate(roles(params)[1:]):
+        track[drain_net(params, role)] = [rows[-1 - offset]]
+
+    # diffusion stripes to their met2 tracks
+    column = lambda x: int(x) // templates.COLUMN
+    reached = {net: set() for net in track}
+    for role, instance in placed:
+        for region in range(3):
+            x = _centre(instance.pins[f"sd{region}"])[0]
+            net = drain_net(params, role) if region == 1 else "S"
+            reached[net].add(column(x))
+    for net, columns in reached.items():
+        for x in sorted(columns):
+            for row in track[net]:
+                design.append(m1_m2.via([x, row]))
+
+    # drain tracks all span the active units, so that every port sits at the row's middle
+    active_columns = [column(_centre(instance.pins["sd1"])[0]) for role, instance in placed if role != "D"]
+    for net, rows_of_net in track.items():
+        if net != "S":
+            design.append(m1_m2.route([[active_columns[0], rows_of_net[0]], [active_columns[-1], rows_of_net[0]]]))
+
+    # source rows merged into met2 plates, each narrower than wide metal, which would need
+    # more space to the drain rows
+    half = int(m1_m2.hwidth[0]) // 2
+    per_plate = (nm("met2.3b") - 2 * half) // (TRACK_STEP * templates.ROW) + 1
+    plates = -(-len(track["S"]) // per_plate)
+    for index in range(plates):
+        rows_of_plate = track["S"][index * len(track["S"]) // plates:(index + 1) * len(track["S"]) // plates]
+        low = m1_m2[[min(reached["S"]), rows_of_plate[0]]]
+        high = m1_m2[[max(reached["S"]), rows_of_plate[-1]]]
+        design.append(Rect(xy=[[low[0] - half, low[1] - half], [high[0] + half, high[1] + half]],
+                           layer=["met2", "drawing"], netname="S"))
+
+    # gate row on met1 across the active units
+    pads = [_centre(instance.pins["g"]) for role, instance in placed if role != "D"]
+    gate_row = pads[0][1] // templates.ROW
+    design.append(li_m1.route([[column(pads[0][0]), gate_row], [column(pads[-1][0]), gate_row]]))
+
+    # diode connection: each input drain stripe straight up to its own gate pad
+    for role, instance in placed:
+        if role == "I":
+            x = column(_centre(instance.pins["sd1"])[0])
+            design.append(m1_m2.route([[x, track["IN"][0]], [x, gate_row]]))
+
+    # dummy gates to the body tap
+    tap_y = _centre(body.pins["b"])[1]
+    for role, instance in placed:
+        if role == "D":
+            x, y = _centre(instance.pins["g"])
+            design.append(m1_m2.route([[column(x), tap_y // templates.ROW], [column(x), y // templates.ROW]]))
+
+    # ports, labelled at the middle of their wires
+    middle = (placed[0][1].xy[0] + placed[-1][1].xy[0] + unit_width) // 2
+    labels = {}
+    for net, rows_of_net in track.items():
+        y = m1_m2[[0, rows_of_net[len(rows_of_net) // 2]]][1]
+        labels[net] = ("met2", y, int(m1_m2.hwidth[0]) // 2)
+    labels["B"] = ("met1", tap_y, int(li_m1.hwidth[0]) // 2)
+    for net in ports(params):
+        layer, y, half = labels[net]
+        design.append(Pin(xy=[[middle - 60, y - half + 15], [middle + 60, y + half - 15]],
+                          layer=[layer, "pin"], netname=net, name=net))
+    return design

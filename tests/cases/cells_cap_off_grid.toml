@@ -1,0 +1,6 @@
+kit = "sky130"
+[cell.cap_x]
+generator = "cap_array"
+unit = 5.443
+columns = 4
+rows = "ABBA"

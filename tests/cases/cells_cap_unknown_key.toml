@@ -1,0 +1,7 @@
+kit = "sky130"
+[cell.cap_x]
+generator = "cap_array"
+unit = 5.44
+columns = 4
+rows = "ABBA"
+dummies = 2

@@ -1,0 +1,4 @@
+kit = "sky130"
+[cell.inverter_x]
+generator = "inverter"
+n_width = 0.42

@@ -1,0 +1,5 @@
+kit = "sky130"
+[cell.mirror_x]
+generator = "mirror"
+finger_width = 5.0
+fingers = [2, 50]

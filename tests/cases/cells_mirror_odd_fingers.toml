@@ -1,0 +1,6 @@
+kit = "sky130"
+[cell.mirror_x]
+generator = "mirror"
+finger_width = 5.0
+length = 0.5
+fingers = [2, 49]

@@ -1,0 +1,7 @@
+kit = "sky130"
+[cell.mirror_x]
+generator = "mirror"
+finger_width = 5.0
+length = 0.5
+fingers = [2, 50]
+ratio = 25

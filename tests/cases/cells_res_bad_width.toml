@@ -1,0 +1,7 @@
+kit = "sky130"
+[cell.res_x]
+generator = "res_array"
+unit_width = 1.0
+unit_length = 2.68
+series = [1, 1]
+parallel = [1, 1]

@@ -1,0 +1,7 @@
+kit = "sky130"
+[cell.res_x]
+generator = "res_array"
+unit_width = 1.41
+unit_length = "2.68 um"
+series = [1, 1]
+parallel = [1, 1]

@@ -1,0 +1,3 @@
+kit = "sky130"
+[cell.pair_small_ring]
+generator = "ringed"

@@ -1,0 +1,4 @@
+kit = "sky130"
+[cell.pair_small_ring]
+generator = "ringed"
+cell = "pair_none"

@@ -2,7 +2,7 @@
 
 mazetta is the coherent correlator front end of a wearable IR-UWB tag, designed on SKY130 with 1.8 V devices. It has two layers. The primitives layer is a Python library of layout primitives (matched pairs, mirrors, resistor and capacitor arrays, rings and inverters), drawn with our own templates and placed with laygo2 on our own grids. The blocks layer is built only from those primitives: first a Gilbert-cell correlator with integrate-and-dump and a 6-bit offset trim, then a charge-pump PLL for the template clock.
 
-Today the repository holds the technology module, the common-centroid ABBA pair with its offset bench and sign-off, the gm/ID tables of nfet_01v8 and pfet_01v8, and the sizing of the correlator. The sizing writes the record that the blocks will be drawn from (`mazetta/sizing/record.toml`) and a design note that explains its choices (`doc/sizing.rst`). What is not built or not met yet is listed in `signoff/pending`.
+Today the repository holds the technology module, the gm/ID tables of nfet_01v8 and pfet_01v8, the sizing of the correlator, and the primitives signed off on their own: the common-centroid ABBA pair, the NMOS mirror, the res_xhigh_po array, the cap_mim_m3_1 array, the inverter and the p-tap guard ring around the pairs and mirrors. Each primitive with a matching row has a bench that measures it after extraction with wiring resistance. The sizing writes the record that the blocks will be drawn from (`mazetta/sizing/record.toml`) and a design note that explains its choices (`doc/sizing.rst`). The primitives are described in `doc/primitives.md`. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Building on a fresh machine
 

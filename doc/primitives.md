@@ -26,7 +26,7 @@ A pair needs a multiple of four fingers per half and a finger width that leaves 
 | pair_rf | 3.25 um | 0.15 um | 8 | 26 um |
 | pair_quad | 6.0 um | 0.3 um | 8 | 48 um |
 
-These are the plan's first estimates; the sizing code will replace them.
+These are the plan's first estimates. The sizing record now asks for 8 fingers of 3.65 um (RF) and of 4.0 um at 0.15 um (quads), and the block will draw those.
 
 ## Offset bench
 
@@ -38,3 +38,113 @@ These are the plan's first estimates; the sizing code will replace them.
 | pair_quad | 4.2 uV | 4.2 uV | 4.2 uV | 100 uV |
 
 These figures come from `signoff run signoff/primitives.toml` on 2026-12-19 (spec.pair_offset, with the signed values offset_rf_signed_uv and offset_quad_signed_uv). Both are positive: half A needs slightly more gate voltage than half B.
+
+## Mirror
+
+The mirror is a row of two-finger units like the pair, with one diode-connected input and one or more outputs. The `fingers` list gives each device's finger count, input first, so `[2, 50]` is a 1:25 mirror. Units are placed about the row centre so that each device's centroid sits on it where the counts allow. A device with an odd number of units needs the centre position, so only one such device can be exactly centred. Source regions go to met2 plates over the diffusion, kept under 3 um wide so the wide-metal spacing rules do not apply, and each drain has its own met2 track. The input's drain reaches the gate row on met1.
+
+| Port | Description |
+|---|---|
+| IN | input drain and every gate, met2 |
+| OUT (or OUT1, OUT2, ...) | output drains, met2 |
+| S | common source, met2 |
+| B | body tap, met1 |
+
+| Cell | Finger width | L | Fingers | Bench currents |
+|---|---|---|---|---|
+| mirror_tail | 5.0 um | 0.5 um | 2 in, 50 out | 37.6 uA in, 0.94 mA out |
+| mirror_bias | 2.0 um | 1.0 um | 4 in, 16 out | 20 uA in, 80 uA out |
+
+`benches/mirror.sp` forces the input current and holds each output at the input's drain voltage with a high-gain loop, so the only difference between the devices is their place and their wiring. The tail's single input unit sits in the middle of the row, where the source plate is closest to the S label, so it sees the lowest source potential and the output reads low. On the schematic netlist both mirrors are within 1e-5 percent of the drawn ratio.
+
+## res_xhigh_po array
+
+The array is one row of equal res_xhigh_po units standing upright, with a dummy at each end and a p-tap strip below. Each unit has a contact head at the bottom and the top (0.19 um by 2.0 um slots under li1, mcon and a met1 pad), and the length in the cell list is the model's l, from one contact row to the other. Groups A, B and so on are strings of `series` units, `parallel` strings each. A string starts at the bottom head of its first unit and joins head to head, top and bottom in turn, on met2 tracks that run over and beyond the heads.
+
+Two groups of equal size alternate (ABAB...), and B's strings are laid out from the right, so B is A mirrored about the row centre and both see the same wiring. Other counts are spread over the left half in proportion and mirrored, which centres every group with an even count. Dummies have both heads on D, joined at the left end of the row.
+
+| Port | Description |
+|---|---|
+| A1, A2, B1, B2, ... | the two ends of each group, met2 |
+| D | dummies, met2 |
+| B | substrate tap, met1 |
+
+| Cell | Unit | Each group | Drawn |
+|---|---|---|---|
+| res_load | 1.41 um by 2.68 um | 3 in series, 12 in parallel | 1002 ohm |
+| res_gate | 5.73 um by 0.89 um | one unit | 346 ohm |
+| res_integrator | 0.69 um by 6.34 um | 2 in series | 40.0 kohm |
+
+`benches/resistors.sp` puts 0.15 V per series unit across both groups of each cell, so both carry the same current per unit and the body's voltage coefficient drops out of the ratio.
+
+## cap_mim_m3_1 array
+
+The capacitor array is rows of square cap_mim_m3_1 units, one group per row, in a pattern such as ABBA that gives both groups one centroid, inside a ring of dummy units. Each row's bottom plates sit on one met3 strip and its top plates join on met4. Group A leaves the array on the left and B on the right, as mirror images. The dummies are shorted (top plate to bottom plate) and tied to D. Units are 1.48 um apart, the least that keeps a bottom plate clear of the next row's capm.
+
+| Port | Description |
+|---|---|
+| TA, BA | top and bottom plate of group A |
+| TB, BB | top and bottom plate of group B |
+| D | dummy units |
+
+| Cell | Unit | Rows | Each group at tt (model) |
+|---|---|---|---|
+| cap_integrator | 5.44 um | ABBA, 4 columns | 500 fF |
+| cap_coupling | 10.39 um | ABBA, 4 columns | 1778 fF |
+
+The dummy ring is 20 of the 36 units in both cells. The coupling array is 5337 um2, which the block's area will feel.
+
+`benches/capacitors.sp` drives one group's top plate at 1 MHz with every other port at AC ground and reads the current out of the same group's bottom plate.
+
+## Inverter
+
+The inverter drives the DAC's steering switches. An nfet over a p-tap and a pfet in its own n-well under an n-tap share one gate row and one drain wire.
+
+| Port | Description |
+|---|---|
+| A | input |
+| Y | output |
+| VDD | pfet source and n-tap |
+| VSS | nfet source and p-tap |
+
+inverter_dac has an nfet of 0.42 um and a pfet of 0.84 um at 0.15 um.
+
+## Guard rings
+
+A ring is a closed tap band one contact wide, with contacts all round under li1 and met1 rings. A p ring is tap in psdm on the substrate. An n ring is tap in nsdm with an n-well over the ring and everything inside it, for PMOS devices. The `ringed` generator places a listed primitive as a subcell of its own name, draws the ring 0.6 um outside everything the primitive draws, and joins the ring to the primitive's body pin with a met1 strap. The ringed cell keeps the primitive's ports.
+
+| Cell | Inside |
+|---|---|
+| pair_rf_ring, pair_quad_ring | the ABBA pairs, p ring |
+| mirror_tail_ring, mirror_bias_ring | the mirrors, p ring |
+
+## Matching figures after extraction
+
+All figures are systematic errors on rc-extracted netlists, from `signoff run signoff/primitives.toml` on 2026-12-19 (values in build/signoff/primitives/spec/values.csv). Every cell in the configuration passed drc, lvs, pex and lef in that run.
+
+| Row | Cell | tt | ss_hot_rchigh | ff_cold_rclow | Limit |
+|---|---|---|---|---|---|
+| mirror ratio error | mirror_tail | 0.223 % | 0.186 % | 0.262 % | 1 % |
+| | mirror_bias | 0.088 % | 0.073 % | 0.105 % | 1 % |
+| resistor ratio error | res_load | 0.0008 % | 0.0007 % | 0.0009 % | 0.2 % |
+| | res_gate | 0.0049 % | 0.0044 % | 0.0057 % | 0.2 % |
+| | res_integrator | 0.0008 % | 0.0007 % | 0.0010 % | 0.2 % |
+| capacitor ratio error | cap_integrator | 0.036 % | 0.032 % | 0.042 % | 0.5 % |
+| | cap_coupling | 0.0075 % | 0.0066 % | 0.0086 % | 0.5 % |
+
+The tail mirror reads low (-0.22 percent at tt), the bias mirror high (+0.09 percent).
+
+## Hand calculations
+
+Each kind of figure is held against a hand calculation by a test that reads the same run's tt log.
+
+| Figure | Hand calculation | Bench at tt | Test |
+|---|---|---|---|
+| res_load, each group | sheet times squares plus two heads per unit (model card): 1002 ohm | 1020.4 ohm | within 5 % |
+| res_gate, each group | 346 ohm | 357.4 ohm | within 5 % |
+| res_integrator, each group | 39.99 kohm | 40.08 kohm | within 5 % |
+| cap_integrator, each group | area and perimeter densities of the card | 511.2 fF | within 5 % |
+| cap_coupling, each group | area and perimeter densities of the card | 1797.9 fF | within 5 % |
+| mirror_tail, mirror_bias | the drawn finger ratio (25, 4) | 24.94, 4.004 | within 1 % |
+
+The resistors read 1 to 3 percent above the hand figure because the extraction adds the resistance of the contacts and met2 tracks to the model's own heads.
