@@ -13,9 +13,9 @@ GMID := build/gmid
 SIZING := build/sizing
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv gmid sizing resize primitives signoff test studies clean
+.PHONY: all venv gmid sizing resize primitives check-rings signoff test studies clean
 
-all: sizing signoff
+all: sizing signoff check-rings
 
 # The project itself is not installed into the environment: every command runs from the
 # project root, so a patched copy of the tree (a planted fault) runs its own sources.
@@ -51,6 +51,10 @@ primitives: venv
 	    magic -dnull -noconsole -rcfile $(MAGICRC) mazetta/primitives/lef.tcl > $(PRIMITIVES)/lef/$$cell.log 2>&1; \
 	  grep -q "MACRO $$cell" $(PRIMITIVES)/lef/$$cell.lef || { cat $(PRIMITIVES)/lef/$$cell.log; exit 1; }; \
 	done
+
+# guard rings around every placed matched primitive, in every built GDS
+check-rings: primitives
+	$(PY) -m mazetta.checks.rings $(PRIMITIVES)/gds/*.gds
 
 signoff: primitives
 	signoff run signoff/primitives.toml

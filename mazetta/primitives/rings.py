@@ -17,7 +17,7 @@ from mazetta.tech.sky130.library import LIBRARY, LIBNAME
 
 from . import entry as cell_entry
 
-# ring kind each inner generator needs: NMOS primitives sit in a p-tap ring
+# ring kind each inner generator needs: "p" is p-tap on the substrate, "n" is n-tap in an n-well
 RING_OF = {"abba_pair": "p", "mirror": "p"}
 CLEARANCE = 600     # from everything drawn in the inner cell to the ring's tap (psdm.1 past the implants), nm
 STRAP = 260         # met1 strap from the ring to the body pin

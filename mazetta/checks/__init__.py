@@ -1,0 +1,1 @@
+"""Checks we run on built layouts, beside the signoff flow."""

@@ -1,0 +1,16 @@
+# pair_small with no diffusion, so there are no devices to ring
+
+[cell.ringed]
+tap = [[-0.17, -0.17, 6.29, 0.17], [-0.17, 3.91, 6.29, 4.25], [-0.17, 0.17, 0.17, 3.91], [5.95, 0.17, 6.29, 3.91]]
+psdm = [[-0.295, -0.295, 6.415, 0.295], [-0.295, 3.785, 6.415, 4.375], [-0.295, 0.295, 0.295, 3.785], [5.825, 0.295, 6.415, 3.785]]
+cuts = [
+  { at = [0, 0], step = [0.34, 0], count = 18 },
+  { at = [6.12, 0], step = [0, 0.34], count = 12 },
+  { at = [6.12, 4.08], step = [-0.34, 0], count = 18 },
+  { at = [0, 4.08], step = [0, -0.34], count = 12 },
+]
+refs = [{ cell = "pair_small", at = [1, 1] }]
+
+[cell.pair_small]
+tap = [[0, -0.6, 4, -0.3]]
+psdm = [[-0.125, -0.725, 4.125, -0.175]]

@@ -1,0 +1,3 @@
+# pair_small as the top cell, as in its own GDS
+
+include = ["pair_small"]

@@ -1,0 +1,6 @@
+# bottom, left and right sides, the top left out
+
+[cell.ringed]
+tap = [[-0.17, -0.17, 6.29, 0.17], [-0.17, 0.17, 0.17, 3.91], [5.95, 0.17, 6.29, 3.91]]
+psdm = [[-0.295, -0.295, 6.415, 0.295], [-0.295, 0.295, 0.295, 3.785], [5.825, 0.295, 6.415, 3.785]]
+refs = [{ cell = "pair_small", at = [1, 1] }]

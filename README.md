@@ -7,8 +7,9 @@ Today the repository holds the technology module, the gm/ID tables of nfet_01v8 
 ## Building on a fresh machine
 
 ```
-make          # builds everything from source and runs sign-off
-make test     # runs the tests
+make              # builds everything from source, runs sign-off and the ring check
+make check-rings  # the guard-ring check on every built GDS
+make test         # runs the tests
 ```
 
 Both targets make their own Python environment in `build/venv`. Continuous integration runs `bash .ci/run`, which installs the packages it needs and calls both targets.
@@ -38,6 +39,7 @@ The Python packages come from PyPI and are pinned in `pyproject.toml`: laygo2, g
 | `mazetta/gmid` | batch ngspice sweeps of the gm/ID tables and their lookup |
 | `mazetta/sizing` | the correlator's sizing, its checks and the generated record |
 | `mazetta/primitives` | the primitives, their cell list (`cells.toml`) and the LEF script |
+| `mazetta/checks` | our own layout checks: the guard-ring check |
 | `benches` | ngspice decks |
 | `signoff` | sign-off configurations, the locked limits and the pending list |
 | `tests` | pytest, with `tests/cases` (our inputs) and `tests/faults` (planted faults) |

@@ -118,6 +118,17 @@ A ring is a closed tap band one contact wide, with contacts all round under li1 
 | pair_rf_ring, pair_quad_ring | the ABBA pairs, p ring |
 | mirror_tail_ring, mirror_bias_ring | the mirrors, p ring |
 
+The ring check (`make check-rings`, `python -m mazetta.checks.rings`) reads each built GDS with klayout.db, finds every placed pair and mirror by its cell name, and requires a closed ring of the right tap type whose hole reaches no more than 5 um from the instance's diffusion. It projects the ring's contacts onto the ring's centre line, each widened by half of licon.2, and fails a ring that is open, missing, too far or contacted over less than 60 percent of that line. A primitive's own GDS, where it is the top cell, has no instance to judge. The removed_ring fault writes the ringed cells without their rings, and the check then reports each ring as missing.
+
+| Ringed cell | Coverage | Largest gap |
+|---|---|---|
+| pair_rf_ring | 98.6 % | 0.14 um |
+| pair_quad_ring | 99.4 % | 0.07 um |
+| mirror_tail_ring | 99.7 % | 0.09 um |
+| mirror_bias_ring | 99.5 % | 0.12 um |
+
+These come from `make check-rings` on the build of 2026-12-19. The gaps are at the corners, where the vertical sides' contacts stop short of the horizontal sides' ones.
+
 ## Matching figures after extraction
 
 All figures are systematic errors on rc-extracted netlists, from `signoff run signoff/primitives.toml` on 2026-12-19 (values in build/signoff/primitives/spec/values.csv). Every cell in the configuration passed drc, lvs, pex and lef in that run.
