@@ -71,15 +71,15 @@ Chosen sizes
    * - tail
      - tail mirror output
      - nfet_01v8
-     - 5
+     - 5.25
      - 0.5
-     - 50
+     - 46
    * - tail_reference
      - tail mirror diode, fed by IBIAS and the tracking resistor
      - nfet_01v8
-     - 3.55
+     - 5.25
      - 0.5
-     - 3
+     - 2
    * - dac_unit
      - one DAC unit sink; bit k has 2^k of them
      - nfet_01v8
@@ -154,9 +154,9 @@ Chosen sizes
    * - tail_resistor
      - tracking resistor into the tail diode
      - 0.69
-     - 7.15
+     - 6.87
      - 2 x 1
-     - 4.51e+04
+     - 4.334e+04
    * - dac_resistor
      - DAC reference resistor, the loads' unit
      - 1.41
@@ -342,19 +342,19 @@ with the smallest estimated area. A share of 1 would leave IBIAS without a use.
    * - 0
      - 10
      - 1.3
-     - 2.22 (ff_hot_rclow+tc)
-     - 1.36 (ff_hot_rclow+tc)
+     - 2.21 (ff_hot_rclow+tc)
+     - 1.35 (ff_hot_rclow+tc)
      - 1.14
-     - 11027
+     - 11204
      - supply
      - 
    * - 0
      - 12
-     - 1.11
-     - 2.2 (ff_hot_rclow+tc)
-     - 1.16 (ff_hot_rclow+tc)
+     - 1.12
+     - 2.22 (ff_hot_rclow+tc)
+     - 1.17 (ff_hot_rclow+tc)
      - 1.15
-     - 11588
+     - 11782
      - none
      - 
    * - 0
@@ -363,16 +363,16 @@ with the smallest estimated area. A share of 1 would leave IBIAS without a use.
      - 2.23 (ff_hot_rclow+tc)
      - 1.05 (ff_hot_rclow+tc)
      - 1.15
-     - 12712
+     - 12849
      - none
      - 
    * - 0
      - 16
      - 0.9
-     - 2.22 (ff_hot_rclow+tc)
-     - 0.953 (ff_hot_rclow+tc)
+     - 2.21 (ff_hot_rclow+tc)
+     - 0.947 (ff_hot_rclow+tc)
      - 1.15
-     - 14815
+     - 14923
      - none
      - 
    * - 0.25
@@ -381,16 +381,16 @@ with the smallest estimated area. A share of 1 would leave IBIAS without a use.
      - 2.21 (ss_hot_rclow+tc)
      - 1.5 (ff_hot_rclow+tc)
      - 1.15
-     - 10960
+     - 11042
      - supply
      - 
    * - 0.25
      - 12
-     - 0.98
-     - 2.2 (ff_hot_rclow+tc)
-     - 1.24 (ff_hot_rclow+tc)
+     - 0.99
+     - 2.22 (ff_hot_rclow+tc)
+     - 1.25 (ff_hot_rclow+tc)
      - 1.15
-     - 11370
+     - 11454
      - none
      - 
    * - 0.25
@@ -399,43 +399,43 @@ with the smallest estimated area. A share of 1 would leave IBIAS without a use.
      - 2.21 (ff_hot_rclow+tc)
      - 1.09 (ff_hot_rclow+tc)
      - 1.15
-     - 12297
+     - 12322
      - none
      - 
    * - 0.25
      - 16
      - 0.77
      - 2.21 (ff_hot_rclow+tc)
-     - 0.985 (ff_hot_rclow+tc)
+     - 0.984 (ff_hot_rclow+tc)
      - 1.15
-     - 14039
+     - 14083
      - none
      - 
    * - 0.5
      - 10
      - 1.17
      - 2.22 (ss_hot_rclow+tc)
-     - 1.57 (ff_hot_rclow+tc)
+     - 1.58 (ff_hot_rclow+tc)
      - 1.15
-     - 10846
+     - 10820
      - supply
      - 
    * - 0.5
      - 12
-     - 0.94
-     - 2.2 (ff_hot_rclow+tc)
-     - 1.28 (ff_hot_rclow+tc)
+     - 0.95
+     - 2.23 (ff_hot_rclow+tc)
+     - 1.29 (ff_hot_rclow+tc)
      - 1.16
-     - 11171
+     - 11190
      - none
      - chosen
    * - 0.5
      - 14
      - 0.82
      - 2.22 (ff_hot_rclow+tc)
-     - 1.13 (ff_hot_rclow+tc)
+     - 1.14 (ff_hot_rclow+tc)
      - 1.16
-     - 12031
+     - 12006
      - none
      - 
    * - 0.5
@@ -444,17 +444,17 @@ with the smallest estimated area. A share of 1 would leave IBIAS without a use.
      - 2.22 (ff_hot_rclow+tc)
      - 1.02 (ff_hot_rclow+tc)
      - 1.15
-     - 13689
+     - 13685
      - none
      - 
    * - 0.75
      - 10
      - 1.15
      - 2.22 (ss_hot_rclow+tc)
-     - 1.69 (ff_hot_rclow+tc)
+     - 1.7 (ff_hot_rclow+tc)
      - 1.15
-     - 10783
-     - supply
+     - 10716
+     - supply, tail headroom
      - 
    * - 0.75
      - 12
@@ -462,16 +462,16 @@ with the smallest estimated area. A share of 1 would leave IBIAS without a use.
      - 2.22 (ff_hot_rclow+tc)
      - 1.38 (ff_hot_rclow+tc)
      - 1.16
-     - 11077
+     - 11023
      - supply
      - 
    * - 0.75
      - 14
-     - 0.78
-     - 2.2 (ff_hot_rclow+tc)
-     - 1.2 (ff_hot_rclow+tc)
+     - 0.79
+     - 2.23 (ff_hot_rclow+tc)
+     - 1.21 (ff_hot_rclow+tc)
      - 1.16
-     - 11836
+     - 11852
      - none
      - 
    * - 0.75
@@ -480,7 +480,7 @@ with the smallest estimated area. A share of 1 would leave IBIAS without a use.
      - 2.23 (ff_hot_rclow+tc)
      - 1.09 (ff_hot_rclow+tc)
      - 1.15
-     - 13493
+     - 13441
      - none
      - 
    * - 1
@@ -489,16 +489,16 @@ with the smallest estimated area. A share of 1 would leave IBIAS without a use.
      - 2.22 (ss_hot_rclow+tc)
      - 2.02 (ff_hot_rclow+tc)
      - 1.14
-     - 10612
+     - 10583
      - RF pair headroom, supply, tail headroom
      - 
    * - 1
      - 12
      - 0.8
-     - 2.22 (ss_hot_rclow+tc)
+     - 2.21 (ss_hot_rclow+tc)
      - 1.53 (ff_hot_rclow+tc)
      - 1.15
-     - 10727
+     - 10699
      - supply, tail headroom
      - 
    * - 1
@@ -507,7 +507,7 @@ with the smallest estimated area. A share of 1 would leave IBIAS without a use.
      - 2.22 (ff_hot_rclow+tc)
      - 1.27 (ff_hot_rclow+tc)
      - 1.16
-     - 11254
+     - 11235
      - tail headroom
      - 
    * - 1
@@ -516,7 +516,7 @@ with the smallest estimated area. A share of 1 would leave IBIAS without a use.
      - 2.36 (ff_hot_rclow+tc)
      - 1.19 (ff_hot_rclow+tc)
      - 1.16
-     - 12799
+     - 12774
      - tail headroom
      - 
 
@@ -546,110 +546,110 @@ largest at the three correlation corners, with the gate resistor matched at tt f
      - 
    * - 16
      - 0.15
-     - 2.04
+     - 2.06
      - 1.36
-     - 1.27
-     - 33.7
-     - 2.49
-     - gain
+     - 1.2
+     - 34
+     - 2.54
+     - gain, supply
      - 
    * - 16
      - 0.18
-     - 1.98
+     - 2
      - 1.36
-     - 1.62
-     - 26.8
-     - 2.21
-     - gain
+     - 1.64
+     - 27
+     - 2.24
+     - gain, supply
      - 
    * - 16
      - 0.25
-     - 1.79
+     - 1.8
      - 1.32
-     - 2.45
-     - 18.6
-     - 2.3
-     - gain
+     - 2.46
+     - 18.7
+     - 2.34
+     - gain, supply
      - 
    * - 24
      - 0.15
-     - 2.16
+     - 2.19
      - 1.24
-     - 1.57
-     - 28.4
-     - 1.29
+     - 1.55
+     - 28.6
+     - 1.31
      - gain
      - 
    * - 24
      - 0.18
-     - 2.14
+     - 2.16
      - 1.25
-     - 2.01
-     - 22.7
-     - 1.11
+     - 2
+     - 22.9
+     - 1.13
      - gain
      - 
    * - 24
      - 0.25
-     - 2.07
+     - 2.09
      - 1.2
-     - 2.99
-     - 16.4
-     - 1.01
+     - 2.97
+     - 16.6
+     - 1.07
      - gain
      - 
    * - 32
      - 0.15
-     - 2.22
+     - 2.24
      - 1.15
-     - 1.96
-     - 25.2
-     - 0.873
+     - 1.92
+     - 25.4
+     - 0.89
      - none
      - chosen
    * - 32
      - 0.18
-     - 2.2
+     - 2.23
      - 1.16
-     - 2.35
-     - 20.3
+     - 2.32
+     - 20.4
      - 0.74
      - none
      - 
    * - 32
      - 0.25
-     - 2.17
+     - 2.19
      - 1.1
-     - 3.55
-     - 15
-     - 0.626
+     - 3.5
+     - 15.1
+     - 0.638
      - bandwidth, gain
      - 
    * - 48
      - 0.15
-     - 2.27
-     - 0.991
-     - 2.63
-     - 21.4
-     - 0.543
+     - 2.29
+     - 0.99
+     - 2.77
+     - 21.6
+     - 0.552
      - bandwidth
      - 
    * - 48
      - 0.18
-     - 2.26
+     - 2.29
      - 1
-     - 3.17
-     - 17.3
-     - 0.444
+     - 3.1
+     - 17.4
+     - 0.45
      - bandwidth
      - 
    * - 48
      - 0.25
-     - 2.25
+     - 2.27
      - 0.941
-     - 4.71
-     - 13.1
-     - 0.356
+     - 4.62
+     - 13.2
+     - 0.357
      - bandwidth
      - 
 
@@ -659,7 +659,7 @@ Path delay
 The RF current reaches the quads through their common source node, and the RF source's 50 ohm
 charges the RF gates, while the LO drives the quad gates directly. A series res_xhigh_po resistor on
 each quad gate delays the LO by the same amount at tt. It comes out at 346 ohm against 37.5 fF of
-gate, for 13.0 ps. The skew that remains (RF delay less LO delay) is 0.00 ps at tt, +1.96 ps at
+gate, for 13.0 ps. The skew that remains (RF delay less LO delay) is 0.00 ps at tt, +1.98 ps at
 ss_hot_rchigh, -1.20 ps at ff_cold_rclow, against the 5 ps budget. The LO is taken as driven from a
 low impedance, as the template driver will be.
 
@@ -718,8 +718,8 @@ trim range in 3 sigma, 34.7 mV, so within 8.67 mV. All figures are one sigma in 
      - 18.1
    * - ss_cold_rclow
      - 2.4
-     - 0.0795
-     - 0.861
+     - 0.0797
+     - 0.862
      - 2.55
      - 17.8
    * - ss_cold_rclow+tc
@@ -729,89 +729,89 @@ trim range in 3 sigma, 34.7 mV, so within 8.67 mV. All figures are one sigma in 
      - 2.65
      - 18.8
    * - ss_cold_rchigh
-     - 2.76
-     - 0.0779
+     - 2.75
+     - 0.0777
      - 1.03
-     - 2.95
+     - 2.94
      - 21.4
    * - ss_cold_rchigh+tc
-     - 2.91
-     - 0.0781
+     - 2.9
+     - 0.0777
      - 1.1
-     - 3.12
-     - 22.9
+     - 3.11
+     - 22.8
    * - ss_hot_rclow
      - 2.5
-     - 0.808
+     - 0.809
      - 0.734
      - 2.73
      - 13.9
    * - ss_hot_rclow+tc
      - 2.39
-     - 0.8
-     - 0.706
+     - 0.801
+     - 0.707
      - 2.62
      - 13.1
    * - ss_hot_rchigh
-     - 2.88
-     - 0.849
-     - 0.852
-     - 3.12
+     - 2.87
+     - 0.847
+     - 0.851
+     - 3.11
      - 16.6
    * - ss_hot_rchigh+tc
      - 2.69
-     - 0.829
-     - 0.795
+     - 0.828
+     - 0.794
      - 2.93
      - 15.3
    * - ff_cold_rclow
      - 2.45
-     - 0.0484
+     - 0.0486
      - 1.65
-     - 2.95
+     - 2.96
      - 20.2
    * - ff_cold_rclow+tc
-     - 2.54
-     - 0.0485
+     - 2.55
+     - 0.0486
      - 1.74
      - 3.08
      - 21.2
    * - ff_cold_rchigh
      - 2.81
-     - 0.0501
+     - 0.05
      - 1.98
      - 3.44
      - 23.9
    * - ff_cold_rchigh+tc
      - 2.96
-     - 0.0512
+     - 0.051
      - 2.11
-     - 3.64
+     - 3.63
      - 25.4
    * - ff_hot_rclow
      - 2.57
-     - 0.857
+     - 0.858
      - 1.28
-     - 2.99
+     - 3
      - 14.2
    * - ff_hot_rclow+tc
      - 2.46
-     - 0.842
-     - 1.2
-     - 2.86
-     - 13.4
+     - 0.845
+     - 1.21
+     - 2.87
+     - 13.5
    * - ff_hot_rchigh
      - 2.94
-     - 0.873
+     - 0.871
      - 1.54
-     - 3.44
+     - 3.43
      - 16.8
    * - ff_hot_rchigh+tc
      - 2.76
      - 0.843
      - 1.41
      - 3.21
-     - 15.6
+     - 15.5
 
 Estimated figures
 -----------------
@@ -833,7 +833,7 @@ Estimated figures
    * - tt
      - 1002
      - 0.94
-     - 1.05
+     - 1.06
      - 3.18
      - 1.51
      - 0.0
@@ -843,7 +843,7 @@ Estimated figures
      - 8.06
    * - ss_cold_rclow
      - 851.6
-     - 0.991
+     - 0.992
      - 1.12
      - 3.1
      - 1.78
@@ -865,25 +865,25 @@ Estimated figures
      - 7.73
    * - ss_cold_rchigh
      - 1150
-     - 0.848
-     - 0.947
-     - 3.83
+     - 0.846
+     - 0.946
+     - 3.82
      - 1.28
-     - -2.0
+     - -1.9
      - 1.18
      - 36.5
-     - 211
+     - 212
      - 7.88
    * - ss_cold_rchigh+tc
      - 1280
-     - 0.805
-     - 0.897
+     - 0.803
+     - 0.895
      - 4.12
      - 1.15
-     - -3.1
+     - -3.0
      - 1.19
      - 36.8
-     - 233
+     - 234
      - 7.96
    * - ss_hot_rclow
      - 847.3
@@ -894,11 +894,11 @@ Estimated figures
      - +4.2
      - 1.19
      - 36.8
-     - 388
+     - 390
      - 8.56
    * - ss_hot_rclow+tc
      - 760.9
-     - 1.1
+     - 1.11
      - 1.25
      - 2.22
      - 1.96
@@ -906,11 +906,11 @@ Estimated figures
      - 1.17
      - 36.2
      - 398
-     - 8.5
+     - 8.49
    * - ss_hot_rchigh
      - 1145
-     - 0.889
-     - 0.993
+     - 0.887
+     - 0.992
      - 2.97
      - 1.27
      - +2.0
@@ -920,15 +920,15 @@ Estimated figures
      - 8.78
    * - ss_hot_rchigh+tc
      - 994.4
-     - 0.956
+     - 0.955
      - 1.07
      - 2.69
      - 1.46
      - +3.0
      - 1.21
      - 37.5
-     - 311
-     - 8.67
+     - 312
+     - 8.68
    * - ff_cold_rclow
      - 851.6
      - 1.01
@@ -939,10 +939,10 @@ Estimated figures
      - 1.2
      - 37.2
      - 215
-     - 7.43
+     - 7.42
    * - ff_cold_rclow+tc
      - 931.6
-     - 0.961
+     - 0.962
      - 1.08
      - 3.36
      - 1.7
@@ -953,19 +953,19 @@ Estimated figures
      - 7.51
    * - ff_cold_rchigh
      - 1150
-     - 0.863
-     - 0.967
+     - 0.862
+     - 0.966
      - 3.87
      - 1.33
      - -4.0
      - 1.23
      - 38.2
      - 269
-     - 7.68
+     - 7.69
    * - ff_cold_rchigh+tc
      - 1280
-     - 0.819
-     - 0.914
+     - 0.817
+     - 0.913
      - 4.16
      - 1.19
      - -5.1
@@ -975,37 +975,37 @@ Estimated figures
      - 7.77
    * - ff_hot_rclow
      - 847.3
-     - 1.06
+     - 1.07
      - 1.2
      - 2.38
      - 1.84
-     - +2.6
+     - +2.5
      - 1.24
      - 38.5
      - 380
      - 8.43
    * - ff_hot_rclow+tc
      - 760.9
-     - 1.13
+     - 1.14
      - 1.28
      - 2.22
      - 2.05
      - +3.0
      - 1.23
      - 38
-     - 356
+     - 355
      - 8.33
    * - ff_hot_rchigh
      - 1145
-     - 0.909
+     - 0.907
      - 1.02
      - 2.89
      - 1.32
      - +0.3
      - 1.29
      - 39.9
-     - 313
-     - 8.7
+     - 314
+     - 8.71
    * - ff_hot_rchigh+tc
      - 994.4
      - 0.978
@@ -1015,7 +1015,7 @@ Estimated figures
      - +1.3
      - 1.27
      - 39.3
-     - 284
+     - 285
      - 8.57
 
 The bias voltages, and the headroom that each device of the stack keeps above V* + 50 mV (the quad's
@@ -1039,7 +1039,7 @@ with the output swing of a 100 mVpp input):
      - 0.25
      - 0.6
      - 1.31
-     - 0.051
+     - 0.049
      - 0.13
      - 0.38
    * - ss_cold_rclow
@@ -1048,7 +1048,7 @@ with the output swing of a 100 mVpp input):
      - 0.24
      - 0.569
      - 1.36
-     - 0.058
+     - 0.057
      - 0.12
      - 0.47
    * - ss_cold_rclow+tc
@@ -1057,17 +1057,17 @@ with the output swing of a 100 mVpp input):
      - 0.239
      - 0.57
      - 1.34
-     - 0.06
+     - 0.058
      - 0.13
      - 0.45
    * - ss_cold_rchigh
      - 1.16
      - 1.36
-     - 0.237
-     - 0.569
+     - 0.238
+     - 0.57
      - 1.29
-     - 0.063
-     - 0.13
+     - 0.061
+     - 0.14
      - 0.39
    * - ss_cold_rchigh+tc
      - 1.15
@@ -1075,7 +1075,7 @@ with the output swing of a 100 mVpp input):
      - 0.236
      - 0.569
      - 1.27
-     - 0.064
+     - 0.062
      - 0.14
      - 0.35
    * - ss_hot_rclow
@@ -1084,16 +1084,16 @@ with the output swing of a 100 mVpp input):
      - 0.254
      - 0.588
      - 1.34
-     - 0.017
+     - 0.014
      - 0.081
      - 0.42
    * - ss_hot_rclow+tc
      - 1.14
      - 1.33
      - 0.255
-     - 0.588
+     - 0.587
      - 1.36
-     - 0.013
+     - 0.01
      - 0.073
      - 0.44
    * - ss_hot_rchigh
@@ -1102,7 +1102,7 @@ with the output swing of a 100 mVpp input):
      - 0.25
      - 0.589
      - 1.27
-     - 0.023
+     - 0.021
      - 0.097
      - 0.34
    * - ss_hot_rchigh+tc
@@ -1111,7 +1111,7 @@ with the output swing of a 100 mVpp input):
      - 0.252
      - 0.589
      - 1.31
-     - 0.02
+     - 0.018
      - 0.09
      - 0.38
    * - ff_cold_rclow
@@ -1120,7 +1120,7 @@ with the output swing of a 100 mVpp input):
      - 0.26
      - 0.628
      - 1.35
-     - 0.081
+     - 0.079
      - 0.17
      - 0.42
    * - ff_cold_rclow+tc
@@ -1129,25 +1129,25 @@ with the output swing of a 100 mVpp input):
      - 0.259
      - 0.627
      - 1.33
-     - 0.082
+     - 0.081
      - 0.17
      - 0.39
    * - ff_cold_rchigh
      - 1.09
      - 1.31
-     - 0.257
-     - 0.625
+     - 0.258
+     - 0.626
      - 1.28
-     - 0.085
+     - 0.084
      - 0.18
      - 0.33
    * - ff_cold_rchigh+tc
      - 1.09
      - 1.31
-     - 0.256
+     - 0.257
      - 0.624
      - 1.26
-     - 0.086
+     - 0.085
      - 0.18
      - 0.29
    * - ff_hot_rclow
@@ -1156,16 +1156,16 @@ with the output swing of a 100 mVpp input):
      - 0.272
      - 0.643
      - 1.33
-     - 0.038
+     - 0.036
      - 0.12
-     - 0.36
+     - 0.35
    * - ff_hot_rclow+tc
      - 1.08
      - 1.3
      - 0.272
      - 0.642
      - 1.35
-     - 0.035
+     - 0.032
      - 0.11
      - 0.38
    * - ff_hot_rchigh
@@ -1174,16 +1174,16 @@ with the output swing of a 100 mVpp input):
      - 0.269
      - 0.641
      - 1.26
-     - 0.046
+     - 0.044
      - 0.13
-     - 0.27
+     - 0.28
    * - ff_hot_rchigh+tc
      - 1.07
      - 1.29
      - 0.271
      - 0.642
      - 1.29
-     - 0.043
+     - 0.041
      - 0.12
      - 0.31
 
@@ -1202,15 +1202,15 @@ Worst cases
    * - gain
      - conversion_gain
      - min 2.2
-     - 2.219
+     - 2.222
      - ff_hot_rclow+tc
-     - +0.9 %
+     - +1.0 %
    * - supply
      - idd_ma
      - max 1.3
-     - 1.282
+     - 1.285
      - ff_hot_rclow+tc
-     - +1.4 %
+     - +1.2 %
    * - bandwidth
      - rf_bw_ghz
      - min 1.1
@@ -1220,27 +1220,27 @@ Worst cases
    * - tail headroom
      - headroom_tail_v
      - min 0
-     - 0.013
+     - 0.01002
      - ss_hot_rclow+tc
-     - +0.013 V
+     - +0.010 V
    * - RF pair headroom
      - headroom_rf_v
      - min 0
-     - 0.07306
+     - 0.07296
      - ss_hot_rclow+tc
      - +0.073 V
    * - quad headroom
      - headroom_quad_v
      - min 0
-     - 0.3881
+     - 0.3887
      - ff_hot_rchigh
-     - +0.388 V
+     - +0.389 V
    * - skew
      - path_skew_abs_ps
      - max 5
-     - 1.963
+     - 1.979
      - ss_hot_rchigh
-     - +60.7 %
+     - +60.4 %
    * - step in 3 sigma
      - trim_step_max_3s_mv
      - max 2
@@ -1268,15 +1268,15 @@ Worst cases
    * - offset budget
      - offset_budget_ratio
      - max 0.25
-     - 0.1049
+     - 0.1047
      - ff_cold_rchigh+tc
-     - +58.0 %
+     - +58.1 %
    * - linear range
      - p1db_mvpp
      - min 110
-     - 211.4
+     - 212
      - ss_cold_rchigh
-     - +92.2 %
+     - +92.7 %
 
 The sizing limits are the specification's with margin: 10 percent on the gain, the bandwidth and the
 linear range, 0.2 mA on the supply current, and the trim rows in 3 sigma. The skew budget applies at
@@ -1290,14 +1290,14 @@ The combined set's card multiplies the whole sheet resistance where the libs.tec
 its deviation, which gives -2.47e-3/K. We take that for a slip in the model text and design to the
 libs.tech/ngspice coefficient. With -2.47e-3/K the estimates would read:
 
-- ss_hot_rclow+slip: gain 2.02 V/V, supply 1.35 mA, bandwidth 2.23 GHz
-- ss_cold_rchigh+slip: gain 4.26 V/V, supply 0.876 mA, bandwidth 1.09 GHz
-- ff_hot_rclow+slip: gain 2.04 V/V, supply 1.39 mA, bandwidth 2.33 GHz
+- ss_hot_rclow+slip: gain 2.02 V/V, supply 1.36 mA, bandwidth 2.23 GHz
+- ss_cold_rchigh+slip: gain 4.26 V/V, supply 0.875 mA, bandwidth 1.09 GHz
+- ff_hot_rclow+slip: gain 2.04 V/V, supply 1.4 mA, bandwidth 2.33 GHz
 
 Area
 ----
 
-The estimated area is 11233 um2, against the stretch row's 10000 um2. It counts the drawn devices
+The estimated area is 11207 um2, against the stretch row's 10000 um2. It counts the drawn devices
 with their dummies, resistor units with their heads and spacing, capacitors with spacing, rings at
 60 percent of the devices they enclose, and 30 percent for routing.
 
@@ -1311,7 +1311,7 @@ with their dummies, resistor units with their heads and spacing, capacitors with
    * - quads
      - 103
    * - tail and reference
-     - 339
+     - 328
    * - DAC sinks
      - 1701
    * - DAC switches and drivers
@@ -1321,7 +1321,7 @@ with their dummies, resistor units with their heads and spacing, capacitors with
    * - loads
      - 1282
    * - bias resistors
-     - 739
+     - 737
    * - gate, integrator and RF bias resistors
      - 307
    * - integrator capacitors
@@ -1329,9 +1329,9 @@ with their dummies, resistor units with their heads and spacing, capacitors with
    * - coupling capacitors
      - 2003
    * - guard rings
-     - 1381
+     - 1374
    * - routing
-     - 2592
+     - 2586
 
 What the sizing could not reach
 -------------------------------

@@ -16,7 +16,9 @@ CELL_LIST = cells.DEFAULT_CELLS
 
 # bench name part -> mirror cell
 BENCH_CELLS = {"tail": "mirror_tail", "bias": "mirror_bias"}
-DRAWN = {"tail": 25, "bias": 4}
+DRAWN = {"tail": 23, "bias": 4}
+# ratios the bench-log cases in tests/cases were written for
+CASE_DRAWN = {"tail": 25, "bias": 4}
 
 
 def params(fingers=(4, 16), width=2000, length=1000, dummies=1, name="mirror_t"):
@@ -275,14 +277,14 @@ def test_bench_drawn_ratios_follow_the_cells():
 # the log check itself
 
 def test_ratios_just_inside_the_limit_pass(cases):
-    errors = check_ratios((cases / "mirror_bench_inside.out").read_text(), DRAWN, 1.0)
+    errors = check_ratios((cases / "mirror_bench_inside.out").read_text(), CASE_DRAWN, 1.0)
     assert errors["tail"] == pytest.approx(-0.99) and errors["bias"] == pytest.approx(0.99)
 
 
 @pytest.mark.parametrize("case, part", [("mirror_bench_tail_over.out", "tail"), ("mirror_bench_bias_over.out", "bias")])
 def test_a_ratio_just_past_the_limit_fails(cases, case, part):
     with pytest.raises(AssertionError, match=rf"over 1.0 %: {part} [+-]1.010 %$"):
-        check_ratios((cases / case).read_text(), DRAWN, 1.0)
+        check_ratios((cases / case).read_text(), CASE_DRAWN, 1.0)
 
 
 @pytest.mark.parametrize("case, message", [

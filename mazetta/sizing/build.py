@@ -13,7 +13,8 @@ BIAS_WIDTH, BIAS_LONGEST = 0.69, 10.0
 GATE_UNIT_WIDTH = 5.73
 RF_LENGTH = 0.15
 PAIR_FINGERS = 8
-TAIL_LENGTH, TAIL_FINGER = 0.5, 5.0
+TAIL_LENGTH = 0.5
+TAIL_PROBE = 5.0             # finger of the table lookup that sizes the tail
 TAIL_SATURATION = 0.1         # tail V* this far below its drain
 NARROW_FINGER = 1.0
 DAC_REFERENCE_UNITS = 16
@@ -109,17 +110,17 @@ def build(choice, tables, spec, iterations=3):
     quad = Mos("quad", _snap(choice.quad_width / PAIR_FINGERS), choice.quad_length, PAIR_FINGERS)
 
     # tail at a V* below its drain, and its reference diode
-    probe = Mos("probe", TAIL_FINGER, TAIL_LENGTH, 1)
+    probe = Mos("probe", TAIL_PROBE, TAIL_LENGTH, 1)
     table = probe.table(tables, corner)
     vgs = table.vgs("gm_id", 2 / (choice.tail_node - TAIL_SATURATION), TAIL_LENGTH, choice.tail_node)
     width = tail_current / table.lookup("id_w", TAIL_LENGTH, vgs, choice.tail_node)
-    fingers = 2 * math.ceil(width / TAIL_FINGER / 2)
-    tail = Mos("tail", TAIL_FINGER, TAIL_LENGTH, fingers)
     reference_current = IBIAS / (1 - choice.share) if choice.share < 1 else 2.5 * IBIAS
-    # the diode's width sets the share, so its fingers are cut to the ratio rather than counted
-    width = tail.width * reference_current / tail_current
-    count = max(2, math.ceil(width / TAIL_FINGER))
-    reference = Mos("tail_reference", _snap(width / count), TAIL_LENGTH, count)
+    # one mirror of equal fingers: the diode is two of them, and the tail's finger count
+    # sets the ratio, so the finger width follows from the tail's width
+    ratio = max(1, round(tail_current / reference_current))
+    finger = _snap(width / (2 * ratio))
+    tail = Mos("tail", finger, TAIL_LENGTH, 2 * ratio)
+    reference = Mos("tail_reference", finger, TAIL_LENGTH, 2)
     gate = devices.solve(lambda v: at(tail, tables, corner, v, choice.tail_node).id - tail_current, 0.3, 1.5)
     tracking = at(reference, tables, corner, gate, gate).id - (IBIAS if choice.share < 1 else 0.0)
     tail_resistor = bias_array((vdd - gate) / tracking) if choice.share > 0 and tracking > 0 else None

@@ -41,7 +41,7 @@ These figures come from `signoff run signoff/primitives.toml` on 2026-12-19 (spe
 
 ## Mirror
 
-The mirror is a row of two-finger units like the pair, with one diode-connected input and one or more outputs. The `fingers` list gives each device's finger count, input first, so `[2, 50]` is a 1:25 mirror. Units are placed about the row centre so that each device's centroid sits on it where the counts allow. A device with an odd number of units needs the centre position, so only one such device can be exactly centred. Source regions go to met2 plates over the diffusion, kept under 3 um wide so the wide-metal spacing rules do not apply, and each drain has its own met2 track. The input's drain reaches the gate row on met1.
+The mirror is a row of two-finger units like the pair, with one diode-connected input and one or more outputs. The `fingers` list gives each device's finger count, input first, so `[2, 46]` is a 1:23 mirror. Units are placed about the row centre so that each device's centroid sits on it where the counts allow. A device with an odd number of units needs the centre position, so only one such device can be exactly centred. Source regions go to met2 plates over the diffusion, kept under 3 um wide so the wide-metal spacing rules do not apply, and each drain has its own met2 track. The input's drain reaches the gate row on met1.
 
 | Port | Description |
 |---|---|
@@ -52,7 +52,7 @@ The mirror is a row of two-finger units like the pair, with one diode-connected 
 
 | Cell | Finger width | L | Fingers | Bench currents |
 |---|---|---|---|---|
-| mirror_tail | 5.0 um | 0.5 um | 2 in, 50 out | 37.6 uA in, 0.94 mA out |
+| mirror_tail | 5.25 um | 0.5 um | 2 in, 46 out | 40.9 uA in, 0.94 mA out |
 | mirror_bias | 2.0 um | 1.0 um | 4 in, 16 out | 20 uA in, 80 uA out |
 
 `benches/mirror.sp` forces the input current and holds each output at the input's drain voltage with a high-gain loop, so the only difference between the devices is their place and their wiring. The tail's single input unit sits in the middle of the row, where the source plate is closest to the S label, so it sees the lowest source potential and the output reads low. On the schematic netlist both mirrors are within 1e-5 percent of the drawn ratio.
@@ -124,7 +124,7 @@ The ring check (`make check-rings`, `python -m mazetta.checks.rings`) reads each
 |---|---|---|
 | pair_rf_ring | 98.6 % | 0.14 um |
 | pair_quad_ring | 99.4 % | 0.07 um |
-| mirror_tail_ring | 99.7 % | 0.09 um |
+| mirror_tail_ring | 99.6 % | 0.12 um |
 | mirror_bias_ring | 99.5 % | 0.12 um |
 
 These come from `make check-rings` on the build of 2026-12-19. The gaps are at the corners, where the vertical sides' contacts stop short of the horizontal sides' ones.
@@ -135,7 +135,7 @@ All figures are systematic errors on rc-extracted netlists, from `signoff run si
 
 | Row | Cell | tt | ss_hot_rchigh | ff_cold_rclow | Limit |
 |---|---|---|---|---|---|
-| mirror ratio error | mirror_tail | 0.223 % | 0.186 % | 0.262 % | 1 % |
+| mirror ratio error | mirror_tail | 0.177 % | 0.148 % | 0.208 % | 1 % |
 | | mirror_bias | 0.088 % | 0.073 % | 0.105 % | 1 % |
 | resistor ratio error | res_load | 0.0008 % | 0.0007 % | 0.0009 % | 0.2 % |
 | | res_gate | 0.0049 % | 0.0044 % | 0.0057 % | 0.2 % |
@@ -143,7 +143,7 @@ All figures are systematic errors on rc-extracted netlists, from `signoff run si
 | capacitor ratio error | cap_integrator | 0.036 % | 0.032 % | 0.042 % | 0.5 % |
 | | cap_coupling | 0.0075 % | 0.0066 % | 0.0086 % | 0.5 % |
 
-The tail mirror reads low (-0.22 percent at tt), the bias mirror high (+0.09 percent).
+The tail mirror reads low (-0.18 percent at tt), the bias mirror high (+0.09 percent).
 
 ## Hand calculations
 
@@ -156,6 +156,6 @@ Each kind of figure is held against a hand calculation by a test that reads the 
 | res_integrator, each group | 39.99 kohm | 40.08 kohm | within 5 % |
 | cap_integrator, each group | area and perimeter densities of the card | 511.2 fF | within 5 % |
 | cap_coupling, each group | area and perimeter densities of the card | 1797.9 fF | within 5 % |
-| mirror_tail, mirror_bias | the drawn finger ratio (25, 4) | 24.94, 4.004 | within 1 % |
+| mirror_tail, mirror_bias | the drawn finger ratio (23, 4) | 22.96, 4.004 | within 1 % |
 
 The resistors read 1 to 3 percent above the hand figure because the extraction adds the resistance of the contacts and met2 tracks to the model's own heads.
