@@ -11,11 +11,12 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PRIMITIVES := build/primitives
 GMID := build/gmid
 SIZING := build/sizing
+CORRELATOR := build/correlator
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv gmid sizing resize primitives check-rings signoff test studies clean
+.PHONY: all venv gmid sizing resize primitives correlator check-rings check-composition temperature-study signoff test studies clean
 
-all: sizing signoff check-rings
+all: sizing signoff check-rings check-composition temperature-study
 
 # The project itself is not installed into the environment: every command runs from the
 # project root, so a patched copy of the tree (a planted fault) runs its own sources.
@@ -52,15 +53,37 @@ primitives: venv
 	  grep -q "MACRO $$cell" $(PRIMITIVES)/lef/$$cell.lef || { cat $(PRIMITIVES)/lef/$$cell.log; exit 1; }; \
 	done
 
-# guard rings around every placed matched primitive, in every built GDS
-check-rings: primitives
-	$(PY) -m mazetta.checks.rings $(PRIMITIVES)/gds/*.gds
+# the correlator's cell list, schematic netlist, layout and LEF, from the sizing record
+correlator: venv
+	$(PY) -m mazetta.blocks.correlator --out $(CORRELATOR)
+	CELL=correlator GDS=$(CORRELATOR)/correlator.gds LEF=$(CORRELATOR)/correlator.lef \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) mazetta/primitives/lef.tcl > $(CORRELATOR)/lef.log 2>&1
+	grep -q "MACRO correlator" $(CORRELATOR)/correlator.lef || { cat $(CORRELATOR)/lef.log; exit 1; }
 
-signoff: primitives
+# guard rings around every placed matched primitive, in every built GDS
+check-rings: primitives correlator
+	$(PY) -m mazetta.checks.rings $(PRIMITIVES)/gds/*.gds
+	$(PY) -m mazetta.checks.rings --cells $(CORRELATOR)/cells.toml $(CORRELATOR)/correlator.gds
+
+# the block's top cell draws only routing, vias and labels around primitive instances
+check-composition: correlator
+	$(PY) -m mazetta.checks.composition $(CORRELATOR)/correlator.gds --cells $(CORRELATOR)/cells.toml
+
+# the loads' temperature coefficient at the hot and cold corners, on the extracted block; the
+# large_signal bench joins it when it exists
+temperature-study: venv correlator
+	signoff extract signoff/correlator.toml correlator
+	$(PY) -m mazetta.studies.temperature --netlist build/extracted/correlator.spice \
+	  --limits signoff/correlator.limits.toml --pending signoff/pending \
+	  --bench static=benches/static.sp --bench small_signal=benches/small_signal.sp \
+	  --out build/studies/temperature --report build/studies/temperature/temperature_study.rst --jobs $(JOBS)
+
+signoff: primitives correlator
 	signoff run signoff/primitives.toml
+	signoff run signoff/correlator.toml
 
 test: venv gmid
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -rx tests
 
 # design studies; each writes its report under build/studies
 studies: venv

@@ -3,17 +3,17 @@
 * body cancels in the ratio and what is left is the layout's wiring and heads.
 
 * loads: A and B are 3 in series, 12 in parallel
-xload a1_load 0 b1_load 0 0 0 res_load
+xload a1_load 0 b1_load 0 0 res_load
 va_load a1_load 0 dc 0.45
 vb_load b1_load 0 dc 0.45
 
 * quad-gate resistors: one unit each
-xgate a1_gate 0 b1_gate 0 0 0 res_gate
+xgate a1_gate 0 b1_gate 0 0 res_gate
 va_gate a1_gate 0 dc 0.15
 vb_gate b1_gate 0 dc 0.15
 
 * integrator resistors: two units in series each
-xint a1_int 0 b1_int 0 0 0 res_integrator
+xint a1_int 0 b1_int 0 0 res_integrator
 va_int a1_int 0 dc 0.3
 vb_int b1_int 0 dc 0.3
 

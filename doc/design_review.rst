@@ -23,18 +23,20 @@ from that run, as reported in Sizing of the correlator.
      - high
      - The LO port is DC-coupled and the block drives its replica LO common mode out on LOCM.
        Static benches hold the LO at LOCM ± 300 mV.
-     - The small_signal bench prints static_gain near gm·Rload at tt, within 10 percent of
-       conversion_gain·pi/2, and a run with the LO split at zero fails the bandwidth row.
-       Planned with the correlator block.
+     - The small_signal bench prints static_gain, 0.84 of gm·Rload at tt (test window 0.80 to 1.0),
+       and the same bench with the LO split at zero reads a gain near 1e-15 V/V, which the bench
+       reports as no bandwidth, so it fails the bandwidth row (tests in test_correlator_benches).
+       The comparison with conversion_gain·2/pi waits for the large_signal bench.
    * - R2
      - The RF path lags the LO path by 9 to 18 ps, which moves the correlation peak past 10 ps,
        and an argmax on the 50 ps grid hides it.
      - high
      - A series res_xhigh_po resistor on each quad gate matches the two paths (5 ps budget at the
        three correlation corners). The post script fits a parabola through the three highest points.
-     - path_skew_ps in the small_signal bench, post-script tests with curves shifted by 8 and 12 ps,
-       the extracted run at ss_hot_rchigh and the same run with the gate resistors shorted.
-       Planned with the correlation bench.
+     - path_skew_ps in the small_signal bench reads +9.1 ps at tt, +4.9 ps at ss_hot_rchigh and
+       +14.9 ps at ff_cold_rclow on the extracted block (make signoff, 2026-12-19), so two of the
+       three corners miss the budget. The test stays in as a listed miss (xfail). The post-script
+       tests and the runs with the gate resistors shorted are planned with the correlation bench.
    * - R3
      - The half step of offset left at the best code integrates to 10 to 14 percent of the
        correlation peak and moves the outer sign changes.
@@ -77,8 +79,10 @@ from that run, as reported in Sizing of the correlator.
      - medium
      - The DSB noise figure is checked at tt against F = 1 + (2·gamma/gm + 2/(gm²·Rload))/Rs
        within 1.5 dB, above the flicker corner.
-     - A test compares the bench's noise figure with the formula, and a case with gm halved fails.
-       Planned with the small_signal bench.
+     - The tests are written. The bench's static NF at tt is 9.8 dB against the formula's 7.2 dB,
+       2.6 dB apart, and with gm halved the formula lands within 0.7 dB, so both tests are listed
+       misses (xfail). A lone RF device at L = 0.15 um behaves as gamma near 1.5, and its flicker
+       noise still adds at 0.7 GHz, which gamma = 1 does not cover.
    * - R8
      - About 180 ngspice sessions and 20 minutes of DRC, LVS and extraction come close to the
        60-minute CI limit on two cores.
@@ -109,7 +113,10 @@ from that run, as reported in Sizing of the correlator.
        fed by a resistor of the loads' unit and half the tail tracks 1/Rload, and every sizing
        check holds at all seventeen conditions (make sizing). With the combined card's
        -2.47e-3/K the gain estimate would fall to 2.02 V/V at ss_hot_rclow. The temperature study
-       that gates the extracted block is not built yet; listed as unbuilt:case:resistor_tempco.
+       (make temperature-study) reruns the static and small_signal benches on the extracted block
+       at the eight hot and cold corners: supply current 1.213 mA at worst (met), bandwidth
+       0.634 GHz at ss_cold_rchigh (unmet, pending like the sign-off row). Gain and linear range
+       join it with the large_signal bench; listed as unbuilt:case:resistor_tempco.
    * - S2
      - Offset trimmed with the LO at rest is wrong once the template switches, because the quads'
        VT mismatch then no longer splits the current, yet the trim current stays.
@@ -136,10 +143,11 @@ from that run, as reported in Sizing of the correlator.
      - high
      - The study runs sign-off's combined models and wraps each extracted unit name in a
        subcircuit that scales the body length by the coefficient's factor.
-     - A bare-unit check in the study (within 2 percent of about 773 and 1313 Ohm) and a study test
-       in which an unwrapped unit fails. Planned with the temperature study. The sizing applies the
-       coefficient the same way, to the body of the combined set's unit, and a test compares it
-       with the resistor study.
+     - The study (make temperature-study) wraps each extracted res_xhigh_po name ahead of the
+       model includes, since ngspice keeps the first definition of a subcircuit. Its bare-unit check
+       reads 786.8 Ohm at res low and 125 C (+1.56 percent on the generic device) and 1321.5 Ohm at
+       res high and -40 C (+0.43 percent), and a test shows an unwrapped unit failing it. The sizing
+       applies the coefficient the same way, and a test compares it with the resistor study.
    * - S5
      - A doubled quad length moves the switched-state offset by only 5.5 to 7.8 mV, which the trim
        removes, so long_quad_device would not fail its row.

@@ -5,7 +5,10 @@ import klayout.db as kdb
 import pytest
 
 from mazetta.primitives import cells, mirror
+from mazetta.tech.sky130 import templates
 from mazetta.tech.sky130.export import flatten
+from mazetta.tech.sky130.library import LIBRARY
+from mazetta.tech.sky130.rules import nm
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "mirror.sp"
@@ -81,6 +84,9 @@ def drawn_ratios():
     ((6, 2, 2), 1, "D" "I1I2I" "D"),
     ((2, 2, 2), 1, "D" "1I2" "D"),
     ((2, 6), 1, "D" "1I11" "D"),
+    ((2,), 1, "D" "I" "D"),
+    ((4,), 1, "D" "II" "D"),
+    ((6,), 2, "DD" "III" "DD"),
 ])
 def test_unit_sequence(fingers, dummies, expected):
     assert mirror.unit_sequence(params(fingers, dummies=dummies)) == expected
@@ -105,7 +111,7 @@ def test_odd_unit_counts_stay_within_half_a_unit(fingers):
     assert any(value != centre for value in centroids.values())
 
 
-@pytest.mark.parametrize("fingers", [(2, 8), (2, 50), (4, 16), (8, 24), (12, 24), (4, 8, 16)])
+@pytest.mark.parametrize("fingers", [(2, 8), (2, 50), (4, 16), (8, 24), (12, 24), (4, 8, 16), (2,), (10,)])
 def test_units_count_the_fingers(fingers):
     sequence = mirror.unit_sequence(params(fingers))
     assert [sequence.count(role) for role in mirror.roles(params(fingers))] == [count // 2 for count in fingers]
@@ -122,7 +128,7 @@ def test_input_units_are_spread(fingers):
     assert all(int(spacing) <= b - a <= -int(-spacing // 1) for a, b in zip(steps, steps[1:]))
 
 
-@pytest.mark.parametrize("fingers, dummies", [((4, 16), 1), ((2, 50), 2), ((4, 8, 16), 1)])
+@pytest.mark.parametrize("fingers, dummies", [((4, 16), 1), ((2, 50), 2), ((4, 8, 16), 1), ((2,), 1), ((6,), 2)])
 def test_layout_places_units_in_sequence_order(fingers, dummies):
     p = params(fingers, width=3000, length=500, dummies=dummies)
     units = sorted((inst for inst in mirror.layout(p).instances.values() if inst.cellname.startswith("nmos")),
@@ -148,8 +154,8 @@ def test_met2_plates_stay_under_the_wide_metal_width():
     assert max(min(box.width, box.height) for box in met2) < 3000
 
 
-def test_each_input_drain_is_tied_to_the_gate_row():
-    p = params((4, 16))
+@pytest.mark.parametrize("p", [params((4, 16)), params((2,), width=500, length=150), params((6,), width=1000)])
+def test_each_input_drain_is_tied_to_the_gate_row(p):
     design = mirror.layout(p)
     inputs = [inst for inst in design.instances.values() if (inst.name or "").endswith("I")]
     gate_y = inputs[0].pins["g"].xy[0][1]
@@ -166,15 +172,48 @@ def test_layout_and_netlist_count_the_same_fingers():
     assert len(poly_fingers) == len(mirror.fingers(p)) == 2 * len(mirror.unit_sequence(p))
 
 
+def _merged(boxes, layer):
+    region = kdb.Region()
+    for box in boxes:
+        if box.layer == layer and box.purpose == "drawing":
+            region.insert(kdb.Box(box.x0, box.y0, box.x1, box.y1))
+    return region.merged()
+
+
+@pytest.mark.parametrize("p", [params((2,), width=500, length=150), params((2,), width=420, length=150),
+                               params((6,), width=1000, length=300, dummies=2)])
+def test_diode_reaches_its_gates_on_met1_only(p):
+    design = mirror.layout(p)
+    vias = [tuple(inst.xy) for inst in design.instances.values() if inst.cellname == "via_1"]
+    units = [inst for inst in design.instances.values() if inst.cellname.startswith("nmos")]
+    drains = {(inst.pins["sd1"].xy[0][0] + inst.pins["sd1"].xy[1][0]) // 2
+              for inst in units if inst.name.endswith("I")}
+    assert vias and not {x for x, _ in vias} & drains
+
+    # the source pads that overhang a short stripe keep the met1 and met2 spacing
+    boxes = flatten(design)
+    for layer, space in (("met1", "m1.2"), ("met2", "m2.2")):
+        assert _merged(boxes, layer).space_check(nm(space)).is_empty(), layer
+
+
+def test_a_diode_stripe_too_short_for_a_pad_still_gets_one_track():
+    unit = LIBRARY.mos("n", 2, 500, 150, "top")
+    unit_y = mirror.UNIT_ROW * templates.ROW
+    assert len(mirror.track_rows(unit, unit_y, 1)) == 1
+    with pytest.raises(ValueError, match="tracks"):
+        mirror.track_rows(unit, unit_y, 2)
+
+
 def test_vias_are_not_stacked_twice():
     design = mirror.layout(params((4, 16)))
     spots = [(inst.cellname, tuple(inst.xy)) for inst in design.instances.values() if inst.cellname.startswith("via")]
     assert len(spots) == len(set(spots))
 
 
-def test_narrow_fingers_leave_too_few_tracks():
+@pytest.mark.parametrize("fingers, width, length", [((4, 8, 16), 2000, 1000), ((2, 2), 500, 150)])
+def test_narrow_fingers_leave_too_few_tracks(fingers, width, length):
     with pytest.raises(ValueError, match="tracks"):
-        mirror.layout(params((4, 8, 16), width=2000))
+        mirror.layout(params(fingers, width=width, length=length))
 
 
 # netlist
@@ -182,6 +221,8 @@ def test_narrow_fingers_leave_too_few_tracks():
 @pytest.mark.parametrize("case, p", [
     ("mirror_f4_f8.spice", params((4, 8), 2000, 500, name="mirror_small")),
     ("mirror_two_outputs.spice", params((2, 2, 2), 3000, 250, name="mirror_pair_out")),
+    ("mirror_diode.spice", params((2,), 500, 150, name="diode_replica")),
+    ("mirror_diode_f6.spice", params((6,), 1000, 300, dummies=2, name="diode_x3")),
 ])
 def test_netlist_matches_hand_written(cases, case, p):
     assert mirror.netlist(p) == (cases / case).read_text()
@@ -216,12 +257,29 @@ def test_gds_has_ports_on_metal_at_the_middle(cases, tmp_path):
     assert (tmp_path / "spice" / "mirror_small.spice").read_text() == (cases / "mirror_f4_f8.spice").read_text()
 
 
+def test_diode_gds_has_its_ports_at_the_middle(cases, tmp_path):
+    assert cells.build(tmp_path, cases / "cells_mirror_diode.toml") == ["diode_replica", "diode_x3"]
+    for name in ("diode_replica", "diode_x3"):
+        labels, middle = _labels(tmp_path / "gds" / f"{name}.gds")
+        assert {port: label[:2] for port, label in labels.items()} == {"IN": (68, 5), "S": (69, 5), "B": (68, 5)}
+        assert all(label[2] == middle for label in labels.values())
+    assert (tmp_path / "spice" / "diode_replica.spice").read_text() == (cases / "mirror_diode.spice").read_text()
+
+
+def test_one_device_is_a_diode(cases):
+    generator, p = cells.load(cases / "cells_mirror_one_device.toml")["mirror_x"]
+    assert generator == "mirror" and p.fingers == (4,) and p.outputs == 0
+    assert mirror.ports(p) == ("IN", "S", "B")
+    devices = [line.split() for line in mirror.netlist(p).splitlines() if line.startswith("X")]
+    assert {tuple(device[1:4]) for device in devices if device[0].startswith("XI")} == {("IN", "IN", "S")}
+
+
 # bad cell entries
 
 @pytest.mark.parametrize("case, message", [
     ("cells_mirror_odd_fingers.toml", "even whole numbers"),
-    ("cells_mirror_one_device.toml", "at least one output"),
-    ("cells_mirror_no_fingers.toml", "at least one output"),
+    ("cells_mirror_no_fingers.toml", "at least the input"),
+    ("cells_mirror_odd_diode.toml", "even whole numbers"),
     ("cells_mirror_float_fingers.toml", "even whole numbers"),
     ("cells_mirror_text_fingers.toml", "must be a list"),
     ("cells_mirror_missing_key.toml", "length is missing"),
@@ -238,7 +296,8 @@ def test_cell_list_refuses_bad_mirror(cases, case, message):
 
 @pytest.mark.parametrize("kwargs", [
     dict(fingers=(2, True)), dict(fingers=(0, 4)), dict(fingers=(2,) * 11), dict(width=300),
-    dict(length=100), dict(name="mirror x"), dict(dummies=1.0),
+    dict(length=100), dict(name="mirror x"), dict(dummies=1.0), dict(fingers=()), dict(fingers=(0,)),
+    dict(fingers=(1,)), dict(fingers=4),
 ])
 def test_mirror_refuses_bad_parameters(kwargs):
     values = dict(fingers=(4, 16), width=2000, length=1000, dummies=1, name="mirror_t")

@@ -81,11 +81,24 @@ def test_groups_are_strings_of_series_units_in_parallel(series, parallel):
             unit.name for unit in members if unit.name[1] == group)
 
 
-def test_dummies_are_shorted_to_d():
+def test_dummies_are_shorted_to_the_substrate():
     members = resistors.units(params(dummies=2))
     dummies = [unit for unit in members if unit.name.startswith("XD")]
     assert [unit.position for unit in dummies] == [0, 1, len(members) - 2, len(members) - 1]
-    assert all(unit.bottom == unit.top == "D" for unit in dummies)
+    assert all(unit.bottom == unit.top == "B" for unit in dummies)
+
+
+@pytest.mark.parametrize("series, parallel", [((3, 3), (2, 2)), ((2, 2), (1, 1)), ((1, 1), (2, 1))])
+def test_no_two_groups_share_a_gap_between_terminals(series, parallel):
+    p = params(series, parallel)
+    for side in ("bottom", "top"):
+        order = resistors._tracks(p, side)
+        for lower, upper in zip(order, order[1:]):
+            if lower is None or upper is None:
+                continue
+            groups = {lower[-1] if lower.startswith("chain_") else lower[0], upper[-1] if upper.startswith("chain_") else upper[0]}
+            terminals = [net for net in (lower, upper) if not net.startswith("chain_")]
+            assert not (len(terminals) == 2 and len(groups) == 2), f"{side}: {lower} next to {upper}"
 
 
 # netlist

@@ -5,6 +5,7 @@ from pathlib import Path
 
 from mazetta import tech
 from . import capacitors, inverter, mirror, pair, resistors, rings
+from . import tgate
 
 DEFAULT_CELLS = Path(__file__).with_name("cells.toml")
 
@@ -17,6 +18,7 @@ GENERATORS = {
     "inverter": inverter,
     "cap_array": capacitors,
     "ringed": rings,
+    "tgate": tgate,
 }
 
 

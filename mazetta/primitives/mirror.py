@@ -1,8 +1,9 @@
-"""NMOS current mirror with dummies: one diode-connected input and one or more outputs in one row.
+"""NMOS current mirror with dummies: one diode-connected input and any outputs in one row.
 
 Every device is built from two-finger units whose source regions are shared with their
 neighbours. The units are placed common-centroid where the counts allow, and one description
-(the unit sequence) gives both the layout and the schematic netlist.
+(the unit sequence) gives both the layout and the schematic netlist. A mirror without outputs
+is a lone diode-connected device, used for bias replicas.
 """
 
 from dataclasses import dataclass
@@ -39,8 +40,8 @@ class MirrorParams:
             raise ValueError(f"mirror name {self.name!r} is not a valid cell name")
         if not isinstance(self.fingers, (list, tuple)):
             raise ValueError(f"mirror fingers must be a list of finger counts, got {self.fingers!r}")
-        if len(self.fingers) < 2:
-            raise ValueError(f"a mirror needs an input and at least one output in fingers, got {list(self.fingers)}")
+        if not self.fingers:
+            raise ValueError("a mirror needs at least the input's finger count in fingers, got []")
         if len(self.fingers) - 1 > MAX_OUTPUTS:
             raise ValueError(f"a mirror has at most {MAX_OUTPUTS} outputs, got {len(self.fingers) - 1}")
         for count in self.fingers:
@@ -55,6 +56,10 @@ class MirrorParams:
     @property
     def outputs(self):
         return len(self.fingers) - 1
+
+    @property
+    def diode(self):
+        return self.outputs == 0
 
 
 @dataclass(frozen=True)
@@ -164,8 +169,11 @@ def netlist(params):
     """The schematic: one subcircuit, one device per finger."""
     width = params.width / 1000
     length = params.length / 1000
-    counts = ", ".join(str(count) for count in params.fingers)
-    lines = [f"* {params.name}: NMOS mirror, fingers {counts} (input first) of {width:g} um by {length:g} um",
+    if params.diode:
+        title = f"diode-connected NMOS, {params.fingers[0]} fingers"
+    else:
+        title = f"NMOS mirror, fingers {', '.join(str(count) for count in params.fingers)} (input first)"
+    lines = [f"* {params.name}: {title} of {width:g} um by {length:g} um",
              f".subckt {params.name} {' '.join(ports(params))}"]
     for finger in fingers(params):
         lines.append(f"{finger.name} {finger.drain} {finger.gate} {finger.source} B {MODEL} "
@@ -184,6 +192,10 @@ def track_rows(unit, unit_y, needed):
     low = unit_y + stripe.xy[0][1] + 160
     high = unit_y + stripe.xy[1][1] - 160
     rows = [row for row in range(0, high // templates.ROW + 1, TRACK_STEP) if low <= row * templates.ROW <= high]
+    if not rows and needed == 1:
+        # A stripe shorter than a via pad on the grid still takes one row: the pad then overhangs
+        # the stripe's end by less than half a row, which stays clear of the gate row.
+        rows = [round((low + high) / 2 / templates.ROW)]
     if len(rows) < needed:
         raise ValueError(f"finger width leaves {len(rows)} met2 tracks over the diffusion; {needed} are needed")
     return rows
@@ -212,10 +224,14 @@ def layout(params):
         design.place(instance, grid, [UNIT_COLUMN + index * unit_columns, UNIT_ROW])
         placed.append((role, instance))
 
-    # met2 rows: IN lowest, outputs highest, sources between
+    # met2 rows: IN lowest, outputs highest, sources between (a diode's drains meet IN on met1)
     unit_y = UNIT_ROW * templates.ROW
-    rows = track_rows(active, unit_y, params.outputs + 2)
-    track = {"IN": [rows[0]], "S": rows[1:len(rows) - params.outputs]}
+    if params.diode:
+        rows = track_rows(active, unit_y, 1)
+        track = {"S": rows}
+    else:
+        rows = track_rows(active, unit_y, params.outputs + 2)
+        track = {"IN": [rows[0]], "S": rows[1:len(rows) - params.outputs]}
     for offset, role in enumerate(roles(params)[1:]):
         track[drain_net(params, role)] = [rows[-1 - offset]]
 
@@ -226,7 +242,8 @@ def layout(params):
         for region in range(3):
             x = _centre(instance.pins[f"sd{region}"])[0]
             net = drain_net(params, role) if region == 1 else "S"
-            reached[net].add(column(x))
+            if net in reached:
+                reached[net].add(column(x))
     for net, columns in reached.items():
         for x in sorted(columns):
             for row in track[net]:
@@ -253,13 +270,14 @@ def layout(params):
     # gate row on met1 across the active units
     pads = [_centre(instance.pins["g"]) for role, instance in placed if role != "D"]
     gate_row = pads[0][1] // templates.ROW
-    design.append(li_m1.route([[column(pads[0][0]), gate_row], [column(pads[-1][0]), gate_row]]))
+    if len(pads) > 1:
+        design.append(li_m1.route([[column(pads[0][0]), gate_row], [column(pads[-1][0]), gate_row]]))
 
     # diode connection: each input drain stripe straight up to its own gate pad
     for role, instance in placed:
         if role == "I":
             x = column(_centre(instance.pins["sd1"])[0])
-            design.append(m1_m2.route([[x, track["IN"][0]], [x, gate_row]]))
+            design.append(m1_m2.route([[x, rows[0]], [x, gate_row]]))
 
     # dummy gates to the body tap
     tap_y = _centre(body.pins["b"])[1]
@@ -275,6 +293,8 @@ def layout(params):
         y = m1_m2[[0, rows_of_net[len(rows_of_net) // 2]]][1]
         labels[net] = ("met2", y, int(m1_m2.hwidth[0]) // 2)
     labels["B"] = ("met1", tap_y, int(li_m1.hwidth[0]) // 2)
+    if params.diode:
+        labels["IN"] = ("met1", pads[0][1], int(li_m1.hwidth[0]) // 2)
     for net in ports(params):
         layer, y, half = labels[net]
         design.append(Pin(xy=[[middle - 60, y - half + 15], [middle + 60, y + half - 15]],

@@ -2,7 +2,8 @@
 
 Group k (A, B, ...) is `parallel` strings of `series` units each, with terminals k1 and k2.
 A string starts at the bottom head of its first unit, and its units join head to head,
-top and bottom in turn. Dummies have both heads on D, joined at the left end of the row.
+top and bottom in turn. A dummy is shorted head to head on met1 and tied to the substrate tap,
+so no dummy wire runs along the row beside the terminals.
 """
 
 import string
@@ -141,12 +142,12 @@ def units(params):
                 bottom, top = below, after
             result.append(Unit(f"X{group}{index}", position, bottom, top))
     dummies = [position for position, role in enumerate(sequence) if role == "D"]
-    result += [Unit(f"XD{index}", position, "D", "D") for index, position in enumerate(dummies)]
+    result += [Unit(f"XD{index}", position, "B", "B") for index, position in enumerate(dummies)]
     return sorted(result, key=lambda unit: unit.position)
 
 
 def ports(params):
-    return [f"{group}{end}" for group in params.groups for end in "12"] + ["D", "B"]
+    return [f"{group}{end}" for group in params.groups for end in "12"] + ["B"]
 
 
 def model(params):
@@ -166,14 +167,23 @@ def netlist(params):
 
 
 def _tracks(params, side):
-    """Nets on one side's met2 tracks, nearest the heads first."""
-    nets = {getattr(unit, side) for unit in units(params)}
-    inner = sorted(net for net in nets if "_" in net)
-    chains = [group for group in params.groups if any(net.startswith(f"{group}_") for net in inner)]
-    order = [f"chain_{group}" for group in chains]
-    order += [net for net in ports(params) if net in nets and net != "D"]
-    order.append("D")
-    return order
+    """Nets on one side's met2 tracks, nearest the heads first.
+
+    Each group's terminal and its own chain sit next to each other, and the groups alternate
+    which of the two comes first (AT, AC, BC, BT, ...), with an empty track between any two.
+    """
+    nets = {getattr(unit, side) for unit in units(params)} - {"B"}
+    order = []
+    for index, group in enumerate(params.groups):
+        terminals = [net for net in (f"{group}1", f"{group}2") if net in nets]
+        chain = [f"chain_{group}"] if any(net.startswith(f"{group}_") for net in nets) else []
+        order += terminals + chain if index % 2 == 0 else chain + terminals
+    # an empty track between every two, which cuts the coupling of the terminals (the loads'
+    # outputs) to their neighbours by about half for 0.4 um more height each
+    spaced = []
+    for net in order:
+        spaced += [None, net] if spaced else [net]
+    return spaced
 
 
 def _track_of(net):
@@ -203,8 +213,8 @@ def layout(params):
     first_bottom = row_of(unit_y + pad_high - 160)
     top_pad_low = unit_y + int(heads["top"][0][1])
     first_top = -(-(top_pad_low + 160) // templates.ROW)
-    rows = {"bottom": {net: first_bottom - TRACK_STEP * k for k, net in enumerate(tracks["bottom"])},
-            "top": {net: first_top + TRACK_STEP * k for k, net in enumerate(tracks["top"])}}
+    rows = {"bottom": {net: first_bottom - TRACK_STEP * k for k, net in enumerate(tracks["bottom"]) if net},
+            "top": {net: first_top + TRACK_STEP * k for k, net in enumerate(tracks["top"]) if net}}
     pad_rows = {"bottom": row_of(unit_y + pad_low + 160), "top": row_of(unit_y + int(heads["top"][1][1]) - 160)}
 
     body = LIBRARY.tap("p", total_columns).generate(name="TAP")
@@ -215,10 +225,15 @@ def layout(params):
         design.place(unit_template.generate(name=f"U{unit.position}{unit.name[1:]}"), grid, [column, unit_row])
         centre[unit.position] = column + unit_columns // 2
 
-    # each head to its track: a via, and a met1 finger where the track lies outside the head
+    # each head to its track: a via, and a met1 finger where the track lies outside the head;
+    # a dummy is strapped head to head and reaches down to the tap instead
+    tap_row = row_of((int(body.pins["b"].xy[0][1]) + int(body.pins["b"].xy[1][1])) // 2)
     reached = {side: {} for side in rows}
     for unit in members:
         column = centre[unit.position]
+        if unit.bottom == "B":
+            design.append(m1_m2.route([[column, tap_row], [column, pad_rows["top"]]]))
+            continue
         for side in ("bottom", "top"):
             net = getattr(unit, side)
             row = rows[side][_track_of(net)]
@@ -227,14 +242,6 @@ def layout(params):
             if beyond:
                 design.append(m1_m2.route([[column, row], [column, pad_rows[side]]]))
             reached[side].setdefault(net, []).append(column)
-
-    # dummies' two tracks join at the left end
-    left = UNIT_COLUMN - 1
-    for side in ("bottom", "top"):
-        if "D" in reached[side]:
-            reached[side]["D"].append(left)
-            design.append(m1_m2.via([left, rows[side]["D"]]))
-    design.append(m1_m2.route([[left, rows["bottom"]["D"]], [left, rows["top"]["D"]]]))
 
     # met2 along the tracks: chains joint by joint, every other net end to end
     labels = {}

@@ -43,6 +43,7 @@ class Drawing:
     boxes: list = field(default_factory=list)
     pins: dict = field(default_factory=dict)      # pin name -> Box on a conducting layer
     size: tuple = (0, 0)                          # placement box from the origin, nm
+    refs: list = field(default_factory=list)      # (cell name, (x, y), transform) of placed subcells
 
     def add(self, layer, x0, y0, x1, y1):
         box = Box(layer, snap(x0), snap(y0), snap(x1), snap(y1))

@@ -19,6 +19,8 @@ DRAWING = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
     "capm": (89, 44),
     "urpm": (79, 20),
     "polyres": (66, 13),
@@ -35,6 +37,7 @@ PIN = {
     "met2": (69, 16),
     "met3": (70, 16),
     "met4": (71, 16),
+    "met5": (72, 16),
 }
 LABEL = {
     "li1": (67, 5),
@@ -42,6 +45,7 @@ LABEL = {
     "met2": (69, 5),
     "met3": (70, 5),
     "met4": (71, 5),
+    "met5": (72, 5),
 }
 
 # layers that carry a net and may hold a port

@@ -1,0 +1,419 @@
+"""The correlator's layout: primitive cells in a floorplan symmetric about x = 0, wired on met3 and met4.
+
+Every pin of a placed cell is reached by a via stack up to met3 at a site on its own wire,
+then a met3 column runs to its net's met4 trunk. Trunks run across the block between the two
+capacitor arrays, which are the only cells that draw met3 and met4, so columns and trunks can
+pass over every other cell.
+"""
+
+from dataclasses import dataclass
+
+import klayout.db as kdb
+from laygo2.object.database import Design
+from laygo2.object.physical import Pin, Rect, Text
+
+from mazetta.primitives.cells import GENERATORS
+from mazetta.tech.sky130.export import Placement, as_drawing, drawing_boxes, placed_box
+from mazetta.tech.sky130.library import LIBNAME, LIBRARY
+from mazetta.tech.sky130.rules import nm
+
+from . import description
+
+# routing widths, nm; nets that carry the core's current get wider trunks
+COLUMN_WIDTH = 400
+TRUNK_WIDTH = 400
+WIDE_TRUNKS = {"VDD": 1600, "VSS": 1600, "TAIL": 1000, "SP": 800, "SN": 800}
+# met3 keeps the wide-metal spacing (m3.3cd) everywhere, since the capacitor plates are wide
+SPACE = {"met1": nm("m1.2"), "met2": nm("m2.2"), "met3": 400, "met4": 400}
+STEP = 230                 # site search step along a wire
+CAPM_SPACE = 1340          # unrelated met3 from a MIM top plate, as Magic's rule deck asks
+CAP_STUB = 3500            # met4 stub from a capacitor's top-plate join out to its via3
+ROW_GAP = 4000             # between rows of the floorplan
+
+# labels in the top cell besides the ports: nets that benches probe and faults keep
+PROBED = ("GP", "GN", "SP", "SN", "TAIL", "GRP", "GRN", "RFCM")
+
+
+@dataclass
+class Placed:
+    instance: object        # description.Instance
+    x: int
+    y: int
+    transform: str
+    boxes: list             # every drawn box of the cell, in block coordinates
+    pins: dict              # port -> Box in block coordinates
+
+    def bbox(self):
+        return (min(box.x0 for box in self.boxes), min(box.y0 for box in self.boxes),
+                max(box.x1 for box in self.boxes), max(box.y1 for box in self.boxes))
+
+
+# floorplan, top row first: (instances, their transforms); every row is centred on x = 0
+FLOORPLAN = (
+    (("XIC",), ("R0",)),
+    (("XIR", "XTG", "XDINV"), ("R0", "R0", "R0")),
+    (("XLOAD",), ("R0",)),
+    (("XGR",), ("R0",)),
+    (("XQP", "XQN"), ("R0", "MY")),
+    (("XRF",), ("R0",)),
+    (("XTAIL",), ("R0",)),
+    (("XRRT", "XDRF", "XRRB", "XRB", "XRLB", "XDLO", "XRLT", "XRT"), ("R0",) * 8),
+    (("XCC",), ("R0",)),
+)
+ITEM_GAP = 3000            # between cells in one row
+
+
+def _drawings(cells, instances):
+    """Register every cell that an instance uses; returns name -> Drawing."""
+    drawings = {}
+    for name in sorted({instance.cell for instance in instances}):
+        generator, params = cells[name]
+        drawings[name] = as_drawing(GENERATORS[generator].layout(params))
+    return drawings
+
+
+def _place(drawing, x, y, transform):
+    spot = Placement(drawing.name, (x, y), transform)
+    boxes = [placed_box(box, spot) for box in drawing_boxes(drawing.name)]
+    pins = {port: placed_box(box, spot) for port, box in drawing.pins.items()}
+    return boxes, pins
+
+
+def floorplan(cells, instances):
+    """Every instance placed, rows stacked downward from y = 0, each row centred on x = 0."""
+    drawings = _drawings(cells, instances)
+    by_name = {instance.name: instance for instance in instances}
+    placed, top = {}, 0
+    for names, transforms in FLOORPLAN:
+        names = [name for name in names if name in by_name]
+        transforms = transforms[:len(names)]
+        # sizes of the row's cells as drawn at the origin
+        shapes = []
+        for name, transform in zip(names, transforms):
+            boxes, _ = _place(drawings[by_name[name].cell], 0, 0, transform)
+            x0, y0 = min(b.x0 for b in boxes), min(b.y0 for b in boxes)
+            x1, y1 = max(b.x1 for b in boxes), max(b.y1 for b in boxes)
+            shapes.append((x0, y0, x1, y1))
+        width = sum(x1 - x0 for x0, _, x1, _ in shapes) + ITEM_GAP * (len(names) - 1)
+        height = max(y1 - y0 for _, y0, _, y1 in shapes)
+        left = -width // 2
+        for name, transform, (x0, y0, x1, y1) in zip(names, transforms, shapes):
+            x = _snap(left - x0)
+            y = _snap(top - height + (height - (y1 - y0)) // 2 - y0)
+            boxes, pins = _place(drawings[by_name[name].cell], x, y, transform)
+            placed[name] = Placed(by_name[name], x, y, transform, boxes, pins)
+            left += x1 - x0 + ITEM_GAP
+        top -= height + ROW_GAP
+    return placed, drawings
+
+
+def _snap(value, grid=10):
+    return int(round(value / grid)) * grid
+
+
+def _region(boxes, layer):
+    region = kdb.Region()
+    for box in boxes:
+        if box.layer == layer and box.purpose == "drawing":
+            region.insert(kdb.Box(box.x0, box.y0, box.x1, box.y1))
+    return region.merged()
+
+
+class Router:
+    """met3 columns and met4 trunks; keeps every shape it draws by net to check spacing."""
+
+    def __init__(self, placed):
+        self.placed = placed
+        every = [box for cell in placed.values() for box in cell.boxes]
+        self.cell_shapes = {layer: _region(every, layer) for layer in ("met1", "met2", "met3", "met4", "capm")}
+        self.drawn = []          # (layer, net, kdb.Box)
+        self.by_layer = {}       # layer -> list of (net, kdb.Box)
+        self.problems = []
+        self.trunks = {}
+
+    def _clear(self, layer, net, shape, own):
+        """True when `shape` keeps its spacing from the cells' shapes (less `own`) and from every
+        drawn shape that it does not touch."""
+        grown = kdb.Region(shape).sized(SPACE[layer] - 1)
+        hits = self.cell_shapes[layer] & grown
+        if not own.is_empty():
+            hits -= own
+            # the pin's own metal is either overlapped or kept at its spacing
+            near = own & grown
+            if not near.is_empty() and (own & kdb.Region(shape)).is_empty():
+                return False
+        if not hits.is_empty():
+            return False
+        # met3 that is not the pin's own keeps its distance from a MIM top plate, unless the
+        # plate sits on the pin's own met3 (a shorted dummy is related metal)
+        if layer == "met3":
+            beyond = kdb.Region(shape) - own
+            plates = self.cell_shapes["capm"] - own if not own.is_empty() else self.cell_shapes["capm"]
+            if not (plates & beyond.sized(CAPM_SPACE - 1)).is_empty():
+                return False
+        reach = grown.bbox()
+        for other, box in self.by_layer.get(layer, ()):
+            if not box.overlaps(reach):
+                continue
+            # another net anywhere near, or the same net near without touching (a notch)
+            if other != net or not box.touches(shape):
+                return False
+        return True
+
+    def draw(self, layer, net, box):
+        self.drawn.append((layer, net, box))
+        self.by_layer.setdefault(layer, []).append((net, box))
+
+
+def _own_wire(placed_cell, layer, pin):
+    """The merged shape of `layer` in the cell that holds the pin's centre."""
+    region = _region(placed_cell.boxes, layer)
+    centre = kdb.Point((pin.x0 + pin.x1) // 2, (pin.y0 + pin.y1) // 2)
+    for polygon in region.each():
+        if polygon.inside(centre):
+            return kdb.Region(polygon)
+    raise ValueError(f"{placed_cell.instance.name}: no {layer} under pin at {centre}")
+
+
+def _stack(layer, x, y, horizontal):
+    """Shapes of a via stack from `layer` up to a met3 pad at (x, y), as (layer, box).
+
+    The met2 pad of via2 is 0.28 um across, wider than a 0.26 um track, so it is long along
+    the wire and across it only as wide as it must be.
+    """
+    def box(along, across):
+        half_x, half_y = (along, across) if horizontal else (across, along)
+        return kdb.Box(x - half_x, y - half_y, x + half_x, y + half_y)
+
+    shapes = []
+    if layer == "met1":
+        shapes += [("met1", box(160, 130)), ("via", box(75, 75))]
+    if layer in ("met1", "met2"):
+        shapes += [("met2", box(185, 140)), ("via2", box(100, 100))]
+    shapes.append(("met3", box(COLUMN_WIDTH // 2, COLUMN_WIDTH // 2)))
+    return shapes
+
+
+def _candidates(wire, centre, offsets=(0,), horizontal=True, limit=600, reach=16):
+    """Sites for a via stack: grid points on the wire nearest the pin's centre first, each also
+    shifted across the wire by the given offsets; then points past the wire's two ends, each with
+    the extension of the wire that reaches it. Returns (x, y, extension or None)."""
+    bbox = wire.bbox()
+    points = []
+    # a large plate (a capacitor's dummy ring) is sampled coarsely but all round
+    step = STEP if min(bbox.width(), bbox.height()) < 10000 else 5 * STEP
+    if step > STEP:
+        limit = None
+    x0 = bbox.left - (bbox.left - centre.x) % step
+    for x in range(x0, bbox.right + 1, step):
+        y0 = bbox.bottom - (bbox.bottom - centre.y) % step
+        for y in range(y0, bbox.top + 1, step):
+            if wire.interacting(kdb.Region(kdb.Box(x - 5, y - 5, x + 5, y + 5))).is_empty():
+                continue
+            for rank, offset in enumerate(offsets):
+                dx, dy = (0, offset) if horizontal else (offset, 0)
+                points.append((abs(x - centre.x) + abs(y - centre.y), rank, x + dx, y + dy))
+    points.sort()
+    result = [(x, y, None) for _, _, x, y in points[:limit]]
+
+    # past the ends of a narrow wire, along the line through the pin's centre
+    if min(bbox.width(), bbox.height()) > 2000:
+        return result
+    if horizontal:
+        line = (wire & kdb.Region(kdb.Box(bbox.left, centre.y - 5, bbox.right, centre.y + 5))).bbox()
+    else:
+        line = (wire & kdb.Region(kdb.Box(centre.x - 5, bbox.bottom, centre.x + 5, bbox.top))).bbox()
+    if line.empty():
+        return result
+    half = 130
+    for k in range(1, reach + 1):
+        for side in (1, -1):
+            if horizontal:
+                end = line.right if side > 0 else line.left
+                x, y = end + side * k * STEP, centre.y
+                extension = kdb.Box(min(end, x) - 10, y - half, max(end, x) + 10, y + half)
+            else:
+                end = line.top if side > 0 else line.bottom
+                x, y = centre.x, end + side * k * STEP
+                extension = kdb.Box(x - half, min(end, y) - 10, x + half, max(end, y) + 10)
+            for offset in offsets:
+                dx, dy = (0, offset) if horizontal else (offset, 0)
+                result.append((x + dx, y + dy, extension))
+    return result
+
+
+class Access:
+    """Where one pin reaches met3: the column's foot, the shapes that get it there, and the
+    pin's own met3 if the pin is on met3."""
+
+    def __init__(self, net, x, y, shapes, own=None):
+        self.net, self.x, self.y, self.shapes = net, x, y, shapes
+        self.own = own if own is not None else kdb.Region()
+
+
+def _column(x, y, trunk_y):
+    """met3 from a stack's pad to the trunk, at least 0.6 um long for m3.6."""
+    half = COLUMN_WIDTH // 2
+    low, high = min(y, trunk_y) - half, max(y, trunk_y) + half
+    if high - low < 600:
+        low, high = (low + high) // 2 - 300, (low + high) // 2 + 300
+    return kdb.Box(x - half, low, x + half, high)
+
+
+def _access_options(router, placed_cell, port, net):
+    """Every legal access of a pin, nearest its label first."""
+    pin = placed_cell.pins[port]
+    layer = pin.layer
+    wire = _own_wire(placed_cell, layer, pin)
+    centre = kdb.Point((pin.x0 + pin.x1) // 2, (pin.y0 + pin.y1) // 2)
+    if layer == "met4":
+        # a capacitor's top-plate join: a met4 stub out of the array, then down to met3
+        x0, _, x1, _ = placed_cell.bbox()
+        outward = -1 if centre.x < (x0 + x1) // 2 else 1
+        end = centre.x + outward * CAP_STUB
+        stub = kdb.Box(min(centre.x, end) - 200, centre.y - 200, max(centre.x, end) + 200, centre.y + 200)
+        shapes = [("met4", stub), ("via3", kdb.Box(end - 100, centre.y - 100, end + 100, centre.y + 100)),
+                  ("met3", kdb.Box(end - 200, centre.y - 200, end + 200, centre.y + 200))]
+        if all(router._clear(l, net, s, wire if l == "met4" else kdb.Region()) for l, s in shapes if l in SPACE):
+            yield Access(net, end, centre.y, shapes)
+        return
+    own = {layer: wire}
+    bbox = wire.bbox()
+    horizontal = bbox.width() >= bbox.height()
+    for x, y, extension in _candidates(wire, centre, offsets=(0, 10, -10) if layer == "met2" else (0,),
+                                       horizontal=horizontal):
+        shapes = _stack(layer, x, y, horizontal)
+        if extension is not None:
+            shapes.insert(0, (layer, extension))
+        if all(router._clear(l, net, s, own.get(l, kdb.Region())) for l, s in shapes if l in SPACE):
+            yield Access(net, x, y, shapes, own.get("met3"))
+
+
+def route(placed, net_order):
+    """Route every net in order; returns the router with its shapes, trunks and problems."""
+    router = Router(placed)
+    caps = [p.bbox() for p in placed.values() if p.instance.cell in ("corr_int_cap", "corr_cpl_cap")]
+    # trunks run between the capacitor arrays, at the top and the bottom of the floorplan
+    caps.sort(key=lambda box: box[1])
+    bottom_cap = caps[0][3] if len(caps) > 1 else -10**9
+    top_cap = caps[-1][1] if len(caps) > 1 else 10**9
+    pins = {}
+    for cell in placed.values():
+        for port, net in cell.instance.nets.items():
+            pins.setdefault(net, []).append((cell, port))
+    router.trunks = {}
+    for net in net_order:
+        if net not in pins:
+            continue
+        ys = sorted((cell.pins[port].y0 + cell.pins[port].y1) // 2 for cell, port in pins[net])
+        middle = min(max(ys[len(ys) // 2], bottom_cap + 2000), top_cap - 2000)
+        width = WIDE_TRUNKS.get(net, TRUNK_WIDTH)
+        options = {}
+        for step in range(400):
+            trunk_y = _snap(middle + (step + 1) // 2 * 700 * (1 if step % 2 else -1), 5)
+            if not bottom_cap + 1000 + width // 2 < trunk_y < top_cap - 1000 - width // 2:
+                continue
+            chosen = _accesses(router, pins[net], net, trunk_y, options)
+            if chosen is None:
+                continue
+            xs = [option.x for option in chosen]
+            low, high = min(xs) - width // 2, max(xs) + width // 2
+            if high - low < 800:
+                low, high = (low + high) // 2 - 400, (low + high) // 2 + 400
+            trunk = kdb.Box(low, trunk_y - width // 2, high, trunk_y + width // 2)
+            if not router._clear("met4", net, trunk, kdb.Region()):
+                continue
+            vias = []
+            for option in chosen:
+                for layer, shape in option.shapes:
+                    router.draw(layer, net, shape)
+                router.draw("met3", net, _column(option.x, option.y, trunk_y))
+                # columns of one net that touch share a via
+                if all(abs(option.x - x) >= COLUMN_WIDTH + 300 for x in vias):
+                    vias.append(option.x)
+                    router.draw("via3", net, kdb.Box(option.x - 100, trunk_y - 100, option.x + 100, trunk_y + 100))
+            router.draw("met4", net, trunk)
+            router.trunks[net] = trunk
+            break
+        else:
+            router.problems.append(f"net {net} could not be routed")
+    return router
+
+
+def _accesses(router, pins, net, trunk_y, options):
+    """One access for every pin of a net whose column reaches trunk_y clear of other nets, or None.
+
+    `options` caches each pin's legal accesses, which do not depend on the trunk.
+    """
+    chosen, shapes = [], []
+    for cell, port in pins:
+        key = (cell.instance.name, port)
+        if key not in options:
+            options[key] = list(_access_options(router, cell, port, net))
+        for option in options[key]:
+            column = _column(option.x, option.y, trunk_y)
+            candidate = option.shapes + [("met3", column)]
+            if router._clear("met3", net, column, option.own) and _fits(candidate, shapes):
+                chosen.append(option)
+                shapes += candidate
+                break
+        else:
+            return None
+    return chosen
+
+
+def _fits(new, old):
+    """Shapes of one net either touch or keep their spacing, layer by layer."""
+    for layer, box in new:
+        if layer not in SPACE:
+            continue
+        reach = box.enlarged(SPACE[layer] - 1, SPACE[layer] - 1)
+        for other_layer, other in old:
+            if other_layer == layer and other.overlaps(reach) and not other.touches(box):
+                return False
+    return True
+
+
+# nets of the small cells first, where the pins have few sites, then the core and the supplies
+NET_ORDER = ("RFCM", "LOCM", "DUMPB", "DUMP", "RFS", "LOS", "IBIAS", "OUTP", "OUTN", "SP", "SN", "TAIL",
+             "GP", "GN", "GRP", "GRN", "INTP", "INTN", "LOP", "LON", "RFP", "RFN", "VSS", "VDD")
+
+
+def layout(cells, instances):
+    """The block as a laygo2 design: placed cells, routing and labels."""
+    placed, drawings = floorplan(cells, instances)
+    router = route(placed, NET_ORDER)
+    if router.problems:
+        raise ValueError("; ".join(router.problems))
+    design = Design(name=description.NAME, libname=LIBNAME)
+    for name, cell in placed.items():
+        instance = LIBRARY.template(cell.instance.cell).generate(name=name, transform=cell.transform)
+        instance.xy = [cell.x, cell.y]
+        design.append(instance)
+    for index, (layer, net, box) in enumerate(router.drawn):
+        design.append(Rect(xy=[[box.left, box.bottom], [box.right, box.top]], layer=[layer, "drawing"],
+                           name=f"R{index}", netname=net))
+    for net in description.PORTS + PROBED:
+        if net not in router.trunks:
+            continue
+        trunk = router.trunks[net]
+        x = _snap((trunk.left + trunk.right) // 2)
+        y = (trunk.bottom + trunk.top) // 2
+        if net in description.PORTS:
+            design.append(Pin(xy=[[x - 60, y - 60], [x + 60, y + 60]], layer=["met4", "pin"], netname=net, name=net))
+        else:
+            design.append(Text(xy=[[x, y], [x, y]], layer=["met4", "label"], text=net, name=f"T{net}"))
+    _unconnected_ports(design, placed)
+    return design
+
+
+def _unconnected_ports(design, placed):
+    """A labelled met4 stub for each port that no device uses yet, at the block's left edge."""
+    left = min(cell.bbox()[0] for cell in placed.values()) - 4000
+    top = max(cell.bbox()[3] for cell in placed.values())
+    for index, net in enumerate(description.UNCONNECTED):
+        y = top - 2000 - index * 1400
+        design.append(Rect(xy=[[left, y - 300], [left + 2000, y + 300]], layer=["met4", "drawing"],
+                           name=f"U{index}", netname=net))
+        design.append(Pin(xy=[[left + 940, y - 60], [left + 1060, y + 60]], layer=["met4", "pin"],
+                          netname=net, name=net))

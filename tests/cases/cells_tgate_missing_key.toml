@@ -1,0 +1,4 @@
+kit = "sky130"
+[cell.tgate_x]
+generator = "tgate"
+n_width = 2.0

@@ -1,0 +1,6 @@
+# one MIM top plate in the top cell, beside the primitives
+
+[cell.block]
+capm = [[5, 5, 7, 7]]
+met1 = [[0, 3, 14, 3.3]]
+refs = [{ cell = "pair_comp", at = [0, 0] }, { cell = "res_small", at = [10, 0] }]

@@ -1,0 +1,6 @@
+# one urpm (79/20) marker in the top cell, beside the primitives
+
+[cell.block]
+urpm = [[5, 5, 6, 8]]
+met1 = [[0, 3, 14, 3.3]]
+refs = [{ cell = "pair_comp", at = [0, 0] }, { cell = "res_small", at = [10, 0] }]

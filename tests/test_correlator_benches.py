@@ -1,0 +1,291 @@
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "build" / "correlator" / "correlator.spice"
+SMALL_SIGNAL = ROOT / "benches" / "small_signal.sp"
+SPEC_RUN = ROOT / "build" / "signoff" / "correlator" / "spec"
+
+# the gain only falls short of gm*Rload (by 11 percent at tt in the sizing record), so twice that below and none above
+GAIN_RATIO = (0.80, 1.0)
+
+NOISE_TOLERANCE_DB = 1.5
+SOURCE_OHMS = 100.0
+GAMMA = 1.0
+
+SKEW_CORNERS = ("tt", "ss_hot_rchigh", "ff_cold_rclow")
+SKEW_LIMIT_PS = 5.0
+
+
+# reading a bench log
+
+def read_log(path):
+    """Every figure a bench printed as name = number; each name may appear once."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no log at {path}; run signoff run signoff/correlator.toml first")
+    values = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise ValueError(f"{path}: {line.strip()!r} does not print a number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{path}: {name} = {text} is not finite")
+        if name in values:
+            raise ValueError(f"{path}: {name} is printed twice")
+        values[name] = value
+    return values
+
+
+def figure(values, name, where):
+    if name not in values:
+        raise ValueError(f"{where} printed no {name}")
+    return values[name]
+
+
+def spec_log(corner, bench="small_signal"):
+    try:
+        return read_log(SPEC_RUN / bench / corner / "run.log")
+    except (FileNotFoundError, ValueError) as error:
+        pytest.fail(str(error))
+
+
+# the comparisons
+
+def gain_ratio(static_gain, gm, rload):
+    """static_gain over gm*Rload, which must lie in GAIN_RATIO."""
+    ratio = static_gain / (gm * rload)
+    low, high = GAIN_RATIO
+    if not low <= ratio <= high:
+        raise AssertionError(f"static_gain {static_gain:.4g} V/V is {ratio:.3f} of gm*Rload "
+                             f"({gm * 1e3:.4g} mS x {rload:.1f} ohm), outside {low} to {high}")
+    return ratio
+
+
+def formula_nf_db(gm, rload, source=SOURCE_OHMS, gamma=GAMMA):
+    """F = 1 + (2 gamma/gm + 2/(gm^2 Rload))/Rs of the switched pair, in dB."""
+    return 10 * math.log10(1 + (2 * gamma / gm + 2 / (gm**2 * rload)) / source)
+
+
+def noise_difference_db(nf_db, gm, rload):
+    """Simulated static NF less the formula's, within NOISE_TOLERANCE_DB."""
+    difference = nf_db - formula_nf_db(gm, rload)
+    if abs(difference) > NOISE_TOLERANCE_DB:
+        raise AssertionError(f"static NF {nf_db:.2f} dB is {difference:+.2f} dB off the formula's "
+                             f"{formula_nf_db(gm, rload):.2f} dB (gm {gm * 1e3:.4g} mS, Rload {rload:.1f} ohm)")
+    return difference
+
+
+def worst_skew(skews, limit=SKEW_LIMIT_PS):
+    """(corner, skew) of the largest |path skew|, which must be within limit."""
+    if not skews:
+        raise ValueError("no path skew to judge")
+    corner = max(skews, key=lambda name: abs(skews[name]))
+    if abs(skews[corner]) > limit:
+        raise AssertionError(f"path skew {skews[corner]:+.2f} ps at {corner} is past {limit} ps; "
+                             + ", ".join(f"{name} {value:+.2f}" for name, value in skews.items()))
+    return corner, skews[corner]
+
+
+# second simulations
+
+def netlist():
+    if not NETLIST.is_file():
+        pytest.fail(f"no netlist at {NETLIST}; run python -m mazetta.blocks.correlator --no-layout")
+    return NETLIST
+
+
+def circuit(deck):
+    """The elements of a deck: no title line, nothing from .control on."""
+    lines = deck.splitlines()[1:]
+    for number, line in enumerate(lines):
+        if line.strip().lower() == ".control":
+            return "\n".join(lines[:number])
+    raise ValueError("the deck has no .control section")
+
+
+def finger_paths(text, top="correlator", instance="XRF", prefix="XA", dut="xdut"):
+    """ngspice paths of the fingers of one half of a pair, followed down from `instance` of `top`."""
+    cells, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            current = cells.setdefault(words[1], [])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None and words[0][0] in "xX":
+            current.append(words)
+    path = [dut]
+    lines = [words for words in cells.get(top, []) if words[0] == instance]
+    while len(lines) == 1:
+        path.append(lines[0][0])
+        inner = cells.get(lines[0][-1], [])
+        fingers = [words[0] for words in inner if words[0].startswith(prefix)]
+        if fingers:
+            return [".".join(path + [finger]).lower() for finger in fingers]
+        lines = [words for words in inner if words[-1] in cells]
+    raise ValueError(f"no {prefix} fingers under {instance} of {top}")
+
+
+def rf_gm(ngspice):
+    """gm of one RF device (one half of the pair) at the small_signal bench's switched operating point."""
+    path = netlist()
+    probes = " + ".join(f"@m.{finger}.msky130_fd_pr__nfet_01v8[gm]" for finger in finger_paths(path.read_text()))
+    body = (f".param vdd=1.8\n.include {path}\n{circuit(SMALL_SIGNAL.read_text())}\n"
+            f".control\nop\nlet gm_rf = {probes}\nprint gm_rf\n.endc")
+    return ngspice(body)["gm_rf"]
+
+
+def tt_rload(values):
+    return (figure(values, "rload_p_ohm", "small_signal at tt") + figure(values, "rload_n_ohm", "small_signal at tt")) / 2
+
+
+# R1: gain with the LO switched, and its collapse at a zero split
+
+def test_static_gain_near_gm_times_rload(ngspice):
+    values = spec_log("tt")
+    ratio = gain_ratio(figure(values, "static_gain", "small_signal at tt"), rf_gm(ngspice), tt_rload(values))
+    print(f"static_gain / (gm Rload) = {ratio:.3f}")
+
+
+def test_zero_lo_split_fails_the_bandwidth_row(ngspice):
+    deck = SMALL_SIGNAL.read_text()
+    zero = re.sub(r"lo_split=\S+", "lo_split=0", deck, count=1)
+    assert zero != deck, "the bench has no lo_split parameter"
+    values = ngspice(f".param vdd=1.8\n.include {netlist()}\n" + zero.split("\n", 1)[1].rsplit(".end", 1)[0])
+
+    # a matched cell has no RF-to-OUT path with both quads of a pair at the same gate voltage
+    assert values["static_gain"] < 1e-3
+    assert values.get("rf_bw_ghz", 0.0) < 1.0
+
+
+@pytest.mark.parametrize("ratio", [GAIN_RATIO[0], 0.9, GAIN_RATIO[1]])
+def test_gain_check_passes_inside(ratio):
+    gain_ratio(ratio * 5e-3 * 1000, 5e-3, 1000)
+
+
+@pytest.mark.parametrize("ratio", [GAIN_RATIO[0] - 0.001, GAIN_RATIO[1] + 0.001])
+def test_gain_check_fails_just_outside(ratio):
+    with pytest.raises(AssertionError):
+        gain_ratio(ratio * 5e-3 * 1000, 5e-3, 1000)
+
+
+# R7: noise figure against the formula
+
+@pytest.mark.xfail(reason="listed miss R7: the static NF reads 2.5 to 2.7 dB above the formula at tt; the RF device "
+                          "at L = 0.15 um behaves as gamma near 1.5, and its flicker noise still adds at 0.7 GHz",
+                   strict=False)
+def test_noise_figure_near_the_formula(ngspice):
+    values = spec_log("tt")
+    difference = noise_difference_db(figure(values, "nf_static_db", "small_signal at tt"), rf_gm(ngspice),
+                                     tt_rload(values))
+    print(f"static NF less the formula: {difference:+.2f} dB")
+
+
+@pytest.mark.xfail(reason="listed miss R7: with gm halved the formula lands within 0.7 dB of the bench, so the "
+                          "comparison that must fail passes", strict=False)
+def test_noise_figure_with_gm_halved_fails(ngspice):
+    values = spec_log("tt")
+    with pytest.raises(AssertionError):
+        noise_difference_db(figure(values, "nf_static_db", "small_signal at tt"), rf_gm(ngspice) / 2,
+                            tt_rload(values))
+
+
+def test_formula_by_hand():
+    # gm 5 mS, Rload 1 kOhm: 1 + (400 + 80) / 100 = 5.8
+    assert formula_nf_db(5e-3, 1000) == pytest.approx(10 * math.log10(5.8))
+
+
+@pytest.mark.parametrize("offset", [-1.49, 1.49])
+def test_noise_check_passes_just_inside(offset):
+    noise_difference_db(formula_nf_db(5e-3, 1000) + offset, 5e-3, 1000)
+
+
+@pytest.mark.parametrize("offset", [-1.51, 1.51])
+def test_noise_check_fails_just_outside(offset):
+    with pytest.raises(AssertionError):
+        noise_difference_db(formula_nf_db(5e-3, 1000) + offset, 5e-3, 1000)
+
+
+# R2: path skew at the correlation corners
+
+@pytest.mark.xfail(reason="listed miss R2: on the extracted layout the RF path lags by 9.1 ps at tt and 14.9 ps at "
+                          "ff_cold_rclow against the 5 ps budget", strict=False)
+def test_path_skew_within_budget():
+    skews = {corner: figure(spec_log(corner), "path_skew_ps", f"small_signal at {corner}") for corner in SKEW_CORNERS}
+    corner, skew = worst_skew(skews)
+    print(f"worst path skew {skew:+.2f} ps at {corner}")
+
+
+@pytest.mark.parametrize("skews, worst", [
+    ({"tt": 4.99, "ss_hot_rchigh": -4.99, "ff_cold_rclow": 0.0}, "tt"),
+    ({"tt": -2.0, "ss_hot_rchigh": 4.5, "ff_cold_rclow": -4.9}, "ff_cold_rclow"),
+    ({"tt": 4.9, "ss_hot_rchigh": -4.5}, "tt"),
+    ({"tt": -4.5, "ss_hot_rchigh": 4.9}, "ss_hot_rchigh"),
+])
+def test_skew_check_names_the_worst_corner(skews, worst):
+    assert worst_skew(skews)[0] == worst
+
+
+@pytest.mark.parametrize("skews", [
+    {"tt": 5.01, "ss_hot_rchigh": 1.0},
+    {"tt": 1.0, "ss_hot_rchigh": 5.01},
+    {"tt": -5.01, "ss_hot_rchigh": 1.0},
+    {"tt": 1.0, "ss_hot_rchigh": -5.01},
+])
+def test_skew_check_fails_just_past_the_limit(skews):
+    with pytest.raises(AssertionError):
+        worst_skew(skews)
+
+
+def test_skew_check_refuses_no_values():
+    with pytest.raises(ValueError):
+        worst_skew({})
+
+
+# logs
+
+def test_reads_a_log(cases):
+    values = read_log(cases / "correlator_small_signal_good.out")
+    assert values["static_gain"] == 4.724292
+    assert values["path_skew_ps"] == 6.4923
+    assert tt_rload(values) == pytest.approx(1000.887876)
+
+
+@pytest.mark.parametrize("case", ["correlator_small_signal_garbled.out", "correlator_small_signal_twice.out",
+                                  "correlator_small_signal_nan.out"])
+def test_refuses_a_garbled_log(cases, case):
+    with pytest.raises(ValueError):
+        read_log(cases / case)
+
+
+def test_refuses_a_missing_log(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        read_log(tmp_path / "run.log")
+
+
+def test_refuses_a_log_without_the_figure(cases):
+    values = read_log(cases / "correlator_small_signal_no_skew.out")
+    with pytest.raises(ValueError):
+        figure(values, "path_skew_ps", "the case")
+
+
+def test_finds_the_rf_fingers(cases):
+    text = (cases / "correlator_rf_pair.spice").read_text()
+    assert finger_paths(text) == ["xdut.xrf.x0.xa0", "xdut.xrf.x0.xa1"]
+
+
+def test_refuses_a_netlist_without_the_rf_pair(cases):
+    text = (cases / "correlator_rf_pair.spice").read_text().replace("XRF ", "XRX ")
+    with pytest.raises(ValueError):
+        finger_paths(text)

@@ -1,0 +1,83 @@
+import klayout.db as kdb
+import pytest
+
+from conftest import ROOT
+from mazetta.blocks.correlator import description, layout, schematic
+from mazetta.primitives import cells as cell_list
+
+BUILT = ROOT / "build" / "correlator"
+
+
+@pytest.fixture(scope="module")
+def block(tmp_path_factory):
+    design, inverter = description.load()
+    path = tmp_path_factory.mktemp("block") / "cells.toml"
+    path.write_text(description.cell_list(design, inverter))
+    return cell_list.load(path), description.instances(design)
+
+
+def test_every_instance_names_each_port_of_its_cell(block):
+    cells, instances = block
+    text = schematic.netlist(cells, instances)
+    for instance in instances:
+        assert sorted(instance.nets) == sorted(schematic.ports_of(text, instance.cell)), instance.name
+
+
+def test_block_subcircuit_has_the_ports_of_the_plan(block):
+    text = schematic.netlist(*block)
+    assert schematic.ports_of(text, "correlator") == list(description.PORTS)
+
+
+def test_trim_pins_reach_no_device_yet(block):
+    _, instances = block
+    used = {net for instance in instances for net in instance.nets.values()}
+    assert not used & set(description.UNCONNECTED)
+    assert set(description.PORTS) - set(description.UNCONNECTED) <= used
+
+
+def test_a_net_the_cell_does_not_have_fails(block):
+    cells, instances = block
+    broken = [description.Instance(i.name, i.cell, {**i.nets, "X": "VSS"}) if i.name == "XRF" else i
+              for i in instances]
+    with pytest.raises(ValueError, match="do not match the ports"):
+        schematic.netlist(cells, broken)
+
+
+def test_a_record_without_the_switch_driver_fails(tmp_path):
+    text = description.record.RECORD.read_text()
+    start = text.index("[device.inverter_n]")
+    end = text.index("[", start + 1)
+    (tmp_path / "record.toml").write_text(text[:start] + text[end:])
+    with pytest.raises(ValueError, match="inverter_n"):
+        description.load(tmp_path / "record.toml")
+
+
+def test_floorplan_is_symmetric_about_the_axis(block):
+    placed, _ = layout.floorplan(*block)
+    for name in ("XLOAD", "XRF", "XTAIL", "XCC", "XIC", "XGR"):
+        x0, _, x1, _ = placed[name].bbox()
+        assert abs(x0 + x1) <= 20, name
+    left, right = placed["XQP"].bbox(), placed["XQN"].bbox()
+    assert (left[0], left[2]) == (-right[2], -right[0]) and left[1] == right[1]
+
+
+def _labels(path):
+    if not path.is_file():
+        pytest.fail(f"no block GDS at {path}; run make correlator")
+    layout_db = kdb.Layout()
+    layout_db.read(str(path))
+    top = layout_db.cell("correlator")
+    found = {}
+    for index in layout_db.layer_indexes():
+        info = layout_db.get_info(index)
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                found[shape.text.string] = (info.layer, info.datatype)
+    return found
+
+
+def test_ports_and_probed_nets_are_labelled_in_the_top_cell():
+    labels = _labels(BUILT / "correlator.gds")
+    assert set(description.PORTS) <= set(labels)
+    assert {"GP", "GN", "SP", "SN", "OUTP", "OUTN"} <= set(labels)
+    assert all(layer in (68, 69, 70, 71) for layer, _ in labels.values())

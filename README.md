@@ -2,14 +2,17 @@
 
 mazetta is the coherent correlator front end of a wearable IR-UWB tag, designed on SKY130 with 1.8 V devices. It has two layers. The primitives layer is a Python library of layout primitives (matched pairs, mirrors, resistor and capacitor arrays, rings and inverters), drawn with our own templates and placed with laygo2 on our own grids. The blocks layer is built only from those primitives: first a Gilbert-cell correlator with integrate-and-dump and a 6-bit offset trim, then a charge-pump PLL for the template clock.
 
-Today the repository holds the technology module, the gm/ID tables of nfet_01v8 and pfet_01v8, the sizing of the correlator, and the primitives signed off on their own: the common-centroid ABBA pair, the NMOS mirror, the res_xhigh_po array, the cap_mim_m3_1 array, the inverter and the p-tap guard ring around the pairs and mirrors. Each primitive with a matching row has a bench that measures it after extraction with wiring resistance. The sizing writes the record that the blocks will be drawn from (`mazetta/sizing/record.toml`) and a design note that explains its choices (`doc/sizing.rst`). The primitives are described in `doc/primitives.md`. What is not built or not met yet is listed in `signoff/pending`.
+Today the repository holds the technology module, the gm/ID tables of nfet_01v8 and pfet_01v8, the sizing of the correlator, the primitives signed off on their own (the common-centroid ABBA pair, the NMOS mirror and diode, the res_xhigh_po array, the cap_mim_m3_1 array, the inverter, the transmission gate and the p-tap guard ring around the pairs and mirrors), and the correlator block drawn from them, signed off for its supply current after extraction with its bandwidth still short. The trim DAC, the large-signal, offset and correlation benches and the hand-over views are not built yet. The sizing writes the record that the block is drawn from (`mazetta/sizing/record.toml`) and a design note (`doc/sizing.rst`). The primitives are described in `doc/primitives.md`, the block in `doc/correlator.md`, and the temperature study's last report is `doc/temperature_study.rst`. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Building on a fresh machine
 
 ```
-make              # builds everything from source, runs sign-off and the ring check
-make check-rings  # the guard-ring check on every built GDS
-make test         # runs the tests
+make                    # builds everything from source, runs sign-off, our own checks and the temperature study
+make correlator         # the block's cell list, netlist, GDS and LEF from the sizing record
+make check-rings        # the guard-ring check on every built GDS
+make check-composition  # the block's top cell holds only routing, vias and labels
+make temperature-study  # the loads' temperature coefficient at the hot and cold corners
+make test               # runs the tests
 ```
 
 Both targets make their own Python environment in `build/venv`. Continuous integration runs `bash .ci/run`, which installs the packages it needs and calls both targets.
@@ -39,7 +42,9 @@ The Python packages come from PyPI and are pinned in `pyproject.toml`: laygo2, g
 | `mazetta/gmid` | batch ngspice sweeps of the gm/ID tables and their lookup |
 | `mazetta/sizing` | the correlator's sizing, its checks and the generated record |
 | `mazetta/primitives` | the primitives, their cell list (`cells.toml`) and the LEF script |
-| `mazetta/checks` | our own layout checks: the guard-ring check |
+| `mazetta/checks` | our own layout checks: the guard-ring check and the composition check |
+| `mazetta/blocks/correlator` | the correlator's description, schematic and layout |
+| `mazetta/studies` | the resistor study and the temperature study |
 | `benches` | ngspice decks |
 | `signoff` | sign-off configurations, the locked limits and the pending list |
 | `tests` | pytest, with `tests/cases` (our inputs) and `tests/faults` (planted faults) |
