@@ -61,13 +61,12 @@ The mirror is a row of two-finger units like the pair, with one diode-connected 
 
 The array is one row of equal res_xhigh_po units standing upright, with a dummy at each end and a p-tap strip below. Each unit has a contact head at the bottom and the top (0.19 um by 2.0 um slots under li1, mcon and a met1 pad), and the length in the cell list is the model's l, from one contact row to the other. Groups A, B and so on are strings of `series` units, `parallel` strings each. A string starts at the bottom head of its first unit and joins head to head, top and bottom in turn, on met2 tracks that run over and beyond the heads.
 
-Two groups of equal size alternate (ABAB...), and B's strings are laid out from the right, so B is A mirrored about the row centre and both see the same wiring. Other counts are spread over the left half in proportion and mirrored, which centres every group with an even count. Dummies have both heads on D, joined at the left end of the row.
+Two groups of equal size alternate (ABAB...), and B's strings are laid out from the right, so B is A mirrored about the row centre and both see the same wiring. Other counts are spread over the left half in proportion and mirrored, which centres every group with an even count. A dummy is strapped head to head on met1 and tied down to the substrate tap, so no dummy wire runs along the row. On each side of the row a group's terminal track and its chain track sit next to each other, the groups alternate which comes first, and an empty track separates every two. In the correlator the loads' output tracks had coupled to a dummy track and to each other by about 19 fF each, which this order removes.
 
 | Port | Description |
 |---|---|
 | A1, A2, B1, B2, ... | the two ends of each group, met2 |
-| D | dummies, met2 |
-| B | substrate tap, met1 |
+| B | substrate tap and dummies, met1 |
 
 | Cell | Unit | Each group | Drawn |
 |---|---|---|---|
@@ -131,15 +130,15 @@ These come from `make check-rings` on the build of 2026-12-19. The gaps are at t
 
 ## Matching figures after extraction
 
-All figures are systematic errors on rc-extracted netlists, from `signoff run signoff/primitives.toml` on 2026-12-19 (values in build/signoff/primitives/spec/values.csv). Every cell in the configuration passed drc, lvs, pex and lef in that run.
+All figures are systematic errors on rc-extracted netlists, from `make signoff` (signoff/primitives.toml) on 2026-12-19, after the resistor arrays lost their dummy track (values in build/signoff/primitives/spec/values.csv). Every cell in the configuration passed drc, lvs, pex and lef in that run.
 
 | Row | Cell | tt | ss_hot_rchigh | ff_cold_rclow | Limit |
 |---|---|---|---|---|---|
 | mirror ratio error | mirror_tail | 0.177 % | 0.148 % | 0.208 % | 1 % |
 | | mirror_bias | 0.088 % | 0.073 % | 0.105 % | 1 % |
-| resistor ratio error | res_load | 0.0008 % | 0.0007 % | 0.0009 % | 0.2 % |
-| | res_gate | 0.0049 % | 0.0044 % | 0.0057 % | 0.2 % |
-| | res_integrator | 0.0008 % | 0.0007 % | 0.0010 % | 0.2 % |
+| resistor ratio error | res_load | 0.0061 % | 0.0053 % | 0.0071 % | 0.2 % |
+| | res_gate | 0.0094 % | 0.0085 % | 0.0110 % | 0.2 % |
+| | res_integrator | 0.0001 % | 0.0001 % | 0.0001 % | 0.2 % |
 | capacitor ratio error | cap_integrator | 0.036 % | 0.032 % | 0.042 % | 0.5 % |
 | | cap_coupling | 0.0075 % | 0.0066 % | 0.0086 % | 0.5 % |
 
