@@ -69,13 +69,13 @@ check-rings: primitives correlator
 check-composition: correlator
 	$(PY) -m mazetta.checks.composition $(CORRELATOR)/correlator.gds --cells $(CORRELATOR)/cells.toml
 
-# the loads' temperature coefficient at the hot and cold corners, on the extracted block; the
-# large_signal bench joins it when it exists
+# the loads' temperature coefficient at the hot and cold corners, on the extracted block
 temperature-study: venv correlator
 	signoff extract signoff/correlator.toml correlator
 	$(PY) -m mazetta.studies.temperature --netlist build/extracted/correlator.spice \
 	  --limits signoff/correlator.limits.toml --pending signoff/pending \
 	  --bench static=benches/static.sp --bench small_signal=benches/small_signal.sp \
+	  --bench large_signal=benches/large_signal.sp \
 	  --out build/studies/temperature --report build/studies/temperature/temperature_study.rst --jobs $(JOBS)
 
 signoff: primitives correlator

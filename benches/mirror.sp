@@ -2,11 +2,11 @@
 * Each output is held at its own mirror's IN voltage by a high-gain loop, so input and output
 * drains sit at the same voltage and only the layout can move the ratio.
 
-.param iin_tail=40.87u iin_bias=20u loop=1e6
+.param iin_tail=39.58u iin_bias=20u loop=1e6
 
 vsup sup 0 {vdd}
 
-* correlator tail, 1:23
+* correlator tail, 1:24
 xtail in_t out_t 0 0 mirror_tail
 vin_t sup feed_t dc 0
 iin_t feed_t in_t dc {iin_tail}
@@ -22,7 +22,7 @@ vout_b drive_b out_b dc 0
 
 .control
 op
-let error_tail_signed_pct = 100 * (i(vout_t) / (23 * i(vin_t)) - 1)
+let error_tail_signed_pct = 100 * (i(vout_t) / (24 * i(vin_t)) - 1)
 let error_bias_signed_pct = 100 * (i(vout_b) / (4 * i(vin_b)) - 1)
 let ratio_error_pct = abs(error_tail_signed_pct)
 print ratio_error_pct

@@ -2,7 +2,7 @@
 * Each half is held at its drain voltage by a high-gain loop around its gate, so both
 * halves carry the same forced current and any gate difference is the pair's offset.
 
-.param id_rf=0.55m vd_rf=0.4 id_quad=0.275m vd_quad=0.8 loop=1e4
+.param id_rf=0.475m vd_rf=0.4 id_quad=0.2375m vd_quad=0.8 loop=1e4
 
 vsup sup 0 {vdd}
 

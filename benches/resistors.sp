@@ -1,8 +1,8 @@
-* res_xhigh_po arrays: resistance of each group at 0.15 V per unit in series
+* res_xhigh_po arrays: resistance of each group, the loads at the block's 0.45 V, the others at 0.15 V per unit in series
 * Both groups of a cell carry the same current per unit, so the voltage coefficient of the
 * body cancels in the ratio and what is left is the layout's wiring and heads.
 
-* loads: A and B are 3 in series, 12 in parallel
+* loads: A and B are 4 units in parallel
 xload a1_load 0 b1_load 0 0 res_load
 va_load a1_load 0 dc 0.45
 vb_load b1_load 0 dc 0.45

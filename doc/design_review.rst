@@ -23,7 +23,9 @@ from that run, as reported in Sizing of the correlator.
      - high
      - The LO port is DC-coupled and the block drives its replica LO common mode out on LOCM.
        Static benches hold the LO at LOCM ± 300 mV.
-     - The small_signal bench prints static_gain, 0.84 of gm·Rload at tt (test window 0.80 to 1.0),
+     - conversion_gain is 1.016 times static_gain·2/pi at tt (large_signal and small_signal on the
+       extracted block, within the 10 percent of the test). The small_signal bench prints
+       static_gain, 0.84 of gm·Rload at tt (test window 0.80 to 1.0),
        and the same bench with the LO split at zero reads a gain near 1e-15 V/V, which the bench
        reports as no bandwidth, so it fails the bandwidth row (tests in test_correlator_benches).
        The comparison with conversion_gain·2/pi waits for the large_signal bench.
@@ -33,18 +35,25 @@ from that run, as reported in Sizing of the correlator.
      - high
      - A series res_xhigh_po resistor on each quad gate matches the two paths (5 ps budget at the
        three correlation corners). The post script fits a parabola through the three highest points.
-     - path_skew_ps in the small_signal bench reads +9.1 ps at tt, +4.9 ps at ss_hot_rchigh and
-       +14.9 ps at ff_cold_rclow on the extracted block (make signoff, 2026-12-19), so two of the
-       three corners miss the budget. The test stays in as a listed miss (xfail). The post-script
-       tests and the runs with the gate resistors shorted are planned with the correlation bench.
+     - path_skew_ps in the small_signal bench read +9.6 ps at tt on the first extracted block, with
+       the RF path 30 ps slower than the sizing estimated and twice the quad gate capacitance it
+       counted. With both corrected in the sizing (gate resistor 871 ohm) it reads -1.4 ps at tt,
+       -2.8 ps at ss_hot_rchigh and +0.2 ps at ff_cold_rclow (make, 2026-12-19), and the test
+       passes. The post script's tests read curves shifted by 8 and 12 ps within 0.5 ps. On the
+       extracted block the correlation peak sits at 3.1 ps at tt and 4.2 ps at ss_hot_rchigh; a
+       run at ss_hot_rchigh with the quad-gate resistors replaced by 0.01 Ohm moved it to -52.8 ps
+       (one run by hand, not in CI).
    * - R3
      - The half step of offset left at the best code integrates to 10 to 14 percent of the
        correlation peak and moves the outer sign changes.
      - high
      - The correlation bench subtracts a rest run with the same code, window and template and
        prints it as baseline_mv.
-     - All correlation rows at tt with TRIM forced to code 0, and a post-script test with the rest
-       run missing or garbled. Planned with the correlation bench.
+     - Post-script tests with the rest run missing, garbled or doubled fail, and a curve plus a
+       constant without a rest run fails both the crossing and shape rows. TRIM reaches no device
+       until the DAC lands, so the run with TRIM at code 0 is not possible yet. As a stand-in, 32 uA
+       injected across the outputs at tt (about 44 mV of offset) left the three figures at 3.05 ps,
+       7.50 ps and 2.27 percent with the rest run subtracted (one run by hand).
    * - R4
      - The gain has no margin at ss_hot_rclow, and ngspice drops the res_xhigh_po temperature
        coefficient with the continuous models.
@@ -55,8 +64,10 @@ from that run, as reported in Sizing of the correlator.
      - The sizing estimates the gain at all nine corners and again at the eight others with the
        coefficient applied. Its worst is 2.22 V/V at ff_hot_rclow+tc after the estimated losses,
        with the tail set to the least current that keeps 2.2 V/V everywhere (make sizing). The
-       extracted large_signal run at ss_hot_rclow and the temperature study are planned with the
-       block. S1 below sharpens this case.
+       extracted large_signal runs read 2.122 V/V at worst (ff_hot_rclow), above the 2.0 row but
+       0.078 short of 2.2, so the R4 test is a listed miss (xfail); the temperature study reads
+       1.990 V/V there, listed as temperature:correlator:gain. S1 below sharpens
+       this case.
    * - R5
      - Minimum quads and 4-unit loads leave a 3.2 sigma trim range, so 2 to 6 percent of 40-sample
        seed sets lose a sample.
@@ -64,7 +75,7 @@ from that run, as reported in Sizing of the correlator.
      - The offset budget (total sigma at most a quarter of the smallest trim range) is a sizing
        constraint: loads of 8 units or more and quads near 48 um by 0.3 um.
      - The sizing holds the untrimmed offset sigma within a quarter of the smallest trim range in
-       3 sigma at every condition; the largest ratio is 0.105 (make sizing). That offset is the
+       3 sigma at every condition; the largest ratio is 0.093 (make sizing). That offset is the
        switched-state mean, where the quads' mismatch mostly does not reach the output, so 16-unit
        loads and 32 um by 0.15 um quads suffice. With the LO at rest the quads alone would give 13 to
        25 mV, which no quad that keeps the bandwidth brings within the budget. ``make mc`` and the
@@ -112,11 +123,12 @@ from that run, as reported in Sizing of the correlator.
        every corner but tt again with that coefficient (the +tc conditions). Its DAC reference is
        fed by a resistor of the loads' unit and half the tail tracks 1/Rload, and every sizing
        check holds at all seventeen conditions (make sizing). With the combined card's
-       -2.47e-3/K the gain estimate would fall to 2.02 V/V at ss_hot_rclow. The temperature study
-       (make temperature-study) reruns the static and small_signal benches on the extracted block
-       at the eight hot and cold corners: supply current 1.213 mA at worst (met), bandwidth
-       0.634 GHz at ss_cold_rchigh (unmet, pending like the sign-off row). Gain and linear range
-       join it with the large_signal bench; listed as unbuilt:case:resistor_tempco.
+       -2.47e-3/K the gain estimate would fall to 2.05 V/V at ff_hot_rclow. The temperature study
+       (make temperature-study) reruns the static, small_signal and large_signal benches on the
+       extracted block at the eight hot and cold corners: supply current 1.216 mA at worst (met),
+       linear range 191.8 mVpp (met), gain 1.990 V/V at ff_hot_rclow and bandwidth 0.981 GHz at
+       ss_cold_rchigh (both unmet, each listed as a temperature: row, since sign-off meets them).
+       The correlation rows are not rerun by it yet; listed as unbuilt:case:resistor_tempco.
    * - S2
      - Offset trimmed with the LO at rest is wrong once the template switches, because the quads'
        VT mismatch then no longer splits the current, yet the trim current stays.
@@ -133,7 +145,7 @@ from that run, as reported in Sizing of the correlator.
      - Sweep all 64 codes in the mismatch samples at the res-high and res-low corners, hold the
        largest and smallest steps to the same rows, and size the unit current and sink area from it.
      - The sizing takes the DAC unit's current sigma from the kit's threshold mismatch (1 um by
-       8 um, 0.95 to 1.72 percent) and holds the 31 to 32 step under 2 mV (largest 1.75 mV), over
+       8 um, 0.95 to 1.72 percent) and holds the 31 to 32 step under 2 mV (largest 1.68 mV), over
        0.3 mV and the range over 30 mV in 3 sigma at every condition (make sizing). A test puts a
        unit sigma just past its budget and sees it fail. The mismatch rows themselves need the DAC;
        listed as unbuilt:case:trim_steps_in_mismatch.

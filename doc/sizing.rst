@@ -31,7 +31,7 @@ multiplies it by the share of the RF current that the switched quads pass on, th
 device's own gds does not keep, a 2 ohm source wiring allowance, the integrator's load at 10 MHz,
 the division at the RF coupling capacitor and the LO edges. The output node carries the 50 fF load,
 the quad drains, the DAC switches, the load array's poly capacitance, the integrator resistor's near
-end and 10 fF of wiring, and the quad source node 5 fF of wiring. The bandwidth combines the output
+end and 40 fF of wiring, and the quad source node 5 fF of wiring. The bandwidth combines the output
 pole, the quad source pole and the RF input's pole.
 
 The thesis operating point
@@ -59,25 +59,25 @@ Chosen sizes
    * - rf
      - one half of the RF pair
      - nfet_01v8
-     - 3.65
+     - 9.9
      - 0.15
      - 8
    * - quad
      - one quad device, four in all
      - nfet_01v8
-     - 4
+     - 3
      - 0.15
      - 8
    * - tail
      - tail mirror output
      - nfet_01v8
-     - 5.25
+     - 5.1
      - 0.5
-     - 46
+     - 48
    * - tail_reference
      - tail mirror diode, fed by IBIAS and the tracking resistor
      - nfet_01v8
-     - 5.25
+     - 5.1
      - 0.5
      - 2
    * - dac_unit
@@ -147,52 +147,52 @@ Chosen sizes
      - Ohm at 27 C
    * - load
      - each output load
-     - 1.41
-     - 2.68
-     - 3 x 12
-     - 1002
+     - 5.73
+     - 8.99
+     - 1 x 4
+     - 800.3
    * - tail_resistor
      - tracking resistor into the tail diode
      - 0.69
-     - 6.87
+     - 7.28
      - 2 x 1
-     - 4.334e+04
+     - 4.593e+04
    * - dac_resistor
      - DAC reference resistor, the loads' unit
-     - 1.41
-     - 2.68
+     - 5.73
+     - 8.99
      - 27 x 1
-     - 1.082e+05
+     - 8.643e+04
    * - replica_rf_top
      - RF replica, VDD side
      - 0.69
-     - 6.77
-     - 2 x 1
-     - 4.271e+04
+     - 8.02
+     - 5 x 1
+     - 1.265e+05
    * - replica_rf_bottom
      - RF replica, ground side
      - 0.69
-     - 4.84
-     - 1 x 1
-     - 1.527e+04
+     - 6.53
+     - 2 x 1
+     - 4.119e+04
    * - replica_lo_top
      - LO replica, VDD side
      - 0.69
-     - 6.87
-     - 3 x 1
-     - 6.501e+04
+     - 7.33
+     - 2 x 1
+     - 4.624e+04
    * - replica_lo_bottom
      - LO replica, ground side
      - 0.69
-     - 6.99
-     - 3 x 1
-     - 6.614e+04
+     - 7.76
+     - 2 x 1
+     - 4.895e+04
    * - gate_resistor
      - series resistor on each quad gate
      - 5.73
-     - 0.89
+     - 2.38
      - 1 x 1
-     - 345.9
+     - 871.1
    * - integrator_resistor
      - integrator resistor, one per side
      - 0.69
@@ -202,9 +202,9 @@ Chosen sizes
    * - rf_bias_resistor
      - RF gate bias, one per side
      - 0.69
-     - 7.11
-     - 2 x 1
-     - 4.485e+04
+     - 5.44
+     - 1 x 1
+     - 1.716e+04
 
 .. list-table::
    :header-rows: 1
@@ -220,22 +220,57 @@ Chosen sizes
      - 0.502
    * - coupling_cap
      - RF coupling capacitor, one per side
-     - 29.65 x 29.65
-     - 1.78
+     - 48 x 48
+     - 4.64
 
-The tail runs 0.94 mA at tt, of which a share of 0.5 comes from the tracking resistor and the rest
-from IBIAS. The RF pair sits at gm/ID = 12 at tt. The replicas put the tail node near 0.25 V and the
+The tail runs 0.95 mA at tt, of which a share of 0.5 comes from the tracking resistor and the rest
+from IBIAS. The RF pair sits at gm/ID = 16 at tt. The replicas put the tail node near 0.25 V and the
 quad sources near 0.6 V at tt.
+
+Load resistance
+---------------
+
+The output pole and the gain both follow Rload, so the whole search runs again for each load target,
+and we keep the design that misses least, then the smallest. The extraction of the first layout set
+the allowance for the output wiring and for each joint between load units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target (Ohm)
+     - Misses
+     - Worst gain (V/V)
+     - Worst bandwidth (GHz)
+     - Worst supply (mA)
+     - 
+   * - 800
+     - 0
+     - 2.22
+     - 1.13
+     - 1.3
+     - chosen
+   * - 900
+     - 2
+     - 2.2
+     - 1.06
+     - 1.38
+     - 
+   * - 1000
+     - 1
+     - 2.21
+     - 0.947
+     - 1.29
+     - 
 
 Loads
 -----
 
-Each load is a 1 kOhm array. Its mismatch makes most of the offset that the trim must remove, and
-its poly capacitance to the substrate loads the output. Both follow the array's area, but a string
-in series hides part of its capacitance behind the units nearer VDD. The table gives the offset
-sigma of the two loads with 0.5 V across them, the capacitance that the output sees and the body
-area. We take the smallest capacitance among the arrays whose offset stays within 3 mV, which leaves
-room in the trim budget for the rest.
+Each load is an array near the chosen target. Its mismatch makes most of the offset that the trim
+must remove, and its poly capacitance to the substrate loads the output. Both follow the array's
+area, but a string in series hides part of its capacitance behind the units nearer VDD. The table
+gives the offset sigma of the two loads with 0.5 V across them, the capacitance that the output sees
+and the body area. We take the smallest capacitance among the arrays whose offset stays within 3 mV,
+which leaves room in the trim budget for the rest.
 
 .. list-table::
    :header-rows: 1
@@ -247,68 +282,68 @@ room in the trim budget for the rest.
      - C at output (fF)
      - Area (um2)
      - 
-   * - 1.41 x 2.68
+   * - 1.41 x 2.13
      - 1 x 4
-     - 1002
-     - 8.18
-     - 1.37
-     - 15.12
+     - 798.7
+     - 9.1
+     - 1.21
+     - 12.01
      - 
-   * - 1.41 x 2.68
+   * - 1.41 x 2.13
      - 2 x 8
-     - 1002
-     - 4.09
-     - 4.1
-     - 60.46
+     - 798.7
+     - 4.55
+     - 10.6
+     - 48.05
      - 
-   * - 1.41 x 2.68
+   * - 1.41 x 2.13
      - 3 x 12
-     - 1002
-     - 2.73
-     - 8.65
-     - 136
+     - 798.7
+     - 3.03
+     - 31
+     - 108.1
+     - 
+   * - 2.85 x 4.4
+     - 1 x 4
+     - 799.2
+     - 4.52
+     - 3.84
+     - 50.16
+     - 
+   * - 2.85 x 4.4
+     - 2 x 8
+     - 799.2
+     - 2.26
+     - 18.5
+     - 200.6
+     - 
+   * - 2.85 x 4.4
+     - 3 x 12
+     - 799.2
+     - 1.51
+     - 47.6
+     - 451.4
+     - 
+   * - 5.73 x 8.99
+     - 1 x 4
+     - 800.3
+     - 2.25
+     - 13.3
+     - 206.1
      - chosen
-   * - 2.85 x 5.52
-     - 1 x 4
-     - 999.6
-     - 4.05
-     - 4.5
-     - 62.93
-     - 
-   * - 2.85 x 5.52
+   * - 5.73 x 8.99
      - 2 x 8
-     - 999.6
-     - 2.03
-     - 13.5
-     - 251.7
+     - 800.3
+     - 1.13
+     - 46.9
+     - 824.2
      - 
-   * - 2.85 x 5.52
+   * - 5.73 x 8.99
      - 3 x 12
-     - 999.6
-     - 1.35
-     - 28.5
-     - 566.4
-     - 
-   * - 5.73 x 11.26
-     - 1 x 4
-     - 1000
-     - 2.02
-     - 16
-     - 258.1
-     - 
-   * - 5.73 x 11.26
-     - 2 x 8
-     - 1000
-     - 1.01
-     - 48.1
-     - 1032
-     - 
-   * - 5.73 x 11.26
-     - 3 x 12
-     - 1000
-     - 0.673
-     - 102
-     - 2323
+     - 800.3
+     - 0.751
+     - 108
+     - 1854
      - 
 
 Bias and the RF pair
@@ -341,183 +376,183 @@ with the smallest estimated area. A share of 1 would leave IBIAS without a use.
      - 
    * - 0
      - 10
-     - 1.3
-     - 2.21 (ff_hot_rclow+tc)
-     - 1.35 (ff_hot_rclow+tc)
-     - 1.14
-     - 11204
-     - supply
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - no tail current meets the gain
      - 
    * - 0
      - 12
-     - 1.12
+     - 1.43
      - 2.22 (ff_hot_rclow+tc)
-     - 1.17 (ff_hot_rclow+tc)
-     - 1.15
-     - 11782
-     - none
+     - 1.49 (ff_hot_rclow+tc)
+     - 1.07
+     - 14686
+     - bandwidth, supply
      - 
    * - 0
+     - 14
+     - 1.26
+     - 2.2 (ff_hot_rclow+tc)
+     - 1.31 (ff_hot_rclow+tc)
+     - 1.07
+     - 15975
+     - bandwidth, supply
+     - 
+   * - 0
+     - 16
+     - 1.15
+     - 2.2 (ff_hot_rclow+tc)
+     - 1.19 (ff_hot_rclow+tc)
+     - 1.07
+     - 18648
+     - bandwidth
+     - 
+   * - 0.25
+     - 10
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - no tail current meets the gain
+     - 
+   * - 0.25
+     - 12
+     - 1.26
+     - 2.21 (ff_hot_rclow+tc)
+     - 1.57 (ff_hot_rclow+tc)
+     - 1.08
+     - 14211
+     - bandwidth, supply
+     - 
+   * - 0.25
+     - 14
+     - 1.1
+     - 2.21 (ff_hot_rclow+tc)
+     - 1.39 (ff_hot_rclow+tc)
+     - 1.08
+     - 15289
+     - bandwidth, supply
+     - 
+   * - 0.25
+     - 16
+     - 0.98
+     - 2.21 (ff_hot_rclow+tc)
+     - 1.24 (ff_hot_rclow+tc)
+     - 1.07
+     - 17523
+     - bandwidth
+     - 
+   * - 0.5
+     - 10
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - no tail current meets the gain
+     - 
+   * - 0.5
+     - 12
+     - 1.21
+     - 2.21 (ff_hot_rclow+tc)
+     - 1.63 (ff_hot_rclow+tc)
+     - 1.08
+     - 13885
+     - bandwidth, supply
+     - 
+   * - 0.5
+     - 14
+     - 1.05
+     - 2.22 (ff_hot_rclow+tc)
+     - 1.43 (ff_hot_rclow+tc)
+     - 1.08
+     - 14912
+     - bandwidth, supply
+     - 
+   * - 0.5
+     - 16
+     - 0.93
+     - 2.22 (ff_hot_rclow+tc)
+     - 1.28 (ff_hot_rclow+tc)
+     - 1.07
+     - 16976
+     - bandwidth
+     - chosen
+   * - 0.75
+     - 10
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - no tail current meets the gain
+     - 
+   * - 0.75
+     - 12
+     - 1.17
+     - 2.21 (ff_hot_rclow+tc)
+     - 1.72 (ff_hot_rclow+tc)
+     - 1.08
+     - 13694
+     - bandwidth, supply
+     - 
+   * - 0.75
      - 14
      - 1
-     - 2.23 (ff_hot_rclow+tc)
-     - 1.05 (ff_hot_rclow+tc)
-     - 1.15
-     - 12849
-     - none
-     - 
-   * - 0
-     - 16
-     - 0.9
      - 2.21 (ff_hot_rclow+tc)
-     - 0.947 (ff_hot_rclow+tc)
-     - 1.15
-     - 14923
-     - none
-     - 
-   * - 0.25
-     - 10
-     - 1.2
-     - 2.21 (ss_hot_rclow+tc)
-     - 1.5 (ff_hot_rclow+tc)
-     - 1.15
-     - 11042
-     - supply
-     - 
-   * - 0.25
-     - 12
-     - 0.99
-     - 2.22 (ff_hot_rclow+tc)
-     - 1.25 (ff_hot_rclow+tc)
-     - 1.15
-     - 11454
-     - none
-     - 
-   * - 0.25
-     - 14
-     - 0.86
-     - 2.21 (ff_hot_rclow+tc)
-     - 1.09 (ff_hot_rclow+tc)
-     - 1.15
-     - 12322
-     - none
-     - 
-   * - 0.25
-     - 16
-     - 0.77
-     - 2.21 (ff_hot_rclow+tc)
-     - 0.984 (ff_hot_rclow+tc)
-     - 1.15
-     - 14083
-     - none
-     - 
-   * - 0.5
-     - 10
-     - 1.17
-     - 2.22 (ss_hot_rclow+tc)
-     - 1.58 (ff_hot_rclow+tc)
-     - 1.15
-     - 10820
-     - supply
-     - 
-   * - 0.5
-     - 12
-     - 0.95
-     - 2.23 (ff_hot_rclow+tc)
-     - 1.29 (ff_hot_rclow+tc)
-     - 1.16
-     - 11190
-     - none
-     - chosen
-   * - 0.5
-     - 14
-     - 0.82
-     - 2.22 (ff_hot_rclow+tc)
-     - 1.14 (ff_hot_rclow+tc)
-     - 1.16
-     - 12006
-     - none
-     - 
-   * - 0.5
-     - 16
-     - 0.73
-     - 2.22 (ff_hot_rclow+tc)
-     - 1.02 (ff_hot_rclow+tc)
-     - 1.15
-     - 13685
-     - none
-     - 
-   * - 0.75
-     - 10
-     - 1.15
-     - 2.22 (ss_hot_rclow+tc)
-     - 1.7 (ff_hot_rclow+tc)
-     - 1.15
-     - 10716
-     - supply, tail headroom
-     - 
-   * - 0.75
-     - 12
-     - 0.91
-     - 2.22 (ff_hot_rclow+tc)
-     - 1.38 (ff_hot_rclow+tc)
-     - 1.16
-     - 11023
-     - supply
-     - 
-   * - 0.75
-     - 14
-     - 0.79
-     - 2.23 (ff_hot_rclow+tc)
-     - 1.21 (ff_hot_rclow+tc)
-     - 1.16
-     - 11852
-     - none
-     - 
-   * - 0.75
-     - 16
-     - 0.7
-     - 2.23 (ff_hot_rclow+tc)
-     - 1.09 (ff_hot_rclow+tc)
-     - 1.15
-     - 13441
-     - none
-     - 
-   * - 1
-     - 10
+     - 1.51 (ff_hot_rclow+tc)
      - 1.08
-     - 2.22 (ss_hot_rclow+tc)
-     - 2.02 (ff_hot_rclow+tc)
-     - 1.14
-     - 10583
-     - RF pair headroom, supply, tail headroom
+     - 14639
+     - bandwidth, supply
+     - 
+   * - 0.75
+     - 16
+     - 0.89
+     - 2.22 (ff_hot_rclow+tc)
+     - 1.36 (ff_hot_rclow+tc)
+     - 1.08
+     - 16662
+     - bandwidth, supply
+     - 
+   * - 1
+     - 10
+     - 1.49
+     - 2.21 (ss_hot_rclow+tc)
+     - 2.72 (ff_hot_rclow+tc)
+     - 1.06
+     - 13402
+     - RF pair headroom, bandwidth, quad headroom, supply, tail headroom
      - 
    * - 1
      - 12
-     - 0.8
+     - 1.03
      - 2.21 (ss_hot_rclow+tc)
-     - 1.53 (ff_hot_rclow+tc)
-     - 1.15
-     - 10699
-     - supply, tail headroom
+     - 1.94 (ff_hot_rclow+tc)
+     - 1.08
+     - 13303
+     - bandwidth, supply, tail headroom
      - 
    * - 1
      - 14
-     - 0.65
-     - 2.22 (ff_hot_rclow+tc)
-     - 1.27 (ff_hot_rclow+tc)
-     - 1.16
-     - 11235
-     - tail headroom
+     - 0.83
+     - 2.21 (ff_hot_rclow+tc)
+     - 1.6 (ff_hot_rclow+tc)
+     - 1.08
+     - 13930
+     - bandwidth, supply, tail headroom
      - 
    * - 1
      - 16
-     - 0.6
-     - 2.36 (ff_hot_rclow+tc)
-     - 1.19 (ff_hot_rclow+tc)
-     - 1.16
-     - 12774
-     - tail headroom
+     - 0.72
+     - 2.22 (ff_hot_rclow+tc)
+     - 1.4 (ff_hot_rclow+tc)
+     - 1.08
+     - 15506
+     - bandwidth, supply, tail headroom
      - 
 
 Quads
@@ -546,110 +581,110 @@ largest at the three correlation corners, with the gate resistor matched at tt f
      - 
    * - 16
      - 0.15
-     - 2.06
-     - 1.36
+     - 2.05
      - 1.2
-     - 34
-     - 2.54
-     - gain, supply
-     - 
-   * - 16
-     - 0.18
-     - 2
-     - 1.36
-     - 1.64
-     - 27
-     - 2.24
-     - gain, supply
-     - 
-   * - 16
-     - 0.25
-     - 1.8
-     - 1.32
-     - 2.46
-     - 18.7
-     - 2.34
-     - gain, supply
-     - 
-   * - 24
-     - 0.15
-     - 2.19
-     - 1.24
-     - 1.55
-     - 28.6
-     - 1.31
-     - gain
-     - 
-   * - 24
-     - 0.18
-     - 2.16
-     - 1.25
-     - 2
-     - 22.9
-     - 1.13
-     - gain
-     - 
-   * - 24
-     - 0.25
-     - 2.09
-     - 1.2
-     - 2.97
-     - 16.6
-     - 1.07
-     - gain
-     - 
-   * - 32
-     - 0.15
-     - 2.24
-     - 1.15
+     - 2.91
+     - 27.5
      - 1.92
-     - 25.4
-     - 0.89
-     - none
+     - gain
+     - 
+   * - 16
+     - 0.18
+     - 1.98
+     - 1.21
+     - 2.59
+     - 21.3
+     - 1.74
+     - gain
+     - 
+   * - 16
+     - 0.25
+     - 1.83
+     - 1.17
+     - 1.78
+     - 14.9
+     - 1.79
+     - gain
+     - 
+   * - 24
+     - 0.15
+     - 2.18
+     - 1.13
+     - 2.82
+     - 23
+     - 1.01
+     - gain
      - chosen
+   * - 24
+     - 0.18
+     - 2.15
+     - 1.14
+     - 2.63
+     - 18.1
+     - 0.886
+     - gain
+     - 
+   * - 24
+     - 0.25
+     - 2.08
+     - 1.1
+     - 1.54
+     - 13.1
+     - 0.79
+     - gain
+     - 
+   * - 32
+     - 0.15
+     - 2.23
+     - 1.07
+     - 2.74
+     - 20.5
+     - 0.696
+     - bandwidth
+     - 
    * - 32
      - 0.18
-     - 2.23
-     - 1.16
-     - 2.32
-     - 20.4
-     - 0.74
-     - none
+     - 2.22
+     - 1.07
+     - 2.73
+     - 16.1
+     - 0.578
+     - bandwidth
      - 
    * - 32
      - 0.25
-     - 2.19
-     - 1.1
-     - 3.5
-     - 15.1
-     - 0.638
+     - 2.18
+     - 1.03
+     - 1.59
+     - 12
+     - 0.491
      - bandwidth, gain
      - 
    * - 48
      - 0.15
      - 2.29
-     - 0.99
-     - 2.77
-     - 21.6
-     - 0.552
+     - 0.958
+     - 2.47
+     - 17.4
+     - 0.433
      - bandwidth
      - 
    * - 48
      - 0.18
-     - 2.29
-     - 1
-     - 3.1
-     - 17.4
-     - 0.45
+     - 2.28
+     - 0.967
+     - 2.56
+     - 13.8
+     - 0.364
      - bandwidth
      - 
    * - 48
      - 0.25
      - 2.27
-     - 0.941
-     - 4.62
-     - 13.2
-     - 0.357
+     - 0.919
+     - 2.77
+     - 10.4
+     - 0.28
      - bandwidth
      - 
 
@@ -658,9 +693,9 @@ Path delay
 
 The RF current reaches the quads through their common source node, and the RF source's 50 ohm
 charges the RF gates, while the LO drives the quad gates directly. A series res_xhigh_po resistor on
-each quad gate delays the LO by the same amount at tt. It comes out at 346 ohm against 37.5 fF of
-gate, for 13.0 ps. The skew that remains (RF delay less LO delay) is 0.00 ps at tt, +1.98 ps at
-ss_hot_rchigh, -1.20 ps at ff_cold_rclow, against the 5 ps budget. The LO is taken as driven from a
+each quad gate delays the LO by the same amount at tt. It comes out at 871 ohm against 56.9 fF of
+gate, for 49.5 ps. The skew that remains (RF delay less LO delay) is +0.01 ps at tt, -1.57 ps at
+ss_hot_rchigh, +2.92 ps at ff_cold_rclow, against the 5 ps budget. The LO is taken as driven from a
 low impedance, as the template driver will be.
 
 Trim DAC
@@ -686,12 +721,12 @@ every condition, and then the step that leaves the most margin.
      - none
      - 
    * - 8
-     - 1.1 to 1.4
+     - 1.05 to 1.4
      - chosen
 
-The chosen unit is 1 um by 8 um, at a step of 1.2 mV at tt. It runs at gm/ID = 6.58 to 11.9, and the
-reference voltage VDD - VGS spreads from 0.99 to 1.11 V over the conditions. The unit's current
-sigma runs from 0.95 to 1.72 percent over the conditions, and the step from 1.14 to 1.29 mV.
+The chosen unit is 1 um by 8 um, at a step of 1.2 mV at tt. It runs at gm/ID = 5.9 to 10.9, and the
+reference voltage VDD - VGS spreads from 0.969 to 1.08 V over the conditions. The unit's current
+sigma runs from 0.852 to 1.58 percent over the conditions, and the step from 1.12 to 1.26 mV.
 
 Offset budget
 -------------
@@ -699,7 +734,7 @@ Offset budget
 The untrimmed offset is the mean of the two switched LO states at code 32. Its sigma adds the loads,
 the quads' remainder once switched, the RF devices' gds acting on the quads' threshold mismatch
 through the source node, and the DAC units at code 32. It must stay within a quarter of the smallest
-trim range in 3 sigma, 34.7 mV, so within 8.67 mV. All figures are one sigma in mV.
+trim range in 3 sigma, 34.1 mV, so within 8.53 mV. All figures are one sigma in mV.
 
 .. list-table::
    :header-rows: 1
@@ -711,107 +746,107 @@ trim range in 3 sigma, 34.7 mV, so within 8.67 mV. All figures are one sigma in 
      - Total, switched
      - Total, LO at rest
    * - tt
-     - 2.67
-     - 0.269
-     - 1.09
-     - 2.9
-     - 18.1
+     - 1.8
+     - 0.345
+     - 1.37
+     - 2.29
+     - 16.5
    * - ss_cold_rclow
-     - 2.4
-     - 0.0797
-     - 0.862
-     - 2.55
-     - 17.8
+     - 1.61
+     - 0.122
+     - 1.09
+     - 1.95
+     - 16
    * - ss_cold_rclow+tc
-     - 2.49
-     - 0.0785
-     - 0.904
-     - 2.65
-     - 18.8
+     - 1.68
+     - 0.109
+     - 1.14
+     - 2.04
+     - 16.9
    * - ss_cold_rchigh
-     - 2.75
-     - 0.0777
-     - 1.03
-     - 2.94
-     - 21.4
+     - 1.86
+     - 0.105
+     - 1.3
+     - 2.27
+     - 19.3
    * - ss_cold_rchigh+tc
-     - 2.9
-     - 0.0777
-     - 1.1
-     - 3.11
-     - 22.8
+     - 1.97
+     - 0.104
+     - 1.38
+     - 2.41
+     - 20.8
    * - ss_hot_rclow
-     - 2.5
-     - 0.809
-     - 0.734
-     - 2.73
-     - 13.9
+     - 1.69
+     - 1
+     - 0.844
+     - 2.14
+     - 12.6
    * - ss_hot_rclow+tc
-     - 2.39
-     - 0.801
-     - 0.707
-     - 2.62
-     - 13.1
+     - 1.61
+     - 0.991
+     - 0.797
+     - 2.05
+     - 11.8
    * - ss_hot_rchigh
-     - 2.87
-     - 0.847
-     - 0.851
-     - 3.11
-     - 16.6
+     - 1.94
+     - 1.04
+     - 0.99
+     - 2.42
+     - 15.2
    * - ss_hot_rchigh+tc
-     - 2.69
-     - 0.828
-     - 0.794
-     - 2.93
-     - 15.3
+     - 1.81
+     - 1.02
+     - 0.919
+     - 2.28
+     - 13.9
    * - ff_cold_rclow
-     - 2.45
-     - 0.0486
      - 1.65
-     - 2.96
-     - 20.2
-   * - ff_cold_rclow+tc
-     - 2.55
-     - 0.0486
-     - 1.74
-     - 3.08
-     - 21.2
-   * - ff_cold_rchigh
-     - 2.81
-     - 0.05
-     - 1.98
-     - 3.44
-     - 23.9
-   * - ff_cold_rchigh+tc
-     - 2.96
-     - 0.051
-     - 2.11
-     - 3.63
-     - 25.4
-   * - ff_hot_rclow
+     - 0.0604
+     - 1.96
      - 2.57
-     - 0.858
-     - 1.28
-     - 3
-     - 14.2
+     - 18.5
+   * - ff_cold_rclow+tc
+     - 1.72
+     - 0.0598
+     - 2.05
+     - 2.67
+     - 19.4
+   * - ff_cold_rchigh
+     - 1.9
+     - 0.0612
+     - 2.31
+     - 2.99
+     - 22
+   * - ff_cold_rchigh+tc
+     - 2
+     - 0.0626
+     - 2.47
+     - 3.18
+     - 23.5
+   * - ff_hot_rclow
+     - 1.73
+     - 0.984
+     - 1.61
+     - 2.56
+     - 13
    * - ff_hot_rclow+tc
+     - 1.66
+     - 1
+     - 1.52
      - 2.46
-     - 0.845
-     - 1.21
-     - 2.87
-     - 13.5
+     - 12.3
    * - ff_hot_rchigh
-     - 2.94
-     - 0.871
-     - 1.54
-     - 3.43
-     - 16.8
-   * - ff_hot_rchigh+tc
-     - 2.76
-     - 0.843
-     - 1.41
-     - 3.21
+     - 1.99
+     - 1.04
+     - 1.91
+     - 2.95
      - 15.5
+   * - ff_hot_rchigh+tc
+     - 1.86
+     - 1.01
+     - 1.77
+     - 2.76
+     - 14.3
 
 Estimated figures
 -----------------
@@ -831,192 +866,192 @@ Estimated figures
      - P1dB (mVpp)
      - NF DSB (dB)
    * - tt
-     - 1002
-     - 0.94
-     - 1.06
-     - 3.18
-     - 1.51
+     - 800.3
+     - 0.95
+     - 1.07
+     - 3.32
+     - 1.48
      - 0.0
-     - 1.21
-     - 37.6
-     - 290
-     - 8.06
-   * - ss_cold_rclow
-     - 851.6
-     - 0.992
-     - 1.12
-     - 3.1
-     - 1.78
-     - +0.8
-     - 1.14
-     - 35.5
-     - 315
-     - 7.67
-   * - ss_cold_rclow+tc
-     - 931.6
-     - 0.943
-     - 1.06
-     - 3.3
-     - 1.63
-     - +0.2
-     - 1.15
-     - 35.8
-     - 329
-     - 7.73
-   * - ss_cold_rchigh
-     - 1150
-     - 0.846
-     - 0.946
-     - 3.82
-     - 1.28
-     - -1.9
      - 1.18
-     - 36.5
-     - 212
-     - 7.88
-   * - ss_cold_rchigh+tc
-     - 1280
-     - 0.803
-     - 0.895
-     - 4.12
-     - 1.15
-     - -3.0
-     - 1.19
-     - 36.8
-     - 234
-     - 7.96
-   * - ss_hot_rclow
-     - 847.3
-     - 1.04
-     - 1.17
-     - 2.4
+     - 36.7
+     - 187
+     - 7.01
+   * - ss_cold_rclow
+     - 680.3
+     - 1
+     - 1.13
+     - 3.39
      - 1.76
-     - +4.2
-     - 1.19
-     - 36.8
-     - 390
-     - 8.56
+     - +5.6
+     - 1.12
+     - 34.7
+     - 166
+     - 6.49
+   * - ss_cold_rclow+tc
+     - 745.3
+     - 0.953
+     - 1.07
+     - 3.58
+     - 1.61
+     - +2.2
+     - 1.13
+     - 35
+     - 175
+     - 6.59
+   * - ss_cold_rchigh
+     - 919.6
+     - 0.858
+     - 0.96
+     - 4.1
+     - 1.26
+     - -7.8
+     - 1.15
+     - 35.7
+     - 190
+     - 6.79
+   * - ss_cold_rchigh+tc
+     - 1025
+     - 0.815
+     - 0.909
+     - 4.4
+     - 1.13
+     - -13.6
+     - 1.16
+     - 36.1
+     - 197
+     - 6.88
+   * - ss_hot_rclow
+     - 678.6
+     - 1.05
+     - 1.18
+     - 2.54
+     - 1.73
+     - +10.8
+     - 1.15
+     - 35.7
+     - 228
+     - 7.42
    * - ss_hot_rclow+tc
-     - 760.9
-     - 1.11
-     - 1.25
-     - 2.22
-     - 1.96
-     - +4.6
-     - 1.17
-     - 36.2
-     - 398
-     - 8.49
+     - 608.3
+     - 1.12
+     - 1.26
+     - 2.38
+     - 1.92
+     - +14.2
+     - 1.13
+     - 35.1
+     - 215
+     - 7.3
    * - ss_hot_rchigh
-     - 1145
-     - 0.887
-     - 0.992
-     - 2.97
-     - 1.27
+     - 917.4
+     - 0.899
+     - 1.01
+     - 3.08
+     - 1.25
+     - -1.6
+     - 1.2
+     - 37.1
+     - 254
+     - 7.74
+   * - ss_hot_rchigh+tc
+     - 795.2
+     - 0.966
+     - 1.08
+     - 2.81
+     - 1.43
+     - +4.6
+     - 1.18
+     - 36.4
+     - 243
+     - 7.59
+   * - ff_cold_rclow
+     - 680.3
+     - 1.02
+     - 1.16
+     - 3.34
+     - 1.81
+     - +2.9
+     - 1.17
+     - 36.4
+     - 207
+     - 6.39
+   * - ff_cold_rclow+tc
+     - 745.3
+     - 0.972
+     - 1.1
+     - 3.53
+     - 1.66
+     - -0.6
+     - 1.18
+     - 36.7
+     - 213
+     - 6.48
+   * - ff_cold_rchigh
+     - 919.6
+     - 0.873
+     - 0.979
+     - 4.04
+     - 1.3
+     - -10.5
+     - 1.21
+     - 37.5
+     - 141
+     - 6.69
+   * - ff_cold_rchigh+tc
+     - 1025
+     - 0.829
+     - 0.927
+     - 4.32
+     - 1.16
+     - -16.3
+     - 1.22
+     - 37.8
+     - 149
+     - 6.79
+   * - ff_hot_rclow
+     - 678.6
+     - 1.08
+     - 1.22
+     - 2.36
+     - 1.79
+     - +8.3
+     - 1.21
+     - 37.5
+     - 230
+     - 7.49
+   * - ff_hot_rclow+tc
+     - 608.3
+     - 1.15
+     - 1.3
+     - 2.22
+     - 1.99
+     - +11.7
+     - 1.19
+     - 36.9
+     - 234
+     - 7.35
+   * - ff_hot_rchigh
+     - 917.4
+     - 0.92
+     - 1.03
+     - 2.83
+     - 1.29
+     - -4.2
+     - 1.26
+     - 38.9
+     - 257
+     - 7.84
+   * - ff_hot_rchigh+tc
+     - 795.2
+     - 0.99
+     - 1.11
+     - 2.59
+     - 1.48
      - +2.0
      - 1.23
-     - 38.1
-     - 344
-     - 8.78
-   * - ss_hot_rchigh+tc
-     - 994.4
-     - 0.955
-     - 1.07
-     - 2.69
-     - 1.46
-     - +3.0
-     - 1.21
-     - 37.5
-     - 312
-     - 8.68
-   * - ff_cold_rclow
-     - 851.6
-     - 1.01
-     - 1.14
-     - 3.18
-     - 1.86
-     - -1.2
-     - 1.2
-     - 37.2
-     - 215
-     - 7.42
-   * - ff_cold_rclow+tc
-     - 931.6
-     - 0.962
-     - 1.08
-     - 3.36
-     - 1.7
-     - -1.8
-     - 1.21
-     - 37.5
-     - 236
-     - 7.51
-   * - ff_cold_rchigh
-     - 1150
-     - 0.862
-     - 0.966
-     - 3.87
-     - 1.33
-     - -4.0
-     - 1.23
      - 38.2
-     - 269
-     - 7.69
-   * - ff_cold_rchigh+tc
-     - 1280
-     - 0.817
-     - 0.913
-     - 4.16
-     - 1.19
-     - -5.1
-     - 1.24
-     - 38.5
-     - 281
-     - 7.77
-   * - ff_hot_rclow
-     - 847.3
-     - 1.07
-     - 1.2
-     - 2.38
-     - 1.84
-     - +2.5
-     - 1.24
-     - 38.5
-     - 380
-     - 8.43
-   * - ff_hot_rclow+tc
-     - 760.9
-     - 1.14
-     - 1.28
-     - 2.22
-     - 2.05
-     - +3.0
-     - 1.23
-     - 38
-     - 355
-     - 8.33
-   * - ff_hot_rchigh
-     - 1145
-     - 0.907
-     - 1.02
-     - 2.89
-     - 1.32
-     - +0.3
-     - 1.29
-     - 39.9
-     - 314
-     - 8.71
-   * - ff_hot_rchigh+tc
-     - 994.4
-     - 0.978
-     - 1.1
-     - 2.64
-     - 1.52
-     - +1.3
-     - 1.27
-     - 39.3
-     - 285
-     - 8.57
+     - 245
+     - 7.68
 
 The bias voltages, and the headroom that each device of the stack keeps above V* + 50 mV (the quad's
 with the output swing of a 100 mVpp input):
@@ -1034,158 +1069,158 @@ with the output swing of a 100 mVpp input):
      - RF margin (V)
      - Quad margin (V)
    * - tt
-     - 1.11
-     - 1.32
+     - 1.04
+     - 1.34
      - 0.25
      - 0.6
-     - 1.31
+     - 1.4
      - 0.049
-     - 0.13
-     - 0.38
+     - 0.17
+     - 0.45
    * - ss_cold_rclow
-     - 1.17
-     - 1.37
+     - 1.11
+     - 1.38
      - 0.24
-     - 0.569
-     - 1.36
+     - 0.568
+     - 1.44
      - 0.057
-     - 0.12
-     - 0.47
+     - 0.17
+     - 0.53
    * - ss_cold_rclow+tc
-     - 1.17
-     - 1.36
+     - 1.1
+     - 1.38
      - 0.239
-     - 0.57
-     - 1.34
+     - 0.569
+     - 1.43
      - 0.058
+     - 0.17
+     - 0.51
+   * - ss_cold_rchigh
+     - 1.09
+     - 1.37
+     - 0.237
+     - 0.569
+     - 1.39
+     - 0.061
+     - 0.17
+     - 0.45
+   * - ss_cold_rchigh+tc
+     - 1.09
+     - 1.37
+     - 0.236
+     - 0.57
+     - 1.36
+     - 0.062
+     - 0.18
+     - 0.42
+   * - ss_hot_rclow
+     - 1.05
+     - 1.35
+     - 0.256
+     - 0.585
+     - 1.43
+     - 0.017
+     - 0.13
+     - 0.48
+   * - ss_hot_rclow+tc
+     - 1.05
+     - 1.35
+     - 0.257
+     - 0.583
+     - 1.44
+     - 0.013
+     - 0.12
+     - 0.5
+   * - ss_hot_rchigh
+     - 1.03
+     - 1.34
+     - 0.253
+     - 0.587
+     - 1.37
+     - 0.024
+     - 0.14
+     - 0.41
+   * - ss_hot_rchigh+tc
+     - 1.04
+     - 1.34
+     - 0.254
+     - 0.586
+     - 1.4
+     - 0.021
      - 0.13
      - 0.45
-   * - ss_cold_rchigh
-     - 1.16
-     - 1.36
-     - 0.238
-     - 0.57
-     - 1.29
-     - 0.061
-     - 0.14
-     - 0.39
-   * - ss_cold_rchigh+tc
-     - 1.15
-     - 1.35
-     - 0.236
-     - 0.569
-     - 1.27
-     - 0.062
-     - 0.14
-     - 0.35
-   * - ss_hot_rclow
-     - 1.13
-     - 1.33
-     - 0.254
-     - 0.588
-     - 1.34
-     - 0.014
-     - 0.081
-     - 0.42
-   * - ss_hot_rclow+tc
-     - 1.14
-     - 1.33
-     - 0.255
-     - 0.587
-     - 1.36
-     - 0.01
-     - 0.073
-     - 0.44
-   * - ss_hot_rchigh
-     - 1.11
-     - 1.32
-     - 0.25
-     - 0.589
-     - 1.27
-     - 0.021
-     - 0.097
-     - 0.34
-   * - ss_hot_rchigh+tc
-     - 1.12
-     - 1.32
-     - 0.252
-     - 0.589
-     - 1.31
-     - 0.018
-     - 0.09
-     - 0.38
    * - ff_cold_rclow
-     - 1.11
-     - 1.32
-     - 0.26
-     - 0.628
-     - 1.35
-     - 0.079
-     - 0.17
-     - 0.42
-   * - ff_cold_rclow+tc
-     - 1.1
-     - 1.32
+     - 1.04
+     - 1.34
      - 0.259
-     - 0.627
-     - 1.33
+     - 0.631
+     - 1.43
+     - 0.079
+     - 0.21
+     - 0.48
+   * - ff_cold_rclow+tc
+     - 1.04
+     - 1.34
+     - 0.259
+     - 0.631
+     - 1.42
      - 0.081
-     - 0.17
-     - 0.39
+     - 0.21
+     - 0.46
    * - ff_cold_rchigh
-     - 1.09
-     - 1.31
-     - 0.258
-     - 0.626
-     - 1.28
-     - 0.084
-     - 0.18
-     - 0.33
-   * - ff_cold_rchigh+tc
-     - 1.09
-     - 1.31
-     - 0.257
-     - 0.624
-     - 1.26
-     - 0.085
-     - 0.18
-     - 0.29
-   * - ff_hot_rclow
-     - 1.08
-     - 1.29
-     - 0.272
-     - 0.643
+     - 1.03
      - 1.33
-     - 0.036
-     - 0.12
-     - 0.35
+     - 0.257
+     - 0.631
+     - 1.38
+     - 0.083
+     - 0.22
+     - 0.4
+   * - ff_cold_rchigh+tc
+     - 1.02
+     - 1.33
+     - 0.256
+     - 0.63
+     - 1.36
+     - 0.084
+     - 0.22
+     - 0.37
+   * - ff_hot_rclow
+     - 0.997
+     - 1.31
+     - 0.278
+     - 0.642
+     - 1.42
+     - 0.043
+     - 0.16
+     - 0.42
    * - ff_hot_rclow+tc
-     - 1.08
-     - 1.3
-     - 0.272
+     - 1
+     - 1.32
+     - 0.278
      - 0.642
-     - 1.35
-     - 0.032
-     - 0.11
-     - 0.38
+     - 1.43
+     - 0.039
+     - 0.15
+     - 0.44
    * - ff_hot_rchigh
-     - 1.06
-     - 1.28
-     - 0.269
-     - 0.641
-     - 1.26
-     - 0.044
-     - 0.13
-     - 0.28
+     - 0.981
+     - 1.3
+     - 0.275
+     - 0.643
+     - 1.36
+     - 0.05
+     - 0.16
+     - 0.36
    * - ff_hot_rchigh+tc
-     - 1.07
-     - 1.29
-     - 0.271
-     - 0.642
-     - 1.29
-     - 0.041
-     - 0.12
-     - 0.31
+     - 0.988
+     - 1.31
+     - 0.276
+     - 0.643
+     - 1.39
+     - 0.047
+     - 0.16
+     - 0.39
 
 Worst cases
 -----------
@@ -1202,81 +1237,81 @@ Worst cases
    * - gain
      - conversion_gain
      - min 2.2
-     - 2.222
+     - 2.216
      - ff_hot_rclow+tc
-     - +1.0 %
+     - +0.7 %
    * - supply
      - idd_ma
      - max 1.3
-     - 1.285
+     - 1.297
      - ff_hot_rclow+tc
-     - +1.2 %
+     - +0.2 %
    * - bandwidth
      - rf_bw_ghz
      - min 1.1
-     - 1.146
+     - 1.132
      - ss_cold_rchigh+tc
-     - +4.2 %
+     - +2.9 %
    * - tail headroom
      - headroom_tail_v
      - min 0
-     - 0.01002
+     - 0.01319
      - ss_hot_rclow+tc
-     - +0.010 V
+     - +0.013 V
    * - RF pair headroom
      - headroom_rf_v
      - min 0
-     - 0.07296
+     - 0.1235
      - ss_hot_rclow+tc
-     - +0.073 V
+     - +0.123 V
    * - quad headroom
      - headroom_quad_v
      - min 0
-     - 0.3887
+     - 0.469
      - ff_hot_rchigh
-     - +0.389 V
+     - +0.469 V
    * - skew
      - path_skew_abs_ps
      - max 5
-     - 1.979
-     - ss_hot_rchigh
-     - +60.4 %
+     - 2.919
+     - ff_cold_rclow
+     - +41.6 %
    * - step in 3 sigma
      - trim_step_max_3s_mv
      - max 2
-     - 1.754
+     - 1.678
      - ff_cold_rchigh+tc
-     - +12.3 %
+     - +16.1 %
    * - monotonic in 3 sigma
      - trim_step_min_3s_mv
      - min 0.3
-     - 0.7144
+     - 0.7408
      - ss_cold_rchigh+tc
-     - +138.1 %
+     - +146.9 %
    * - range in 3 sigma
      - trim_range_min_3s_mv
      - min 30
-     - 34.69
+     - 34.11
      - ss_cold_rclow
-     - +15.6 %
+     - +13.7 %
    * - DAC unit sigma
      - dac_unit_sigma_ratio
      - max 1
-     - 0.6743
+     - 0.5872
      - ff_cold_rchigh+tc
-     - +32.6 %
+     - +41.3 %
    * - offset budget
      - offset_budget_ratio
      - max 0.25
-     - 0.1047
+     - 0.09322
      - ff_cold_rchigh+tc
-     - +58.1 %
+     - +62.7 %
    * - linear range
      - p1db_mvpp
      - min 110
-     - 212
-     - ss_cold_rchigh
-     - +92.7 %
+     - 141.2
+     - ff_cold_rchigh
+     - +28.3 %
 
 The sizing limits are the specification's with margin: 10 percent on the gain, the bandwidth and the
 linear range, 0.2 mA on the supply current, and the trim rows in 3 sigma. The skew budget applies at
@@ -1290,14 +1325,14 @@ The combined set's card multiplies the whole sheet resistance where the libs.tec
 its deviation, which gives -2.47e-3/K. We take that for a slip in the model text and design to the
 libs.tech/ngspice coefficient. With -2.47e-3/K the estimates would read:
 
-- ss_hot_rclow+slip: gain 2.02 V/V, supply 1.36 mA, bandwidth 2.23 GHz
-- ss_cold_rchigh+slip: gain 4.26 V/V, supply 0.875 mA, bandwidth 1.09 GHz
-- ff_hot_rclow+slip: gain 2.04 V/V, supply 1.4 mA, bandwidth 2.33 GHz
+- ss_hot_rclow+slip: gain 2.19 V/V, supply 1.37 mA, bandwidth 2.19 GHz
+- ss_cold_rchigh+slip: gain 4.54 V/V, supply 0.889 mA, bandwidth 1.08 GHz
+- ff_hot_rclow+slip: gain 2.05 V/V, supply 1.41 mA, bandwidth 2.26 GHz
 
 Area
 ----
 
-The estimated area is 11207 um2, against the stretch row's 10000 um2. It counts the drawn devices
+The estimated area is 17503 um2, against the stretch row's 10000 um2. It counts the drawn devices
 with their dummies, resistor units with their heads and spacing, capacitors with spacing, rings at
 60 percent of the devices they enclose, and 30 percent for routing.
 
@@ -1307,11 +1342,11 @@ with their dummies, resistor units with their heads and spacing, capacitors with
    * - Part
      - um2
    * - RF pair
-     - 48
+     - 106
    * - quads
-     - 103
+     - 85
    * - tail and reference
-     - 328
+     - 333
    * - DAC sinks
      - 1701
    * - DAC switches and drivers
@@ -1319,19 +1354,19 @@ with their dummies, resistor units with their heads and spacing, capacitors with
    * - replicas and dump switch
      - 20
    * - loads
-     - 1282
+     - 793
    * - bias resistors
-     - 737
+     - 3008
    * - gate, integrator and RF bias resistors
-     - 307
+     - 300
    * - integrator capacitors
      - 627
    * - coupling capacitors
-     - 2003
+     - 5000
    * - guard rings
-     - 1374
+     - 1401
    * - routing
-     - 2586
+     - 4039
 
 What the sizing could not reach
 -------------------------------

@@ -5,17 +5,19 @@ Sign-off simulates the res_xhigh_po units with the kit's combined models, whose 
 
 The body was scaled by 1.097 at ss_cold_rclow, 1.117 at ss_cold_rchigh, 0.895 at ss_hot_rclow, 0.865 at ss_hot_rchigh, 1.097 at ff_cold_rclow, 1.117 at ff_cold_rchigh, 0.895 at ff_hot_rclow, 0.865 at ff_hot_rchigh.
 
-===============  =========  =======================  ===============
-Row              Limit      Worst value (corner)     Verdict
-===============  =========  =======================  ===============
-supply_current   <= 1.5 mA  1.213 (ff_hot_rclow)     met
-rf_bandwidth     >= 1 GHz   0.6343 (ss_cold_rchigh)  unmet (pending)
-trim_range_up    >= 30 mV   not printed (8 corners)  unmet (pending)
-trim_range_down  >= 30 mV   not printed (8 corners)  unmet (pending)
-trim_step        <= 2 mV    not printed (8 corners)  unmet (pending)
-trim_monotonic   >= 0.3 mV  not printed (8 corners)  unmet (pending)
-noise_figure     <= 15 dB   11.59 (ss_hot_rchigh)    met
-===============  =========  =======================  ===============
+===============  ===========  =======================  ===============
+Row              Limit        Worst value (corner)     Verdict
+===============  ===========  =======================  ===============
+gain             >= 2 V/V     1.99 (ff_hot_rclow)      unmet (pending)
+supply_current   <= 1.5 mA    1.216 (ff_hot_rclow)     met
+rf_bandwidth     >= 1 GHz     0.9809 (ss_cold_rchigh)  unmet (pending)
+trim_range_up    >= 30 mV     not printed (8 corners)  unmet (pending)
+trim_range_down  >= 30 mV     not printed (8 corners)  unmet (pending)
+trim_step        <= 2 mV      not printed (8 corners)  unmet (pending)
+trim_monotonic   >= 0.3 mV    not printed (8 corners)  unmet (pending)
+linear_range     >= 100 mVpp  191.8 (ff_cold_rchigh)   met
+noise_figure     <= 15 dB     10.11 (ff_hot_rchigh)    met
+===============  ===========  =======================  ===============
 
 Before any bench, one bare unit of each size was simulated through the wrapper and compared with the libs.tech/ngspice generic device, and each had to agree within 2 percent:
 
@@ -26,10 +28,8 @@ Before any bench, one bare unit of each size was simulated through the wrapper a
 
 These rows are not run by the study:
 
-- gain (large_signal.conversion_gain), because its bench (large_signal) is not rerun by the study
 - trimmed_offset (offset.trimmed_mv), because its bench (offset) is not rerun by the study
 - trimmed_offset_worst (offset.trimmed_abs_mv), because its bench (offset) is not rerun by the study
-- linear_range (large_signal.p1db_mvpp), because its bench (large_signal) is not rerun by the study
 - trim_step_mismatch (static.trim_step_max_mv), because it is judged over mismatch samples
 - trim_monotonic_mismatch (static.trim_step_min_mv), because it is judged over mismatch samples
 - trim_range_up_mismatch (static.trim_range_up_mv), because it is judged over mismatch samples
@@ -40,4 +40,4 @@ These rows are not run by the study:
 - area (correlator.area_um2), because its bench (correlator) is not rerun by the study
 - untrimmed_offset (offset.untrimmed_mv), because its bench (offset) is not rerun by the study
 
-The study was run with ``python -m mazetta.studies.temperature --netlist build/extracted/correlator.spice --limits signoff/correlator.limits.toml --pending signoff/pending --bench static=benches/static.sp --bench small_signal=benches/small_signal.sp --out build/studies/temperature --report build/studies/temperature/temperature_study.rst --jobs 8`` on 2026-12-19 with ngspice-45.
+The study was run with ``python -m mazetta.studies.temperature --netlist build/extracted/correlator.spice --limits signoff/correlator.limits.toml --pending signoff/pending --bench static=benches/static.sp --bench small_signal=benches/small_signal.sp --bench large_signal=benches/large_signal.sp --out build/studies/temperature --report build/studies/temperature/temperature_study.rst --jobs 6`` on 2026-12-19 with ngspice-45.

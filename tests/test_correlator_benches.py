@@ -1,5 +1,6 @@
 import math
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -7,9 +8,11 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "correlator" / "correlator.spice"
 SMALL_SIGNAL = ROOT / "benches" / "small_signal.sp"
+LARGE_SIGNAL = ROOT / "benches" / "large_signal.sp"
+LIMITS = ROOT / "signoff" / "correlator.limits.toml"
 SPEC_RUN = ROOT / "build" / "signoff" / "correlator" / "spec"
 
-# the gain only falls short of gm*Rload (by 11 percent at tt in the sizing record), so twice that below and none above
+# the gain only falls short of gm*Rload (by 14 percent at tt in the sizing record), so twice that below and none above
 GAIN_RATIO = (0.80, 1.0)
 
 NOISE_TOLERANCE_DB = 1.5
@@ -18,6 +21,16 @@ GAMMA = 1.0
 
 SKEW_CORNERS = ("tt", "ss_hot_rchigh", "ff_cold_rclow")
 SKEW_LIMIT_PS = 5.0
+
+# a square-wave LO passes the switched gain times 2/pi
+MIXING_TOLERANCE = 0.10
+
+# The hand figure leaves out losses that only lower the gain (14 percent at tt in the sizing
+# record), so the bench may lie up to 20 percent below it and nowhere above.
+HAND_RATIO = (0.80, 1.0)
+
+# R4: margin over the 2.0 V/V row at the worst extracted corner
+GAIN_FLOOR = 2.2
 
 
 # reading a bench log
@@ -84,6 +97,40 @@ def noise_difference_db(nf_db, gm, rload):
     return difference
 
 
+def mixing_ratio(conversion_gain, static_gain, tolerance=MIXING_TOLERANCE):
+    """conversion_gain over static_gain times 2/pi, which must be within tolerance of 1."""
+    ratio = conversion_gain / (static_gain * 2 / math.pi)
+    if abs(ratio - 1) > tolerance:
+        raise AssertionError(f"conversion_gain {conversion_gain:.4g} V/V is {ratio:.4f} of static_gain "
+                             f"{static_gain:.4g} V/V times 2/pi, past {tolerance:.0%}")
+    return ratio
+
+
+def hand_conversion_gain(gm, rload):
+    return 2 / math.pi * gm * rload
+
+
+def hand_ratio(conversion_gain, gm, rload):
+    """conversion_gain over (2/pi) gm Rload, which must lie in HAND_RATIO."""
+    ratio = conversion_gain / hand_conversion_gain(gm, rload)
+    low, high = HAND_RATIO
+    if not low <= ratio <= high:
+        raise AssertionError(f"conversion_gain {conversion_gain:.4g} V/V is {ratio:.3f} of (2/pi) gm Rload "
+                             f"({gm * 1e3:.4g} mS x {rload:.1f} ohm), outside {low} to {high}")
+    return ratio
+
+
+def worst_gain(gains, floor=GAIN_FLOOR):
+    """(corner, gain) of the least conversion gain, which must reach floor."""
+    if not gains:
+        raise ValueError("no conversion gain to judge")
+    corner = min(gains, key=gains.get)
+    if gains[corner] < floor:
+        raise AssertionError(f"conversion_gain {gains[corner]:.4g} V/V at {corner} is below {floor} V/V; "
+                             + ", ".join(f"{name} {value:.4g}" for name, value in gains.items()))
+    return corner, gains[corner]
+
+
 def worst_skew(skews, limit=SKEW_LIMIT_PS):
     """(corner, skew) of the largest |path skew|, which must be within limit."""
     if not skews:
@@ -137,17 +184,22 @@ def finger_paths(text, top="correlator", instance="XRF", prefix="XA", dut="xdut"
     raise ValueError(f"no {prefix} fingers under {instance} of {top}")
 
 
-def rf_gm(ngspice):
-    """gm of one RF device (one half of the pair) at the small_signal bench's switched operating point."""
+def rf_gm(ngspice, deck=SMALL_SIGNAL):
+    """gm of one RF device (one half of the pair) at a bench's operating point, the LO switched."""
     path = netlist()
     probes = " + ".join(f"@m.{finger}.msky130_fd_pr__nfet_01v8[gm]" for finger in finger_paths(path.read_text()))
-    body = (f".param vdd=1.8\n.include {path}\n{circuit(SMALL_SIGNAL.read_text())}\n"
+    body = (f".param vdd=1.8\n.include {path}\n{circuit(deck.read_text())}\n"
             f".control\nop\nlet gm_rf = {probes}\nprint gm_rf\n.endc")
     return ngspice(body)["gm_rf"]
 
 
-def tt_rload(values):
-    return (figure(values, "rload_p_ohm", "small_signal at tt") + figure(values, "rload_n_ohm", "small_signal at tt")) / 2
+def tt_rload(values, bench="small_signal"):
+    where = f"{bench} at tt"
+    return (figure(values, "rload_p_ohm", where) + figure(values, "rload_n_ohm", where)) / 2
+
+
+def spec_corners(path=LIMITS):
+    return [corner["name"] for corner in tomllib.loads(Path(path).read_text())["corner"]]
 
 
 # R1: gain with the LO switched, and its collapse at a zero split
@@ -178,6 +230,92 @@ def test_gain_check_passes_inside(ratio):
 def test_gain_check_fails_just_outside(ratio):
     with pytest.raises(AssertionError):
         gain_ratio(ratio * 5e-3 * 1000, 5e-3, 1000)
+
+
+# R1: the conversion gain against the switched gain, and by hand
+
+def test_conversion_gain_near_static_gain():
+    conversion = figure(spec_log("tt", "large_signal"), "conversion_gain", "large_signal at tt")
+    static = figure(spec_log("tt"), "static_gain", "small_signal at tt")
+    ratio = mixing_ratio(conversion, static)
+    print(f"conversion_gain / (static_gain 2/pi) = {ratio:.4f}")
+
+
+def test_conversion_gain_by_hand(ngspice):
+    values = spec_log("tt", "large_signal")
+    ratio = hand_ratio(figure(values, "conversion_gain", "large_signal at tt"), rf_gm(ngspice, LARGE_SIGNAL),
+                       tt_rload(values, "large_signal"))
+    print(f"conversion_gain / ((2/pi) gm Rload) = {ratio:.3f}")
+
+
+def test_hand_gain_by_hand():
+    # 5 mS into 1 kOhm: 5 V/V switched, 3.183 V/V with a square-wave LO
+    assert hand_conversion_gain(5e-3, 1000) == pytest.approx(3.1831, abs=1e-4)
+
+
+@pytest.mark.parametrize("case, ratio", [("correlator_large_signal_good.out", 1.0014),
+                                         ("correlator_large_signal_just_high.out", 1.0999),
+                                         ("correlator_large_signal_just_low.out", 0.9001)])
+def test_mixing_check_passes_inside(cases, case, ratio):
+    static = figure(read_log(cases / "correlator_small_signal_good.out"), "static_gain", "the case")
+    conversion = figure(read_log(cases / case), "conversion_gain", case)
+    assert mixing_ratio(conversion, static) == pytest.approx(ratio, abs=1e-4)
+
+
+@pytest.mark.parametrize("case", ["correlator_large_signal_past_high.out", "correlator_large_signal_past_low.out"])
+def test_mixing_check_fails_just_outside(cases, case):
+    static = figure(read_log(cases / "correlator_small_signal_good.out"), "static_gain", "the case")
+    with pytest.raises(AssertionError):
+        mixing_ratio(figure(read_log(cases / case), "conversion_gain", case), static)
+
+
+@pytest.mark.parametrize("ratio", [HAND_RATIO[0], 0.9, HAND_RATIO[1]])
+def test_hand_check_passes_inside(ratio):
+    hand_ratio(ratio * hand_conversion_gain(5e-3, 1000), 5e-3, 1000)
+
+
+@pytest.mark.parametrize("ratio", [HAND_RATIO[0] - 0.001, HAND_RATIO[1] + 0.001])
+def test_hand_check_fails_just_outside(ratio):
+    with pytest.raises(AssertionError):
+        hand_ratio(ratio * hand_conversion_gain(5e-3, 1000), 5e-3, 1000)
+
+
+# R4: the extracted gain at its worst corner
+
+@pytest.mark.xfail(reason="listed miss R4: the extracted gain reads 2.122 V/V at ff_hot_rclow, 0.078 V/V short of "
+                          "2.2 (signoff sim of large_signal at all nine corners)", strict=False)
+def test_worst_corner_gain_has_margin():
+    gains = {corner: figure(spec_log(corner, "large_signal"), "conversion_gain", f"large_signal at {corner}")
+             for corner in spec_corners()}
+    corner, gain = worst_gain(gains)
+    print(f"worst conversion_gain {gain:.4g} V/V at {corner}")
+
+
+@pytest.mark.parametrize("gains, worst", [
+    ({"tt": 3.0, "ss_hot_rclow": 2.21, "ff_hot_rclow": 2.6}, "ss_hot_rclow"),
+    ({"tt": 2.2, "ss_hot_rclow": 2.201}, "tt"),
+    ({"tt": 2.201, "ss_hot_rclow": 2.2}, "ss_hot_rclow"),
+])
+def test_gain_check_names_the_worst_corner(gains, worst):
+    assert worst_gain(gains)[0] == worst
+
+
+@pytest.mark.parametrize("gains", [
+    {"tt": 2.199, "ss_hot_rclow": 3.0},
+    {"tt": 3.0, "ss_hot_rclow": 2.199},
+])
+def test_gain_check_fails_just_below_the_floor(gains):
+    with pytest.raises(AssertionError):
+        worst_gain(gains)
+
+
+def test_gain_check_refuses_no_values():
+    with pytest.raises(ValueError):
+        worst_gain({})
+
+
+def test_reads_the_corners():
+    assert len(spec_corners()) == 9 and "ss_hot_rclow" in spec_corners()
 
 
 # R7: noise figure against the formula
@@ -219,8 +357,6 @@ def test_noise_check_fails_just_outside(offset):
 
 # R2: path skew at the correlation corners
 
-@pytest.mark.xfail(reason="listed miss R2: on the extracted layout the RF path lags by 9.1 ps at tt and 14.9 ps at "
-                          "ff_cold_rclow against the 5 ps budget", strict=False)
 def test_path_skew_within_budget():
     skews = {corner: figure(spec_log(corner), "path_skew_ps", f"small_signal at {corner}") for corner in SKEW_CORNERS}
     corner, skew = worst_skew(skews)
@@ -278,6 +414,25 @@ def test_refuses_a_log_without_the_figure(cases):
     values = read_log(cases / "correlator_small_signal_no_skew.out")
     with pytest.raises(ValueError):
         figure(values, "path_skew_ps", "the case")
+
+
+def test_reads_a_large_signal_log(cases):
+    values = read_log(cases / "correlator_large_signal_good.out")
+    assert values["conversion_gain"] == 3.0118958824
+    assert values["p1db_mvpp"] == 242.63804547
+    assert tt_rload(values, "large_signal") == pytest.approx(799.5124615)
+
+
+@pytest.mark.parametrize("case", ["correlator_large_signal_garbled.out", "correlator_large_signal_twice.out"])
+def test_refuses_a_garbled_large_signal_log(cases, case):
+    with pytest.raises(ValueError):
+        read_log(cases / case)
+
+
+def test_refuses_a_large_signal_log_without_the_gain(cases):
+    values = read_log(cases / "correlator_large_signal_no_gain.out")
+    with pytest.raises(ValueError):
+        figure(values, "conversion_gain", "the case")
 
 
 def test_finds_the_rf_fingers(cases):

@@ -19,7 +19,7 @@ CELL_LIST = cells.DEFAULT_CELLS
 
 # bench name part -> mirror cell
 BENCH_CELLS = {"tail": "mirror_tail", "bias": "mirror_bias"}
-DRAWN = {"tail": 23, "bias": 4}
+DRAWN = {"tail": 24, "bias": 4}
 # ratios the bench-log cases in tests/cases were written for
 CASE_DRAWN = {"tail": 25, "bias": 4}
 

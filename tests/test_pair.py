@@ -111,7 +111,7 @@ def test_project_cell_list_reads():
     loaded = cells.load()
     signed = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())["library"]["cells"]
     assert sorted(loaded) == sorted(signed)
-    assert loaded["pair_rf"][1] == pair.PairParams("pair_rf", 3250, 150, 8)
+    assert loaded["pair_rf"][1] == pair.PairParams("pair_rf", 9900, 150, 8)
 
 
 # GDS written from the description

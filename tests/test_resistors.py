@@ -180,8 +180,8 @@ def test_bad_entries_fail(cases, case, message):
 # hand calculation against the signoff run at tt
 
 @pytest.mark.parametrize("cell, width, length, series, parallel", [
-    ("load", 1.41, 2.68, 3, 12),
-    ("gate", 5.73, 0.89, 1, 1),
+    ("load", 5.73, 8.99, 1, 4),
+    ("gate", 5.73, 2.38, 1, 1),
     ("int", 0.69, 6.34, 2, 1),
 ])
 def test_array_resistance_against_sheet_and_heads(bench_log, cell, width, length, series, parallel):

@@ -213,7 +213,7 @@ def test_row_with_both_limits_takes_the_value_nearest_past_either():
 
 def test_pending_keys(cases):
     patterns = study.read_pending(cases / "temperature_pending", "correlator")
-    assert patterns == ["load_low", "load_t*"]
+    assert patterns == ["load_low", "load_t*", "load_cold"]
     assert study.is_pending("load_typical", patterns)
     assert not study.is_pending("load_high", patterns)
 

@@ -17,9 +17,10 @@ LO_HZ, IF_HZ = 100e6, 10e6
 P1DB_TARGET = 0.1         # differential RF, Vpp
 
 # extraction allowances
-OUTPUT_WIRING_CAP = 10e-15
+OUTPUT_WIRING_CAP = 40e-15     # each output of the block extracted on 2026-12-19: 15 fF to VSS, 10 fF to the other output, 7 fF to each quad source
 SOURCE_NODE_WIRING_CAP = 5e-15
 SOURCE_WIRING_OHMS = 2.0
+RF_PATH_ALLOWANCE = 30e-12     # RF delay the estimate misses: 50 ps against 19.6 ps at tt on the block extracted on 2026-12-19
 LO_EDGE = 100e-12          # rise of the bench's square-wave LO
 SATURATION_MARGIN = 0.05   # VDS above V* that counts as saturated
 NOISE_GAMMA = 1.0
@@ -294,9 +295,10 @@ def evaluate(design, tables, condition, detail=True):
         value["rf_bw_ghz"] = solve(lambda f: magnitude(f) - 1 / math.sqrt(2), 1e6, 100e9) / 1e9
 
         # path skew: RF through the input and the quad source node, LO through the gate resistor
-        quad_gate_cap = at(design.quad, tables, table, locm - rest_source, out_cm - rest_source, rest_source).cgg
+        # each LO gate drives one quad of each pair
+        quad_gate_cap = 2 * at(design.quad, tables, table, locm - rest_source, out_cm - rest_source, rest_source).cgg
         rg = _ohms(design.gate_resistor, corner, tempco)
-        rf_delay = c_source / (g_on + g_off) + SOURCE_OHMS * c_input
+        rf_delay = c_source / (g_on + g_off) + SOURCE_OHMS * c_input + RF_PATH_ALLOWANCE
         lo_delay = rg * quad_gate_cap
         value.update(rf_delay_ps=rf_delay * 1e12, lo_delay_ps=lo_delay * 1e12,
                      path_skew_ps=(rf_delay - lo_delay) * 1e12, quad_gate_ff=quad_gate_cap * 1e15)

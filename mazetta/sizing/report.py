@@ -214,8 +214,19 @@ def document_text(result, tables, spec):
                  f"The replicas put the tail node near {final.tail_node:g} V and the quad sources near",
                  f"{final.quad_source:g} V at tt.")
 
+    out += _heading("Load resistance")
+    out += _para("The output pole and the gain both follow Rload, so the whole search runs again for each load",
+                 "target, and we keep the design that misses least, then the smallest. The extraction of the",
+                 "first layout set the allowance for the output wiring and for each joint between load units.")
+    rows = [[_f(target, 4), str(sum(1 for _ in assessment.misses)),
+             _f(assessment.worst["gain"][0]), _f(assessment.worst["bandwidth"][0]), _f(assessment.worst["supply"][0]),
+             "chosen" if assessment.design.load == design.load else ""]
+            for target, assessment in record["targets"]]
+    out += _table(["Target (Ohm)", "Misses", "Worst gain (V/V)", "Worst bandwidth (GHz)", "Worst supply (mA)", ""],
+                  rows)
+
     out += _heading("Loads")
-    out += _para("Each load is a 1 kOhm array. Its mismatch makes most of the offset that the trim must remove,",
+    out += _para("Each load is an array near the chosen target. Its mismatch makes most of the offset that the trim must remove,",
                  "and its poly capacitance to the substrate loads the output. Both follow the array's area, but",
                  "a string in series hides part of its capacitance behind the units nearer VDD. The table gives",
                  f"the offset sigma of the two loads with {searching.LOAD_DROP:g} V across them, the capacitance",

@@ -29,6 +29,10 @@ MIM_DW = {"nom": 0.15, "low": 0.055, "high": 0.245}
 
 WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 
+# metal of one joint between two units in series (both heads' li1 and met1, their vias and the
+# met2 between them): 3 to 4 fF each on the correlator's extracted loads of 2026-12-19
+JOINT_CAP = 3.5e-15
+
 
 def _narrow(width):
     return 0.0672 * max(0.69 - width, 0.0)
@@ -113,7 +117,8 @@ class Array:
         return self.unit.sigma() / math.sqrt(self.units)
 
     def output_capacitance(self, cap="nom"):
-        """Poly capacitance seen at the far end when the near end is at AC ground.
+        """Poly capacitance, and the metal of each joint between two units, seen at the far end
+        when the near end is at AC ground.
 
         Each node's share is weighted by the square of its place along the string, which
         gives the admittance of the string at frequencies below its own RC.
@@ -122,7 +127,8 @@ class Array:
         total = 0.0
         for node in range(self.series + 1):
             share = 0.5 if node in (0, self.series) else 1.0
-            total += share * per_node * (node / self.series) ** 2
+            joint = JOINT_CAP * self.parallel if 0 < node < self.series else 0.0
+            total += (share * per_node + joint) * (node / self.series) ** 2
         return total
 
     @property

@@ -28,6 +28,7 @@ QUAD_LENGTHS = (0.15, 0.18, 0.25)
 DAC_LENGTHS = (2.0, 4.0, 8.0)
 DAC_STEPS = tuple(round(1.0 + 0.05 * index, 2) for index in range(13))
 LOAD_WIDTHS = (1.41, 2.85, 5.73)
+LOAD_TARGETS = (800.0, 900.0, 1000.0)
 LOAD_SERIES = (1, 2, 3)
 
 
@@ -250,14 +251,25 @@ def score(assessment):
 
 
 def search(tables, spec, jobs=None):
+    """Each load target in turn, keeping the one whose design misses least and then is smallest."""
+    tried = []
+    for target in LOAD_TARGETS:
+        final, design, assessment, record = _search_at(tables, spec, jobs, target)
+        tried.append((score(assessment), target, final, design, assessment, record))
+    best = min(tried, key=lambda item: item[0])
+    record = best[5]
+    record["targets"] = [(target, assessment) for _, target, _, _, assessment, _ in tried]
+    return best[2], best[3], best[4], record
+
+
+def _search_at(tables, spec, jobs, target):
     """Staged: loads, then tail and bias share with the RF pair's gm/ID, then quads, then the DAC."""
     record = {}
-    options = load_options()
+    options = load_options(target=target)
     load = choose_load(options)
     record["loads"] = options
     base = Choice(load=load, tail_ma=1.0, share=0.5, gm_id_rf=12.0, quad_width=32.0, quad_length=0.18,
                   dac_step_mv=1.3, dac_length=8.0)
-
     with _pool(jobs) as pool:
         # tail current for each share and gm/ID
         grid = [replace(base, share=share, gm_id_rf=gm_id) for share in SHARES for gm_id in GM_ID_RF]

@@ -138,7 +138,12 @@ def scope(row, benches, corners):
 
 
 def read_pending(path, name):
-    """Patterns of the pending list that cover NAME:spec rows (NAME:spec alone covers every row)."""
+    """Patterns of the pending list that cover NAME:spec rows (NAME:spec alone covers every row).
+
+    A row that sign-off meets but this study does not cannot stay under NAME:spec, since
+    sign-off refuses a pending row under which nothing fails; it is listed as
+    temperature:NAME:ROW, a key of the project's own.
+    """
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -151,6 +156,8 @@ def read_pending(path, name):
         parts = words[0].split(":")
         if len(parts) in (2, 3) and fnmatch.fnmatchcase(name, parts[0]) and parts[1] == "spec":
             patterns.append(parts[2] if len(parts) == 3 else "*")
+        elif len(parts) == 3 and parts[0] == "temperature" and fnmatch.fnmatchcase(name, parts[1]):
+            patterns.append(parts[2])
     return patterns
 
 

@@ -23,25 +23,25 @@ A pair needs a multiple of four fingers per half and a finger width that leaves 
 
 | Cell | Finger width | L | Fingers per half | W per half |
 |---|---|---|---|---|
-| pair_rf | 3.25 um | 0.15 um | 8 | 26 um |
-| pair_quad | 6.0 um | 0.3 um | 8 | 48 um |
+| pair_rf | 9.9 um | 0.15 um | 8 | 79 um |
+| pair_quad | 3.0 um | 0.15 um | 8 | 24 um |
 
-These are the plan's first estimates. The sizing record now asks for 8 fingers of 3.65 um (RF) and of 4.0 um at 0.15 um (quads), and the block will draw those.
+Both follow the sizing record, which the correlator is drawn from.
 
 ## Offset bench
 
-`benches/pair.sp` holds each half at a fixed drain voltage with a high-gain loop around its gate and forces the same current into both drains, so the gate difference is the pair's systematic offset. The RF pair runs at 0.55 mA and 0.4 V per half, the quad pair at 0.275 mA and 0.8 V, with source and body at ground. It runs on the extracted netlists with wiring resistance, since a capacitance-only extraction gives exactly zero.
+`benches/pair.sp` holds each half at a fixed drain voltage with a high-gain loop around its gate and forces the same current into both drains, so the gate difference is the pair's systematic offset. The RF pair runs at 0.475 mA and 0.4 V per half, the quad pair at 0.2375 mA and 0.8 V, with source and body at ground. It runs on the extracted netlists with wiring resistance, since a capacitance-only extraction gives exactly zero.
 
 | Cell | tt | ss_hot_rchigh | ff_cold_rclow | Limit |
 |---|---|---|---|---|
-| pair_rf | 20.7 uV | 20.6 uV | 21.0 uV | 100 uV |
-| pair_quad | 4.2 uV | 4.2 uV | 4.2 uV | 100 uV |
+| pair_rf | 6.1 uV | 5.7 uV | 6.4 uV | 100 uV |
+| pair_quad | 4.6 uV | 4.6 uV | 4.6 uV | 100 uV |
 
 These figures come from `signoff run signoff/primitives.toml` on 2026-12-19 (spec.pair_offset, with the signed values offset_rf_signed_uv and offset_quad_signed_uv). Both are positive: half A needs slightly more gate voltage than half B.
 
 ## Mirror
 
-The mirror is a row of two-finger units like the pair, with one diode-connected input and one or more outputs. The `fingers` list gives each device's finger count, input first, so `[2, 46]` is a 1:23 mirror. Units are placed about the row centre so that each device's centroid sits on it where the counts allow. A device with an odd number of units needs the centre position, so only one such device can be exactly centred. Source regions go to met2 plates over the diffusion, kept under 3 um wide so the wide-metal spacing rules do not apply, and each drain has its own met2 track. The input's drain reaches the gate row on met1.
+The mirror is a row of two-finger units like the pair, with one diode-connected input and one or more outputs. The `fingers` list gives each device's finger count, input first, so `[2, 48]` is a 1:24 mirror. Units are placed about the row centre so that each device's centroid sits on it where the counts allow. A device with an odd number of units needs the centre position, so only one such device can be exactly centred. Source regions go to met2 plates over the diffusion, kept under 3 um wide so the wide-metal spacing rules do not apply, and each drain has its own met2 track. The input's drain reaches the gate row on met1.
 
 | Port | Description |
 |---|---|
@@ -52,7 +52,7 @@ The mirror is a row of two-finger units like the pair, with one diode-connected 
 
 | Cell | Finger width | L | Fingers | Bench currents |
 |---|---|---|---|---|
-| mirror_tail | 5.25 um | 0.5 um | 2 in, 46 out | 40.9 uA in, 0.94 mA out |
+| mirror_tail | 5.1 um | 0.5 um | 2 in, 48 out | 39.6 uA in, 0.95 mA out |
 | mirror_bias | 2.0 um | 1.0 um | 4 in, 16 out | 20 uA in, 80 uA out |
 
 `benches/mirror.sp` forces the input current and holds each output at the input's drain voltage with a high-gain loop, so the only difference between the devices is their place and their wiring. The tail's single input unit sits in the middle of the row, where the source plate is closest to the S label, so it sees the lowest source potential and the output reads low. On the schematic netlist both mirrors are within 1e-5 percent of the drawn ratio.
@@ -70,11 +70,11 @@ Two groups of equal size alternate (ABAB...), and B's strings are laid out from 
 
 | Cell | Unit | Each group | Drawn |
 |---|---|---|---|
-| res_load | 1.41 um by 2.68 um | 3 in series, 12 in parallel | 1002 ohm |
-| res_gate | 5.73 um by 0.89 um | one unit | 346 ohm |
+| res_load | 5.73 um by 8.99 um | 4 in parallel | 800 ohm |
+| res_gate | 5.73 um by 2.38 um | one unit | 871 ohm |
 | res_integrator | 0.69 um by 6.34 um | 2 in series | 40.0 kohm |
 
-`benches/resistors.sp` puts 0.15 V per series unit across both groups of each cell, so both carry the same current per unit and the body's voltage coefficient drops out of the ratio.
+`benches/resistors.sp` puts the same voltage across both groups of each cell (0.45 V on the loads, as in the block, and 0.15 V per unit in series on the others), so both carry the same current per unit and the body's voltage coefficient drops out of the ratio.
 
 ## cap_mim_m3_1 array
 
@@ -89,9 +89,9 @@ The capacitor array is rows of square cap_mim_m3_1 units, one group per row, in 
 | Cell | Unit | Rows | Each group at tt (model) |
 |---|---|---|---|
 | cap_integrator | 5.44 um | ABBA, 4 columns | 500 fF |
-| cap_coupling | 10.39 um | ABBA, 4 columns | 1778 fF |
+| cap_coupling | 16.87 um | ABBA, 4 columns | 4600 fF |
 
-The dummy ring is 20 of the 36 units in both cells. The coupling array is 5337 um2, which the block's area will feel.
+The dummy ring is 20 of the 36 units in both cells. The coupling array is about 93 um square, the largest cell of the block.
 
 `benches/capacitors.sp` drives one group's top plate at 1 MHz with every other port at AC ground and reads the current out of the same group's bottom plate.
 
@@ -121,28 +121,28 @@ The ring check (`make check-rings`, `python -m mazetta.checks.rings`) reads each
 
 | Ringed cell | Coverage | Largest gap |
 |---|---|---|
-| pair_rf_ring | 98.6 % | 0.14 um |
-| pair_quad_ring | 99.4 % | 0.07 um |
-| mirror_tail_ring | 99.6 % | 0.12 um |
+| pair_rf_ring | 99.7 % | 0.04 um |
+| pair_quad_ring | 98.9 % | 0.10 um |
+| mirror_tail_ring | 100.0 % | 0.01 um |
 | mirror_bias_ring | 99.5 % | 0.12 um |
 
 These come from `make check-rings` on the build of 2026-12-19. The gaps are at the corners, where the vertical sides' contacts stop short of the horizontal sides' ones.
 
 ## Matching figures after extraction
 
-All figures are systematic errors on rc-extracted netlists, from `make signoff` (signoff/primitives.toml) on 2026-12-19, after the resistor arrays lost their dummy track (values in build/signoff/primitives/spec/values.csv). Every cell in the configuration passed drc, lvs, pex and lef in that run.
+All figures are systematic errors on rc-extracted netlists, from `make signoff` (signoff/primitives.toml) on 2026-12-19, after the resistor arrays lost their dummy track and the cells followed the second sizing record (values in build/signoff/primitives/spec/values.csv). Every cell in the configuration passed drc, lvs, pex and lef in that run.
 
 | Row | Cell | tt | ss_hot_rchigh | ff_cold_rclow | Limit |
 |---|---|---|---|---|---|
-| mirror ratio error | mirror_tail | 0.177 % | 0.148 % | 0.208 % | 1 % |
+| mirror ratio error | mirror_tail | 0.189 % | 0.158 % | 0.223 % | 1 % |
 | | mirror_bias | 0.088 % | 0.073 % | 0.105 % | 1 % |
-| resistor ratio error | res_load | 0.0061 % | 0.0053 % | 0.0071 % | 0.2 % |
-| | res_gate | 0.0094 % | 0.0085 % | 0.0110 % | 0.2 % |
+| resistor ratio error | res_load | 0.0011 % | 0.0009 % | 0.0013 % | 0.2 % |
+| | res_gate | 0.0040 % | 0.0035 % | 0.0046 % | 0.2 % |
 | | res_integrator | 0.0001 % | 0.0001 % | 0.0001 % | 0.2 % |
 | capacitor ratio error | cap_integrator | 0.036 % | 0.032 % | 0.042 % | 0.5 % |
-| | cap_coupling | 0.0075 % | 0.0066 % | 0.0086 % | 0.5 % |
+| | cap_coupling | 0.0008 % | 0.0007 % | 0.0009 % | 0.5 % |
 
-The tail mirror reads low (-0.18 percent at tt), the bias mirror high (+0.09 percent).
+The tail mirror reads low (-0.19 percent at tt), the bias mirror high (+0.09 percent).
 
 ## Hand calculations
 
@@ -150,11 +150,11 @@ Each kind of figure is held against a hand calculation by a test that reads the 
 
 | Figure | Hand calculation | Bench at tt | Test |
 |---|---|---|---|
-| res_load, each group | sheet times squares plus two heads per unit (model card): 1002 ohm | 1020.4 ohm | within 5 % |
-| res_gate, each group | 346 ohm | 357.4 ohm | within 5 % |
+| res_load, each group | sheet times squares plus two heads per unit (model card): 800 ohm | 807.5 ohm | within 5 % |
+| res_gate, each group | 871 ohm | 882.7 ohm | within 5 % |
 | res_integrator, each group | 39.99 kohm | 40.08 kohm | within 5 % |
 | cap_integrator, each group | area and perimeter densities of the card | 511.2 fF | within 5 % |
-| cap_coupling, each group | area and perimeter densities of the card | 1797.9 fF | within 5 % |
-| mirror_tail, mirror_bias | the drawn finger ratio (23, 4) | 22.96, 4.004 | within 1 % |
+| cap_coupling, each group | area and perimeter densities of the card | 4667.4 fF | within 5 % |
+| mirror_tail, mirror_bias | the drawn finger ratio (24, 4) | 23.95, 4.004 | within 1 % |
 
-The resistors read 1 to 3 percent above the hand figure because the extraction adds the resistance of the contacts and met2 tracks to the model's own heads.
+The resistors read 0.2 to 1.3 percent above the hand figure because the extraction adds the resistance of the contacts and met2 tracks to the model's own heads.
