@@ -14,7 +14,7 @@ SIZING := build/sizing
 CORRELATOR := build/correlator
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv gmid sizing resize primitives correlator check-rings check-composition temperature-study signoff test studies clean
+.PHONY: all venv gmid sizing resize renew-views primitives correlator check-rings check-composition temperature-study signoff test studies clean
 
 all: sizing signoff check-rings check-composition temperature-study
 
@@ -59,6 +59,10 @@ correlator: venv
 	CELL=correlator GDS=$(CORRELATOR)/correlator.gds LEF=$(CORRELATOR)/correlator.lef \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) mazetta/primitives/lef.tcl > $(CORRELATOR)/lef.log 2>&1
 	grep -q "MACRO correlator" $(CORRELATOR)/correlator.lef || { cat $(CORRELATOR)/lef.log; exit 1; }
+
+# rewrite the committed hand-over views after a change to the layout
+renew-views: correlator
+	cp $(CORRELATOR)/correlator.lef views/correlator.lef
 
 # guard rings around every placed matched primitive, in every built GDS
 check-rings: primitives correlator

@@ -71,6 +71,6 @@ The first layout, from the first sizing record (loads of 3 units in series and 1
 
 Three changes followed. The resistor array lost its dummy track and spaces its tracks, which moved tt from 0.68 to 0.84 GHz on that layout. The sizing now counts 3.5 fF for every joint between load units and 40 fF of output wiring, both measured on that extraction, and searches load targets of 800, 900 and 1000 ohm: at 800 ohm with one unit per string it meets every check, and the new layout reaches 1.30 GHz at tt and 1.09 GHz at its worst corner. The RF path's delay on that extraction was 50 ps against the sizing's 19.6 ps estimate, and each LO gate drives two quads where the estimate counted one, so the sizing now adds 30 ps to the RF path and counts both gates; the gate resistor went from 688 to 871 ohm, and the skew from +9.6 to -1.4 ps at tt.
 
-The temperature study still reads 0.981 GHz at ss_cold_rchigh, where the loads are 11.7 percent higher at -40 C than sign-off sees. That row is listed as temperature:correlator:rf_bandwidth in the pending list.
+The temperature study still reads 0.981 GHz at ss_cold_rchigh, where the loads are 11.7 percent higher at -40 C than sign-off sees, and 1.990 V/V of gain at ff_hot_rclow, where they are 10.5 percent lower. Both are listed as temperature: rows in the pending list. The sizing estimates both rows 10 to 13 percent above what the extracted block reads. A third pass of the sizing with its gain scaled by 0.90 and 60 fF of output wiring, as the second layout measures, with loads of 700 to 1000 ohm and a supply allowance of 1.4 mA, found no design that meets gain, bandwidth and supply current together at every hot and cold condition: the best, at 700 ohm, needs 1.53 mA at ff_hot_rclow with the coefficient applied (one run of `make sizing` with those changes, not committed). Less output capacitance is the way on. On the second layout OUTP carries 43.5 fF of wiring capacitance: 15 fF to OUTN, which counts twice for a differential output, 15 fF to VSS and 10 fF to the quad source nodes, so keeping the two outputs' wires apart comes first.
 
 The first sign-off run used rc extraction: 0.650 GHz at tt against 0.677 GHz with capacitance only, on the first layout. It took 5 minutes per small_signal run and about a minute per static run, which CI cannot afford for nine corners and 80 mismatch samples, so the block is signed off on capacitance-only extraction.
