@@ -12,11 +12,12 @@ PRIMITIVES := build/primitives
 GMID := build/gmid
 SIZING := build/sizing
 CORRELATOR := build/correlator
+MODEL := build/model
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv gmid sizing resize renew-views primitives correlator check-rings check-composition temperature-study signoff test studies clean
+.PHONY: all venv gmid sizing resize renew-views datasheet renew-datasheet model check-model primitives correlator check-rings check-composition temperature-study signoff test studies clean
 
-all: sizing signoff check-rings check-composition temperature-study
+all: sizing signoff check-rings check-composition temperature-study check-model datasheet
 
 # The project itself is not installed into the environment: every command runs from the
 # project root, so a patched copy of the tree (a planted fault) runs its own sources.
@@ -59,6 +60,28 @@ correlator: venv
 	CELL=correlator GDS=$(CORRELATOR)/correlator.gds LEF=$(CORRELATOR)/correlator.lef \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) mazetta/primitives/lef.tcl > $(CORRELATOR)/lef.log 2>&1
 	grep -q "MACRO correlator" $(CORRELATOR)/correlator.lef || { cat $(CORRELATOR)/lef.log; exit 1; }
+
+# the Verilog-A model, compiled by OpenVAF, and its tracking of the last sign-off run
+$(MODEL)/correlator.osdi: models/correlator.va
+	mkdir -p $(MODEL)
+	openvaf models/correlator.va -o $@
+
+model: $(MODEL)/correlator.osdi
+
+check-model: venv model
+	$(PY) -m mazetta.views.model_runs --osdi $(MODEL)/correlator.osdi --signoff build/signoff/correlator \
+	  --limits signoff/correlator.limits.toml --out $(MODEL)
+	$(PY) -m mazetta.checks.model_tracking --signoff build/signoff/correlator --model $(MODEL)/figures.json \
+	  --limits signoff/correlator.limits.toml --pending signoff/pending
+
+# the datasheet from the last sign-off run; fails when the committed one differs
+datasheet: venv
+	$(PY) -m mazetta.views.datasheet --out build/datasheet/datasheet.md
+	diff -u doc/datasheet.md build/datasheet/datasheet.md
+
+# rewrite the committed datasheet
+renew-datasheet: venv
+	$(PY) -m mazetta.views.datasheet --out doc/datasheet.md
 
 # rewrite the committed hand-over views after a change to the layout
 renew-views: correlator
