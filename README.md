@@ -2,7 +2,7 @@
 
 mazetta is the coherent correlator front end of a wearable IR-UWB tag, designed on SKY130 with 1.8 V devices. It has two layers. The primitives layer is a Python library of layout primitives (matched pairs, mirrors, resistor and capacitor arrays, rings and inverters), drawn with our own templates and placed with laygo2 on our own grids. The blocks layer is built only from those primitives: first a Gilbert-cell correlator with integrate-and-dump and a 6-bit offset trim, then a charge-pump PLL for the template clock.
 
-Today the repository holds the technology module, the gm/ID tables of nfet_01v8 and pfet_01v8, the sizing of the correlator, the primitives signed off on their own (the common-centroid ABBA pair, the NMOS mirror and diode, the res_xhigh_po array, the cap_mim_m3_1 array, the inverter, the transmission gate and the p-tap guard ring around the pairs and mirrors), and the correlator block drawn from them, signed off for its supply current after extraction with its bandwidth still short. The trim DAC, the large-signal, offset and correlation benches and the hand-over views are not built yet. The sizing writes the record that the block is drawn from (`mazetta/sizing/record.toml`) and a design note (`doc/sizing.rst`). The primitives are described in `doc/primitives.md`, the block in `doc/correlator.md`, and the temperature study's last report is `doc/temperature_study.rst`. What is not built or not met yet is listed in `signoff/pending`.
+Today the repository holds the technology module, the gm/ID tables of nfet_01v8 and pfet_01v8, the sizing of the correlator, the primitives signed off on their own (the common-centroid ABBA pair, the NMOS mirror and diode, the res_xhigh_po array, the cap_mim_m3_1 array, the inverter, the transmission gate and the p-tap guard ring around the pairs and mirrors), and the correlator block drawn from them and signed off after extraction for its gain, linear range, supply current, bandwidth and correlation rows. It has its static, small-signal, large-signal and correlation benches, a temperature study, and the hand-over LEF, symbol, Verilog-A model and datasheet (`doc/datasheet.md`). The trim DAC, its calibration loop and the offset benches are not built yet. The sizing writes the record that the block is drawn from (`mazetta/sizing/record.toml`) and a design note (`doc/sizing.rst`). The primitives are described in `doc/primitives.md`, the block in `doc/correlator.md`, and the temperature study's last report is `doc/temperature_study.rst`. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Building on a fresh machine
 
@@ -12,6 +12,8 @@ make correlator         # the block's cell list, netlist, GDS and LEF from the s
 make check-rings        # the guard-ring check on every built GDS
 make check-composition  # the block's top cell holds only routing, vias and labels
 make temperature-study  # the loads' temperature coefficient at the hot and cold corners
+make check-model        # the Verilog-A model, compiled by OpenVAF, against the last sign-off run
+make datasheet          # regenerates the datasheet and fails if doc/datasheet.md differs
 make test               # runs the tests
 ```
 
@@ -27,6 +29,8 @@ The project needs these tools on the machine:
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF checks, specification rows and faults |
 | Magic, Netgen, KLayout, ngspice | called by `signoff`; Magic also writes each primitive's LEF |
+| OpenVAF | compiles the Verilog-A model of the correlator |
+| xschem | netlists the testbench that checks the correlator's symbol |
 | the sky130A process kit in `$PDK_ROOT` | rule decks, models and the Magic technology file |
 | Python 3.11 or newer | generators and tests |
 
@@ -45,6 +49,9 @@ The Python packages come from PyPI and are pinned in `pyproject.toml`: laygo2, g
 | `mazetta/checks` | our own layout checks: the guard-ring check and the composition check |
 | `mazetta/blocks/correlator` | the correlator's description, schematic and layout |
 | `mazetta/studies` | the resistor study and the temperature study |
+| `mazetta/views` | the datasheet generator and the runs of the Verilog-A model |
+| `models` | the Verilog-A model of the correlator |
+| `views` | the committed hand-over views: the LEF and the xschem symbol |
 | `benches` | ngspice decks |
 | `signoff` | sign-off configurations, the locked limits and the pending list |
 | `tests` | pytest, with `tests/cases` (our inputs) and `tests/faults` (planted faults) |
