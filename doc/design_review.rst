@@ -40,9 +40,9 @@ from that run, as reported in Sizing of the correlator.
        counted. With both corrected in the sizing (gate resistor 871 ohm) it reads -1.4 ps at tt,
        -2.8 ps at ss_hot_rchigh and +0.2 ps at ff_cold_rclow (make, 2026-12-19), and the test
        passes. The post script's tests read curves shifted by 8 and 12 ps within 0.5 ps. On the
-       extracted block the correlation peak sits at 3.1 ps at tt and 4.2 ps at ss_hot_rchigh; a
-       run at ss_hot_rchigh with the quad-gate resistors replaced by 0.01 Ohm moved it to -52.8 ps
-       (one run by hand, not in CI).
+       extracted block the correlation peak sits at 3.1 ps at tt and 4.2 ps at ss_hot_rchigh. The
+       same deck at ss_hot_rchigh with the quad-gate resistors replaced by 0.01 Ohm moves it to
+       -52.8 ps, past the 10 ps row, and test_correlation_runs reruns that in CI.
    * - R3
      - The half step of offset left at the best code integrates to 10 to 14 percent of the
        correlation peak and moves the outer sign changes.
@@ -53,7 +53,8 @@ from that run, as reported in Sizing of the correlator.
        constant without a rest run fails both the crossing and shape rows. TRIM reaches no device
        until the DAC lands, so the run with TRIM at code 0 is not possible yet. As a stand-in, 32 uA
        injected across the outputs at tt (about 44 mV of offset) left the three figures at 3.05 ps,
-       7.50 ps and 2.27 percent with the rest run subtracted (one run by hand).
+       7.50 ps and 2.27 percent with the rest run subtracted (one run outside CI, on the build of
+       2026-12-19), and the correlation rows at code 0 are listed as unbuilt:case:correlation_at_code0.
    * - R4
      - The gain has no margin at ss_hot_rclow, and ngspice drops the res_xhigh_po temperature
        coefficient with the continuous models.
