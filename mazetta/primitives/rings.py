@@ -1,6 +1,7 @@
 """A primitive of the cell list placed inside its own guard ring.
 
-The inner cell is written as a subcell of its own name, so a check can find it by name.
+The inner cell is written as a subcell of its own name, the same cell as the primitive's own
+GDS, so a check can find it by name.
 The ring is the inner cell's body: a met1 strap joins the ring to the inner body pin.
 """
 
@@ -11,8 +12,8 @@ from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect
 
 from mazetta.tech.sky130 import templates
-from mazetta.tech.sky130.export import flatten
-from mazetta.tech.sky130.geometry import Box, Drawing, snap_up
+from mazetta.tech.sky130.export import as_drawing, drawing_boxes
+from mazetta.tech.sky130.geometry import snap_up
 from mazetta.tech.sky130.library import LIBRARY, LIBNAME
 
 from . import entry as cell_entry
@@ -46,18 +47,6 @@ def parse(name, entry, known):
     return RingedParams(name, inner, GENERATORS[generator], params, RING_OF[generator])
 
 
-def _inner_drawing(params):
-    """The inner design as one flat template cell, its pins kept."""
-    design = params.module.layout(params.params)
-    boxes = [box for box in flatten(design, LIBRARY) if box.purpose == "drawing"]
-    drawing = Drawing(params.inner, boxes=boxes)
-    for pin in design.pins.values():
-        (x0, y0), (x1, y1) = np.sort(np.asarray(pin.xy), axis=0)
-        drawing.pins[pin.netname] = Box(pin.layer[0], int(x0), int(y0), int(x1), int(y1))
-    drawing.size = (max(box.x1 for box in boxes), max(box.y1 for box in boxes))
-    return LIBRARY.register(drawing)
-
-
 def _instance(cellname, name, xy):
     instance = LIBRARY.template(cellname).generate(name=name)
     instance.xy = np.array(xy)
@@ -76,14 +65,15 @@ def netlist(params):
 
 def layout(params):
     """The inner cell at the origin, the ring around it and the strap to its body pin."""
-    drawing = _inner_drawing(params)
+    drawing = as_drawing(params.module.layout(params.params), LIBRARY)
     design = Design(name=params.name, libname=LIBNAME)
     design.append(_instance(drawing.name, "CORE", [0, 0]))
 
-    x0 = min(box.x0 for box in drawing.boxes) - CLEARANCE
-    y0 = min(box.y0 for box in drawing.boxes) - CLEARANCE
-    x1 = max(box.x1 for box in drawing.boxes) + CLEARANCE
-    y1 = max(box.y1 for box in drawing.boxes) + CLEARANCE
+    inner = drawing_boxes(drawing.name, LIBRARY)
+    x0 = min(box.x0 for box in inner) - CLEARANCE
+    y0 = min(box.y0 for box in inner) - CLEARANCE
+    x1 = max(box.x1 for box in inner) + CLEARANCE
+    y1 = max(box.y1 for box in inner) + CLEARANCE
     width, height = snap_up(x1 - x0), snap_up(y1 - y0)
     ring = LIBRARY.register(templates.ring(params.kind, width, height))
     design.append(_instance(ring.name, "RING", [x0, y0]))
