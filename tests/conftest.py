@@ -83,3 +83,21 @@ def bench_log():
         return values
 
     return read
+
+
+def case_cells(folder, name):
+    """The cells of a GDS case file folder/NAME.toml, with every cell it places or includes taken
+    from folder/primitives.toml."""
+    import tomllib
+
+    case = tomllib.loads((folder / f"{name}.toml").read_text())
+    stock = tomllib.loads((folder / "primitives.toml").read_text())["cell"]
+    cells = dict(case.get("cell", {}))
+    wanted = list(case.get("include", []))
+    wanted += [ref["cell"] for content in cells.values() for ref in content.get("refs", [])]
+    while wanted:
+        cell = wanted.pop()
+        if cell not in cells:
+            cells[cell] = stock[cell]
+            wanted += [ref["cell"] for ref in cells[cell].get("refs", [])]
+    return cells

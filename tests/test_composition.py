@@ -1,5 +1,3 @@
-import tomllib
-
 import gdstk
 import klayout.db as kdb
 import pytest
@@ -8,7 +6,7 @@ from mazetta.checks import composition
 from mazetta.primitives import cells as cell_list
 from mazetta.tech.sky130.layers import DRAWING, LABEL, PIN
 
-from conftest import CASES
+from conftest import CASES, case_cells
 
 COMPOSITION = CASES / "composition"
 CELLS = COMPOSITION / "cells.toml"
@@ -18,17 +16,7 @@ PRIMITIVES = {"pair_comp", "res_small", "cap_small", "pair_comp_ring"}
 # case files to GDS
 
 def _cells_of(name):
-    case = tomllib.loads((COMPOSITION / f"{name}.toml").read_text())
-    stock = tomllib.loads((COMPOSITION / "primitives.toml").read_text())["cell"]
-    cells = dict(case.get("cell", {}))
-    wanted = list(case.get("include", []))
-    wanted += [ref["cell"] for content in cells.values() for ref in content.get("refs", [])]
-    while wanted:
-        cell = wanted.pop()
-        if cell not in cells:
-            cells[cell] = stock[cell]
-            wanted += [ref["cell"] for ref in cells[cell].get("refs", [])]
-    return cells
+    return case_cells(COMPOSITION, name)
 
 
 def _layer(layout, key):

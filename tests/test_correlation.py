@@ -97,9 +97,9 @@ def test_garbled_or_missing_pwl_file_fails(cases, case):
 
 # numpy reference
 
-def test_reference_of_two_triangles_matches_the_hand_integral(cases):
+def test_reference_of_two_triangles_matches_the_closed_form(cases):
     samples = pulse.read_include(cases / "correlation_small.inc")
-    # product of the two PWLs integrated by hand: 3 segments of 10 ps, then the overlap at 10 ps delay
+    # product of the two PWLs in closed form: 3 segments of 10 ps, then the overlap at 10 ps delay
     curve = post.reference([0.0, 10.0], samples, (1e-9, 0.0, 2e-9))
     assert curve[0] == pytest.approx(10e-12 * 0.05, rel=1e-9)
     assert curve[1] == pytest.approx(-10e-12 * 0.1 / 6, rel=1e-9)

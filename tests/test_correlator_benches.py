@@ -232,7 +232,7 @@ def test_gain_check_fails_just_outside(ratio):
         gain_ratio(ratio * 5e-3 * 1000, 5e-3, 1000)
 
 
-# R1: the conversion gain against the switched gain, and by hand
+# R1: the conversion gain against the switched gain, and against a hand calculation
 
 def test_conversion_gain_near_static_gain():
     conversion = figure(spec_log("tt", "large_signal"), "conversion_gain", "large_signal at tt")

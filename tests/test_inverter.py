@@ -10,7 +10,7 @@ from mazetta.tech.sky130.rules import nm
 
 
 def params(n_width=420, p_width=840, length=150, fingers=1, name="inverter_t"):
-    return inverter.InverterParams(name=name, n_width=n_width, p_width=p_width, length=length, fingers=fingers)
+    return inverter.CmosParams(name=name, n_width=n_width, p_width=p_width, length=length, fingers=fingers)
 
 
 def _region(boxes, layer):
@@ -125,4 +125,4 @@ def test_inverter_refuses_bad_parameters(kwargs):
     values = dict(n_width=420, p_width=840, length=150, fingers=1, name="inverter_t")
     values.update(kwargs)
     with pytest.raises((ValueError, TypeError)):
-        inverter.InverterParams(**values)
+        inverter.CmosParams(**values)

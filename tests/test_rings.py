@@ -1,5 +1,3 @@
-import tomllib
-
 import klayout.db as kdb
 import pytest
 
@@ -7,7 +5,7 @@ from mazetta.checks import rings
 from mazetta.tech.sky130.layers import DRAWING
 from mazetta.tech.sky130.rules import rule
 
-from conftest import CASES
+from conftest import CASES, case_cells
 
 RINGS = CASES / "rings"
 CELLS = RINGS / "cells.toml"
@@ -17,17 +15,7 @@ MATCHED = {"pair_small": "p", "mirror_small": "p"}
 # case files to GDS
 
 def _cells_of(name):
-    case = tomllib.loads((RINGS / f"{name}.toml").read_text())
-    stock = tomllib.loads((RINGS / "primitives.toml").read_text())["cell"]
-    cells = dict(case.get("cell", {}))
-    wanted = list(case.get("include", []))
-    wanted += [ref["cell"] for content in cells.values() for ref in content.get("refs", [])]
-    while wanted:
-        cell = wanted.pop()
-        if cell not in cells:
-            cells[cell] = stock[cell]
-            wanted += [ref["cell"] for ref in cells[cell].get("refs", [])]
-    return cells
+    return case_cells(RINGS, name)
 
 
 def write_case(name, folder):
@@ -217,7 +205,7 @@ def test_command_line_fails_on_any_bad_ring(tmp_path, capsys):
     assert out.splitlines()[-1].startswith("FAIL rings: 2 instances judged in 2 files, 1 failures")
 
 
-# coverage along the centre line, by hand
+# coverage along the centre line, against figures worked out in each test
 
 def test_corner_cut_counts_once():
     outer, hole = kdb.Box(0, 0, 1000, 1000), kdb.Box(200, 200, 800, 800)

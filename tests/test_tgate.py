@@ -1,7 +1,7 @@
 import klayout.db as kdb
 import pytest
 
-from mazetta.primitives import cells, tgate
+from mazetta.primitives import cells, inverter, tgate
 from mazetta.tech.sky130.export import flatten
 from mazetta.tech.sky130.rules import nm
 
@@ -9,7 +9,7 @@ PORT_LAYERS = {"A": (69, 5), "Z": (69, 5), "GN": (68, 5), "GP": (68, 5), "VDD": 
 
 
 def params(n_width=2000, p_width=4000, length=150, fingers=1, name="tgate_t"):
-    return tgate.TgateParams(name=name, n_width=n_width, p_width=p_width, length=length, fingers=fingers)
+    return inverter.CmosParams(name=name, n_width=n_width, p_width=p_width, length=length, fingers=fingers)
 
 
 def _region(boxes, layer, purpose="drawing"):
@@ -171,13 +171,3 @@ def test_gds_has_ports_on_metal_at_the_middle(cases, tmp_path):
 def test_cell_list_refuses_bad_tgate(cases, case, message):
     with pytest.raises(ValueError, match=message):
         cells.load(cases / case)
-
-
-@pytest.mark.parametrize("kwargs", [
-    dict(fingers=0), dict(fingers=1.0), dict(n_width=300), dict(p_width=842), dict(length=100), dict(name="tg x"),
-])
-def test_tgate_refuses_bad_parameters(kwargs):
-    values = dict(n_width=2000, p_width=4000, length=150, fingers=1, name="tgate_t")
-    values.update(kwargs)
-    with pytest.raises((ValueError, TypeError)):
-        tgate.TgateParams(**values)

@@ -27,7 +27,9 @@ UNIT_ROW = 3
 
 
 @dataclass(frozen=True)
-class InverterParams:
+class CmosParams:
+    """An nfet and a pfet of the same length and finger count, as the inverter and the
+    transmission gate draw them."""
     name: str
     n_width: int      # nfet finger width, nm
     p_width: int      # pfet finger width, nm
@@ -36,13 +38,13 @@ class InverterParams:
 
     def __post_init__(self):
         if not isinstance(self.name, str) or not self.name.isidentifier():
-            raise ValueError(f"inverter name {self.name!r} is not a valid cell name")
+            raise ValueError(f"cell name {self.name!r} is not a valid cell name")
         templates.check_mos_params(self.fingers, self.n_width, self.length)
         templates.check_mos_params(self.fingers, self.p_width, self.length)
 
 
 def parse(name, entry):
-    """InverterParams from a [cell.NAME] table of the cell list."""
+    """CmosParams from a [cell.NAME] table of the cell list."""
     cell_entry.keys(name, entry, ("n_width", "p_width"), ("length", "fingers"))
     values = dict(
         n_width=cell_entry.nm(name, "n_width", entry["n_width"]),
@@ -51,7 +53,7 @@ def parse(name, entry):
         fingers=cell_entry.count(name, "fingers", entry.get("fingers", 1)),
     )
     try:
-        return InverterParams(name=name, **values)
+        return CmosParams(name=name, **values)
     except (TypeError, ValueError) as error:
         raise ValueError(f"cell {name}: {error}") from None
 

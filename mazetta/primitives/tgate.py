@@ -5,54 +5,22 @@ to the taps, so that GN and GP stay apart. Sources (A) and drains (Z) are joined
 column on met1 across the gap and along two met2 rows in it.
 """
 
-from dataclasses import dataclass
-
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect
 
 from mazetta.tech.sky130 import templates
 from mazetta.tech.sky130.rules import nm
 
-from . import entry as cell_entry
+# one nfet and one pfet, as in the inverter, so its entry reader serves both generators
+from .inverter import MODELS, parse
 from mazetta.tech.sky130.grids import placement, routing_li1_met1, routing_met1_met2
 from mazetta.tech.sky130.library import LIBRARY, LIBNAME
 
 PORTS = ("A", "Z", "GN", "GP", "VDD", "VSS")
-MODELS = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
 
 # placement, in grid steps: the nfet starts two columns in and three rows up from the p-tap
 UNIT_COLUMN = 2
 UNIT_ROW = 3
-
-
-@dataclass(frozen=True)
-class TgateParams:
-    name: str
-    n_width: int      # nfet finger width, nm
-    p_width: int      # pfet finger width, nm
-    length: int = 150  # gate length, nm
-    fingers: int = 1   # fingers of each device
-
-    def __post_init__(self):
-        if not isinstance(self.name, str) or not self.name.isidentifier():
-            raise ValueError(f"transmission gate name {self.name!r} is not a valid cell name")
-        templates.check_mos_params(self.fingers, self.n_width, self.length)
-        templates.check_mos_params(self.fingers, self.p_width, self.length)
-
-
-def parse(name, entry):
-    """TgateParams from a [cell.NAME] table of the cell list."""
-    cell_entry.keys(name, entry, ("n_width", "p_width"), ("length", "fingers"))
-    values = dict(
-        n_width=cell_entry.nm(name, "n_width", entry["n_width"]),
-        p_width=cell_entry.nm(name, "p_width", entry["p_width"]),
-        length=cell_entry.nm(name, "length", entry.get("length", 0.15)),
-        fingers=cell_entry.count(name, "fingers", entry.get("fingers", 1)),
-    )
-    try:
-        return TgateParams(name=name, **values)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"cell {name}: {error}") from None
 
 
 def netlist(params):

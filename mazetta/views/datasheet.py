@@ -9,6 +9,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from mazetta.studies.temperature import margin
+
 GENERATOR = "python -m mazetta.views.datasheet"
 
 # bench conditions behind every sign-off figure; test_views holds them equal to the decks
@@ -253,19 +255,6 @@ def read_study(path, rows, corners):
 
 
 # judging
-
-def margin(row, value):
-    """How far a value lies inside the row's limits, in its unit; negative past a limit."""
-    margins = []
-    if "min" in row:
-        margins.append(value - row["min"])
-    if "max" in row:
-        margins.append(row["max"] - value)
-        # as in sign-off and the study, a lone max met only by a negative figure fails
-        if "min" not in row and value < 0:
-            margins.append(value)
-    return min(margins)
-
 
 def worst(row, found):
     """The value of least margin, and where; the first one read wins a tie."""
