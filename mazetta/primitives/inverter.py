@@ -15,6 +15,7 @@ from mazetta.tech.sky130.geometry import GRID_NM
 from mazetta.tech.sky130.rules import nm
 
 from . import entry as cell_entry
+from .units import centre
 from mazetta.tech.sky130.grids import placement, routing_li1_met1, routing_met1_met2
 from mazetta.tech.sky130.library import LIBRARY, LIBNAME
 
@@ -71,9 +72,6 @@ def netlist(params):
     return "\n".join(lines) + "\n"
 
 
-def _centre(pin):
-    return (pin.xy[0][0] + pin.xy[1][0]) // 2, (pin.xy[0][1] + pin.xy[1][1]) // 2
-
 
 def _fine_rows():
     """Placement on columns and on the 5 nm grid, for the n-tap, whose height follows the pfet width."""
@@ -99,7 +97,7 @@ def layout(params):
     design.place(ptap, grid, [0, 0])
     lower = nfet.generate(name="MN")
     design.place(lower, grid, [UNIT_COLUMN, UNIT_ROW])
-    gate_y = _centre(lower.pins["g"])[1]
+    gate_y = centre(lower.pins["g"])[1]
     upper = p_unit.generate(name="MP")
     design.place(upper, grid, [UNIT_COLUMN, (gate_y - templates.GATE_ROW_Y) // templates.ROW])
 
@@ -120,19 +118,19 @@ def layout(params):
     row_below = lambda y: int(y) // templates.ROW
     row_above = lambda y: -(-int(y) // templates.ROW)
     regions = range(params.fingers + 1)
-    vss_row = row_below(_centre(ptap.pins["b"])[1])
-    vdd_row = round(_centre(ntap.pins["b"])[1] / templates.ROW)
+    vss_row = row_below(centre(ptap.pins["b"])[1])
+    vdd_row = round(centre(ntap.pins["b"])[1] / templates.ROW)
 
     # sources to the rails on met1, away from the shared gate row
     for region in regions[0::2]:
-        x, y = _centre(lower.pins[f"sd{region}"])
+        x, y = centre(lower.pins[f"sd{region}"])
         design.append(m1_m2.route([[column(x), vss_row], [column(x), row_below(y)]]))
-        x, y = _centre(upper.pins[f"sd{region}"])
+        x, y = centre(upper.pins[f"sd{region}"])
         design.append(m1_m2.route([[column(x), row_above(y)], [column(x), vdd_row]]))
 
     # drains on met2; the via rows lean away from the gate row to keep met1 spacing there
-    drain_columns = [column(_centre(lower.pins[f"sd{region}"])[0]) for region in regions[1::2]]
-    drain_rows = (row_below(_centre(lower.pins["sd1"])[1]), row_above(_centre(upper.pins["sd1"])[1]))
+    drain_columns = [column(centre(lower.pins[f"sd{region}"])[0]) for region in regions[1::2]]
+    drain_rows = (row_below(centre(lower.pins["sd1"])[1]), row_above(centre(upper.pins["sd1"])[1]))
     for row in drain_rows:
         for x in drain_columns:
             design.append(m1_m2.via([x, row]))
@@ -146,8 +144,8 @@ def layout(params):
 
     # gate row on met1 across the device
     gate_row = gate_y // templates.ROW
-    first = column(_centre(lower.pins["sd0"])[0])
-    last = column(_centre(lower.pins[f"sd{params.fingers}"])[0])
+    first = column(centre(lower.pins["sd0"])[0])
+    last = column(centre(lower.pins[f"sd{params.fingers}"])[0])
     design.append(li_m1.route([[first, gate_row], [last, gate_row]]))
 
     # ports, labelled at the middle of their wires
@@ -155,7 +153,7 @@ def layout(params):
     met1_half = int(li_m1.hwidth[0]) // 2
     link_y = (low_y + high_y) // 2
     boxes = {"Y": [[link_x - half + 15, link_y - 60], [link_x + half - 15, link_y + 60]]}
-    for net, y in (("A", gate_y), ("VSS", _centre(ptap.pins["b"])[1]), ("VDD", _centre(ntap.pins["b"])[1])):
+    for net, y in (("A", gate_y), ("VSS", centre(ptap.pins["b"])[1]), ("VDD", centre(ntap.pins["b"])[1])):
         boxes[net] = [[middle - 60, y - met1_half + 15], [middle + 60, y + met1_half - 15]]
     for net in PORTS:
         layer = "met2" if net == "Y" else "met1"

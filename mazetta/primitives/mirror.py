@@ -15,6 +15,7 @@ from mazetta.tech.sky130 import templates
 from mazetta.tech.sky130.rules import nm
 
 from . import entry as cell_entry
+from .units import TRACK_STEP, centre, track_rows
 from mazetta.tech.sky130.grids import placement, routing_li1_met1, routing_met1_met2
 from mazetta.tech.sky130.library import LIBRARY, LIBNAME
 
@@ -24,7 +25,6 @@ MAX_OUTPUTS = 9  # outputs are named by one digit in the unit sequence
 # placement, in grid steps: units start two columns in and three rows up from the tap
 UNIT_COLUMN = 2
 UNIT_ROW = 3
-TRACK_STEP = 2  # met2 rows in use are two routing rows apart
 
 
 @dataclass(frozen=True)
@@ -182,23 +182,6 @@ def netlist(params):
     return "\n".join(lines) + "\n"
 
 
-def _centre(pin):
-    return (pin.xy[0][0] + pin.xy[1][0]) // 2, (pin.xy[0][1] + pin.xy[1][1]) // 2
-
-
-def track_rows(unit, unit_y, needed):
-    """met2 rows that can land a via on every diffusion stripe, low to high."""
-    stripe = unit.pins()["sd0"]
-    low = unit_y + stripe.xy[0][1] + 160
-    high = unit_y + stripe.xy[1][1] - 160
-    rows = [row for row in range(0, high // templates.ROW + 1, TRACK_STEP) if low <= row * templates.ROW <= high]
-    if not rows and needed == 1:
-        # A stripe shorter than a via pad on the grid still takes one row: the pad then overhangs
-        # the stripe's end by less than half a row, which stays clear of the gate row.
-        rows = [round((low + high) / 2 / templates.ROW)]
-    if len(rows) < needed:
-        raise ValueError(f"finger width leaves {len(rows)} met2 tracks over the diffusion; {needed} are needed")
-    return rows
 
 
 def layout(params):
@@ -240,7 +223,7 @@ def layout(params):
     reached = {net: set() for net in track}
     for role, instance in placed:
         for region in range(3):
-            x = _centre(instance.pins[f"sd{region}"])[0]
+            x = centre(instance.pins[f"sd{region}"])[0]
             net = drain_net(params, role) if region == 1 else "S"
             if net in reached:
                 reached[net].add(column(x))
@@ -250,7 +233,7 @@ def layout(params):
                 design.append(m1_m2.via([x, row]))
 
     # drain tracks all span the active units, so that every port sits at the row's middle
-    active_columns = [column(_centre(instance.pins["sd1"])[0]) for role, instance in placed if role != "D"]
+    active_columns = [column(centre(instance.pins["sd1"])[0]) for role, instance in placed if role != "D"]
     for net, rows_of_net in track.items():
         if net != "S":
             design.append(m1_m2.route([[active_columns[0], rows_of_net[0]], [active_columns[-1], rows_of_net[0]]]))
@@ -268,7 +251,7 @@ def layout(params):
                            layer=["met2", "drawing"], netname="S"))
 
     # gate row on met1 across the active units
-    pads = [_centre(instance.pins["g"]) for role, instance in placed if role != "D"]
+    pads = [centre(instance.pins["g"]) for role, instance in placed if role != "D"]
     gate_row = pads[0][1] // templates.ROW
     if len(pads) > 1:
         design.append(li_m1.route([[column(pads[0][0]), gate_row], [column(pads[-1][0]), gate_row]]))
@@ -276,14 +259,14 @@ def layout(params):
     # diode connection: each input drain stripe straight up to its own gate pad
     for role, instance in placed:
         if role == "I":
-            x = column(_centre(instance.pins["sd1"])[0])
+            x = column(centre(instance.pins["sd1"])[0])
             design.append(m1_m2.route([[x, rows[0]], [x, gate_row]]))
 
     # dummy gates to the body tap
-    tap_y = _centre(body.pins["b"])[1]
+    tap_y = centre(body.pins["b"])[1]
     for role, instance in placed:
         if role == "D":
-            x, y = _centre(instance.pins["g"])
+            x, y = centre(instance.pins["g"])
             design.append(m1_m2.route([[column(x), tap_y // templates.ROW], [column(x), y // templates.ROW]]))
 
     # ports, labelled at the middle of their wires

@@ -11,6 +11,7 @@ from laygo2.object.physical import Pin
 from mazetta.tech.sky130 import templates
 
 from . import entry as cell_entry
+from .units import centre, track_rows
 from mazetta.tech.sky130.grids import placement, routing_li1_met1, routing_met1_met2
 from mazetta.tech.sky130.library import LIBRARY, LIBNAME
 
@@ -20,7 +21,6 @@ MODEL = "sky130_fd_pr__nfet_01v8"
 # placement, in grid steps: units start two columns in and three rows up from the tap
 UNIT_COLUMN = 2
 UNIT_ROW = 3
-TRACK_STEP = 2  # met2 rows in use are two routing rows apart
 
 
 @dataclass(frozen=True)
@@ -98,19 +98,6 @@ def netlist(params):
     return "\n".join(lines) + "\n"
 
 
-def _centre(pin):
-    return (pin.xy[0][0] + pin.xy[1][0]) // 2, (pin.xy[0][1] + pin.xy[1][1]) // 2
-
-
-def _track_rows(unit, unit_y):
-    """met2 rows that can land a via on every diffusion stripe, low to high."""
-    stripe = unit.pins()["sd0"]
-    low = unit_y + stripe.xy[0][1] + 160
-    high = unit_y + stripe.xy[1][1] - 160
-    rows = [row for row in range(0, high // templates.ROW + 1, TRACK_STEP) if low <= row * templates.ROW <= high]
-    if len(rows) < 3:
-        raise ValueError(f"finger width leaves {len(rows)} met2 tracks over the diffusion; 3 are needed")
-    return rows
 
 
 def layout(params):
@@ -137,7 +124,7 @@ def layout(params):
         placed.append((role, instance))
 
     unit_y = UNIT_ROW * templates.ROW
-    rows = _track_rows(units["A"], unit_y)
+    rows = track_rows(units["A"], unit_y, 3)
     track = {"DB": [rows[0]], "DA": [rows[-1]], "S": rows[1:-1]}
 
     # diffusion stripes to their met2 tracks
@@ -145,7 +132,7 @@ def layout(params):
     reached = {net: set() for net in track}
     for role, instance in placed:
         for region in range(3):
-            x = _centre(instance.pins[f"sd{region}"])[0]
+            x = centre(instance.pins[f"sd{region}"])[0]
             net = "S" if region != 1 or role == "D" else f"D{role}"
             reached[net].add(column(x))
     for net, columns in reached.items():
@@ -158,16 +145,16 @@ def layout(params):
 
     # gate rows on met1
     for role in "AB":
-        pads = [_centre(instance.pins["g"]) for unit_role, instance in placed if unit_role == role]
+        pads = [centre(instance.pins["g"]) for unit_role, instance in placed if unit_role == role]
         row = pads[0][1] // templates.ROW
         design.append(li_m1.route([[column(pads[0][0]), row], [column(pads[-1][0]), row]]))
 
     # dummy gates to the body tap
-    tap_y = _centre(body.pins["b"])[1]
+    tap_y = centre(body.pins["b"])[1]
     for role, instance in placed:
         if role != "D":
             continue
-        x, y = _centre(instance.pins["g"])
+        x, y = centre(instance.pins["g"])
         design.append(m1_m2.route([[column(x), tap_y // templates.ROW], [column(x), y // templates.ROW]]))
 
     # ports, labelled at the middle of their wires
@@ -178,7 +165,7 @@ def layout(params):
         ports[net] = ("met2", y, int(m1_m2.hwidth[0]) // 2)
     for role in "AB":
         pad = next(instance.pins["g"] for unit_role, instance in placed if unit_role == role)
-        ports[f"G{role}"] = ("met1", _centre(pad)[1], int(li_m1.hwidth[0]) // 2)
+        ports[f"G{role}"] = ("met1", centre(pad)[1], int(li_m1.hwidth[0]) // 2)
     ports["B"] = ("met1", tap_y, int(li_m1.hwidth[0]) // 2)
     for net, (layer, y, half) in ports.items():
         design.append(Pin(xy=[[middle - 60, y - half + 15], [middle + 60, y + half - 15]],

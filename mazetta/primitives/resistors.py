@@ -18,10 +18,10 @@ from mazetta.tech.sky130.library import LIBRARY, LIBNAME
 from mazetta.tech.sky130.rules import nm
 
 from . import entry as cell_entry
+from .units import TRACK_STEP
 
 UNIT_COLUMN = 2
 LOWEST_TRACK_ROW = 4    # clear of the tap's met1
-TRACK_STEP = 2
 
 
 def _lowest_unit_row():

@@ -13,6 +13,7 @@ from mazetta.tech.sky130.rules import nm
 
 # one nfet and one pfet, as in the inverter, so its entry reader serves both generators
 from .inverter import MODELS, parse
+from .units import centre
 from mazetta.tech.sky130.grids import placement, routing_li1_met1, routing_met1_met2
 from mazetta.tech.sky130.library import LIBRARY, LIBNAME
 
@@ -36,9 +37,6 @@ def netlist(params):
     lines.append(f".ends {params.name}")
     return "\n".join(lines) + "\n"
 
-
-def _centre(pin):
-    return (pin.xy[0][0] + pin.xy[1][0]) // 2, (pin.xy[0][1] + pin.xy[1][1]) // 2
 
 
 def layout(params):
@@ -67,7 +65,7 @@ def layout(params):
     design.place(upper, grid, [UNIT_COLUMN, -(-p_low // templates.ROW)])
 
     # n-tap above the GP contacts, as far from them as a poly contact must keep from diffusion
-    gp_y = _centre(upper.pins["g"])[1]
+    gp_y = centre(upper.pins["g"])[1]
     tap_half = nm("licon.1") // 2 + nm("licon.7")
     tap_y = gp_y + nm("licon.1") // 2 + nm("licon.14") + tap_half
     ntap = LIBRARY.tap("n", total_columns).generate(name="NTAP")
@@ -81,13 +79,13 @@ def layout(params):
 
     column = lambda x: int(x) // templates.COLUMN
     regions = range(params.fingers + 1)
-    columns = [column(_centre(lower.pins[f"sd{region}"])[0]) for region in regions]
+    columns = [column(centre(lower.pins[f"sd{region}"])[0]) for region in regions]
 
     # each nfet stripe joined to the pfet stripe above it on met1
     half = int(m1_m2.vwidth[0]) // 2
     for region in regions:
-        x, low = _centre(lower.pins[f"sd{region}"])
-        high = _centre(upper.pins[f"sd{region}"])[1]
+        x, low = centre(lower.pins[f"sd{region}"])
+        high = centre(upper.pins[f"sd{region}"])[1]
         net = "A" if region % 2 == 0 else "Z"
         design.append(Rect(xy=[[x - half, low], [x + half, high]], layer=["met1", "drawing"], netname=net))
 
@@ -102,7 +100,7 @@ def layout(params):
         design.append(m1_m2.route([[columns[0], row], [columns[-1], row]]))
 
     # gate rows on met1 across each device
-    gate_y = {"GN": _centre(lower.pins["g"])[1], "GP": gp_y}
+    gate_y = {"GN": centre(lower.pins["g"])[1], "GP": gp_y}
     for y in gate_y.values():
         design.append(li_m1.route([[columns[0], y // templates.ROW], [columns[-1], y // templates.ROW]]))
 
@@ -112,8 +110,8 @@ def layout(params):
     met2_half = int(m1_m2.hwidth[0]) // 2
     rows = {net: ("met2", m1_m2[[0, row]][1], met2_half) for net, row in track.items()}
     rows.update({net: ("met1", y, met1_half) for net, y in gate_y.items()})
-    rows["VSS"] = ("met1", _centre(ptap.pins["b"])[1], met1_half)
-    rows["VDD"] = ("met1", _centre(ntap.pins["b"])[1], met1_half)
+    rows["VSS"] = ("met1", centre(ptap.pins["b"])[1], met1_half)
+    rows["VDD"] = ("met1", centre(ntap.pins["b"])[1], met1_half)
     for net in PORTS:
         layer, y, wire_half = rows[net]
         design.append(Pin(xy=[[middle - 60, y - wire_half + 15], [middle + 60, y + wire_half - 15]],
