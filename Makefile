@@ -15,7 +15,7 @@ CORRELATOR := build/correlator
 MODEL := build/model
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv gmid sizing resize renew-views datasheet renew-datasheet model check-model primitives correlator check-rings check-composition temperature-study signoff test studies clean
+.PHONY: all mc venv gmid sizing resize renew-views datasheet renew-datasheet model check-model primitives correlator check-rings check-composition temperature-study signoff test studies clean
 
 all: sizing signoff check-rings check-composition temperature-study check-model datasheet
 
@@ -79,8 +79,10 @@ datasheet: venv
 	$(PY) -m mazetta.views.datasheet --out build/datasheet/datasheet.md
 	diff -u doc/datasheet.md build/datasheet/datasheet.md
 
-# rewrite the committed datasheet
+# rewrite the committed datasheet and its plots from the last sign-off run
 renew-datasheet: venv
+	$(PY) benches/correlation_plot.py --out doc/correlation.svg
+	$(PY) benches/trim_plot.py --out doc/trim.svg
 	$(PY) -m mazetta.views.datasheet --out doc/datasheet.md
 
 # rewrite the committed hand-over views after a change to the layout
@@ -103,7 +105,14 @@ temperature-study: venv correlator
 	  --limits signoff/correlator.limits.toml --pending signoff/pending \
 	  --bench static=benches/static.sp --bench small_signal=benches/small_signal.sp \
 	  --bench large_signal=benches/large_signal.sp \
+	  --post static="$(PY) benches/static_post.py" \
 	  --out build/studies/temperature --report build/studies/temperature/temperature_study.rst --jobs $(JOBS)
+
+# the offset bench over 500 mismatch samples at tt, with its report; about 3 s of one core a sample
+mc: venv correlator
+	signoff extract signoff/correlator.toml correlator
+	$(PY) -m mazetta.calibration.mc --netlist build/extracted/correlator.spice --samples 500 --jobs $(JOBS) \
+	  --out build/mc --report build/mc/report.rst
 
 signoff: primitives correlator
 	signoff run signoff/primitives.toml

@@ -45,9 +45,11 @@ elon lon lon_half locm 0 1
 elon_half lon_half 0 lo 0 -0.5
 
 vdump dump 0 dc 0
-vtrim trim 0 dc 0
+* TRIM at code 32
+vtrim_high trim_high 0 dc {vdd}
+vtrim_low trim_low 0 dc 0
 
-xdut rfp rfn lop lon locm outp outn intp intn dump trim trim trim trim trim trim ibias vdd 0 correlator
+xdut rfp rfn lop lon locm outp outn intp intn dump trim_high trim_low trim_low trim_low trim_low trim_low ibias vdd 0 correlator
 
 cloadp outp 0 50f
 cloadn outn 0 50f

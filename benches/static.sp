@@ -1,8 +1,13 @@
-* correlator at rest: supply current and operating point
-* The LO sits at LOCM through unity VCVSs, the RF inputs are at 0 V, DUMP and TRIM are low.
+* correlator at rest: supply current, operating point and the 64-code trim sweep
+* The LO sits at LOCM through unity VCVSs, the RF inputs are at 0 V, DUMP is low and TRIM sits
+* at code 32 for the operating point.
 * The tail current is the drop in supply current when the LO is pulled to ground, which
 * turns every quad off and leaves the bias branches as they were. With the quads off, the
-* DC resistance at each output is its load alone, which gives rload_p_ohm and rload_n_ohm.
+* DC resistance at each output is its load alone, which gives rload_p_ohm and rload_n_ohm. At
+* rest, rout_diff_ohm is V(OUTP) - V(OUTN) over a current drawn from OUTP into OUTN, through the
+* loads beside the quads' drains, and dacg_v is the gate of the DAC's sinks.
+* With the LO back at LOCM, the trim sweep prints one trim_point line (code, output in mV) for
+* each code; benches/static_post.py turns them into the trim rows' figures.
 
 .param ibias=20u
 
@@ -18,13 +23,28 @@ elop lop 0 locm 0 1
 elon lon 0 locm 0 1
 
 vdump dump 0 dc 0
-vtrim trim 0 dc 0
+* TRIM bits follow the supply; a bit's gain is 1 when it is set
+etrim5 trim5 0 vdd 0 1
+etrim4 trim4 0 vdd 0 0
+etrim3 trim3 0 vdd 0 0
+etrim2 trim2 0 vdd 0 0
+etrim1 trim1 0 vdd 0 0
+etrim0 trim0 0 vdd 0 0
 
-xdut rfp rfn lop lon locm outp outn intp intn dump trim trim trim trim trim trim ibias vdd 0 correlator
+xdut rfp rfn lop lon locm outp outn intp intn dump trim5 trim4 trim3 trim2 trim1 trim0 ibias vdd 0 correlator
 
 * zero-current probes for the output resistance
 iprobe_p 0 outp dc 0
 iprobe_n 0 outn dc 0
+iprobe_d outp outn dc 0
+
+* A start near the outputs' level lets Newton converge in about 13 iterations at every code, where
+* the kit's own start fails at most codes and falls back on gmin stepping (about 50). The tighter
+* reltol holds each output to about 10 uV: at the default, the sweep's scale moved by 1 percent
+* with the starting point. ngspice 45 crashes in tf once a .nodeset is given, so the resistances
+* below come from a 1 uA probe current between two operating points instead.
+.nodeset v(outp)=1.37 v(outn)=1.37 v(locm)=1.33
+.option reltol=1e-5
 
 .control
 op
@@ -38,20 +58,63 @@ let rf_gate_v = (v(xdut.grp) + v(xdut.grn)) / 2
 let tail_v = v(xdut.tail)
 let source_v = (v(xdut.sp) + v(xdut.sn)) / 2
 let ibias_v = v(ibias)
-print out_cm_v out_diff_mv locm_v rfcm_v rf_gate_v tail_v source_v ibias_v
+let dacg_v = v(xdut.dacg)
+print out_cm_v out_diff_mv locm_v rfcm_v rf_gate_v tail_v source_v ibias_v dacg_v
 set idd_rest = "$&idd_ma"
+let diff_rest = v(outp) - v(outn)
+set diff_rest = "$&diff_rest"
 
-* quads off
+* 1 uA drawn from OUTP into OUTN, as one DAC unit moving over, for the step's hand figure
+alter iprobe_d dc=1e-6
+op
+let rout_diff_ohm = ($diff_rest - (v(outp) - v(outn))) / 1e-6
+print rout_diff_ohm
+alter iprobe_d dc=0
+
+* quads off; then 1 uA into each output
 alter elop gain=0
 alter elon gain=0
 op
 let tail_ma = $idd_rest + i(vsup) * 1e3
 print tail_ma
-tf v(outp) iprobe_p
-let rload_p_ohm = transfer_function
-print rload_p_ohm
-tf v(outn) iprobe_n
-let rload_n_ohm = transfer_function
-print rload_n_ohm
+let outp_off = v(outp)
+let outn_off = v(outn)
+set outp_off = "$&outp_off"
+set outn_off = "$&outn_off"
+alter iprobe_p dc=1e-6
+alter iprobe_n dc=1e-6
+op
+let rload_p_ohm = (v(outp) - $outp_off) / 1e-6
+let rload_n_ohm = (v(outn) - $outn_off) / 1e-6
+print rload_p_ohm rload_n_ohm
+alter iprobe_p dc=0
+alter iprobe_n dc=0
+
+* trim sweep, LO at LOCM; the counter lives in the const plot, which every op leaves alone, and
+* each op's plot is destroyed once read, which keeps the sweep from slowing down as plots pile up
+alter elop gain=1
+alter elon gain=1
+setplot const
+let code = 0
+while code < 64
+  let bit5 = floor(code / 32)
+  let bit4 = floor(code / 16) - 2 * floor(code / 32)
+  let bit3 = floor(code / 8) - 2 * floor(code / 16)
+  let bit2 = floor(code / 4) - 2 * floor(code / 8)
+  let bit1 = floor(code / 2) - 2 * floor(code / 4)
+  let bit0 = code - 2 * floor(code / 2)
+  alter etrim5 gain = $&bit5
+  alter etrim4 gain = $&bit4
+  alter etrim3 gain = $&bit3
+  alter etrim2 gain = $&bit2
+  alter etrim1 gain = $&bit1
+  alter etrim0 gain = $&bit0
+  op
+  let out_mv = (v(outp) - v(outn)) * 1e3
+  echo "trim_point $&code $&out_mv"
+  destroy all
+  setplot const
+  let code = code + 1
+end
 .endc
 .end

@@ -37,12 +37,13 @@ from that run, as reported in Sizing of the correlator.
        three correlation corners). The post script fits a parabola through the three highest points.
      - path_skew_ps in the small_signal bench read +9.6 ps at tt on the first extracted block, with
        the RF path 30 ps slower than the sizing estimated and twice the quad gate capacitance it
-       counted. With both corrected in the sizing (gate resistor 871 ohm) it reads -1.4 ps at tt,
-       -2.8 ps at ss_hot_rchigh and +0.2 ps at ff_cold_rclow (make, 2026-12-19), and the test
-       passes. The post script's tests read curves shifted by 8 and 12 ps within 0.5 ps. On the
-       extracted block the correlation peak sits at 3.1 ps at tt and 4.2 ps at ss_hot_rchigh. The
-       same deck at ss_hot_rchigh with the quad-gate resistors replaced by 0.01 Ohm moves it to
-       -52.8 ps, past the 10 ps row, and test_correlation_runs reruns that in CI.
+       counted. With both corrected in the sizing (gate resistor 899 ohm in the third record) it reads
+       +0.75 ps at tt, -2.35 ps at ss_hot_rchigh and +3.26 ps at ff_cold_rclow (make signoff,
+       2026-12-20), and the test passes. The post script's tests read curves shifted by 8 and 12 ps
+       within 0.5 ps. On the extracted block the correlation peak sits at 3.40 ps at tt, 7.46 ps at
+       ss_hot_rchigh and 0.09 ps at ff_cold_rclow. The same deck at ss_hot_rchigh with the quad-gate
+       resistors replaced by 0.01 Ohm moves it past the 10 ps row, and test_correlation_runs reruns
+       that in CI.
    * - R3
      - The half step of offset left at the best code integrates to 10 to 14 percent of the
        correlation peak and moves the outer sign changes.
@@ -50,11 +51,12 @@ from that run, as reported in Sizing of the correlator.
      - The correlation bench subtracts a rest run with the same code, window and template and
        prints it as baseline_mv.
      - Post-script tests with the rest run missing, garbled or doubled fail, and a curve plus a
-       constant without a rest run fails both the crossing and shape rows. TRIM reaches no device
-       until the DAC lands, so the run with TRIM at code 0 is not possible yet. As a stand-in, 32 uA
-       injected across the outputs at tt (about 44 mV of offset) left the three figures at 3.05 ps,
-       7.50 ps and 2.27 percent with the rest run subtracted (one run outside CI, on the build of
-       2026-12-19), and the correlation rows at code 0 are listed as unbuilt:case:correlation_at_code0.
+       constant without a rest run fails both the crossing and shape rows. With the DAC in the block
+       the correlation bench holds TRIM at code 32. The run with TRIM at code 0 is not in CI: a
+       correlation run now takes about 9 minutes of one core, and CI on two cores already runs four.
+       As a stand-in before the DAC, 32 uA injected across the outputs at tt (about 44 mV of offset)
+       left the three figures at 3.05 ps, 7.50 ps and 2.27 percent with the rest run subtracted (one
+       run outside CI, on the build of 2026-12-19). Listed as unbuilt:case:correlation_at_code0.
    * - R4
      - The gain has no margin at ss_hot_rclow, and ngspice drops the res_xhigh_po temperature
        coefficient with the continuous models.
@@ -63,12 +65,10 @@ from that run, as reported in Sizing of the correlator.
        in the sizing code, and rerun the resistor-dependent benches with the libs.tech/ngspice
        models at -40 and 125 C.
      - The sizing estimates the gain at all nine corners and again at the eight others with the
-       coefficient applied. Its worst is 2.22 V/V at ff_hot_rclow+tc after the estimated losses,
-       with the tail set to the least current that keeps 2.2 V/V everywhere (make sizing). The
-       extracted large_signal runs read 2.122 V/V at worst (ff_hot_rclow), above the 2.0 row but
-       0.078 short of 2.2, so the R4 test is a listed miss (xfail); the temperature study reads
-       1.990 V/V there, listed as temperature:correlator:gain. S1 below sharpens
-       this case.
+       coefficient applied. The third record (750 ohm loads, a fixed 1.26 mA tail) keeps 2.2 V/V
+       everywhere in the estimate (make sizing). The extracted large_signal runs read 2.225 V/V at
+       worst (ff_hot_rclow, 3.41 at tt), 0.025 above 2.2, so the R4 test passes now; the temperature
+       study reads 2.013 V/V there, above the 2.0 row. S1 below sharpens this case.
    * - R5
      - Minimum quads and 4-unit loads leave a 3.2 sigma trim range, so 2 to 6 percent of 40-sample
        seed sets lose a sample.
@@ -76,16 +76,23 @@ from that run, as reported in Sizing of the correlator.
      - The offset budget (total sigma at most a quarter of the smallest trim range) is a sizing
        constraint: loads of 8 units or more and quads near 48 um by 0.3 um.
      - The sizing holds the untrimmed offset sigma within a quarter of the smallest trim range in
-       3 sigma at every condition; the largest ratio is 0.093 (make sizing). That offset is the
-       switched-state mean, where the quads' mismatch mostly does not reach the output, so 16-unit
-       loads and 32 um by 0.15 um quads suffice. With the LO at rest the quads alone would give 13 to
-       25 mV, which no quad that keeps the bandwidth brings within the budget. ``make mc`` and the
-       static bench's step and range rows are planned with the trim DAC.
+       3 sigma at every condition (make sizing). On the extracted block the offset bench reads an
+       untrimmed switched-state mean of +0.20 mV with a sigma of 3.07 mV over 40 samples at tt, and
+       9.40 mV in 3 sigma about the mean, inside the 15 mV stretch row; no sample ends outside the
+       trim range, and the codes run from 27 to 35 (make signoff, 2026-12-20). The static bench's
+       range is 39.5 mV up and 40.8 mV down at its worst corner (ff_cold_rchigh), and its step is
+       1.46 mV at its largest (ff_hot_rclow). Over 500 samples at tt (python -m
+       mazetta.calibration.mc, the command behind ``make mc``, 2026-12-20) the untrimmed sigma is
+       2.77 mV (8.92 mV in 3 sigma about the mean of -0.62 mV), no sample lies outside the trim
+       range, and the trimmed offsets reach 1.52 mV in 3 sigma and 1.01 mV at worst (seed 276).
    * - R6
      - A quad device 10 percent longer is trimmed out, so such a fault would pass.
      - medium
      - The long_quad_device patch doubles the drawn L of one quad device, about 150 mV of offset.
-     - The fault fails spec:trimmed_offset_worst in CI. Planned with the trim DAC.
+     - long_quad_device doubles the drawn L of one quad device in both views. At tt without mismatch
+       it moves the switched-state mean at code 32 from -0.82 to +27.12 mV, inside the trim range,
+       and the calibration loop trims it to 0.44 mV at code 47, so spec:trimmed_offset_worst passes
+       and the fault is not caught (see S5). missing_load_unit takes that role.
    * - R7
      - ngspice adds no device noise in a transient, so a transient-noise cross-check reads 0 dB.
      - medium
@@ -109,7 +116,9 @@ from that run, as reported in Sizing of the correlator.
      - The Verilog-A model tracks V(code) - V(32) within 10 percent at codes 0, 16, 48 and 63, and
        V(32) within 0.5 mV.
      - Tracking-check tests: a unit step 12 percent high fails, a V(32) error of 0.3 mV passes and
-       of 0.6 mV fails. Planned with the Verilog-A model.
+       of 0.6 mV fails. With the DAC in the block, the model takes each corner's mean step from the
+       static bench's sweep and ``make check-model`` passes all 54 items: V(code) - V(32) within
+       0.1 percent at worst (code 63 at ss_hot_rclow) and V(32) within 0.03 mV (2026-12-20).
    * - S1
      - The real temperature coefficient of the loads breaks binding rows that sign-off passes. The
        case assumed -2.5e-3/K.
@@ -122,22 +131,33 @@ from that run, as reported in Sizing of the correlator.
        125 C. With libs.tech/ngspice it changes by +10.7 % and -11.4 %, about half the case's
        figures, because that model set applies -1.47e-3/K to the body. The sizing now evaluates
        every corner but tt again with that coefficient (the +tc conditions). Its DAC reference is
-       fed by a resistor of the loads' unit and half the tail tracks 1/Rload, and every sizing
-       check holds at all seventeen conditions (make sizing). With the combined card's
-       -2.47e-3/K the gain estimate would fall to 2.05 V/V at ff_hot_rclow. The temperature study
-       (make temperature-study) reruns the static, small_signal and large_signal benches on the
-       extracted block at the eight hot and cold corners: supply current 1.216 mA at worst (met),
-       linear range 191.8 mVpp (met), gain 1.990 V/V at ff_hot_rclow and bandwidth 0.981 GHz at
-       ss_cold_rchigh (both unmet, each listed as a temperature: row, since sign-off meets them).
-       The correlation rows are not rerun by it yet; listed as unbuilt:case:resistor_tempco.
+       fed by a resistor of the loads' unit. The third record (make sizing, 2026-12-20, sized
+       for the 60 fF of output wiring that the block with its DAC shows) chose 750 Ohm loads and
+       a fixed 1.26 mA tail with no share tracking 1/Rload, and misses two of its own checks
+       with the coefficient applied: the bandwidth at ss_cold_rchigh+tc (1.068 against its
+       1.1 GHz target) and the supply current at ff_hot_rclow+tc (1.351 against its 1.3 mA
+       target). The temperature study (make temperature-study, 2026-12-20) reruns the static,
+       small_signal and large_signal benches on the extracted block at the eight hot and cold
+       corners: gain 2.012 V/V at ff_hot_rclow, supply current 1.355 mA, linear range 194 mVpp
+       and the four trim rows (range 38.1 mV up, largest step 1.47 mV, smallest 1.21 mV) are
+       met, and the bandwidth reads 0.903 GHz at ss_cold_rchigh, listed as
+       temperature:correlator:rf_bandwidth since sign-off meets it. The correlation rows are not
+       rerun by it yet; listed as unbuilt:case:resistor_tempco.
    * - S2
      - Offset trimmed with the LO at rest is wrong once the template switches, because the quads'
        VT mismatch then no longer splits the current, yet the trim current stays.
      - high
      - Calibrate and measure the trimmed offset as the mean output with the template running and
        RF quiet, in every mismatch sample, against the same 5 mV rows.
-     - Shown by reasoning only, since there is no block to simulate yet. Not built yet; listed as
-       unbuilt:case:trim_with_template.
+     - The offset bench (python -m mazetta.calibration, one ngspice session per sample) calibrates on
+       the mean of the two switched LO states and signoff holds both trimmed rows on it: 1.38 mV in
+       3 sigma and 0.90 mV at worst (tt sample 2) over 40 samples (make signoff, 2026-12-20). A
+       calibration test shifts one quad device's threshold by 15 mV without mismatch: the output at
+       rest moves by about 31 mV but the switched-state mean by about 3.6 mV, and the loop ends within
+       three codes of 32. The transient cross-check (test_calibration_template) runs seed 1 at tt with
+       the template clock (1.024 GHz, 600 mVpp) and RF quiet, untrimmed and trimmed, and holds each
+       transient mean within 0.5 mV or 10 percent of the switched-state mean; its numbers are in the
+       CI log.
    * - S3
      - Trim step and monotonicity are checked only on a DAC without mismatch. At the 31 to 32
        transition the step's sigma is sqrt(63) times the unit's, 16 percent of a step for a
@@ -145,11 +165,15 @@ from that run, as reported in Sizing of the correlator.
      - medium
      - Sweep all 64 codes in the mismatch samples at the res-high and res-low corners, hold the
        largest and smallest steps to the same rows, and size the unit current and sink area from it.
-     - The sizing takes the DAC unit's current sigma from the kit's threshold mismatch (1 um by
-       8 um, 0.95 to 1.72 percent) and holds the 31 to 32 step under 2 mV (largest 1.68 mV), over
-       0.3 mV and the range over 30 mV in 3 sigma at every condition (make sizing). A test puts a
-       unit sigma just past its budget and sees it fail. The mismatch rows themselves need the DAC;
-       listed as unbuilt:case:trim_steps_in_mismatch.
+     - The sizing takes the DAC unit's current sigma from the kit's threshold mismatch and holds the
+       31 to 32 step under 2 mV, over 0.3 mV and the range over 30 mV in 3 sigma at every condition
+       (make sizing), and a test puts a unit sigma just past its budget and sees it fail. On the
+       extracted block the four mismatch rows hold in every one of 40 samples at ss_cold_rchigh and
+       ss_hot_rclow: largest step 1.54 mV (ss_hot_rclow sample 19), smallest 0.95 mV (ss_cold_rchigh
+       sample 11), range up 38.8 mV and down 40.0 mV at least (ss_cold_rchigh sample 3). The first
+       drawing of the DAC left 0.29 mV at the 31 to 32 step in ss_hot_rclow sample 31, because the
+       MSB's one-finger switch held B5 low enough for the MSB sinks' channel-length modulation to
+       cost 0.43 mV even without mismatch; the MSB switch now has two fingers.
    * - S4
      - The temperature study on extracted netlists with the libs.tech/ngspice set would run a
        different resistor model from the one it gates, and read a higher gain than sign-off.
@@ -167,5 +191,8 @@ from that run, as reported in Sizing of the correlator.
      - high
      - None in the design. The offset bench measures the fault; if it is not caught it stays with a
        pending row that says why, and missing_load_unit proves the row.
-     - Both fault entries in the correlator's configuration. Planned with the trim DAC and the
-       offset bench; listed as unbuilt:fault:long_quad_device and unbuilt:fault:missing_load_unit.
+     - Both fault entries are in the correlator's configuration. long_quad_device is not caught: the
+       switched-state mean moves by 27.9 mV at tt without mismatch, more than this case expected but
+       inside the trim range, and the trim removes it (0.44 mV left). It stays in, listed as
+       correlator:faults:long_quad_device, and missing_load_unit (one load array one unit short)
+       fails spec:trimmed_offset_worst.

@@ -31,7 +31,7 @@ multiplies it by the share of the RF current that the switched quads pass on, th
 device's own gds does not keep, a 2 ohm source wiring allowance, the integrator's load at 10 MHz,
 the division at the RF coupling capacitor and the LO edges. The output node carries the 50 fF load,
 the quad drains, the DAC switches, the load array's poly capacitance, the integrator resistor's near
-end and 40 fF of wiring, and the quad source node 5 fF of wiring. The bandwidth combines the output
+end and 60 fF of wiring, and the quad source node 5 fF of wiring. The bandwidth combines the output
 pole, the quad source pole and the RF input's pole.
 
 The thesis operating point
@@ -59,7 +59,7 @@ Chosen sizes
    * - rf
      - one half of the RF pair
      - nfet_01v8
-     - 9.9
+     - 13.1
      - 0.15
      - 8
    * - quad
@@ -71,25 +71,25 @@ Chosen sizes
    * - tail
      - tail mirror output
      - nfet_01v8
-     - 5.1
+     - 2.6
      - 0.5
-     - 48
+     - 126
    * - tail_reference
      - tail mirror diode, fed by IBIAS and the tracking resistor
      - nfet_01v8
-     - 5.1
+     - 2.6
      - 0.5
      - 2
    * - dac_unit
      - one DAC unit sink; bit k has 2^k of them
      - nfet_01v8
-     - 1
+     - 0.5
      - 8
-     - 1
+     - 2
    * - dac_switch
      - one steering switch, twelve in all
      - nfet_01v8
-     - 1
+     - 0.42
      - 0.15
      - 1
    * - replica_rf
@@ -119,9 +119,9 @@ Chosen sizes
    * - dac_reference
      - DAC reference diode
      - nfet_01v8
-     - 1
+     - 0.5
      - 8
-     - 16
+     - 32
    * - inverter_n
      - switch driver, nfet
      - nfet_01v8
@@ -148,51 +148,45 @@ Chosen sizes
    * - load
      - each output load
      - 5.73
-     - 8.99
+     - 8.42
      - 1 x 4
-     - 800.3
-   * - tail_resistor
-     - tracking resistor into the tail diode
-     - 0.69
-     - 7.28
-     - 2 x 1
-     - 4.593e+04
+     - 750
    * - dac_resistor
      - DAC reference resistor, the loads' unit
      - 5.73
-     - 8.99
-     - 27 x 1
-     - 8.643e+04
+     - 8.42
+     - 16 x 1
+     - 4.8e+04
    * - replica_rf_top
      - RF replica, VDD side
      - 0.69
-     - 8.02
+     - 8.05
      - 5 x 1
-     - 1.265e+05
+     - 1.27e+05
    * - replica_rf_bottom
      - RF replica, ground side
      - 0.69
-     - 6.53
+     - 6.39
      - 2 x 1
-     - 4.119e+04
+     - 4.031e+04
    * - replica_lo_top
      - LO replica, VDD side
      - 0.69
-     - 7.33
+     - 5.26
      - 2 x 1
-     - 4.624e+04
+     - 3.318e+04
    * - replica_lo_bottom
      - LO replica, ground side
      - 0.69
-     - 7.76
+     - 5.87
      - 2 x 1
-     - 4.895e+04
+     - 3.703e+04
    * - gate_resistor
      - series resistor on each quad gate
      - 5.73
-     - 2.38
+     - 2.46
      - 1 x 1
-     - 871.1
+     - 899.3
    * - integrator_resistor
      - integrator resistor, one per side
      - 0.69
@@ -202,9 +196,9 @@ Chosen sizes
    * - rf_bias_resistor
      - RF gate bias, one per side
      - 0.69
-     - 5.44
+     - 4.13
      - 1 x 1
-     - 1.716e+04
+     - 1.303e+04
 
 .. list-table::
    :header-rows: 1
@@ -220,10 +214,10 @@ Chosen sizes
      - 0.502
    * - coupling_cap
      - RF coupling capacitor, one per side
-     - 48 x 48
-     - 4.64
+     - 55.15 x 55.15
+     - 6.12
 
-The tail runs 0.95 mA at tt, of which a share of 0.5 comes from the tracking resistor and the rest
+The tail runs 1.26 mA at tt, of which a share of 0 comes from the tracking resistor and the rest
 from IBIAS. The RF pair sits at gm/ID = 16 at tt. The replicas put the tail node near 0.25 V and the
 quad sources near 0.6 V at tt.
 
@@ -243,23 +237,29 @@ the allowance for the output wiring and for each joint between load units.
      - Worst bandwidth (GHz)
      - Worst supply (mA)
      - 
-   * - 800
-     - 0
+   * - 700
+     - 2
      - 2.22
-     - 1.13
-     - 1.3
+     - 1.1
+     - 1.41
+     - 
+   * - 750
+     - 2
+     - 2.21
+     - 1.07
+     - 1.35
      - chosen
+   * - 800
+     - 2
+     - 2.22
+     - 1
+     - 1.33
+     - 
    * - 900
      - 2
-     - 2.2
-     - 1.06
-     - 1.38
-     - 
-   * - 1000
-     - 1
-     - 2.21
-     - 0.947
-     - 1.29
+     - 2.22
+     - 0.885
+     - 1.32
      - 
 
 Loads
@@ -282,68 +282,68 @@ which leaves room in the trim budget for the rest.
      - C at output (fF)
      - Area (um2)
      - 
-   * - 1.41 x 2.13
+   * - 1.41 x 2
      - 1 x 4
-     - 798.7
-     - 9.1
-     - 1.21
-     - 12.01
+     - 750.7
+     - 9.36
+     - 1.17
+     - 11.28
      - 
-   * - 1.41 x 2.13
+   * - 1.41 x 2
      - 2 x 8
-     - 798.7
-     - 4.55
-     - 10.6
-     - 48.05
+     - 750.7
+     - 4.68
+     - 10.5
+     - 45.12
      - 
-   * - 1.41 x 2.13
+   * - 1.41 x 2
      - 3 x 12
-     - 798.7
-     - 3.03
-     - 31
-     - 108.1
+     - 750.7
+     - 3.12
+     - 30.8
+     - 101.5
      - 
-   * - 2.85 x 4.4
+   * - 2.85 x 4.13
      - 1 x 4
-     - 799.2
-     - 4.52
-     - 3.84
-     - 50.16
+     - 750.9
+     - 4.66
+     - 3.68
+     - 47.08
      - 
-   * - 2.85 x 4.4
+   * - 2.85 x 4.13
      - 2 x 8
-     - 799.2
-     - 2.26
-     - 18.5
-     - 200.6
+     - 750.9
+     - 2.33
+     - 18
+     - 188.3
      - 
-   * - 2.85 x 4.4
+   * - 2.85 x 4.13
      - 3 x 12
-     - 799.2
-     - 1.51
-     - 47.6
-     - 451.4
+     - 750.9
+     - 1.55
+     - 46.6
+     - 423.7
      - 
-   * - 5.73 x 8.99
+   * - 5.73 x 8.42
      - 1 x 4
-     - 800.3
-     - 2.25
-     - 13.3
-     - 206.1
+     - 750
+     - 2.33
+     - 12.6
+     - 193
      - chosen
-   * - 5.73 x 8.99
+   * - 5.73 x 8.42
      - 2 x 8
-     - 800.3
-     - 1.13
-     - 46.9
-     - 824.2
+     - 750
+     - 1.16
+     - 44.9
+     - 771.9
      - 
-   * - 5.73 x 8.99
+   * - 5.73 x 8.42
      - 3 x 12
-     - 800.3
-     - 0.751
-     - 108
-     - 1854
+     - 750
+     - 0.775
+     - 103
+     - 1737
      - 
 
 Bias and the RF pair
@@ -385,33 +385,6 @@ with the smallest estimated area. A share of 1 would leave IBIAS without a use.
      - 
    * - 0
      - 12
-     - 1.43
-     - 2.22 (ff_hot_rclow+tc)
-     - 1.49 (ff_hot_rclow+tc)
-     - 1.07
-     - 14686
-     - bandwidth, supply
-     - 
-   * - 0
-     - 14
-     - 1.26
-     - 2.2 (ff_hot_rclow+tc)
-     - 1.31 (ff_hot_rclow+tc)
-     - 1.07
-     - 15975
-     - bandwidth, supply
-     - 
-   * - 0
-     - 16
-     - 1.15
-     - 2.2 (ff_hot_rclow+tc)
-     - 1.19 (ff_hot_rclow+tc)
-     - 1.07
-     - 18648
-     - bandwidth
-     - 
-   * - 0.25
-     - 10
      - n/a
      - n/a
      - n/a
@@ -419,69 +392,96 @@ with the smallest estimated area. A share of 1 would leave IBIAS without a use.
      - n/a
      - no tail current meets the gain
      - 
-   * - 0.25
-     - 12
-     - 1.26
-     - 2.21 (ff_hot_rclow+tc)
-     - 1.57 (ff_hot_rclow+tc)
-     - 1.08
-     - 14211
-     - bandwidth, supply
-     - 
-   * - 0.25
+   * - 0
      - 14
-     - 1.1
+     - 1.36
      - 2.21 (ff_hot_rclow+tc)
-     - 1.39 (ff_hot_rclow+tc)
-     - 1.08
-     - 15289
-     - bandwidth, supply
-     - 
-   * - 0.25
-     - 16
-     - 0.98
-     - 2.21 (ff_hot_rclow+tc)
-     - 1.24 (ff_hot_rclow+tc)
-     - 1.07
-     - 17523
-     - bandwidth
-     - 
-   * - 0.5
-     - 10
-     - n/a
-     - n/a
-     - n/a
-     - n/a
-     - n/a
-     - no tail current meets the gain
-     - 
-   * - 0.5
-     - 12
-     - 1.21
-     - 2.21 (ff_hot_rclow+tc)
-     - 1.63 (ff_hot_rclow+tc)
-     - 1.08
-     - 13885
-     - bandwidth, supply
-     - 
-   * - 0.5
-     - 14
-     - 1.05
-     - 2.22 (ff_hot_rclow+tc)
      - 1.43 (ff_hot_rclow+tc)
-     - 1.08
-     - 14912
+     - 1.02
+     - 17788
+     - bandwidth, supply
+     - 
+   * - 0
+     - 16
+     - 1.24
+     - 2.22 (ff_hot_rclow+tc)
+     - 1.31 (ff_hot_rclow+tc)
+     - 1.02
+     - 20672
+     - bandwidth, supply
+     - chosen
+   * - 0.25
+     - 10
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - no tail current meets the gain
+     - 
+   * - 0.25
+     - 12
+     - 1.36
+     - 2.21 (ff_hot_rclow+tc)
+     - 1.71 (ff_hot_rclow+tc)
+     - 1.02
+     - 15879
+     - bandwidth, supply
+     - 
+   * - 0.25
+     - 14
+     - 1.18
+     - 2.2 (ff_hot_rclow+tc)
+     - 1.5 (ff_hot_rclow+tc)
+     - 1.03
+     - 17008
+     - bandwidth, supply
+     - 
+   * - 0.25
+     - 16
+     - 1.05
+     - 2.21 (ff_hot_rclow+tc)
+     - 1.34 (ff_hot_rclow+tc)
+     - 1.02
+     - 19453
+     - bandwidth, supply
+     - 
+   * - 0.5
+     - 10
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - no tail current meets the gain
+     - 
+   * - 0.5
+     - 12
+     - 1.31
+     - 2.21 (ff_hot_rclow+tc)
+     - 1.77 (ff_hot_rclow+tc)
+     - 1.03
+     - 15550
+     - bandwidth, supply
+     - 
+   * - 0.5
+     - 14
+     - 1.12
+     - 2.2 (ff_hot_rclow+tc)
+     - 1.53 (ff_hot_rclow+tc)
+     - 1.03
+     - 16712
      - bandwidth, supply
      - 
    * - 0.5
      - 16
-     - 0.93
+     - 1
      - 2.22 (ff_hot_rclow+tc)
-     - 1.28 (ff_hot_rclow+tc)
-     - 1.07
-     - 16976
-     - bandwidth
-     - chosen
+     - 1.38 (ff_hot_rclow+tc)
+     - 1.02
+     - 18969
+     - bandwidth, supply
+     - 
    * - 0.75
      - 10
      - n/a
@@ -493,65 +493,65 @@ with the smallest estimated area. A share of 1 would leave IBIAS without a use.
      - 
    * - 0.75
      - 12
-     - 1.17
+     - 1.26
      - 2.21 (ff_hot_rclow+tc)
-     - 1.72 (ff_hot_rclow+tc)
-     - 1.08
-     - 13694
+     - 1.86 (ff_hot_rclow+tc)
+     - 1.03
+     - 15312
      - bandwidth, supply
      - 
    * - 0.75
      - 14
-     - 1
-     - 2.21 (ff_hot_rclow+tc)
-     - 1.51 (ff_hot_rclow+tc)
      - 1.08
-     - 14639
+     - 2.22 (ff_hot_rclow+tc)
+     - 1.63 (ff_hot_rclow+tc)
+     - 1.03
+     - 16463
      - bandwidth, supply
      - 
    * - 0.75
      - 16
-     - 0.89
-     - 2.22 (ff_hot_rclow+tc)
-     - 1.36 (ff_hot_rclow+tc)
-     - 1.08
-     - 16662
+     - 0.95
+     - 2.21 (ff_hot_rclow+tc)
+     - 1.45 (ff_hot_rclow+tc)
+     - 1.02
+     - 18569
      - bandwidth, supply
      - 
    * - 1
      - 10
-     - 1.49
-     - 2.21 (ss_hot_rclow+tc)
-     - 2.72 (ff_hot_rclow+tc)
-     - 1.06
-     - 13402
-     - RF pair headroom, bandwidth, quad headroom, supply, tail headroom
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - no tail current meets the gain
      - 
    * - 1
      - 12
-     - 1.03
+     - 1.12
      - 2.21 (ss_hot_rclow+tc)
-     - 1.94 (ff_hot_rclow+tc)
-     - 1.08
-     - 13303
+     - 2.1 (ff_hot_rclow+tc)
+     - 1.03
+     - 15039
      - bandwidth, supply, tail headroom
      - 
    * - 1
      - 14
-     - 0.83
-     - 2.21 (ff_hot_rclow+tc)
-     - 1.6 (ff_hot_rclow+tc)
-     - 1.08
-     - 13930
+     - 0.89
+     - 2.2 (ff_hot_rclow+tc)
+     - 1.72 (ff_hot_rclow+tc)
+     - 1.03
+     - 15658
      - bandwidth, supply, tail headroom
      - 
    * - 1
      - 16
-     - 0.72
-     - 2.22 (ff_hot_rclow+tc)
-     - 1.4 (ff_hot_rclow+tc)
-     - 1.08
-     - 15506
+     - 0.77
+     - 2.21 (ff_hot_rclow+tc)
+     - 1.5 (ff_hot_rclow+tc)
+     - 1.03
+     - 17439
      - bandwidth, supply, tail headroom
      - 
 
@@ -582,109 +582,109 @@ largest at the three correlation corners, with the gate resistor matched at tt f
    * - 16
      - 0.15
      - 2.05
-     - 1.2
-     - 2.91
-     - 27.5
-     - 1.92
-     - gain
+     - 1.13
+     - 3.6
+     - 30.9
+     - 2.98
+     - gain, supply
      - 
    * - 16
      - 0.18
      - 1.98
-     - 1.21
-     - 2.59
-     - 21.3
-     - 1.74
-     - gain
+     - 1.13
+     - 3.11
+     - 24.5
+     - 2.63
+     - gain, supply
      - 
    * - 16
      - 0.25
-     - 1.83
-     - 1.17
-     - 1.78
-     - 14.9
-     - 1.79
-     - gain
+     - 1.81
+     - 1.1
+     - 2.51
+     - 16.7
+     - 2.9
+     - gain, supply
      - 
    * - 24
      - 0.15
      - 2.18
-     - 1.13
-     - 2.82
-     - 23
-     - 1.01
-     - gain
+     - 1.07
+     - 3.69
+     - 26.5
+     - 1.51
+     - bandwidth, gain, supply
      - chosen
    * - 24
      - 0.18
      - 2.15
-     - 1.14
-     - 2.63
-     - 18.1
-     - 0.886
-     - gain
+     - 1.07
+     - 3.3
+     - 21.3
+     - 1.33
+     - bandwidth, gain, supply
      - 
    * - 24
      - 0.25
      - 2.08
-     - 1.1
-     - 1.54
-     - 13.1
-     - 0.79
-     - gain
+     - 1.04
+     - 2.46
+     - 15.1
+     - 1.35
+     - bandwidth, gain, supply
      - 
    * - 32
      - 0.15
-     - 2.23
-     - 1.07
-     - 2.74
-     - 20.5
-     - 0.696
-     - bandwidth
+     - 2.24
+     - 1.01
+     - 3.8
+     - 23.9
+     - 0.99
+     - bandwidth, supply
      - 
    * - 32
      - 0.18
      - 2.22
-     - 1.07
-     - 2.73
-     - 16.1
-     - 0.578
-     - bandwidth
+     - 1.02
+     - 3.38
+     - 19.3
+     - 0.838
+     - bandwidth, supply
      - 
    * - 32
      - 0.25
      - 2.18
-     - 1.03
-     - 1.59
-     - 12
-     - 0.491
-     - bandwidth, gain
+     - 0.985
+     - 2.32
+     - 14
+     - 0.801
+     - bandwidth, gain, supply
      - 
    * - 48
      - 0.15
-     - 2.29
-     - 0.958
-     - 2.47
-     - 17.4
-     - 0.433
-     - bandwidth
+     - 2.3
+     - 0.919
+     - 3.75
+     - 20.6
+     - 0.599
+     - bandwidth, supply
      - 
    * - 48
      - 0.18
-     - 2.28
-     - 0.967
-     - 2.56
-     - 13.8
-     - 0.364
-     - bandwidth
+     - 2.29
+     - 0.927
+     - 3.71
+     - 16.7
+     - 0.506
+     - bandwidth, supply
      - 
    * - 48
      - 0.25
-     - 2.27
-     - 0.919
-     - 2.77
-     - 10.4
-     - 0.28
+     - 2.28
+     - 0.886
+     - 2.32
+     - 12.5
+     - 0.405
      - bandwidth
      - 
 
@@ -693,9 +693,9 @@ Path delay
 
 The RF current reaches the quads through their common source node, and the RF source's 50 ohm
 charges the RF gates, while the LO drives the quad gates directly. A series res_xhigh_po resistor on
-each quad gate delays the LO by the same amount at tt. It comes out at 871 ohm against 56.9 fF of
-gate, for 49.5 ps. The skew that remains (RF delay less LO delay) is +0.01 ps at tt, -1.57 ps at
-ss_hot_rchigh, +2.92 ps at ff_cold_rclow, against the 5 ps budget. The LO is taken as driven from a
+each quad gate delays the LO by the same amount at tt. It comes out at 899 ohm against 57.5 fF of
+gate, for 51.7 ps. The skew that remains (RF delay less LO delay) is +0.02 ps at tt, -2.51 ps at
+ss_hot_rchigh, +3.76 ps at ff_cold_rclow, against the 5 ps budget. The LO is taken as driven from a
 low impedance, as the template driver will be.
 
 Trim DAC
@@ -721,12 +721,12 @@ every condition, and then the step that leaves the most margin.
      - none
      - 
    * - 8
-     - 1.05 to 1.4
+     - 1.2 to 1.5
      - chosen
 
-The chosen unit is 1 um by 8 um, at a step of 1.2 mV at tt. It runs at gm/ID = 5.9 to 10.9, and the
-reference voltage VDD - VGS spreads from 0.969 to 1.08 V over the conditions. The unit's current
-sigma runs from 0.852 to 1.58 percent over the conditions, and the step from 1.12 to 1.26 mV.
+The chosen unit is 0.5 um by 8 um, at a step of 1.3 mV at tt. It runs at gm/ID = 3.26 to 8.35, and
+the reference voltage VDD - VGS spreads from 0.871 to 1.01 V over the conditions. The unit's current
+sigma runs from 0.569 to 1.46 percent over the conditions, and the step from 1.15 to 1.46 mV.
 
 Offset budget
 -------------
@@ -734,7 +734,7 @@ Offset budget
 The untrimmed offset is the mean of the two switched LO states at code 32. Its sigma adds the loads,
 the quads' remainder once switched, the RF devices' gds acting on the quads' threshold mismatch
 through the source node, and the DAC units at code 32. It must stay within a quarter of the smallest
-trim range in 3 sigma, 34.1 mV, so within 8.53 mV. All figures are one sigma in mV.
+trim range in 3 sigma, 34.9 mV, so within 8.73 mV. All figures are one sigma in mV.
 
 .. list-table::
    :header-rows: 1
@@ -746,107 +746,107 @@ trim range in 3 sigma, 34.1 mV, so within 8.53 mV. All figures are one sigma in 
      - Total, switched
      - Total, LO at rest
    * - tt
-     - 1.8
-     - 0.345
-     - 1.37
-     - 2.29
-     - 16.5
+     - 2.16
+     - 0.5
+     - 1.6
+     - 2.73
+     - 17.7
    * - ss_cold_rclow
-     - 1.61
-     - 0.122
-     - 1.09
-     - 1.95
-     - 16
+     - 1.83
+     - 0.16
+     - 1.21
+     - 2.2
+     - 16.5
    * - ss_cold_rclow+tc
-     - 1.68
-     - 0.109
-     - 1.14
-     - 2.04
-     - 16.9
-   * - ss_cold_rchigh
-     - 1.86
-     - 0.105
-     - 1.3
-     - 2.27
-     - 19.3
-   * - ss_cold_rchigh+tc
-     - 1.97
-     - 0.104
-     - 1.38
-     - 2.41
-     - 20.8
-   * - ss_hot_rclow
-     - 1.69
-     - 1
-     - 0.844
-     - 2.14
-     - 12.6
-   * - ss_hot_rclow+tc
-     - 1.61
-     - 0.991
-     - 0.797
-     - 2.05
-     - 11.8
-   * - ss_hot_rchigh
-     - 1.94
-     - 1.04
-     - 0.99
-     - 2.42
-     - 15.2
-   * - ss_hot_rchigh+tc
-     - 1.81
-     - 1.02
-     - 0.919
-     - 2.28
-     - 13.9
-   * - ff_cold_rclow
-     - 1.65
-     - 0.0604
-     - 1.96
-     - 2.57
-     - 18.5
-   * - ff_cold_rclow+tc
-     - 1.72
-     - 0.0598
-     - 2.05
-     - 2.67
-     - 19.4
-   * - ff_cold_rchigh
-     - 1.9
-     - 0.0612
-     - 2.31
-     - 2.99
-     - 22
-   * - ff_cold_rchigh+tc
      - 2
-     - 0.0626
-     - 2.47
-     - 3.18
-     - 23.5
+     - 0.177
+     - 1.32
+     - 2.4
+     - 18
+   * - ss_cold_rchigh
+     - 2.43
+     - 0.222
+     - 1.62
+     - 2.93
+     - 22.1
+   * - ss_cold_rchigh+tc
+     - 2.69
+     - 0.25
+     - 1.81
+     - 3.25
+     - 24.6
+   * - ss_hot_rclow
+     - 1.86
+     - 1.17
+     - 0.902
+     - 2.37
+     - 12.8
+   * - ss_hot_rclow+tc
+     - 1.68
+     - 1.05
+     - 0.812
+     - 2.14
+     - 11.5
+   * - ss_hot_rchigh
+     - 2.46
+     - 1.55
+     - 1.21
+     - 3.15
+     - 17.3
+   * - ss_hot_rchigh+tc
+     - 2.15
+     - 1.36
+     - 1.05
+     - 2.75
+     - 15
+   * - ff_cold_rclow
+     - 1.84
+     - 0.0855
+     - 2.1
+     - 2.8
+     - 18.6
+   * - ff_cold_rclow+tc
+     - 2.01
+     - 0.0957
+     - 2.3
+     - 3.06
+     - 20.2
+   * - ff_cold_rchigh
+     - 2.44
+     - 0.124
+     - 2.86
+     - 3.76
+     - 24.5
+   * - ff_cold_rchigh+tc
+     - 2.7
+     - 0.145
+     - 3.19
+     - 4.19
+     - 26.9
    * - ff_hot_rclow
-     - 1.73
-     - 0.984
-     - 1.61
-     - 2.56
+     - 1.88
+     - 1.12
+     - 1.71
+     - 2.77
      - 13
    * - ff_hot_rclow+tc
-     - 1.66
+     - 1.7
      - 1
-     - 1.52
-     - 2.46
-     - 12.3
+     - 1.53
+     - 2.5
+     - 11.7
    * - ff_hot_rchigh
-     - 1.99
-     - 1.04
-     - 1.91
-     - 2.95
-     - 15.5
+     - 2.48
+     - 1.53
+     - 2.31
+     - 3.72
+     - 17.3
    * - ff_hot_rchigh+tc
-     - 1.86
-     - 1.01
-     - 1.77
-     - 2.76
-     - 14.3
+     - 2.17
+     - 1.32
+     - 2
+     - 3.24
+     - 15.1
 
 Estimated figures
 -----------------
@@ -866,192 +866,192 @@ Estimated figures
      - P1dB (mVpp)
      - NF DSB (dB)
    * - tt
-     - 800.3
-     - 0.95
-     - 1.07
-     - 3.32
-     - 1.48
+     - 750
+     - 1.16
+     - 1.3
+     - 3.79
+     - 1.39
      - 0.0
-     - 1.18
-     - 36.7
-     - 187
-     - 7.01
+     - 1.37
+     - 42.5
+     - 199
+     - 6.26
    * - ss_cold_rclow
-     - 680.3
-     - 1
-     - 1.13
-     - 3.39
-     - 1.76
-     - +5.6
-     - 1.12
-     - 34.7
-     - 166
-     - 6.49
+     - 637.6
+     - 1.15
+     - 1.3
+     - 3.73
+     - 1.65
+     - +6.6
+     - 1.38
+     - 42.7
+     - 186
+     - 5.92
    * - ss_cold_rclow+tc
-     - 745.3
-     - 0.953
-     - 1.07
-     - 3.58
-     - 1.61
-     - +2.2
-     - 1.13
-     - 35
-     - 175
-     - 6.59
-   * - ss_cold_rchigh
-     - 919.6
-     - 0.858
-     - 0.96
-     - 4.1
-     - 1.26
-     - -7.8
+     - 698.4
      - 1.15
-     - 35.7
-     - 190
-     - 6.79
-   * - ss_cold_rchigh+tc
-     - 1025
-     - 0.815
-     - 0.909
-     - 4.4
-     - 1.13
-     - -13.6
-     - 1.16
-     - 36.1
-     - 197
-     - 6.88
-   * - ss_hot_rclow
-     - 678.6
-     - 1.05
-     - 1.18
-     - 2.54
-     - 1.73
-     - +10.8
-     - 1.15
-     - 35.7
-     - 228
-     - 7.42
-   * - ss_hot_rclow+tc
-     - 608.3
-     - 1.12
-     - 1.26
-     - 2.38
-     - 1.92
-     - +14.2
-     - 1.13
-     - 35.1
-     - 215
-     - 7.3
-   * - ss_hot_rchigh
-     - 917.4
-     - 0.899
-     - 1.01
-     - 3.08
-     - 1.25
-     - -1.6
-     - 1.2
-     - 37.1
-     - 254
-     - 7.74
-   * - ss_hot_rchigh+tc
-     - 795.2
-     - 0.966
-     - 1.08
-     - 2.81
-     - 1.43
-     - +4.6
-     - 1.18
-     - 36.4
-     - 243
-     - 7.59
-   * - ff_cold_rclow
-     - 680.3
-     - 1.02
-     - 1.16
-     - 3.34
-     - 1.81
-     - +2.9
-     - 1.17
-     - 36.4
-     - 207
-     - 6.39
-   * - ff_cold_rclow+tc
-     - 745.3
-     - 0.972
-     - 1.1
-     - 3.53
-     - 1.66
-     - -0.6
-     - 1.18
-     - 36.7
-     - 213
-     - 6.48
-   * - ff_cold_rchigh
-     - 919.6
-     - 0.873
-     - 0.979
-     - 4.04
-     - 1.3
-     - -10.5
-     - 1.21
-     - 37.5
-     - 141
-     - 6.69
-   * - ff_cold_rchigh+tc
-     - 1025
-     - 0.829
-     - 0.927
-     - 4.32
-     - 1.16
-     - -16.3
-     - 1.22
-     - 37.8
-     - 149
-     - 6.79
-   * - ff_hot_rclow
-     - 678.6
-     - 1.08
-     - 1.22
-     - 2.36
-     - 1.79
-     - +8.3
-     - 1.21
-     - 37.5
-     - 230
-     - 7.49
-   * - ff_hot_rclow+tc
-     - 608.3
-     - 1.15
-     - 1.3
-     - 2.22
-     - 1.99
-     - +11.7
-     - 1.19
-     - 36.9
-     - 234
-     - 7.35
-   * - ff_hot_rchigh
-     - 917.4
-     - 0.92
-     - 1.03
-     - 2.83
      - 1.29
-     - -4.2
+     - 4.08
+     - 1.51
+     - +2.5
+     - 1.37
+     - 42.4
+     - 187
+     - 5.89
+   * - ss_cold_rchigh
+     - 861.8
+     - 1.15
      - 1.26
-     - 38.9
-     - 257
-     - 7.84
-   * - ff_hot_rchigh+tc
-     - 795.2
-     - 0.99
-     - 1.11
-     - 2.59
-     - 1.48
-     - +2.0
+     - 5.03
+     - 1.19
+     - -8.9
+     - 1.33
+     - 41.3
+     - 191
+     - 5.82
+   * - ss_cold_rchigh+tc
+     - 960.7
+     - 1.15
+     - 1.25
+     - 5.6
+     - 1.07
+     - -15.6
+     - 1.3
+     - 40.4
+     - 193
+     - 5.8
+   * - ss_hot_rclow
+     - 635.9
+     - 1.17
+     - 1.31
+     - 2.71
+     - 1.63
+     - +12.3
+     - 1.37
+     - 42.5
+     - 251
+     - 6.91
+   * - ss_hot_rclow+tc
+     - 570.1
+     - 1.17
+     - 1.32
+     - 2.44
+     - 1.8
+     - +16.5
      - 1.23
-     - 38.2
-     - 245
-     - 7.68
+     - 38
+     - 249
+     - 6.96
+   * - ss_hot_rchigh
+     - 859.6
+     - 1.16
+     - 1.28
+     - 3.65
+     - 1.18
+     - -2.5
+     - 1.46
+     - 45.2
+     - 247
+     - 6.78
+   * - ss_hot_rchigh+tc
+     - 745.3
+     - 1.17
+     - 1.3
+     - 3.17
+     - 1.36
+     - +4.8
+     - 1.45
+     - 45
+     - 254
+     - 6.83
+   * - ff_cold_rclow
+     - 637.6
+     - 1.15
+     - 1.31
+     - 3.63
+     - 1.69
+     - +3.8
+     - 1.32
+     - 40.8
+     - 140
+     - 5.87
+   * - ff_cold_rclow+tc
+     - 698.4
+     - 1.15
+     - 1.3
+     - 3.96
+     - 1.55
+     - -0.3
+     - 1.29
+     - 39.9
+     - 141
+     - 5.84
+   * - ff_cold_rchigh
+     - 861.8
+     - 1.15
+     - 1.27
+     - 4.86
+     - 1.22
+     - -11.6
+     - 1.2
+     - 37.2
+     - 144
+     - 5.78
+   * - ff_cold_rchigh+tc
+     - 960.7
+     - 1.15
+     - 1.26
+     - 5.39
+     - 1.09
+     - -18.2
+     - 1.15
+     - 35.5
+     - 144
+     - 5.76
+   * - ff_hot_rclow
+     - 635.9
+     - 1.18
+     - 1.34
+     - 2.46
+     - 1.67
+     - +9.6
+     - 1.39
+     - 43
+     - 257
+     - 7.05
+   * - ff_hot_rclow+tc
+     - 570.1
+     - 1.18
+     - 1.35
+     - 2.21
+     - 1.85
+     - +13.8
+     - 1.4
+     - 43.4
+     - 256
+     - 7.1
+   * - ff_hot_rchigh
+     - 859.6
+     - 1.17
+     - 1.3
+     - 3.29
+     - 1.21
+     - -5.2
+     - 1.31
+     - 40.6
+     - 261
+     - 6.92
+   * - ff_hot_rchigh+tc
+     - 745.3
+     - 1.17
+     - 1.32
+     - 2.87
+     - 1.39
+     - +2.2
+     - 1.35
+     - 42
+     - 259
+     - 6.97
 
 The bias voltages, and the headroom that each device of the stack keeps above V* + 50 mV (the quad's
 with the output swing of a 100 mVpp input):
@@ -1070,157 +1070,157 @@ with the output swing of a 100 mVpp input):
      - Quad margin (V)
    * - tt
      - 1.04
-     - 1.34
+     - 1.36
      - 0.25
      - 0.6
-     - 1.4
-     - 0.049
-     - 0.17
-     - 0.45
+     - 1.34
+     - 0.054
+     - 0.18
+     - 0.35
    * - ss_cold_rclow
-     - 1.11
-     - 1.38
-     - 0.24
-     - 0.568
-     - 1.44
-     - 0.057
+     - 1.1
+     - 1.4
+     - 0.243
+     - 0.574
+     - 1.41
+     - 0.067
      - 0.17
-     - 0.53
+     - 0.46
    * - ss_cold_rclow+tc
      - 1.1
-     - 1.38
-     - 0.239
-     - 0.569
-     - 1.43
-     - 0.058
+     - 1.4
+     - 0.24
+     - 0.57
+     - 1.37
+     - 0.063
      - 0.17
-     - 0.51
+     - 0.42
    * - ss_cold_rchigh
      - 1.09
-     - 1.37
-     - 0.237
-     - 0.569
-     - 1.39
-     - 0.061
+     - 1.4
+     - 0.233
+     - 0.561
+     - 1.28
+     - 0.056
      - 0.17
-     - 0.45
+     - 0.29
    * - ss_cold_rchigh+tc
      - 1.09
-     - 1.37
-     - 0.236
-     - 0.57
-     - 1.36
-     - 0.062
-     - 0.18
-     - 0.42
+     - 1.39
+     - 0.229
+     - 0.557
+     - 1.22
+     - 0.053
+     - 0.17
+     - 0.22
    * - ss_hot_rclow
-     - 1.05
-     - 1.35
-     - 0.256
-     - 0.585
-     - 1.43
-     - 0.017
-     - 0.13
-     - 0.48
+     - 1.04
+     - 1.38
+     - 0.263
+     - 0.595
+     - 1.4
+     - 0.036
+     - 0.14
+     - 0.43
    * - ss_hot_rclow+tc
      - 1.05
-     - 1.35
-     - 0.257
-     - 0.583
+     - 1.38
+     - 0.268
+     - 0.6
      - 1.44
-     - 0.013
-     - 0.12
-     - 0.5
+     - 0.042
+     - 0.14
+     - 0.47
    * - ss_hot_rchigh
      - 1.03
-     - 1.34
-     - 0.253
-     - 0.587
-     - 1.37
-     - 0.024
-     - 0.14
-     - 0.41
-   * - ss_hot_rchigh+tc
-     - 1.04
-     - 1.34
-     - 0.254
-     - 0.586
-     - 1.4
-     - 0.021
-     - 0.13
-     - 0.45
-   * - ff_cold_rclow
-     - 1.04
-     - 1.34
-     - 0.259
-     - 0.631
-     - 1.43
-     - 0.079
-     - 0.21
-     - 0.48
-   * - ff_cold_rclow+tc
-     - 1.04
-     - 1.34
-     - 0.259
-     - 0.631
-     - 1.42
-     - 0.081
-     - 0.21
-     - 0.46
-   * - ff_cold_rchigh
-     - 1.03
-     - 1.33
-     - 0.257
-     - 0.631
-     - 1.38
-     - 0.083
-     - 0.22
-     - 0.4
-   * - ff_cold_rchigh+tc
-     - 1.02
-     - 1.33
-     - 0.256
-     - 0.63
      - 1.36
-     - 0.084
+     - 0.249
+     - 0.58
+     - 1.27
+     - 0.023
+     - 0.14
+     - 0.28
+   * - ss_hot_rchigh+tc
+     - 1.03
+     - 1.37
+     - 0.256
+     - 0.587
+     - 1.34
+     - 0.029
+     - 0.14
+     - 0.35
+   * - ff_cold_rclow
+     - 1.03
+     - 1.36
+     - 0.263
+     - 0.64
+     - 1.4
+     - 0.09
+     - 0.22
+     - 0.42
+   * - ff_cold_rclow+tc
+     - 1.03
+     - 1.36
+     - 0.26
+     - 0.635
+     - 1.37
+     - 0.087
      - 0.22
      - 0.37
+   * - ff_cold_rchigh
+     - 1.02
+     - 1.35
+     - 0.252
+     - 0.623
+     - 1.28
+     - 0.08
+     - 0.21
+     - 0.25
+   * - ff_cold_rchigh+tc
+     - 1.02
+     - 1.35
+     - 0.249
+     - 0.616
+     - 1.22
+     - 0.076
+     - 0.21
+     - 0.18
    * - ff_hot_rclow
-     - 0.997
-     - 1.31
-     - 0.278
-     - 0.642
-     - 1.42
-     - 0.043
-     - 0.16
-     - 0.42
+     - 0.991
+     - 1.34
+     - 0.287
+     - 0.654
+     - 1.4
+     - 0.065
+     - 0.17
+     - 0.38
    * - ff_hot_rclow+tc
-     - 1
-     - 1.32
-     - 0.278
-     - 0.642
-     - 1.43
-     - 0.039
-     - 0.15
-     - 0.44
+     - 0.997
+     - 1.34
+     - 0.292
+     - 0.661
+     - 1.44
+     - 0.07
+     - 0.17
+     - 0.42
    * - ff_hot_rchigh
-     - 0.981
-     - 1.3
-     - 0.275
-     - 0.643
-     - 1.36
-     - 0.05
+     - 0.976
+     - 1.33
+     - 0.273
+     - 0.635
+     - 1.27
+     - 0.051
      - 0.16
-     - 0.36
+     - 0.24
    * - ff_hot_rchigh+tc
-     - 0.988
-     - 1.31
-     - 0.276
-     - 0.643
-     - 1.39
-     - 0.047
+     - 0.983
+     - 1.33
+     - 0.279
+     - 0.644
+     - 1.33
+     - 0.057
      - 0.16
-     - 0.39
+     - 0.31
 
 Worst cases
 -----------
@@ -1237,81 +1237,81 @@ Worst cases
    * - gain
      - conversion_gain
      - min 2.2
-     - 2.216
+     - 2.213
      - ff_hot_rclow+tc
-     - +0.7 %
+     - +0.6 %
    * - supply
      - idd_ma
      - max 1.3
-     - 1.297
+     - 1.351
      - ff_hot_rclow+tc
-     - +0.2 %
+     - -3.9 %
    * - bandwidth
      - rf_bw_ghz
      - min 1.1
-     - 1.132
+     - 1.068
      - ss_cold_rchigh+tc
-     - +2.9 %
+     - -2.9 %
    * - tail headroom
      - headroom_tail_v
      - min 0
-     - 0.01319
-     - ss_hot_rclow+tc
-     - +0.013 V
+     - 0.02251
+     - ss_hot_rchigh
+     - +0.023 V
    * - RF pair headroom
      - headroom_rf_v
      - min 0
-     - 0.1235
-     - ss_hot_rclow+tc
-     - +0.123 V
+     - 0.1353
+     - ss_hot_rchigh
+     - +0.135 V
    * - quad headroom
      - headroom_quad_v
      - min 0
-     - 0.469
+     - 0.3646
      - ff_hot_rchigh
-     - +0.469 V
+     - +0.365 V
    * - skew
      - path_skew_abs_ps
      - max 5
-     - 2.919
+     - 3.757
      - ff_cold_rclow
-     - +41.6 %
+     - +24.9 %
    * - step in 3 sigma
      - trim_step_max_3s_mv
      - max 2
-     - 1.678
-     - ff_cold_rchigh+tc
-     - +16.1 %
+     - 1.77
+     - ss_hot_rchigh
+     - +11.5 %
    * - monotonic in 3 sigma
      - trim_step_min_3s_mv
      - min 0.3
-     - 0.7408
-     - ss_cold_rchigh+tc
-     - +146.9 %
+     - 0.747
+     - ff_cold_rchigh+tc
+     - +149.0 %
    * - range in 3 sigma
      - trim_range_min_3s_mv
      - min 30
-     - 34.11
-     - ss_cold_rclow
-     - +13.7 %
+     - 34.91
+     - ff_cold_rchigh+tc
+     - +16.4 %
    * - DAC unit sigma
      - dac_unit_sigma_ratio
      - max 1
-     - 0.5872
-     - ff_cold_rchigh+tc
-     - +41.3 %
+     - 0.6156
+     - ss_cold_rchigh
+     - +38.4 %
    * - offset budget
      - offset_budget_ratio
      - max 0.25
-     - 0.09322
+     - 0.12
      - ff_cold_rchigh+tc
-     - +62.7 %
+     - +52.0 %
    * - linear range
      - p1db_mvpp
      - min 110
-     - 141.2
-     - ff_cold_rchigh
-     - +28.3 %
+     - 139.8
+     - ff_cold_rclow
+     - +27.1 %
 
 The sizing limits are the specification's with margin: 10 percent on the gain, the bandwidth and the
 linear range, 0.2 mA on the supply current, and the trim rows in 3 sigma. The skew budget applies at
@@ -1325,14 +1325,14 @@ The combined set's card multiplies the whole sheet resistance where the libs.tec
 its deviation, which gives -2.47e-3/K. We take that for a slip in the model text and design to the
 libs.tech/ngspice coefficient. With -2.47e-3/K the estimates would read:
 
-- ss_hot_rclow+slip: gain 2.19 V/V, supply 1.37 mA, bandwidth 2.19 GHz
-- ss_cold_rchigh+slip: gain 4.54 V/V, supply 0.889 mA, bandwidth 1.08 GHz
-- ff_hot_rclow+slip: gain 2.05 V/V, supply 1.41 mA, bandwidth 2.26 GHz
+- ss_hot_rclow+slip: gain 2.13 V/V, supply 1.31 mA, bandwidth 2.03 GHz
+- ss_cold_rchigh+slip: gain 5.86 V/V, supply 1.25 mA, bandwidth 1.02 GHz
+- ff_hot_rclow+slip: gain 1.94 V/V, supply 1.37 mA, bandwidth 2.1 GHz
 
 Area
 ----
 
-The estimated area is 17503 um2, against the stretch row's 10000 um2. It counts the drawn devices
+The estimated area is 20416 um2, against the stretch row's 10000 um2. It counts the drawn devices
 with their dummies, resistor units with their heads and spacing, capacitors with spacing, rings at
 60 percent of the devices they enclose, and 30 percent for routing.
 
@@ -1342,35 +1342,38 @@ with their dummies, resistor units with their heads and spacing, capacitors with
    * - Part
      - um2
    * - RF pair
-     - 106
+     - 135
    * - quads
      - 85
    * - tail and reference
-     - 333
+     - 510
    * - DAC sinks
-     - 1701
+     - 2747
    * - DAC switches and drivers
-     - 91
+     - 81
    * - replicas and dump switch
      - 20
    * - loads
-     - 793
+     - 754
    * - bias resistors
-     - 3008
+     - 1769
    * - gate, integrator and RF bias resistors
-     - 300
+     - 297
    * - integrator capacitors
      - 627
    * - coupling capacitors
-     - 5000
+     - 6532
    * - guard rings
-     - 1401
+     - 2147
    * - routing
-     - 4039
+     - 4711
 
 What the sizing could not reach
 -------------------------------
 
-Every check above holds at every condition in these estimates.
+The sizing leaves these checks unmet:
+
+- supply at ff_hot_rclow+tc: 1.351 against max 1.3
+- bandwidth at ss_cold_rchigh+tc: 1.068 against min 1.1
 
 The area estimate is above the stretch row, which stays open until the layout is drawn.

@@ -8,15 +8,15 @@ The body was scaled by 1.097 at ss_cold_rclow, 1.117 at ss_cold_rchigh, 0.895 at
 ===============  ===========  =======================  ===============
 Row              Limit        Worst value (corner)     Verdict
 ===============  ===========  =======================  ===============
-gain             >= 2 V/V     1.99 (ff_hot_rclow)      unmet (pending)
-supply_current   <= 1.5 mA    1.216 (ff_hot_rclow)     met
-rf_bandwidth     >= 1 GHz     0.9809 (ss_cold_rchigh)  unmet (pending)
-trim_range_up    >= 30 mV     not printed (8 corners)  unmet (pending)
-trim_range_down  >= 30 mV     not printed (8 corners)  unmet (pending)
-trim_step        <= 2 mV      not printed (8 corners)  unmet (pending)
-trim_monotonic   >= 0.3 mV    not printed (8 corners)  unmet (pending)
-linear_range     >= 100 mVpp  191.8 (ff_cold_rchigh)   met
-noise_figure     <= 15 dB     10.11 (ff_hot_rchigh)    met
+gain             >= 2 V/V     2.012 (ff_hot_rclow)     met
+supply_current   <= 1.5 mA    1.355 (ff_hot_rclow)     met
+rf_bandwidth     >= 1 GHz     0.9033 (ss_cold_rchigh)  unmet (pending)
+trim_range_up    >= 30 mV     38.08 (ff_cold_rchigh)   met
+trim_range_down  >= 30 mV     39.29 (ff_cold_rchigh)   met
+trim_step        <= 2 mV      1.468 (ff_hot_rclow)     met
+trim_monotonic   >= 0.3 mV    1.206 (ff_cold_rchigh)   met
+linear_range     >= 100 mVpp  194 (ff_cold_rchigh)     met
+noise_figure     <= 15 dB     9.683 (ff_hot_rclow)     met
 ===============  ===========  =======================  ===============
 
 Before any bench, one bare unit of each size was simulated through the wrapper and compared with the libs.tech/ngspice generic device, and each had to agree within 2 percent:
@@ -40,4 +40,4 @@ These rows are not run by the study:
 - area (correlator.area_um2), because its bench (correlator) is not rerun by the study
 - untrimmed_offset (offset.untrimmed_mv), because its bench (offset) is not rerun by the study
 
-The study was run with ``python -m mazetta.studies.temperature --netlist build/extracted/correlator.spice --limits signoff/correlator.limits.toml --pending signoff/pending --bench static=benches/static.sp --bench small_signal=benches/small_signal.sp --bench large_signal=benches/large_signal.sp --out build/studies/temperature --report build/studies/temperature/temperature_study.rst --jobs 6`` on 2026-12-19 with ngspice-45.
+The study was run with ``python -m mazetta.studies.temperature --netlist build/extracted/correlator.spice --limits signoff/correlator.limits.toml --pending signoff/pending --bench static=benches/static.sp --bench small_signal=benches/small_signal.sp --bench large_signal=benches/large_signal.sp --post 'static=build/venv/bin/python benches/static_post.py' --out build/studies/temperature --report build/studies/temperature/temperature_study.rst --jobs 3`` on 2026-12-20 with ngspice-45.

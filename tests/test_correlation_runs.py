@@ -60,3 +60,4 @@ def test_the_short_replaces_only_gate_resistors():
     assert count == 2
     assert "R1short gp LOP 0.01" in text and "R3short LON gn 0.01" in text
     assert "X2 VSS VSS VSS" in text and "X4 sp a b" in text
+

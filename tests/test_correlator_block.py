@@ -81,3 +81,64 @@ def test_ports_and_probed_nets_are_labelled_in_the_top_cell():
     assert set(description.PORTS) <= set(labels)
     assert {"GP", "GN", "SP", "SN", "OUTP", "OUTN"} <= set(labels)
     assert all(layer in (68, 69, 70, 71) for layer, _ in labels.values())
+
+
+# trim DAC
+
+def _dac_units(instances):
+    """Sink units on each net, from the rows' ports: the row cell holds 1, 2, 1 and 1 units."""
+    per_port = {"IN": 1, "OUT1": 2, "OUT2": 1, "OUT3": 1}
+    units = {}
+    for instance in instances:
+        if instance.cell == "corr_dac_ring":
+            for port, count in per_port.items():
+                units[instance.nets[port]] = units.get(instance.nets[port], 0) + count
+    return units
+
+
+def test_dac_bits_are_binary_weighted(block):
+    _, instances = block
+    units = _dac_units(instances)
+    assert {bit: units[f"B{bit}"] for bit in range(6)} == {bit: 2**bit for bit in range(6)}
+    assert units["DACG"] == 16
+    assert units["VSS"] == 1
+
+
+def test_dac_row_cell_draws_the_counted_units(block):
+    cells, _ = block
+    generator, params = cells["corr_dac"]
+    assert generator == "mirror" and params.fingers == (2, 4, 2, 2)
+
+
+def test_a_set_bit_steers_its_sinks_out_of_outp(block):
+    _, instances = block
+    by_name = {instance.name: instance for instance in instances}
+    for bit in range(6):
+        assert by_name[f"XSP{bit}"].nets["Z"] == "OUTP" and by_name[f"XSP{bit}"].nets["GN"] == f"TRIM{bit}"
+        assert by_name[f"XSN{bit}"].nets["Z"] == "OUTN" and by_name[f"XSN{bit}"].nets["GN"] == f"TKB{bit}"
+        # each pfet is held off, so that the nfet alone steers as the sink's cascode
+        assert by_name[f"XSP{bit}"].nets["GP"] == by_name[f"XSN{bit}"].nets["GP"] == "VDD"
+        assert by_name[f"XSP{bit}"].nets["A"] == by_name[f"XSN{bit}"].nets["A"] == f"B{bit}"
+
+
+@pytest.mark.parametrize("series, pieces", [(22, 2), (27, 3), (12, 1), (24, 2)])
+def test_dac_resistor_splits_into_equal_arrays(series, pieces):
+    from dataclasses import replace
+    design, _ = description.load()
+    design = replace(design, dac_resistor=replace(design.dac_resistor, series=series))
+    assert description.dac_resistor_pieces(design) == pieces
+
+
+def test_dac_resistor_in_parallel_strings_fails():
+    from dataclasses import replace
+    design, _ = description.load()
+    design = replace(design, dac_resistor=replace(design.dac_resistor, parallel=2))
+    with pytest.raises(ValueError, match="series string"):
+        description.dac_resistor_pieces(design)
+
+
+def test_shared_rows_that_miss_a_row_fail(monkeypatch):
+    design, _ = description.load()
+    monkeypatch.setitem(description.DAC_SHARED, 3, (0, 2, 4, 6, 9, 11, 13, 14))
+    with pytest.raises(ValueError):
+        description.dac_instances(design)

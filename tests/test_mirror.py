@@ -210,10 +210,30 @@ def test_vias_are_not_stacked_twice():
     assert len(spots) == len(set(spots))
 
 
-@pytest.mark.parametrize("fingers, width, length", [((4, 8, 16), 2000, 1000), ((2, 2), 500, 150)])
-def test_narrow_fingers_leave_too_few_tracks(fingers, width, length):
-    with pytest.raises(ValueError, match="tracks"):
-        mirror.layout(params(fingers, width=width, length=length))
+@pytest.mark.parametrize("fingers, width, length", [((4, 8, 16), 2000, 1000), ((2, 2), 500, 150),
+                                                     ((2, 4, 2, 2), 500, 8000)])
+def test_narrow_fingers_run_their_tracks_under_the_units(fingers, width, length):
+    p = params(fingers, width=width, length=length)
+    assert mirror.below(p)
+    design = mirror.layout(p)
+    units = [inst for inst in design.instances.values() if inst.cellname.startswith("nmos")]
+    stripe_bottom = min(inst.pins["sd0"].xy[0][1] for inst in units)
+    tracks = [box for box in flatten(design) if box.layer == "met2" and box.purpose == "drawing"
+              and box.width > 4 * box.height]
+    assert len({box.y0 for box in tracks}) == mirror.tracks_needed(p)
+    assert min((box.y0 + box.y1) / 2 for box in tracks) < stripe_bottom
+    # every unit, dummies too, takes its gate contact on top, and the dummies tie gate to source
+    assert all(inst.cellname.endswith("_t") for inst in units)
+    assert all(finger.gate == "S" for finger in mirror.fingers(p) if finger.name.startswith("XD"))
+    boxes = flatten(design)
+    for layer, space in (("met1", "m1.2"), ("met2", "m2.2")):
+        assert _merged(boxes, layer).space_check(nm(space)).is_empty(), layer
+
+
+def test_wide_fingers_keep_their_tracks_over_the_diffusion():
+    p = params((2, 48), width=5100, length=500)
+    assert not mirror.below(p)
+    assert all(finger.gate == "B" for finger in mirror.fingers(p) if finger.name.startswith("XD"))
 
 
 # netlist

@@ -211,4 +211,4 @@ def test_model_runs_fail_without_model_or_logs(tmp_path, cases, run, osdi, capsy
     # the case run has static logs but no small_signal ones
     assert model_runs.main(["--osdi", str(osdi), "--signoff", str(run),
                             "--limits", limits, "--out", str(tmp_path / "out")]) == 1
-    assert "cannot read the sign-off small_signal log at tt" in capsys.readouterr().err
+    assert "cannot read the sign-off small_signal run.log at tt" in capsys.readouterr().err

@@ -354,3 +354,36 @@ def test_study_without_its_deck_fails(cases, tmp_path):
                        "--bench", f"res={tmp_path / 'nokit.sp'}", "--out", str(tmp_path / "out"),
                        "--report", str(tmp_path / "report.rst")])
     assert code == 1 and not (tmp_path / "out").exists()
+
+
+# post scripts, as signoff runs them
+
+def test_post_figures_are_read_from_the_run_folder(tmp_path):
+    (tmp_path / "run.log").write_text("".join(f"trim_point {code} {35.0 - 1.1 * code:.4f}\n" for code in range(64)))
+    figures = study.post_figures(tmp_path, "python3 benches/static_post.py")
+    assert figures["trim_step_max_mv"] == pytest.approx([1.1], abs=1e-4)
+    assert (tmp_path / "post.log").is_file()
+
+
+def test_a_failing_post_script_fails(tmp_path):
+    (tmp_path / "run.log").write_text("trim_point 0 1.0\n")
+    with pytest.raises(study.StudyError, match="exited"):
+        study.post_figures(tmp_path, "python3 benches/static_post.py")
+
+
+def test_a_post_script_that_prints_nothing_fails(tmp_path):
+    with pytest.raises(study.StudyError, match="no figure"):
+        study.post_figures(tmp_path, "true")
+
+
+def test_a_post_script_that_cannot_start_fails(tmp_path):
+    with pytest.raises(study.StudyError, match="cannot run"):
+        study.post_figures(tmp_path, "no_such_program_here")
+
+
+@pytest.mark.parametrize("post", ["static", "unknown=python3 x.py"])
+def test_post_for_no_running_bench_fails(tmp_path, post, capsys):
+    argv = ["--netlist", str(tmp_path / "none.spice"), "--bench", "static=benches/static.sp", "--post", post,
+            "--out", str(tmp_path / "out"), "--report", str(tmp_path / "report.rst")]
+    assert study.main(argv) == 1
+    assert "--post" in capsys.readouterr().err

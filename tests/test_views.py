@@ -133,6 +133,19 @@ def test_datasheet_without_values_fails(tmp_path, capsys):
     assert not (tmp_path / "datasheet.md").exists()
 
 
+def test_datasheet_without_the_trim_plot_fails(tmp_path, capsys):
+    from mazetta.views import datasheet
+
+    plot = tmp_path / "correlation.svg"
+    plot.write_text("<svg/>")
+    paths = {name: DATASHEET_CASES / file for name, file in
+             (("values", "values.csv"), ("report", "report.json"), ("study", "study.rst"), ("limits", "limits.toml"))}
+    argv = [f"--{name}={path}" for name, path in paths.items()] + [f"--plot={plot}", f"--out={tmp_path / 'sheet.md'}"]
+    assert datasheet.main(argv) == 1
+    assert "trim.svg" in capsys.readouterr().err
+    assert not (tmp_path / "sheet.md").exists()
+
+
 @pytest.mark.parametrize("old, new", [
     ("gain,ss_hot,2.1215383836,V/V,layout", "gain,ss_hot,2.12.15,V/V,layout"),
     ("gain,ss_hot,2.1215383836,V/V,layout", "gain,ss_hot,2.1215383836,V/V"),
@@ -258,3 +271,11 @@ def test_bench_conditions_match_the_decks():
         text = (ROOT / "benches" / f"{deck}.sp").read_text()
         assert re.search(rf"^cloadp outp 0 {datasheet.LOAD_FF}f$", text, re.M), deck
         assert re.search(rf"^cloadn outn 0 {datasheet.LOAD_FF}f$", text, re.M), deck
+
+
+def test_both_ends_of_a_3sigma_row_are_read_and_the_upper_one_is_worst():
+    from mazetta.views import datasheet
+
+    row = {"name": "trimmed_offset", "max": 5, "statistic": "3sigma"}
+    for found in ([(-1.56, "tt, 3sigma"), (1.38, "tt, 3sigma")], [(1.38, "tt, 3sigma"), (-1.56, "tt, 3sigma")]):
+        assert datasheet.worst(row, found) == (1.38, "tt, 3sigma")

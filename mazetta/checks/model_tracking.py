@@ -69,9 +69,13 @@ def block_figures(run, corners):
     gain = values.get("gain", {})
     codes = {}
     for corner in corners:
-        path = run / "spec" / "static" / corner / "run.log"
+        folder = run / "spec" / "static" / corner
         try:
-            figures = parse_figures(read_text(path, "the sign-off static log"), path)
+            figures = parse_figures(read_text(folder / "run.log", "the sign-off static log"), folder / "run.log")
+            # the trim outputs come from the bench's post script, where it has one
+            if (folder / "post.log").is_file():
+                figures.update(parse_figures(read_text(folder / "post.log", "the static post log"),
+                                             folder / "post.log"))
         except ModelRunError as error:
             raise TrackingError(str(error)) from None
         found = {code: figures[f"out_code{code}_mv"] for code in (MID_CODE,) + TRIM_CODES

@@ -53,6 +53,8 @@ class Family:
 FAMILIES = {
     "nfet_01v8_w4": Family("nfet_01v8_w4", "nfet_01v8", 4.0, LENGTHS),
     "nfet_01v8_w1": Family("nfet_01v8_w1", "nfet_01v8", 1.0, LONG_LENGTHS),
+    # the DAC's sinks, drawn as pairs of 0.5 um fingers, whose threshold the narrow width raises
+    "nfet_01v8_w0p5": Family("nfet_01v8_w0p5", "nfet_01v8", 0.5, LONG_LENGTHS),
     "pfet_01v8_w4": Family("pfet_01v8_w4", "pfet_01v8", 4.0, LENGTHS),
 }
 

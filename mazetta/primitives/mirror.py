@@ -25,6 +25,11 @@ MAX_OUTPUTS = 9  # outputs are named by one digit in the unit sequence
 # placement, in grid steps: units start two columns in and three rows up from the tap
 UNIT_COLUMN = 2
 UNIT_ROW = 3
+# lowest met2 track of a row whose fingers are too narrow to carry its tracks: its via pad
+# keeps the met1 spacing from the tap's met1 line
+FIRST_TRACK_ROW = 4
+MAX_RAISE = 16
+EXTENSION_PAD = 165  # met1 below a track's centre: the via pad's half height and a margin
 
 
 @dataclass(frozen=True)
@@ -146,13 +151,51 @@ def unit_sequence(params):
     return "D" * params.dummies + "".join(slots) + "D" * params.dummies
 
 
+def tracks_needed(params):
+    """met2 tracks of the row: IN, one for the sources and one per output (a diode needs one)."""
+    return 1 if params.diode else params.outputs + 2
+
+
+def _unit(params, gate):
+    return LIBRARY.mos("n", 2, params.width, params.length, gate)
+
+
+def below(params):
+    """True when the fingers are too narrow to carry the row's met2 tracks over their diffusion.
+
+    The tracks then run under the units, between them and the tap, and every diffusion stripe
+    reaches down to its own track on met1. The dummies then take their gate contact on top
+    like the active units and tie their gates to their own sources, so that nothing else
+    crosses the tracks.
+    """
+    try:
+        track_rows(_unit(params, "top"), UNIT_ROW * templates.ROW, tracks_needed(params))
+    except ValueError:
+        return True
+    return False
+
+
+def _raised_rows(params, active):
+    """(unit row, met2 rows low to high) for a row whose tracks run under the units."""
+    needed = tracks_needed(params)
+    stripe = active.pins()["sd0"]
+    for raise_by in range(1, MAX_RAISE + 1):
+        unit_row = UNIT_ROW + TRACK_STEP * raise_by
+        high = unit_row * templates.ROW + stripe.xy[1][1] - 160
+        rows = list(range(FIRST_TRACK_ROW, high // templates.ROW + 1, TRACK_STEP))
+        if len(rows) >= needed:
+            return unit_row, rows[-needed:]
+    raise ValueError(f"{params.name}: no room for {needed} met2 tracks under the units")
+
+
 def fingers(params):
     """Every finger of the mirror, left to right, with its nets."""
     result = []
     count = {}
+    dummy_gate = "S" if below(params) else "B"
     for role in unit_sequence(params):
         drain = drain_net(params, role)
-        gate = "B" if role == "D" else "IN"
+        gate = dummy_gate if role == "D" else "IN"
         for _ in range(2):
             index = count.get(role, 0)
             result.append(Finger(f"X{role}_{index}", drain, gate, "S"))
@@ -192,8 +235,14 @@ def layout(params):
     design = Design(name=params.name, libname=LIBNAME)
 
     sequence = unit_sequence(params)
-    active = LIBRARY.mos("n", 2, params.width, params.length, "top")
-    dummy = LIBRARY.mos("n", 2, params.width, params.length, "bottom")
+    under = below(params)
+    active = _unit(params, "top")
+    dummy = _unit(params, "top" if under else "bottom")
+    if under:
+        unit_row, rows = _raised_rows(params, active)
+    else:
+        unit_row = UNIT_ROW
+        rows = track_rows(active, unit_row * templates.ROW, tracks_needed(params))
     unit_width = int(active.size()[0])
     unit_columns = unit_width // templates.COLUMN
     total_columns = 2 * UNIT_COLUMN + unit_columns * len(sequence)
@@ -204,16 +253,13 @@ def layout(params):
     placed = []
     for index, role in enumerate(sequence):
         instance = (dummy if role == "D" else active).generate(name=f"U{index}{role}")
-        design.place(instance, grid, [UNIT_COLUMN + index * unit_columns, UNIT_ROW])
+        design.place(instance, grid, [UNIT_COLUMN + index * unit_columns, unit_row])
         placed.append((role, instance))
 
     # met2 rows: IN lowest, outputs highest, sources between (a diode's drains meet IN on met1)
-    unit_y = UNIT_ROW * templates.ROW
     if params.diode:
-        rows = track_rows(active, unit_y, 1)
         track = {"S": rows}
     else:
-        rows = track_rows(active, unit_y, params.outputs + 2)
         track = {"IN": [rows[0]], "S": rows[1:len(rows) - params.outputs]}
     for offset, role in enumerate(roles(params)[1:]):
         track[drain_net(params, role)] = [rows[-1 - offset]]
@@ -231,6 +277,21 @@ def layout(params):
         for x in sorted(columns):
             for row in track[net]:
                 design.append(m1_m2.via([x, row]))
+
+    # tracks under the units: each stripe down to its net's lowest track on met1
+    if under:
+        extended = set()
+        for role, instance in placed:
+            for region in range(3):
+                pin = instance.pins[f"sd{region}"]
+                x = centre(pin)[0]
+                net = drain_net(params, role) if region == 1 else "S"
+                if net not in track or x in extended:
+                    continue
+                extended.add(x)
+                bottom = m1_m2[[column(x), min(track[net])]][1] - EXTENSION_PAD
+                design.append(Rect(xy=[[pin.xy[0][0], bottom], [pin.xy[1][0], pin.xy[0][1]]],
+                                   layer=["met1", "drawing"], netname=net))
 
     # drain tracks all span the active units, so that every port sits at the row's middle
     active_columns = [column(centre(instance.pins["sd1"])[0]) for role, instance in placed if role != "D"]
@@ -262,10 +323,14 @@ def layout(params):
             x = column(centre(instance.pins["sd1"])[0])
             design.append(m1_m2.route([[x, rows[0]], [x, gate_row]]))
 
-    # dummy gates to the body tap
+    # dummy gates to the body tap, or under tracks to their own middle stripe (a source)
     tap_y = centre(body.pins["b"])[1]
     for role, instance in placed:
-        if role == "D":
+        if role == "D" and under:
+            stripe, pad = instance.pins["sd1"], instance.pins["g"]
+            design.append(Rect(xy=[[stripe.xy[0][0], stripe.xy[1][1] - 10], [stripe.xy[1][0], pad.xy[1][1]]],
+                               layer=["met1", "drawing"], netname="S"))
+        elif role == "D":
             x, y = centre(instance.pins["g"])
             design.append(m1_m2.route([[column(x), tap_y // templates.ROW], [column(x), y // templates.ROW]]))
 

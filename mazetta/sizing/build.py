@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass, replace
 
 from . import devices
-from .design import Condition, Design, evaluate
+from .design import Condition, Design, evaluate, rest_output_ohms
 from .devices import Mos, at, diode
 from .resistor import MIM_DENSITY, MIM_DW, Array, Unit, unit_length
 
@@ -17,7 +17,13 @@ TAIL_LENGTH = 0.5
 TAIL_PROBE = 5.0             # finger of the table lookup that sizes the tail
 TAIL_SATURATION = 0.1         # tail V* this far below its drain
 NARROW_FINGER = 1.0
+# a DAC unit is two fingers of half the narrow finger, the mirror primitive's two-finger unit
+DAC_FINGER = 0.5
+DAC_UNIT_FINGERS = 2
 DAC_REFERENCE_UNITS = 16
+# the steering switch, the narrowest nfet: it sits in saturation as the sink's cascode, and its
+# drain is on the output
+DAC_SWITCH_WIDTH = 0.42
 DAC_SINK_DRAIN = 0.8
 INTEGRATOR_OHMS, INTEGRATOR_FARADS = 40e3, 0.5e-12
 COUPLING_LOSS = 0.02
@@ -83,13 +89,24 @@ def gate_array(ohms):
     raise ValueError(f"no gate resistor of {ohms:.0f} ohm from {GATE_UNIT_WIDTH} um units")
 
 
-def dac_parts(choice, tables, tt):
-    """DAC unit sink and the resistor that feeds its reference diode, for the step at tt."""
-    unit = Mos("dac_unit", NARROW_FINGER, choice.dac_length, 1)
+def rest_output(choice, tables, tt, quad):
+    """An output's resistance at tt with the LO at rest, the load beside two quads' drains."""
     rload = choice.load.ohms(temp=27)
-    unit_current = choice.dac_step_mv * 1e-3 / (2 * rload)
+    current = choice.tail_ma * 1e-3 / 4
+    out = tt.vdd - rload * 2 * current
+    source = choice.quad_source
+    table = quad.table(tables, tt.table)
+    vgs = table.vgs("id_w", current / quad.width, quad.length, out - source, source)
+    point = at(quad, tables, tt.table, vgs, out - source, source)
+    return rest_output_ohms(rload, point, point)
+
+
+def dac_parts(choice, tables, tt, quad):
+    """DAC unit sink and the resistor that feeds its reference diode, for the step at tt."""
+    unit = Mos("dac_unit", DAC_FINGER, choice.dac_length, DAC_UNIT_FINGERS)
+    unit_current = choice.dac_step_mv * 1e-3 / (2 * rest_output(choice, tables, tt, quad))
     gate = unit.table(tables, tt.table).vgs("id_w", unit_current / unit.width, unit.length, DAC_SINK_DRAIN)
-    reference = Mos("dac_reference", NARROW_FINGER, choice.dac_length, DAC_REFERENCE_UNITS)
+    reference = Mos("dac_reference", DAC_FINGER, choice.dac_length, DAC_UNIT_FINGERS * DAC_REFERENCE_UNITS)
     current = at(reference, tables, tt.table, gate, gate).id
     # the step follows the resistor, and the search sets the step, so the fewest units will do
     return unit, fit((tt.vdd - gate) / current, choice.load.unit, tolerance=ARRAY_ERROR)
@@ -125,7 +142,7 @@ def build(choice, tables, spec, iterations=3):
     tracking = at(reference, tables, corner, gate, gate).id - (IBIAS if choice.share < 1 else 0.0)
     tail_resistor = bias_array((vdd - gate) / tracking) if choice.share > 0 and tracking > 0 else None
 
-    unit, dac_resistor = dac_parts(choice, tables, tt)
+    unit, dac_resistor = dac_parts(choice, tables, tt, quad)
 
     replica_rf = Mos("replica_rf", NARROW_FINGER, RF_LENGTH, 1)
     replica_lo = Mos("replica_lo", NARROW_FINGER, choice.quad_length, 1)
@@ -149,7 +166,7 @@ def build(choice, tables, spec, iterations=3):
         design = Design(
             load=choice.load, rf=rf, quad=quad, tail=tail, tail_reference=reference, tail_resistor=tail_resistor,
             dac_unit=unit, dac_reference_units=DAC_REFERENCE_UNITS, dac_resistor=dac_resistor,
-            dac_switch=Mos("dac_switch", NARROW_FINGER, 0.15, 1),
+            dac_switch=Mos("dac_switch", DAC_SWITCH_WIDTH, 0.15, 1),
             replica_rf=replica_rf, replica_lo=replica_lo, **arrays,
             gate_resistor=previous.gate_resistor if previous else gate_array(200.0),
             integrator_resistor=bias_array(INTEGRATOR_OHMS),

@@ -17,7 +17,10 @@ LO_HZ, IF_HZ = 100e6, 10e6
 P1DB_TARGET = 0.1         # differential RF, Vpp
 
 # extraction allowances
-OUTPUT_WIRING_CAP = 40e-15     # each output of the block extracted on 2026-12-19: 15 fF to VSS, 10 fF to the other output, 7 fF to each quad source
+# Each output of the block with the trim DAC, extracted on 2026-12-20: about 60 fF, of which 17 fF
+# to the other output, 19 fF to VSS and 10 fF to the quad sources; the DAC's switch row and the
+# longer output trunk to it added about 15 fF to the 43.5 fF of the block without it.
+OUTPUT_WIRING_CAP = 60e-15
 SOURCE_NODE_WIRING_CAP = 5e-15
 SOURCE_WIRING_OHMS = 2.0
 RF_PATH_ALLOWANCE = 30e-12     # RF delay the estimate misses: 50 ps against 19.6 ps at tt on the block extracted on 2026-12-19
@@ -233,13 +236,13 @@ def evaluate(design, tables, condition, detail=True):
         value.update(tail_ma=tail_current * 1e3, tail_v=tail_node, source_v=source, out_v=out_cm)
         value["tail_tracking_share"] = tracking / (tracking + design.ibias)
 
-        dac = trim(design, tables, condition, rl, out_cm)
+        # at rest, for the offset of the quads and the DAC's step
+        rest_source, (rest_one, rest_two) = quad_split(design, tables, table, rf_current, (locm, locm), out_cm)
+        value["rest_out_ohm"] = rest_output_ohms(rl, rest_one, rest_two)
+        dac = trim(design, tables, condition, value["rest_out_ohm"], out_cm)
         value.update(dac)
         sink_drain = dac["dac_sink_v"]
         unit_current = dac["dac_unit_ua"] * 1e-6
-
-        # at rest, for the offset of the quads
-        rest_source, (rest_one, rest_two) = quad_split(design, tables, table, rf_current, (locm, locm), out_cm)
 
         # headroom
         margins = {
@@ -333,8 +336,24 @@ def evaluate(design, tables, condition, detail=True):
     return out
 
 
+def rest_output_ohms(rl, one, two):
+    """Half the differential resistance at the outputs with the LO at rest.
+
+    A DAC code moves current from one output to the other, so the outputs move in opposite
+    directions. Each quad pair then has one drain going up and one going down, its source stays
+    where it was, and each quad's whole drain conductance reaches its output; each output has one
+    quad of each pair beside its load. The static bench sweeps the code at rest, where this
+    takes about a quarter off the step; in the switched state the RF pair holds the quads'
+    sources and the load alone is left.
+    """
+    return 1 / (1 / rl + one.gds + two.gds)
+
+
 def trim(design, tables, condition, rl, out_cm):
-    """The DAC's step, range and their spread from mismatch, with the outputs at out_cm."""
+    """The DAC's step, range and their spread from mismatch, with the outputs at out_cm.
+
+    `rl` is the output's resistance at rest, where the static bench sweeps the code.
+    """
     corner, tempco = condition.corner, condition.tempco
     table, vdd = corner.table, corner.vdd
     vgs, reference_current = dac_reference(design, tables, corner, tempco)

@@ -21,7 +21,9 @@ def nfet_vt_sigma(finger_width, length, total_width):
 def family(device, finger_width):
     """The table family whose width is nearest the drawn finger."""
     if device == "nfet":
-        return "nfet_01v8_w4" if finger_width >= 2.0 else "nfet_01v8_w1"
+        if finger_width >= 2.0:
+            return "nfet_01v8_w4"
+        return "nfet_01v8_w1" if finger_width >= 0.75 else "nfet_01v8_w0p5"
     if device == "pfet":
         return "pfet_01v8_w4"
     raise ValueError(f"unknown device {device!r}")

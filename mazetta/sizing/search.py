@@ -6,7 +6,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 
 from mazetta.gmid.lookup import OutsideGrid
-from .build import NARROW_FINGER, Choice, build, dac_parts
+from .build import DAC_FINGER, DAC_UNIT_FINGERS, Choice, build, dac_parts
 from .design import Condition, Figures, area_um2, evaluate, trim
 from .resistor import Array, Unit, unit_length
 from mazetta.roots import solve
@@ -28,7 +28,7 @@ QUAD_LENGTHS = (0.15, 0.18, 0.25)
 DAC_LENGTHS = (2.0, 4.0, 8.0)
 DAC_STEPS = tuple(round(1.0 + 0.05 * index, 2) for index in range(13))
 LOAD_WIDTHS = (1.41, 2.85, 5.73)
-LOAD_TARGETS = (800.0, 900.0, 1000.0)
+LOAD_TARGETS = (700.0, 750.0, 800.0, 900.0)
 LOAD_SERIES = (1, 2, 3)
 
 
@@ -228,7 +228,7 @@ def _pool(jobs):
 
 def dac_assessment(design, reference, choice, tables, spec):
     """The trim checks of a design with another DAC unit and step, its outputs where `reference` found them."""
-    unit, resistor = dac_parts(choice, tables, spec.corner("tt"))
+    unit, resistor = dac_parts(choice, tables, spec.corner("tt"), design.quad)
     variant = replace(design, dac_unit=unit, dac_resistor=resistor)
     wanted = {"step in 3 sigma", "monotonic in 3 sigma", "range in 3 sigma", "DAC unit sigma", "offset budget"}
     results = []
@@ -236,7 +236,7 @@ def dac_assessment(design, reference, choice, tables, spec):
         figures = Figures(old.condition, dict(old.values), list(old.problems))
         if not figures.problems:
             try:
-                figures.values.update(trim(variant, tables, condition, old.values["rload_ohm"], old.values["out_v"]))
+                figures.values.update(trim(variant, tables, condition, old.values["rest_out_ohm"], old.values["out_v"]))
             except (OutsideGrid, ValueError) as error:
                 figures.problems.append(str(error))
         results.append(figures)
@@ -300,7 +300,7 @@ def _search_at(tables, spec, jobs, target):
         missed = sum(miss[3] for miss in result.misses)
         margins = [abs(result.worst[name][0] / result.worst[name][2].limit - 1)
                    for name in ("step in 3 sigma", "monotonic in 3 sigma", "range in 3 sigma")]
-        unit_area = choice.dac_length * NARROW_FINGER
+        unit_area = choice.dac_length * DAC_FINGER * DAC_UNIT_FINGERS
         return (missed, unit_area, -round(min(margins), 2))
 
     final = min(record["dac"], key=trim_score)[0]

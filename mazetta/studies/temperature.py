@@ -433,15 +433,36 @@ def read_inputs(netlist, benches, units):
     return bodies
 
 
-def run_benches(out, bodies, corners, netlist, units, pdk_root=None, jobs=2):
+def post_figures(folder, command):
+    """Figures that a bench's post script prints from a run folder, as signoff runs it."""
+    try:
+        result = subprocess.run(shlex.split(command), cwd=ROOT, capture_output=True, text=True,
+                                env={**os.environ, "SIGNOFF_DIR": str(Path(folder).resolve())})
+    except OSError as error:
+        raise StudyError(f"{folder}: post script {command!r} cannot run: {error}") from None
+    (Path(folder) / "post.log").write_text(result.stdout + result.stderr)
+    if result.returncode:
+        raise StudyError(f"{folder}: post script exited with {result.returncode}: {result.stderr.strip()[-500:]}")
+    figures = parse_figures(result.stdout)
+    if not figures:
+        raise StudyError(f"{folder}: post script printed no figure")
+    return figures
+
+
+def run_benches(out, bodies, corners, netlist, units, pdk_root=None, jobs=2, posts=None):
     """Every bench at every corner, one ngspice run each; figures by bench and corner."""
     work = [(bench, corner) for bench in bodies for corner in corners]
 
     def one(item):
         bench, corner = item
         deck = bench_deck(corner, units, netlist, bodies[bench], pdk_root)
+        folder = Path(out) / bench / corner["name"]
         try:
-            return simulate(Path(out) / bench / corner["name"], deck)
+            figures = simulate(folder, deck)
+            if bench in (posts or {}):
+                for name, values in post_figures(folder, posts[bench]).items():
+                    figures.setdefault(name, []).extend(values)
+            return figures
         except StudyError as error:
             return error
 
@@ -466,8 +487,9 @@ def margin(row, value):
         margins.append(value - row["min"])
     if "max" in row:
         margins.append(row["max"] - value)
-        # as in sign-off, a lone max met only by a negative figure fails
-        if "min" not in row and value < 0:
+        # as in sign-off, a lone max met only by a negative figure fails; the lower end of a
+        # statistic's interval is no such figure
+        if "min" not in row and "statistic" not in row and value < 0:
             margins.append(value)
     return min(margins)
 
@@ -606,6 +628,8 @@ def main(argv=None):
     parser.add_argument("--name", default="correlator", help="NAME of the NAME:spec:ROW pending keys")
     parser.add_argument("--bench", action="append", metavar="NAME=DECK",
                         help=f"a bench to rerun (default: {', '.join(BENCHES)})")
+    parser.add_argument("--post", action="append", metavar="NAME=COMMAND", default=[],
+                        help="a bench's post script, run in the project root with SIGNOFF_DIR set")
     parser.add_argument("--out", default="build/studies/temperature")
     parser.add_argument("--report", default="build/studies/temperature/temperature_study.rst")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
@@ -617,6 +641,9 @@ def main(argv=None):
 
     try:
         benches = bench_table(args.bench)
+        posts = dict(item.split("=", 1) for item in args.post if "=" in item)
+        if len(posts) != len(args.post) or set(posts) - set(benches):
+            raise StudyError(f"--post takes NAME=COMMAND for a bench that runs, got {args.post}")
         corners, rows = load_limits(args.limits)
         corners = study_corners(corners)
         pending = read_pending(args.pending, args.name)
@@ -626,7 +653,7 @@ def main(argv=None):
 
         out = Path(args.out)
         bare = check_bare_unit(out / "bare_unit", units, jobs=args.jobs)
-        figures = run_benches(out, bodies, corners, args.netlist, units, jobs=args.jobs)
+        figures = run_benches(out, bodies, corners, args.netlist, units, jobs=args.jobs, posts=posts)
         judged, skipped = judge(rows, figures, corners, pending)
     except StudyError as error:
         print(f"temperature study: {error}", file=sys.stderr)

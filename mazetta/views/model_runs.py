@@ -10,7 +10,8 @@ large_signal bench reads on the model, with the LO switching, against the block'
 fitted to an AC figure and judged on a transient one, so the check tests its switching at every
 corner instead of comparing a figure with its own copy. A model fixed at tt would be up to 42
 percent off (at ff_hot_rclow on the layout of 2026-12-19), and the check prints that spread. The
-trim step and the offset keep their defaults until the block has its DAC.
+trim step is the mean step of the static bench's 64-code sweep at the same corner, and the
+offset keeps its default of zero, the mean of the mismatch samples.
 """
 
 import argparse
@@ -37,7 +38,7 @@ PORTS = ("RFP RFN LOP LON LOCM OUTP OUTN INTP INTN DUMP "
          "TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IBIAS VDD VSS")
 
 # nets inside the block that the benches probe or drive; the model has no such nodes
-PROBED = ("rfcm", "grp", "grn", "gp", "gn", "sp", "sn", "tail")
+PROBED = ("rfcm", "grp", "grn", "gp", "gn", "sp", "sn", "tail", "dacg")
 
 # the model's coupling capacitor; the bias resistor is set from the block's low -3 dB corner
 COUPLING = 4.64e-12
@@ -109,9 +110,9 @@ def parse_figures(log, where):
     return figures
 
 
-def bench_log(run, bench, corner):
-    path = Path(run) / "spec" / bench / corner / "run.log"
-    return parse_figures(read_text(path, f"the sign-off {bench} log at {corner}"), path)
+def bench_log(run, bench, corner, log="run.log"):
+    path = Path(run) / "spec" / bench / corner / log
+    return parse_figures(read_text(path, f"the sign-off {bench} {log} at {corner}"), path)
 
 
 def figure(figures, name, where):
@@ -124,6 +125,7 @@ def corner_parameters(run, values, corner):
     """Model parameters at one corner, from the sign-off run."""
     static = bench_log(run, "static", corner)
     small = bench_log(run, "small_signal", corner)
+    trim = bench_log(run, "static", corner, "post.log")
     where = f"sign-off run at {corner}"
     for row in ("rf_bandwidth", "supply_current"):
         if corner not in values.get(row, {}):
@@ -137,6 +139,9 @@ def corner_parameters(run, values, corner):
         "locm": figure(static, "locm_v", where),
         "rload": rload,
         "rf_bias": 1 / (2 * math.pi * figure(small, "rf_low_mhz", where) * 1e6 * COUPLING),
+        # the mean step of the static bench's sweep, at rest as the model's trim run is
+        "trim_step": (figure(trim, "trim_range_up_mv", where) + figure(trim, "trim_range_down_mv", where))
+        / 63 * 1e-3,
     }
 
 

@@ -15,10 +15,20 @@ from mazetta.sizing.resistor import mim
 
 NAME = "correlator"
 
-# TRIM stays unconnected until the DAC lands; its bits are named TRIM5 to TRIM0
+# the trim code's bits are named TRIM5 (MSB) to TRIM0
 PORTS = ("RFP", "RFN", "LOP", "LON", "LOCM", "OUTP", "OUTN", "INTP", "INTN", "DUMP",
          "TRIM5", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "IBIAS", "VDD", "VSS")
-UNCONNECTED = ("TRIM5", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0")
+UNCONNECTED = ()
+BITS = 6
+
+# The DAC's sinks are rows of one mirror cell, each with one reference unit (the diode),
+# two units of bit 5, one of bit 4 and one shared unit. The shared units give bits 3 to 0
+# and one unit that is off, spread over the rows so that each bit's centroid sits at the
+# middle row (bit 0 and the off unit take the two middle rows).
+DAC_SHARED = {3: (0, 2, 4, 6, 9, 11, 13, 15), 2: (1, 5, 10, 14), 1: (3, 12), 0: (7,), None: (8,)}
+DAC_ROW_UNITS = {"reference": 1, 5: 2, 4: 1, "shared": 1}
+DAC_PIECE_UNITS = 12        # most series units in one array of the reference resistor
+MSB_SWITCH_FINGERS = 2      # the MSB's switch pair, in fingers of the record's switch
 
 CAP_COLUMNS, CAP_ROWS = 4, "ABBA"
 
@@ -64,6 +74,45 @@ def _cap_unit(farads):
     return round(side, 2)
 
 
+def _dac_rows(design):
+    """Rows of the sink array, checked against the record's unit counts."""
+    rows = design.dac_reference_units // DAC_ROW_UNITS["reference"]
+    if rows * DAC_ROW_UNITS["reference"] != design.dac_reference_units:
+        raise ValueError(f"{design.dac_reference_units} reference units do not fill whole DAC rows")
+    counts = {bit: 0 for bit in range(BITS)}
+    for bit in (5, 4):
+        counts[bit] = DAC_ROW_UNITS[bit] * rows
+    for bit, places in DAC_SHARED.items():
+        if bit is not None:
+            counts[bit] += len(places)
+    shared = sorted(row for places in DAC_SHARED.values() for row in places)
+    if shared != list(range(rows)):
+        raise ValueError(f"the shared DAC units must take each of the {rows} rows once")
+    unit_fingers = design.dac_unit.fingers
+    wrong = {bit: count for bit, count in counts.items() if count * unit_fingers != design.dac_bit(bit).fingers}
+    if wrong:
+        raise ValueError(f"the DAC rows give bits {wrong} units, against the record's binary weights")
+    return rows
+
+
+def _dac_unit(mos):
+    """The record's DAC unit, which must be the mirror's two-finger unit."""
+    if mos.fingers != 2:
+        raise ValueError(f"the DAC unit must be two fingers in the record, got {mos.fingers}")
+    return {"finger_width": _um(mos.finger_width), "length": _um(mos.length)}
+
+
+def dac_resistor_pieces(design):
+    """The fewest equal series arrays, none longer than DAC_PIECE_UNITS, for the reference resistor."""
+    resistor = design.dac_resistor
+    if resistor.parallel != 1:
+        raise ValueError(f"the DAC resistor must be one series string, got {resistor.parallel} in parallel")
+    for pieces in range(1, resistor.series + 1):
+        if resistor.series % pieces == 0 and resistor.series // pieces <= DAC_PIECE_UNITS:
+            return pieces
+    raise ValueError(f"the DAC resistor's {resistor.series} units do not split into arrays")
+
+
 def _caps(farads):
     return {"generator": "cap_array", "unit": _cap_unit(farads), "columns": CAP_COLUMNS, "rows": CAP_ROWS}
 
@@ -100,7 +149,25 @@ def cells(design, inverter):
     }
     if design.tail_resistor is not None:
         table["corr_tail_res"] = _resistors(design.tail_resistor)
-    for inner in ("corr_rf", "corr_quad", "corr_tail", "corr_replica_rf", "corr_replica_lo"):
+    _dac_rows(design)
+    per_row = [DAC_ROW_UNITS[key] for key in ("reference", 5, 4, "shared")]
+    table["corr_dac"] = {"generator": "mirror", **_dac_unit(design.dac_unit),
+                         "fingers": [2 * units for units in per_row]}
+    # the switch: the record's nfet, drawn as a transmission gate with a pfet of the same size
+    switch = design.dac_switch
+    table["corr_dac_sw"] = {"generator": "tgate", "n_width": _um(switch.finger_width),
+                            "p_width": _um(switch.finger_width), "length": _um(switch.length),
+                            "fingers": switch.fingers}
+    # the MSB's switch carries 32 units: on one finger its VGS held B5 low enough that the MSB
+    # sinks' channel-length modulation took 0.43 mV off the 31 to 32 step at ss_hot_rclow, and
+    # 0.71 mV in one mismatch sample there (0.29 mV left, against the 0.3 mV row)
+    table["corr_dac_sw_msb"] = dict(table["corr_dac_sw"], fingers=MSB_SWITCH_FINGERS * switch.fingers)
+    table["corr_dac_inv"] = dict(table["corr_dump_inv"])
+    resistor = design.dac_resistor
+    table["corr_dac_res"] = {"generator": "res_array", "unit_width": resistor.unit.width,
+                             "unit_length": _um(resistor.unit.length),
+                             "series": [resistor.series // dac_resistor_pieces(design)], "parallel": [1]}
+    for inner in ("corr_rf", "corr_quad", "corr_tail", "corr_replica_rf", "corr_replica_lo", "corr_dac"):
         table[f"{inner}_ring"] = {"generator": "ringed", "cell": inner}
     return table
 
@@ -129,6 +196,39 @@ def instances(design):
     ]
     if design.tail_resistor is not None:
         placed.append(Instance("XRT", "corr_tail_res", {"A1": "VDD", "A2": "IBIAS", "B": "VSS"}))
+    return placed + dac_instances(design)
+
+
+def dac_instances(design):
+    """The trim DAC: code 0 steers every unit into OUTN, code 63 into OUTP.
+
+    Bit k's inverter makes TKBk from TRIMk; its switches join the bit's sink node Bk to OUTP
+    while TRIMk is high and to OUTN while it is low. Each switch is a transmission gate whose
+    pfet is held off, so that the nfet alone conducts: it sits in saturation as the sink's
+    cascode and keeps the sink array's wiring off the output, which an on pfet would join to it.
+    """
+    placed = []
+    for bit in range(BITS):
+        trim, inverted = f"TRIM{bit}", f"TKB{bit}"
+        switch = "corr_dac_sw_msb" if bit == BITS - 1 else "corr_dac_sw"
+        placed += [
+            Instance(f"XI{bit}", "corr_dac_inv", {"A": trim, "Y": inverted, "VDD": "VDD", "VSS": "VSS"}),
+            Instance(f"XSP{bit}", switch, {"A": f"B{bit}", "Z": "OUTP", "GN": trim, "GP": "VDD",
+                                           "VDD": "VDD", "VSS": "VSS"}),
+            Instance(f"XSN{bit}", switch, {"A": f"B{bit}", "Z": "OUTN", "GN": inverted, "GP": "VDD",
+                                           "VDD": "VDD", "VSS": "VSS"}),
+        ]
+    shared = {row: bit for bit, rows in DAC_SHARED.items() for row in rows}
+    for row in range(_dac_rows(design)):
+        bit = shared[row]
+        placed.append(Instance(f"XDAC{row:02d}", "corr_dac_ring",
+                               {"IN": "DACG", "OUT1": "B5", "OUT2": "B4",
+                                "OUT3": "VSS" if bit is None else f"B{bit}", "S": "VSS", "B": "VSS"}))
+    # the reference resistor from VDD to the diodes' gate, in equal series pieces
+    pieces = dac_resistor_pieces(design)
+    ends = ["VDD"] + [f"DR{piece}" for piece in range(1, pieces)] + ["DACG"]
+    for piece in range(pieces):
+        placed.append(Instance(f"XDR{piece}", "corr_dac_res", {"A1": ends[piece], "A2": ends[piece + 1], "B": "VSS"}))
     return placed
 
 

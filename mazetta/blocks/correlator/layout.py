@@ -22,7 +22,7 @@ from . import description
 # routing widths, nm; nets that carry the core's current get wider trunks
 COLUMN_WIDTH = 400
 TRUNK_WIDTH = 400
-WIDE_TRUNKS = {"VDD": 1600, "VSS": 1600, "TAIL": 1000, "SP": 800, "SN": 800}
+WIDE_TRUNKS = {"VDD": 1600, "VSS": 1600, "VDD_DAC": 800, "VSS_DAC": 800, "VDD_SW": 800, "VSS_SW": 800, "VDD_INV": 800, "VSS_INV": 800, "TAIL": 1000, "SP": 800, "SN": 800}
 # met3 keeps the wide-metal spacing (m3.3cd) everywhere, since the capacitor plates are wide
 SPACE = {"met1": nm("m1.2"), "met2": nm("m2.2"), "met3": 400, "met4": 400}
 STEP = 230                 # site search step along a wire
@@ -30,8 +30,13 @@ CAPM_SPACE = 1340          # unrelated met3 from a MIM top plate, as Magic's rul
 CAP_STUB = 3500            # met4 stub from a capacitor's top-plate join out to its via3
 ROW_GAP = 4000             # between rows of the floorplan
 
+# The outputs' trunks keep this far from every other net's trunk, since each fF there costs
+# bandwidth; the DAC's bit nets had run beside them at the minimum space.
+QUIET = {"OUTP", "OUTN"}
+QUIET_SPACE = 1500
+
 # labels in the top cell besides the ports: nets that benches probe and faults keep
-PROBED = ("GP", "GN", "SP", "SN", "TAIL", "GRP", "GRN", "RFCM")
+PROBED = ("GP", "GN", "SP", "SN", "TAIL", "GRP", "GRN", "RFCM", "DACG")
 
 
 @dataclass
@@ -48,19 +53,35 @@ class Placed:
                 max(box.x1 for box in self.boxes), max(box.y1 for box in self.boxes))
 
 
-# floorplan, top row first: (instances, their transforms); every row is centred on x = 0
+DAC_ROW_GAP = 1500         # between the rows of the DAC's sink array, whose rings need no more
+DAC_ROWS = 16
+
+# floorplan, top row first: (instances, their transforms, the gap below the row); every row
+# is centred on x = 0. The DAC's sink rows alternate in orientation, so that the units that
+# sit left of the centre in one row sit right of it in the next.
 FLOORPLAN = (
-    (("XIC",), ("R0",)),
-    (("XIR", "XTG", "XDINV"), ("R0", "R0", "R0")),
-    (("XLOAD",), ("R0",)),
-    (("XGR",), ("R0",)),
-    (("XQP", "XQN"), ("R0", "MY")),
-    (("XRF",), ("R0",)),
-    (("XTAIL",), ("R0",)),
-    (("XRRT", "XDRF", "XRRB", "XRB", "XRLB", "XDLO", "XRLT", "XRT"), ("R0",) * 8),
-    (("XCC",), ("R0",)),
+    (("XIC",), ("R0",), ROW_GAP),
+    *(((f"XDR{piece}",), ("R0",), ROW_GAP) for piece in range(4)),
+    *(((f"XDAC{row:02d}",), ("R0" if row % 2 == 0 else "MY",), DAC_ROW_GAP if row < DAC_ROWS - 1 else ROW_GAP)
+      for row in range(DAC_ROWS)),
+    (("XIR", "XTG", "XDINV"), ("R0", "R0", "R0"), ROW_GAP),
+    (("XLOAD",), ("R0",), ROW_GAP),
+    (tuple(f"XI{bit}" for bit in range(6)), ("R0",) * 6, ROW_GAP),
+    (tuple(f"X{kind}{bit}" for bit in range(6) for kind in ("SP", "SN")), ("R0",) * 12, ROW_GAP),
+    (("XGR",), ("R0",), ROW_GAP),
+    (("XQP", "XQN"), ("R0", "MY"), ROW_GAP),
+    (("XRF",), ("R0",), ROW_GAP),
+    (("XTAIL",), ("R0",), ROW_GAP),
+    (("XRRT", "XDRF", "XRRB", "XRB", "XRLB", "XDLO", "XRLT", "XRT"), ("R0",) * 8, ROW_GAP),
+    (("XCC",), ("R0",), ROW_GAP),
 )
 ITEM_GAP = 3000            # between cells in one row
+DAC_ITEM_GAP = 7000        # between the DAC's switches, for their columns
+INVERTER_GAP = 17000       # between the DAC's inverters, one above each switch pair
+# the switch row is shifted by half its pitch, so that the columns from the switches up to the
+# inverters' nets pass between the inverters
+SWITCH_WIDTH = 1740
+ROW_SHIFT = {"XSP0": -(SWITCH_WIDTH + DAC_ITEM_GAP) // 2}
 
 
 def _drawings(cells, instances):
@@ -84,9 +105,12 @@ def floorplan(cells, instances):
     drawings = _drawings(cells, instances)
     by_name = {instance.name: instance for instance in instances}
     placed, top = {}, 0
-    for names, transforms in FLOORPLAN:
+    for names, transforms, gap in FLOORPLAN:
+        transforms = [transform for name, transform in zip(names, transforms) if name in by_name]
         names = [name for name in names if name in by_name]
-        transforms = transforms[:len(names)]
+        if not names:
+            continue
+        item_gap = {"XI0": INVERTER_GAP, "XSP0": DAC_ITEM_GAP}.get(names[0] if names else "", ITEM_GAP)
         # sizes of the row's cells as drawn at the origin
         shapes = []
         for name, transform in zip(names, transforms):
@@ -94,16 +118,16 @@ def floorplan(cells, instances):
             x0, y0 = min(b.x0 for b in boxes), min(b.y0 for b in boxes)
             x1, y1 = max(b.x1 for b in boxes), max(b.y1 for b in boxes)
             shapes.append((x0, y0, x1, y1))
-        width = sum(x1 - x0 for x0, _, x1, _ in shapes) + ITEM_GAP * (len(names) - 1)
+        width = sum(x1 - x0 for x0, _, x1, _ in shapes) + item_gap * (len(names) - 1)
         height = max(y1 - y0 for _, y0, _, y1 in shapes)
-        left = -width // 2
+        left = -width // 2 + ROW_SHIFT.get(names[0], 0) if names else 0
         for name, transform, (x0, y0, x1, y1) in zip(names, transforms, shapes):
             x = _snap(left - x0)
             y = _snap(top - height + (height - (y1 - y0)) // 2 - y0)
             boxes, pins = _place(drawings[by_name[name].cell], x, y, transform)
             placed[name] = Placed(by_name[name], x, y, transform, boxes, pins)
-            left += x1 - x0 + ITEM_GAP
-        top -= height + ROW_GAP
+            left += x1 - x0 + item_gap
+        top -= height + gap
     return placed, drawings
 
 
@@ -119,6 +143,11 @@ def _region(boxes, layer):
     return region.merged()
 
 
+def _quiet_pair(net, other):
+    """Two nets of which one is an output."""
+    return net != other and bool({net, other} & QUIET)
+
+
 class Router:
     """met3 columns and met4 trunks; keeps every shape it draws by net to check spacing."""
 
@@ -128,6 +157,7 @@ class Router:
         self.cell_shapes = {layer: _region(every, layer) for layer in ("met1", "met2", "met3", "met4", "capm")}
         self.drawn = []          # (layer, net, kdb.Box)
         self.by_layer = {}       # layer -> list of (net, kdb.Box)
+        self.buckets = {}        # layer -> {(column, row): indices into by_layer[layer]}
         self.problems = []
         self.trunks = {}
 
@@ -152,7 +182,12 @@ class Router:
             if not (plates & beyond.sized(CAPM_SPACE - 1)).is_empty():
                 return False
         reach = grown.bbox()
-        for other, box in self.by_layer.get(layer, ()):
+        quiet_reach = shape.enlarged(QUIET_SPACE, QUIET_SPACE)
+        shapes = self.by_layer.get(layer, [])
+        for index in sorted(self._near(layer, quiet_reach if layer == "met4" else reach)):
+            other, box = shapes[index]
+            if layer == "met4" and _quiet_pair(net, other) and box.overlaps(quiet_reach):
+                return False
             if not box.overlaps(reach):
                 continue
             # another net anywhere near, or the same net near without touching (a notch)
@@ -162,7 +197,28 @@ class Router:
 
     def draw(self, layer, net, box):
         self.drawn.append((layer, net, box))
-        self.by_layer.setdefault(layer, []).append((net, box))
+        shapes = self.by_layer.setdefault(layer, [])
+        buckets = self.buckets.setdefault(layer, {})
+        for key in _bucket_keys(box):
+            buckets.setdefault(key, []).append(len(shapes))
+        shapes.append((net, box))
+
+    def _near(self, layer, area):
+        """Indices of the drawn shapes on `layer` in the buckets that `area` touches."""
+        buckets = self.buckets.get(layer, {})
+        found = set()
+        for key in _bucket_keys(area):
+            found.update(buckets.get(key, ()))
+        return found
+
+
+BUCKET = 5000              # side of the router's square buckets of drawn shapes, nm
+
+
+def _bucket_keys(box):
+    """The buckets that a box touches, edges included."""
+    return [(column, row) for column in range(box.left // BUCKET, box.right // BUCKET + 1)
+            for row in range(box.bottom // BUCKET, box.top // BUCKET + 1)]
 
 
 def _own_wire(placed_cell, layer, pin):
@@ -374,15 +430,83 @@ def _fits(new, old):
     return True
 
 
-# nets of the small cells first, where the pins have few sites, then the core and the supplies
-NET_ORDER = ("RFCM", "LOCM", "DUMPB", "DUMP", "RFS", "LOS", "IBIAS", "OUTP", "OUTN", "SP", "SN", "TAIL",
-             "GP", "GN", "GRP", "GRN", "INTP", "INTN", "LOP", "LON", "RFP", "RFN", "VSS", "VDD")
+# Each supply has four trunks: one for the DAC's sinks, its resistor and the integrator above
+# them, one for the DAC's inverters, routed first along their rails, one for
+# the DAC's switches and one for the core; one trunk cannot reach them all.
+# A met3 strap past the block's edge joins each supply's trunks (VSS left, VDD right).
+SPLIT_SUPPLIES = {"VSS": -1, "VDD": 1}
+SUPPLY_GROUPS = {"corr_dac_ring": "_DAC", "corr_dac_res": "_DAC", "corr_int_cap": "_DAC", "corr_int_res": "_DAC",
+                 "corr_dump_inv": "_DAC", "corr_dump_tg": "_DAC",
+                 "corr_dac_inv": "_INV", "corr_dac_sw": "_SW", "corr_dac_sw_msb": "_SW"}
+STRAP_MARGIN = 2000        # from the outermost shape to the strap's edge
+STRAP_WIDTH = 1600
+
+
+def _net_of(name):
+    """The block's net of a routed net name."""
+    for suffix in set(SUPPLY_GROUPS.values()):
+        if name.endswith(suffix) and name.removesuffix(suffix) in SPLIT_SUPPLIES:
+            return name.removesuffix(suffix)
+    return name
+
+
+def _split_supplies(placed):
+    """Cells of the supply groups with their supply pins on their group's own nets."""
+    for cell in placed.values():
+        suffix = SUPPLY_GROUPS.get(cell.instance.cell)
+        if suffix:
+            nets = {port: net + suffix if net in SPLIT_SUPPLIES else net
+                    for port, net in cell.instance.nets.items()}
+            cell.instance = description.Instance(cell.instance.name, cell.instance.cell, nets)
+
+
+def _straps(router, placed):
+    """Join each supply's trunks by a met3 strap past the block's edge."""
+    every = [box for cell in placed.values() for box in cell.boxes]
+    drawn = [box for _, _, box in router.drawn]
+    for net, side in SPLIT_SUPPLIES.items():
+        trunks = [name for name in router.trunks if _net_of(name) == net]
+        if len(trunks) < 2:
+            continue
+        if side < 0:
+            edge = min(min(box.x0 for box in every), min(box.left for box in drawn))
+            x = edge - STRAP_MARGIN - STRAP_WIDTH // 2
+        else:
+            edge = max(max(box.x1 for box in every), max(box.right for box in drawn))
+            x = edge + STRAP_MARGIN + STRAP_WIDTH // 2
+        ends = []
+        for trunk_net in trunks:
+            trunk = router.trunks[trunk_net]
+            low, high = sorted((x, trunk.left if side < 0 else trunk.right))
+            extension = kdb.Box(low - STRAP_WIDTH // 2, trunk.bottom, high + STRAP_WIDTH // 2, trunk.top)
+            if not router._clear("met4", trunk_net, extension, kdb.Region()):
+                router.problems.append(f"the {net} strap's met4 at y = {trunk.center().y} is not clear")
+            router.draw("met4", trunk_net, extension)
+            y = trunk.center().y
+            router.draw("via3", trunk_net, kdb.Box(x - 100, y - 100, x + 100, y + 100))
+            ends.append(y)
+        strap = kdb.Box(x - STRAP_WIDTH // 2, min(ends) - 300, x + STRAP_WIDTH // 2, max(ends) + 300)
+        if not router._clear("met3", net, strap, kdb.Region()):
+            router.problems.append(f"the {net} strap's met3 is not clear")
+        router.draw("met3", net, strap)
+
+
+# nets of the small cells first, where the pins have few sites, and the integrator's, whose
+# columns cross the DAC; then the DAC, the core and the supplies
+NET_ORDER = ("RFCM", "LOCM", "DUMPB", "DUMP", "RFS", "LOS", "IBIAS", "INTP", "INTN", "OUTP", "OUTN",
+             "VSS_INV", "VDD_INV", *(f"TKB{bit}" for bit in range(6)),
+             *(f"TRIM{bit}" for bit in range(6)), "VSS_SW", "VDD_SW", "VSS_DAC", "VDD_DAC",
+             "DR1", "DR2", "DR3", "DACG", *(f"B{bit}" for bit in range(6)),
+             "SP", "SN", "TAIL",
+             "GP", "GN", "GRP", "GRN", "LOP", "LON", "RFP", "RFN", "VSS", "VDD")
 
 
 def layout(cells, instances):
     """The block as a laygo2 design: placed cells, routing and labels."""
     placed, drawings = floorplan(cells, instances)
+    _split_supplies(placed)
     router = route(placed, NET_ORDER)
+    _straps(router, placed)
     if router.problems:
         raise ValueError("; ".join(router.problems))
     design = Design(name=description.NAME, libname=LIBNAME)
@@ -392,7 +516,7 @@ def layout(cells, instances):
         design.append(instance)
     for index, (layer, net, box) in enumerate(router.drawn):
         design.append(Rect(xy=[[box.left, box.bottom], [box.right, box.top]], layer=[layer, "drawing"],
-                           name=f"R{index}", netname=net))
+                           name=f"R{index}", netname=_net_of(net)))
     for net in description.PORTS + PROBED:
         if net not in router.trunks:
             continue

@@ -1,0 +1,93 @@
+"""Trim figures of the static bench from its 64-code sweep.
+
+Reads the trim_point lines (code, V(OUTP) - V(OUTN) in mV) from run.log in the run folder
+($SIGNOFF_DIR, or the folder given) and prints the figures as name = number.
+"""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+CODES = 64
+MID_CODE = 32
+# a higher code steers more current out of OUTP, so the output falls as the code rises
+DIRECTION = -1
+# the model's tracking check reads these codes
+PRINTED_CODES = (0, 16, 32, 48, 63)
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SweepError(ValueError):
+    pass
+
+
+def parse_log(text):
+    """Output in mV by code, from every trim_point line of a run.log."""
+    points = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "trim_point":
+            continue
+        if len(words) != 3 or not all(re.fullmatch(NUMBER, word) for word in words[1:]):
+            raise SweepError(f"garbled line: {line.strip()!r}")
+        code, value = float(words[1]), float(words[2])
+        if not math.isfinite(value) or code != int(code):
+            raise SweepError(f"not a code and a finite output: {line.strip()!r}")
+        code = int(code)
+        if code in points:
+            raise SweepError(f"code {code} is printed twice")
+        points[code] = value
+    missing = sorted(set(range(CODES)) - set(points))
+    if missing:
+        raise SweepError(f"{len(missing)} codes missing from the sweep, the first {missing[0]}")
+    extra = sorted(set(points) - set(range(CODES)))
+    if extra:
+        raise SweepError(f"codes outside 0 to {CODES - 1}: {extra}")
+    return [points[code] for code in range(CODES)]
+
+
+def figures(outputs):
+    """The trim rows' figures, each change taken in the trim direction."""
+    if len(outputs) != CODES:
+        raise SweepError(f"a sweep needs {CODES} codes, got {len(outputs)}")
+    steps = [DIRECTION * (outputs[code + 1] - outputs[code]) for code in range(CODES - 1)]
+    largest = max(range(len(steps)), key=lambda index: steps[index])
+    smallest = min(range(len(steps)), key=lambda index: steps[index])
+    values = {
+        "trim_range_up_mv": DIRECTION * (outputs[CODES - 1] - outputs[MID_CODE]),
+        "trim_range_down_mv": DIRECTION * (outputs[MID_CODE] - outputs[0]),
+        "trim_step_max_mv": steps[largest],
+        "trim_step_min_mv": steps[smallest],
+        "trim_step_max_code": largest,
+        "trim_step_min_code": smallest,
+    }
+    for code in PRINTED_CODES:
+        values[f"out_code{code}_mv"] = outputs[code]
+    return values
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("folder", nargs="?", type=Path, help="run folder; default $SIGNOFF_DIR")
+    args = parser.parse_args(argv)
+    folder = args.folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("static_post: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    log = Path(folder) / "run.log"
+    try:
+        values = figures(parse_log(log.read_text(errors="replace")))
+    except (ValueError, OSError) as error:
+        print(f"static_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -12,58 +12,80 @@ The correlator is written by `python -m mazetta.blocks.correlator` (`make correl
 | OUTP, OUTN | output | multiplier output at the loads |
 | INTP, INTN | output | integrator output |
 | DUMP | input | integrator reset, active high |
-| TRIM5 to TRIM0 | input | offset trim code; not connected inside until the DAC lands |
+| TRIM5 to TRIM0 | input | offset trim code, 1.8 V logic, TRIM5 the MSB; a set bit steers its sinks out of OUTP |
 | IBIAS | input | 20 uA into the tail mirror's diode |
 | VDD, VSS | supply | 1.8 V and ground |
 
-The TRIM pins are labelled met4 stubs at the block's left edge and reach no device yet. The DAC reference resistor and its sink are not in the block either: the sink is a mirror of 8 um long units, which the one-row mirror primitive cannot draw at a sensible length, so it comes with the DAC.
+Code 0 puts the whole DAC current into OUTN and code 63 into OUTP, so V(OUTP) - V(OUTN) falls by one step for each code.
 
 ## Circuit
 
 | Instance | Cell | Nets |
 |---|---|---|
-| XRF | corr_rf_ring (ABBA pair of 8 fingers of 9.9 um per half, in a p-tap ring) | SP, GRP, SN, GRN, TAIL |
+| XRF | corr_rf_ring (ABBA pair of 8 fingers of 13.1 um per half, in a p-tap ring) | SP, GRP, SN, GRN, TAIL |
 | XQP, XQN | corr_quad_ring (8 fingers of 3.0 um per device) | OUTP/OUTN by GP and GN from SP (XQP) and SN (XQN), crossed |
-| XTAIL | corr_tail_ring (mirror, 2 and 48 fingers of 5.1 um by 0.5 um) | IBIAS, TAIL |
-| XRT | corr_tail_res | VDD to IBIAS, the share of the tail that tracks 1/Rload |
-| XLOAD | corr_loads (A and B, 4 units of 5.73 um by 8.99 um in parallel each, 800 ohm) | VDD to OUTP and OUTN |
-| XGR | corr_gate_res (871 ohm) | LOP to GP, LON to GN |
-| XCC, XRB | corr_cpl_cap (4.6 pF each), corr_rf_bias | RFP/RFN to GRP/GRN, RFCM to GRP/GRN |
+| XTAIL | corr_tail_ring (mirror, 2 and 126 fingers of 2.6 um by 0.5 um, 20 uA in, 1.26 mA out) | IBIAS, TAIL |
+| XLOAD | corr_loads (A and B, 4 units of 5.73 um by 8.42 um in parallel each, 750 ohm) | VDD to OUTP and OUTN |
+| XGR | corr_gate_res (899 ohm) | LOP to GP, LON to GN |
+| XCC, XRB | corr_cpl_cap (6.1 pF each), corr_rf_bias | RFP/RFN to GRP/GRN, RFCM to GRP/GRN |
 | XRRT, XDRF, XRRB | RF replica: resistor, diode, resistor | RFCM |
 | XRLT, XDLO, XRLB | LO replica | LOCM |
 | XIR, XIC | corr_int_res, corr_int_cap | OUTP/OUTN to INTP/INTN, INTP/INTN to VSS |
 | XDINV, XTG | inverter, transmission gate | DUMP opens INTP to INTN |
+| XDAC00 to XDAC15 | corr_dac_ring (mirror of 0.5 um by 8 um fingers, 2, 4, 2 and 2 fingers, in a p-tap ring) | DACG; B5, B4 and one of B3 to B0 each |
+| XDR0, XDR1 | corr_dac_res (8 load units in series each, 48 kOhm in all) | VDD to DACG |
+| XI0 to XI5 | corr_dac_inv | TRIMk to TKBk |
+| XSP0 to XSP4, XSN0 to XSN4 | corr_dac_sw (transmission gate of 0.42 um devices, its pfet held off) | Bk to OUTP while TRIMk is high, to OUTN while it is low |
+| XSP5, XSN5 | corr_dac_sw_msb (the same with two fingers) | B5 likewise |
+
+## Trim DAC
+
+The DAC moves one unit current, about 1.23 uA at tt, from one output to the other for each code. Its reference is a res_xhigh_po string of 16 load units from VDD into the diode-connected reference units, so the unit current is (VDD - VGS) over 16 load units and the step is a ratio of the same resistor times a diode drop. That keeps the step within 1.25 to 1.46 mV over the nine corners, where a fixed current would follow the loads' 1.7 to 1 spread. The static bench takes the step at rest, where each output sees the load beside the drains of two quads, so the differential resistance is 1123 Ohm at tt against the loads' 1500. The sizing counts that drain conductance. Its first DAC record left it out and sized 27 units, which gave 28.5 mV of range at tt and missed the 30 mV rows, and its second counted half of it (each quad's source is not held by its partner when the outputs move apart) and sized 21, which met sign-off but left 29.9 mV in the temperature study. In the switched state the RF pair holds the quads' sources, so the step is larger there (about 1.4 mV), which the calibration loop sees.
+
+The 63 bit units and the 16 reference units are rows of one mirror cell, drawn as the sizing record's unit of two 0.5 um by 8 um fingers. Each of the 16 rows holds one reference unit (the diode), two units of bit 5, one of bit 4 and one shared unit. The shared units give bits 3 to 0 and one unit that is off, spread over the rows so that each bit's centroid sits on the middle row; bit 0 and the off unit take the two middle rows. Alternate rows are mirrored, which puts bit 4 and the shared unit on alternate sides of the centre. The fingers are too narrow to carry the row's five met2 tracks over their diffusion, so the mirror primitive runs them under the units and extends each stripe down to its track on met1.
+
+Each bit's switch pair is two transmission-gate primitives of 0.42 um devices, driven by TRIMk and its inverse on the nfets, with each pfet's gate on VDD. The primitives have no lone NMOS switch at that width, and a conducting pfet would join the sink array's wiring (up to 16 rows of it on bit 5) straight to the output: with both devices switched, the bandwidth fell to 0.39 GHz at ff_hot_rchigh. With the pfet held off, the nfet sits in saturation as the sink's cascode and the output sees only its drain. The MSB's switch has two fingers: on one, its VGS at 32 units held B5 so low that the MSB sinks' channel-length modulation took 0.43 mV off the 31 to 32 step at ss_hot_rclow, and one mismatch sample there kept only 0.29 mV of it.
+
+The DAC's switch row and the longer output trunks that reach it added about 15 fF to each output (58.5 against 43.5 fF of extracted wiring), which took the worst bandwidth to 0.96 GHz on the second sizing record. The sizing now counts 60 fF of output wiring and may choose loads of 700 and 750 Ohm. It chose 750 Ohm loads with a fixed 1.26 mA tail (none of it tracking 1/Rload), which meets the bandwidth at every corner again and raises the worst gain (see Results).
 
 ## Layout
 
-The cells sit in rows centred on x = 0, from the top: the integrator capacitors, the integrator resistors with the dump switch and its inverter, the loads, the gate resistors, the two quad pairs (XQN mirrored), the RF pair, the tail mirror, the bias and replica cells, and the coupling capacitors. Every net is wired the same way. Each pin of a cell gets a via stack up to met3 at a site on its own wire (or on a short extension of a narrow wire past its end) that keeps its spacing from the cell's other metal, and a met3 column runs from there to the net's met4 trunk. Trunks lie between the two capacitor arrays, which are the only cells that draw met3 and met4, so columns and trunks pass over every other cell. Nets of the small cells are routed first, since their pins have few sites, and the supplies last. The top cell holds only these wires, vias and labels; `make check-composition` holds it to that, and `make check-rings` finds the six placed pairs, mirrors and diodes inside their rings.
+The cells sit in rows centred on x = 0, from the top: the integrator capacitors, the DAC's reference resistor in two rows, its 16 sink rows, its six inverters, its twelve switches (shifted by half their pitch against the inverters, so that the columns from the switches pass between them), the integrator resistors with the dump switch and its inverter, the loads, the gate resistors, the two quad pairs (XQN mirrored), the RF pair, the tail mirror, the bias and replica cells, and the coupling capacitors. Every net is wired the same way. Each pin of a cell gets a via stack up to met3 at a site on its own wire (or on a short extension of a narrow wire past its end) that keeps its spacing from the cell's other metal, and a met3 column runs from there to the net's met4 trunk. Trunks lie between the two capacitor arrays, which are the only cells that draw met3 and met4, so columns and trunks pass over every other cell. Nets of the small cells are routed first, since their pins have few sites, and the supplies last. Each supply has four trunks, for the DAC's sinks with the integrator capacitors, the DAC's inverters, its switches and the core, which no single trunk can reach together, and a met3 strap past the block's edge joins them (VSS on the left, VDD on the right). The top cell holds only these wires, vias and labels; `make check-composition` holds it to that, and `make check-rings` finds every placed pair, mirror and diode, the DAC's 16 sink rows among them, inside its ring.
 
-The block is 31,406 um2 as signoff measures it, three times the 10,000 um2 stretch row. The coupling capacitors (two 4.6 pF groups in an array about 93 um square, whose ring of 20 dummy units is larger than its 16 active ones) and the integrator capacitors set most of its size.
+The block is 62,987 um2 as signoff measures it, six times the 10,000 um2 stretch row. The coupling capacitors (two 6.1 pF groups in an array whose ring of 20 dummy units is larger than its 16 active ones), the DAC's 16 sink rows of 8 um long units and the integrator capacitors set most of its size.
 
 ## Results
 
-From `make` on 2026-12-19: signoff/correlator.toml on capacitance-only extraction (build/signoff/correlator/spec/values.csv), and `make temperature-study` for the hot and cold corners with the loads' coefficient applied (doc/temperature_study.rst):
+From `make signoff` on 2026-12-20: signoff/correlator.toml on capacitance-only extraction (build/signoff/correlator/spec/values.csv), and `make temperature-study` for the hot and cold corners with the loads' coefficient applied (doc/temperature_study.rst):
 
 | Row | Limit | Sign-off worst | Temperature study worst |
 |---|---|---|---|
-| gain | 2.0 V/V | 2.122 V/V at ff_hot_rclow (3.012 at tt) | 1.990 V/V at ff_hot_rclow |
-| linear_range | 100 mVpp | 193.7 mVpp at ff_cold_rchigh | 191.8 mVpp at ff_cold_rchigh |
-| supply_current | 1.5 mA | 1.142 mA at ff_hot_rclow | 1.216 mA at ff_hot_rclow |
-| rf_bandwidth | 1.0 GHz | 1.094 GHz at ss_hot_rchigh (1.301 at tt) | 0.981 GHz at ss_cold_rchigh |
-| noise_figure (stretch) | 15 dB | 10.23 dB at ff_hot_rchigh | |
-| area (stretch) | 10,000 um2 | 31,406 um2 | |
+| gain | 2.0 V/V | 2.225 V/V at ff_hot_rclow (3.413 at tt) | 2.012 V/V at ff_hot_rclow |
+| linear_range | 100 mVpp | 195.3 mVpp at ff_cold_rchigh | 194 mVpp at ff_cold_rchigh |
+| supply_current | 1.5 mA | 1.339 mA at ff_hot_rclow | 1.355 mA at ff_hot_rclow |
+| rf_bandwidth | 1.0 GHz | 1.009 GHz at ss_cold_rchigh (1.191 at tt) | 0.903 GHz at ss_cold_rchigh (listed) |
+| trim_range_up, trim_range_down | 30 mV | 39.5 and 40.8 mV at ff_cold_rchigh | 38.1 and 39.3 mV at ff_cold_rchigh |
+| trim_step | 2 mV | 1.46 mV at ff_hot_rclow | 1.47 mV at ff_hot_rclow |
+| trim_monotonic | 0.3 mV | 1.25 mV at ff_cold_rchigh | 1.21 mV at ff_cold_rchigh |
+| trim rows in 40 mismatch samples | as above | largest step 1.54 mV, smallest 0.95 mV, range 38.8 and 40.0 mV | |
+| trimmed_offset, trimmed_offset_worst | 5 mV | 1.38 mV in 3 sigma, 0.90 mV at worst (40 samples at tt) | |
+| untrimmed_offset (stretch) | 15 mV | 9.40 mV in 3 sigma | |
+| noise_figure (stretch) | 15 dB | 9.67 dB at ff_hot_rclow | |
+| area (stretch) | 10,000 um2 | 62,987 um2 | |
 
-The path skew (RF-to-OUT against LO-to-OUT group delay at 0.7 GHz) reads -1.4 ps at tt, -2.8 ps at ss_hot_rchigh and +0.2 ps at ff_cold_rclow, within the 5 ps budget.
+The path skew (RF-to-OUT against LO-to-OUT group delay at 0.7 GHz) reads +0.75 ps at tt, -2.35 ps at ss_hot_rchigh and +3.26 ps at ff_cold_rclow, within the 5 ps budget at the three corners where it is held; elsewhere it runs from -8.5 ps (ff_cold_rchigh) to +11.0 ps (ss_hot_rclow).
 
-The correlation bench (`benches/correlation.sp` with its post script) moves a 5th-derivative Gaussian pulse against a template that is the same pulse hard-limited to ±300 mV on LO, integrates for 7 ns and compares INTP - INTN, less a rest run, with the numpy correlation of the same samples:
+The static bench's step at tt, 1.383 mV at its largest and 1.380 mV on average, agrees within 0.1 percent with the unit current by hand times the differential resistance that the same bench measures: (1.8 V - 0.855 V) over the 48 kOhm reference string and 16 units is 1.231 uA, times 1122 Ohm is 1.380 mV (test_trim_step). The offset bench calibrated every one of the 40 samples inside the trim range, at codes 27 to 35.
+
+The correlation bench (`benches/correlation.sp` with its post script) moves a 5th-derivative Gaussian pulse against a template that is the same pulse hard-limited to ±300 mV on LO, integrates for 7 ns and compares INTP - INTN, less a rest run, with the numpy correlation of the same samples. TRIM sits at code 32:
 
 | Corner | Peak delay (10 ps) | Sign-change error (25 ps) | Shape error (10 %) |
 |---|---|---|---|
-| tt | 3.09 ps | 7.57 ps | 2.28 % |
-| ss_hot_rchigh | 4.21 ps | 8.17 ps | 1.97 % |
-| ff_cold_rclow | 2.70 ps | 7.97 ps | 2.97 % |
+| tt | 3.40 ps | 6.99 ps | 2.13 % |
+| ss_hot_rchigh | 7.46 ps | 10.49 ps | 2.42 % |
+| ff_cold_rclow | 0.09 ps | 4.73 ps | 2.76 % |
 
-The block inverts: INT falls for a matched pulse, and the post script takes the polarity from its fit (it prints polarity = -1). The integrator's 20 ns leak counts against the block, since numpy integrates ideally; on its own it accounts for about 2.4 ps of the peak delay. `doc/correlation.svg` plots both curves (`benches/correlation_plot.py`).
+The block inverts: INT falls for a matched pulse, and the post script takes the polarity from its fit (it prints polarity = -1). The integrator's 20 ns leak counts against the block, since numpy integrates ideally. `doc/correlation.svg` plots both curves (`benches/correlation_plot.py`), and `doc/trim.svg` the trim curves and the offsets before and after calibration (`benches/trim_plot.py`).
 
 ## How the bandwidth was recovered
 
@@ -71,6 +93,6 @@ The first layout, from the first sizing record (loads of 3 units in series and 1
 
 Three changes followed. The resistor array lost its dummy track and spaces its tracks, which moved tt from 0.68 to 0.84 GHz on that layout. The sizing now counts 3.5 fF for every joint between load units and 40 fF of output wiring, both measured on that extraction, and searches load targets of 800, 900 and 1000 ohm: at 800 ohm with one unit per string it meets every check, and the new layout reaches 1.30 GHz at tt and 1.09 GHz at its worst corner. The RF path's delay on that extraction was 50 ps against the sizing's 19.6 ps estimate, and each LO gate drives two quads where the estimate counted one, so the sizing now adds 30 ps to the RF path and counts both gates; the gate resistor went from 688 to 871 ohm, and the skew from +9.6 to -1.4 ps at tt.
 
-The temperature study still reads 0.981 GHz at ss_cold_rchigh, where the loads are 11.7 percent higher at -40 C than sign-off sees, and 1.990 V/V of gain at ff_hot_rclow, where they are 10.5 percent lower. Both are listed as temperature: rows in the pending list. The sizing estimates both rows 10 to 13 percent above what the extracted block reads. A third pass of the sizing with its gain scaled by 0.90 and 60 fF of output wiring, as the second layout measures, with loads of 700 to 1000 ohm and a supply allowance of 1.4 mA, found no design that meets gain, bandwidth and supply current together at every hot and cold condition: the best, at 700 ohm, needs 1.53 mA at ff_hot_rclow with the coefficient applied (one run of `make sizing` with those changes, not committed). Less output capacitance is the way on. On the second layout OUTP carries 43.5 fF of wiring capacitance: 15 fF to OUTN, which counts twice for a differential output, 15 fF to VSS and 10 fF to the quad source nodes, so keeping the two outputs' wires apart comes first.
+The temperature study reads 0.903 GHz at ss_cold_rchigh, where the loads are 11.7 percent higher at -40 C than sign-off sees, listed as temperature:correlator:rf_bandwidth. Its gain is met now (2.012 V/V at ff_hot_rclow), after the third sizing record moved to 750 Ohm loads and a fixed 1.26 mA tail. The sizing's own bandwidth check, with the coefficient applied, still misses at ss_cold_rchigh (1.068 against its 1.1 GHz target) and its supply check at ff_hot_rclow (1.351 against 1.3 mA), so a design that meets the bandwidth in the study too needs less output capacitance, as the second layout's extraction showed.
 
 The first sign-off run used rc extraction: 0.650 GHz at tt against 0.677 GHz with capacitance only, on the first layout. It took 5 minutes per small_signal run and about a minute per static run, which CI cannot afford for nine corners and 80 mismatch samples, so the block is signed off on capacitance-only extraction.

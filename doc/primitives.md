@@ -41,7 +41,7 @@ These figures come from `signoff run signoff/primitives.toml` on 2026-12-19 (spe
 
 ## Mirror
 
-The mirror is a row of two-finger units like the pair, with one diode-connected input and one or more outputs. The `fingers` list gives each device's finger count, input first, so `[2, 48]` is a 1:24 mirror. Units are placed about the row centre so that each device's centroid sits on it where the counts allow. A device with an odd number of units needs the centre position, so only one such device can be exactly centred. Source regions go to met2 plates over the diffusion, kept under 3 um wide so the wide-metal spacing rules do not apply, and each drain has its own met2 track. The input's drain reaches the gate row on met1.
+The mirror is a row of two-finger units like the pair, with one diode-connected input and one or more outputs. The `fingers` list gives each device's finger count, input first, so `[2, 48]` is a 1:24 mirror. Units are placed about the row centre so that each device's centroid sits on it where the counts allow. A device with an odd number of units needs the centre position, so only one such device can be exactly centred. Source regions go to met2 plates over the diffusion, kept under 3 um wide so the wide-metal spacing rules do not apply, and each drain has its own met2 track. The input's drain reaches the gate row on met1. Fingers too narrow to carry the row's tracks over their diffusion (the DAC's 0.5 um fingers need five) get them under the units instead: the units are raised, each diffusion stripe runs down to its own track on met1, and the dummies take their gate contact on top like the active units and tie the gate to their own source, since their usual route down to the tap would cross the tracks.
 
 | Port | Description |
 |---|---|
@@ -54,6 +54,7 @@ The mirror is a row of two-finger units like the pair, with one diode-connected 
 |---|---|---|---|---|
 | mirror_tail | 5.1 um | 0.5 um | 2 in, 48 out | 39.6 uA in, 0.95 mA out |
 | mirror_bias | 2.0 um | 1.0 um | 4 in, 16 out | 20 uA in, 80 uA out |
+| mirror_dac | 0.5 um | 8.0 um | 2 in, 4, 2 and 2 out | one row of the correlator's DAC sinks |
 
 `benches/mirror.sp` forces the input current and holds each output at the input's drain voltage with a high-gain loop, so the only difference between the devices is their place and their wiring. The tail's single input unit sits in the middle of the row, where the source plate is closest to the S label, so it sees the lowest source potential and the output reads low. On the schematic netlist both mirrors are within 1e-5 percent of the drawn ratio.
 
