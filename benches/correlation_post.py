@@ -4,9 +4,7 @@ The post script of the correlation bench: it reads run.log and run.sp from the r
 ($SIGNOFF_DIR, or the folder given) and prints its figures as name = number.
 """
 
-import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -15,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import correlation_pulse  # noqa: E402
+import post_entry  # noqa: E402
 
 GRID_PS = 50.0
 SWEEP_PS = 1500.0
@@ -194,22 +193,10 @@ def read_run(folder, samples_path=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("folder", nargs="?", type=Path, help="run folder; default $SIGNOFF_DIR")
+    parser = post_entry.parser(__doc__.split("\n")[0])
     parser.add_argument("--samples", type=Path, help="PWL file of the run; default run.sp in the folder")
     args = parser.parse_args(argv)
-    folder = args.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("correlation_post: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        values = figures(*read_run(folder, args.samples))
-    except (ValueError, OSError) as error:
-        print(f"correlation_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_entry.run("correlation_post", args.folder, lambda folder: figures(*read_run(folder, args.samples)))
 
 
 if __name__ == "__main__":

@@ -4,12 +4,13 @@ Reads the trim_point lines (code, V(OUTP) - V(OUTN) in mV) from run.log in the r
 ($SIGNOFF_DIR, or the folder given) and prints the figures as name = number.
 """
 
-import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import post_entry  # noqa: E402
 
 CODES = 64
 MID_CODE = 32
@@ -71,22 +72,9 @@ def figures(outputs):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("folder", nargs="?", type=Path, help="run folder; default $SIGNOFF_DIR")
-    args = parser.parse_args(argv)
-    folder = args.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("static_post: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    log = Path(folder) / "run.log"
-    try:
-        values = figures(parse_log(log.read_text(errors="replace")))
-    except (ValueError, OSError) as error:
-        print(f"static_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    args = post_entry.parser(__doc__.split("\n")[0]).parse_args(argv)
+    return post_entry.run("static_post", args.folder,
+                          lambda folder: figures(parse_log((folder / "run.log").read_text(errors="replace"))))
 
 
 if __name__ == "__main__":

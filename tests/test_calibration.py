@@ -248,7 +248,7 @@ def test_bench_without_supply_fails(tmp_path):
 
 def extracted():
     if not EXTRACTED.is_file():
-        pytest.fail(f"no extracted netlist at {EXTRACTED}; the lead's build makes it")
+        pytest.fail(f"no extracted netlist at {EXTRACTED}; run make signoff first, which builds it")
     return EXTRACTED
 
 

@@ -1,4 +1,4 @@
-"""The static bench's trim step at tt against 2 * I_unit * Rout by hand."""
+"""The static bench's trim step at tt against the hand calculation 2 * I_unit * Rout."""
 
 import sys
 from pathlib import Path
@@ -30,7 +30,7 @@ def compare(hand, simulated, outputs):
         raise ValueError(f"code 0 reads {outputs[0]:.3f} mV and code 63 {outputs[-1]:.3f} mV: "
                          f"the output must fall as the code rises")
     if abs(simulated / hand - 1) > TOLERANCE:
-        raise ValueError(f"mean step {simulated:.4f} mV against {hand:.4f} mV by hand")
+        raise ValueError(f"mean step {simulated:.4f} mV against {hand:.4f} mV from the hand formula")
 
 
 def test_step_at_tt_by_hand():

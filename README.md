@@ -18,7 +18,7 @@ make test               # runs the tests
 make mc                 # the offset bench over 500 mismatch samples, with its report in build/mc
 ```
 
-`make mc` took 27 minutes of processor time on 2026-12-20 (about 3 s for each sample), which CI on two cores cannot add to sign-off, so CI does not run it; that run is summarised in `doc/design_review.rst` (R5), and the pending list says so. `python -m mazetta.calibration --header FILE --netlist FILE --dir DIR` calibrates one sample by hand.
+One run of the command behind `make mc` on 2026-12-20 took 27 minutes of processor time (about 3 s for each sample), which CI on two cores cannot add to sign-off, so CI does not run it; that run is summarised in `doc/design_review.rst` (R5), and the pending list says so. `python -m mazetta.calibration --header FILE --netlist FILE --dir DIR` calibrates one sample by hand.
 
 Both targets make their own Python environment in `build/venv`. Continuous integration runs `bash .ci/run`, which installs the packages it needs and calls both targets.
 
