@@ -253,7 +253,7 @@ the allowance for the output wiring and for each joint between load units.
      - 2
      - 2.22
      - 1
-     - 1.33
+     - 1.32
      - 
    * - 900
      - 2
@@ -654,7 +654,7 @@ largest at the three correlation corners, with the gate resistor matched at tt f
    * - 32
      - 0.25
      - 2.18
-     - 0.985
+     - 0.984
      - 2.32
      - 14
      - 0.801
@@ -681,7 +681,7 @@ largest at the three correlation corners, with the gate resistor matched at tt f
    * - 48
      - 0.25
      - 2.28
-     - 0.886
+     - 0.885
      - 2.32
      - 12.5
      - 0.405
@@ -724,9 +724,9 @@ every condition, and then the step that leaves the most margin.
      - 1.2 to 1.5
      - chosen
 
-The chosen unit is 0.5 um by 8 um, at a step of 1.3 mV at tt. It runs at gm/ID = 3.26 to 8.35, and
+The chosen unit is 0.5 um by 8 um, at a step of 1.3 mV at tt. It runs at gm/ID = 4.23 to 8.35, and
 the reference voltage VDD - VGS spreads from 0.871 to 1.01 V over the conditions. The unit's current
-sigma runs from 0.569 to 1.46 percent over the conditions, and the step from 1.15 to 1.46 mV.
+sigma runs from 0.74 to 1.46 percent over the conditions, and the step from 1.15 to 1.48 mV.
 
 Offset budget
 -------------
@@ -734,7 +734,7 @@ Offset budget
 The untrimmed offset is the mean of the two switched LO states at code 32. Its sigma adds the loads,
 the quads' remainder once switched, the RF devices' gds acting on the quads' threshold mismatch
 through the source node, and the DAC units at code 32. It must stay within a quarter of the smallest
-trim range in 3 sigma, 34.9 mV, so within 8.73 mV. All figures are one sigma in mV.
+trim range in 3 sigma, 35.0 mV, so within 8.74 mV. All figures are one sigma in mV.
 
 .. list-table::
    :header-rows: 1
@@ -872,8 +872,8 @@ Estimated figures
      - 3.79
      - 1.39
      - 0.0
-     - 1.37
-     - 42.5
+     - 1.38
+     - 42.7
      - 199
      - 6.26
    * - ss_cold_rclow
@@ -884,7 +884,7 @@ Estimated figures
      - 1.65
      - +6.6
      - 1.38
-     - 42.7
+     - 42.8
      - 186
      - 5.92
    * - ss_cold_rclow+tc
@@ -895,7 +895,7 @@ Estimated figures
      - 1.51
      - +2.5
      - 1.37
-     - 42.4
+     - 42.5
      - 187
      - 5.89
    * - ss_cold_rchigh
@@ -906,7 +906,7 @@ Estimated figures
      - 1.19
      - -8.9
      - 1.33
-     - 41.3
+     - 41.4
      - 191
      - 5.82
    * - ss_cold_rchigh+tc
@@ -916,30 +916,30 @@ Estimated figures
      - 5.6
      - 1.07
      - -15.6
-     - 1.3
-     - 40.4
+     - 1.31
+     - 40.5
      - 193
      - 5.8
    * - ss_hot_rclow
      - 635.9
      - 1.17
-     - 1.31
+     - 1.32
      - 2.71
      - 1.63
      - +12.3
-     - 1.37
-     - 42.5
+     - 1.47
+     - 45.7
      - 251
      - 6.91
    * - ss_hot_rclow+tc
      - 570.1
      - 1.17
-     - 1.32
+     - 1.33
      - 2.44
      - 1.8
      - +16.5
-     - 1.23
-     - 38
+     - 1.46
+     - 45.4
      - 249
      - 6.96
    * - ss_hot_rchigh
@@ -949,8 +949,8 @@ Estimated figures
      - 3.65
      - 1.18
      - -2.5
-     - 1.46
-     - 45.2
+     - 1.47
+     - 45.6
      - 247
      - 6.78
    * - ss_hot_rchigh+tc
@@ -960,8 +960,8 @@ Estimated figures
      - 3.17
      - 1.36
      - +4.8
-     - 1.45
-     - 45
+     - 1.48
+     - 45.8
      - 254
      - 6.83
    * - ff_cold_rclow
@@ -972,7 +972,7 @@ Estimated figures
      - 1.69
      - +3.8
      - 1.32
-     - 40.8
+     - 40.9
      - 140
      - 5.87
    * - ff_cold_rclow+tc
@@ -983,7 +983,7 @@ Estimated figures
      - 1.55
      - -0.3
      - 1.29
-     - 39.9
+     - 40
      - 141
      - 5.84
    * - ff_cold_rchigh
@@ -994,7 +994,7 @@ Estimated figures
      - 1.22
      - -11.6
      - 1.2
-     - 37.2
+     - 37.3
      - 144
      - 5.78
    * - ff_cold_rchigh+tc
@@ -1005,7 +1005,7 @@ Estimated figures
      - 1.09
      - -18.2
      - 1.15
-     - 35.5
+     - 35.6
      - 144
      - 5.76
    * - ff_hot_rclow
@@ -1015,8 +1015,8 @@ Estimated figures
      - 2.46
      - 1.67
      - +9.6
-     - 1.39
-     - 43
+     - 1.4
+     - 43.3
      - 257
      - 7.05
    * - ff_hot_rclow+tc
@@ -1026,8 +1026,8 @@ Estimated figures
      - 2.21
      - 1.85
      - +13.8
-     - 1.4
-     - 43.4
+     - 1.41
+     - 43.7
      - 256
      - 7.1
    * - ff_hot_rchigh
@@ -1038,7 +1038,7 @@ Estimated figures
      - 1.21
      - -5.2
      - 1.31
-     - 40.6
+     - 40.7
      - 261
      - 6.92
    * - ff_hot_rchigh+tc
@@ -1048,8 +1048,8 @@ Estimated figures
      - 2.87
      - 1.39
      - +2.2
-     - 1.35
-     - 42
+     - 1.36
+     - 42.1
      - 259
      - 6.97
 
@@ -1243,9 +1243,9 @@ Worst cases
    * - supply
      - idd_ma
      - max 1.3
-     - 1.351
+     - 1.352
      - ff_hot_rclow+tc
-     - -3.9 %
+     - -4.0 %
    * - bandwidth
      - rf_bw_ghz
      - min 1.1
@@ -1279,33 +1279,33 @@ Worst cases
    * - step in 3 sigma
      - trim_step_max_3s_mv
      - max 2
-     - 1.77
+     - 1.787
      - ss_hot_rchigh
-     - +11.5 %
+     - +10.6 %
    * - monotonic in 3 sigma
      - trim_step_min_3s_mv
      - min 0.3
-     - 0.747
+     - 0.7484
      - ff_cold_rchigh+tc
-     - +149.0 %
+     - +149.5 %
    * - range in 3 sigma
      - trim_range_min_3s_mv
      - min 30
-     - 34.91
+     - 34.97
      - ff_cold_rchigh+tc
-     - +16.4 %
+     - +16.6 %
    * - DAC unit sigma
      - dac_unit_sigma_ratio
      - max 1
-     - 0.6156
+     - 0.6207
      - ss_cold_rchigh
-     - +38.4 %
+     - +37.9 %
    * - offset budget
      - offset_budget_ratio
      - max 0.25
-     - 0.12
+     - 0.1198
      - ff_cold_rchigh+tc
-     - +52.0 %
+     - +52.1 %
    * - linear range
      - p1db_mvpp
      - min 110
@@ -1325,7 +1325,7 @@ The combined set's card multiplies the whole sheet resistance where the libs.tec
 its deviation, which gives -2.47e-3/K. We take that for a slip in the model text and design to the
 libs.tech/ngspice coefficient. With -2.47e-3/K the estimates would read:
 
-- ss_hot_rclow+slip: gain 2.13 V/V, supply 1.31 mA, bandwidth 2.03 GHz
+- ss_hot_rclow+slip: gain 2.13 V/V, supply 1.35 mA, bandwidth 2.03 GHz
 - ss_cold_rchigh+slip: gain 5.86 V/V, supply 1.25 mA, bandwidth 1.02 GHz
 - ff_hot_rclow+slip: gain 1.94 V/V, supply 1.37 mA, bandwidth 2.1 GHz
 
@@ -1373,7 +1373,7 @@ What the sizing could not reach
 
 The sizing leaves these checks unmet:
 
-- supply at ff_hot_rclow+tc: 1.351 against max 1.3
+- supply at ff_hot_rclow+tc: 1.352 against max 1.3
 - bandwidth at ss_cold_rchigh+tc: 1.068 against min 1.1
 
 The area estimate is above the stretch row, which stays open until the layout is drawn.

@@ -1,7 +1,7 @@
 """The correlator's sizes, and its estimated figures at one corner."""
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from mazetta.gmid.lookup import OutsideGrid
 from . import devices
@@ -21,6 +21,10 @@ P1DB_TARGET = 0.1         # differential RF, Vpp
 # to the other output, 19 fF to VSS and 10 fF to the quad sources; the DAC's switch row and the
 # longer output trunk to it added about 15 fF to the 43.5 fF of the block without it.
 OUTPUT_WIRING_CAP = 60e-15
+# The MSB's switch pair is drawn with this many of the record's switch fingers: on one, at 32
+# units, its VGS held B5 low enough for the MSB sinks' channel-length modulation to take 0.43 mV
+# off the 31 to 32 step at ss_hot_rclow in the extracted block.
+MSB_SWITCH_FINGERS = 2
 SOURCE_NODE_WIRING_CAP = 5e-15
 SOURCE_WIRING_OHMS = 2.0
 RF_PATH_ALLOWANCE = 30e-12     # RF delay the estimate misses: 50 ps against 19.6 ps at tt on the block extracted on 2026-12-19
@@ -359,8 +363,9 @@ def trim(design, tables, condition, rl, out_cm):
     vgs, reference_current = dac_reference(design, tables, corner, tempco)
     reference = at(design.dac_unit, tables, table, vgs, vgs)
 
-    # the sink's drain: the switch's source sits a VGS below VDD, or at the output in triode
-    switch = carrying(design.dac_switch, tables, table, 32 * reference.id, 0.3, 0.6)
+    # the sink's drain: the MSB switch's source sits a VGS below VDD, or at the output in triode
+    msb_switch = replace(design.dac_switch, fingers=design.dac_switch.fingers * MSB_SWITCH_FINGERS)
+    switch = carrying(msb_switch, tables, table, 32 * reference.id, 0.3, 0.6)
     sink_drain = min(out_cm - 0.02, vdd - switch.vgs)
     unit = at(design.dac_unit, tables, table, vgs, sink_drain)
     step = 2 * unit.id * rl

@@ -10,6 +10,7 @@ from dataclasses import dataclass
 from mazetta.primitives import capacitors
 from mazetta.roots import solve
 from mazetta.sizing import record
+from mazetta.sizing.design import MSB_SWITCH_FINGERS
 from mazetta.sizing.devices import Mos
 from mazetta.sizing.resistor import mim
 
@@ -28,7 +29,6 @@ BITS = 6
 DAC_SHARED = {3: (0, 2, 4, 6, 9, 11, 13, 15), 2: (1, 5, 10, 14), 1: (3, 12), 0: (7,), None: (8,)}
 DAC_ROW_UNITS = {"reference": 1, 5: 2, 4: 1, "shared": 1}
 DAC_PIECE_UNITS = 12        # most series units in one array of the reference resistor
-MSB_SWITCH_FINGERS = 2      # the MSB's switch pair, in fingers of the record's switch
 
 CAP_COLUMNS, CAP_ROWS = 4, "ABBA"
 
@@ -158,9 +158,6 @@ def cells(design, inverter):
     table["corr_dac_sw"] = {"generator": "tgate", "n_width": _um(switch.finger_width),
                             "p_width": _um(switch.finger_width), "length": _um(switch.length),
                             "fingers": switch.fingers}
-    # the MSB's switch carries 32 units: on one finger its VGS held B5 low enough that the MSB
-    # sinks' channel-length modulation took 0.43 mV off the 31 to 32 step at ss_hot_rclow, and
-    # 0.71 mV in one mismatch sample there (0.29 mV left, against the 0.3 mV row)
     table["corr_dac_sw_msb"] = dict(table["corr_dac_sw"], fingers=MSB_SWITCH_FINGERS * switch.fingers)
     table["corr_dac_inv"] = dict(table["corr_dump_inv"])
     resistor = design.dac_resistor
