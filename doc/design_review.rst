@@ -156,8 +156,10 @@ from that run, as reported in Sizing of the correlator.
        rest moves by about 31 mV but the switched-state mean by about 3.6 mV, and the loop ends within
        three codes of 32. The transient cross-check (test_calibration_template) runs seed 1 at tt with
        the template clock (1.024 GHz, 600 mVpp) and RF quiet, untrimmed and trimmed, and holds each
-       transient mean within 0.5 mV or 10 percent of the switched-state mean; its numbers are in the
-       CI log.
+       transient mean within 0.5 mV or 10 percent of the switched-state mean. On the final layout
+       they differ by about 2 mV at both codes (3.308 against 1.371 mV at code 32, 1.612 against
+       -0.403 mV at the trimmed code 33), so the test is a listed miss and the calibration should
+       read the transient, as the plan asks; that is not built (unbuilt:case:trim_with_template).
    * - S3
      - Trim step and monotonicity are checked only on a DAC without mismatch. At the 31 to 32
        transition the step's sigma is sqrt(63) times the unit's, 16 percent of a step for a

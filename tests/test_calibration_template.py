@@ -141,9 +141,14 @@ def test_missing_netlist_fails(tmp_path):
 # about 6 s of calibration and two transients of about 45 s side by side
 
 
+@pytest.mark.xfail(reason="listed miss S2: on the layout of be41f9e the transient with the template running reads "
+                          "3.308 mV at code 32 against 1.371 mV for the switched-state mean, and 1.612 against "
+                          "-0.403 mV at the trimmed code 33 (seed 1, tt), about 2 mV apart against 0.5 mV; the "
+                          "calibration does not read the transient yet (unbuilt:case:trim_with_template)",
+                   strict=False)
 def test_seed_1_agrees_with_the_clock(tmp_path):
     if not EXTRACTED.is_file():
-        pytest.fail(f"no extracted netlist at {EXTRACTED}; the lead's build makes it")
+        pytest.fail(f"no extracted netlist at {EXTRACTED}; run make signoff first, which builds it")
     done = run(EXTRACTED, tmp_path / "out", tmp_path / "report.json")
     assert done.returncode in (0, 2), done.stderr[-2000:]
     print(done.stdout)

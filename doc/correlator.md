@@ -40,7 +40,7 @@ Code 0 puts the whole DAC current into OUTN and code 63 into OUTP, so V(OUTP) - 
 
 ## Trim DAC
 
-The DAC moves one unit current, about 1.23 uA at tt, from one output to the other for each code. Its reference is a res_xhigh_po string of 16 load units from VDD into the diode-connected reference units, so the unit current is (VDD - VGS) over 16 load units and the step is a ratio of the same resistor times a diode drop. That keeps the step within 1.25 to 1.46 mV over the nine corners, where a fixed current would follow the loads' 1.7 to 1 spread. The static bench takes the step at rest, where each output sees the load beside the drains of two quads, so the differential resistance is 1123 Ohm at tt against the loads' 1500. The sizing counts that drain conductance. Its first DAC record left it out and sized 27 units, which gave 28.5 mV of range at tt and missed the 30 mV rows, and its second counted half of it (each quad's source is not held by its partner when the outputs move apart) and sized 21, which met sign-off but left 29.9 mV in the temperature study. In the switched state the RF pair holds the quads' sources, so the step is larger there (about 1.4 mV), which the calibration loop sees.
+The DAC moves one unit current, about 1.23 uA at tt, from one output to the other for each code. Its reference is a res_xhigh_po string of 16 load units from VDD into the diode-connected reference units, so the unit current is (VDD - VGS) over 16 load units and the step is a ratio of the same resistor times a diode drop. That keeps the step within 1.25 to 1.46 mV over the nine corners, where a fixed current would follow the loads' 1.7 to 1 spread. The static bench takes the step at rest, where each output sees the load beside the drains of two quads, so the differential resistance is 1123 Ohm at tt against the loads' 1500. The sizing counts that drain conductance. Its first DAC record left it out and sized 27 units, which gave 28.5 mV of range at tt and missed the 30 mV rows, and its second counted half of it (each quad's source is not held by its partner when the outputs move apart) and sized 21, which met sign-off but left 29.9 mV in the temperature study. In the switched state the RF pair holds the quads' sources, so the step is larger there (about 1.4 mV), which the calibration loop sees. The calibration loop reads the mean of the two switched LO states. With the template clock running, a transient of seed 1 at tt reads about 2 mV more at both codes it was run at, because the edges, where both quads conduct, carry the offset at rest into the mean. The loop does not read that transient yet; this is listed as unbuilt:case:trim_with_template.
 
 The 63 bit units and the 16 reference units are rows of one mirror cell, drawn as the sizing record's unit of two 0.5 um by 8 um fingers. Each of the 16 rows holds one reference unit (the diode), two units of bit 5, one of bit 4 and one shared unit. The shared units give bits 3 to 0 and one unit that is off, spread over the rows so that each bit's centroid sits on the middle row; bit 0 and the off unit take the two middle rows. Alternate rows are mirrored, which puts bit 4 and the shared unit on alternate sides of the centre. The fingers are too narrow to carry the row's five met2 tracks over their diffusion, so the mirror primitive runs them under the units and extends each stripe down to its track on met1.
 
@@ -75,7 +75,7 @@ From `make signoff` on 2026-12-20: signoff/correlator.toml on capacitance-only e
 
 The path skew (RF-to-OUT against LO-to-OUT group delay at 0.7 GHz) reads +0.75 ps at tt, -2.35 ps at ss_hot_rchigh and +3.26 ps at ff_cold_rclow, within the 5 ps budget at the three corners where it is held; elsewhere it runs from -8.5 ps (ff_cold_rchigh) to +11.0 ps (ss_hot_rclow).
 
-The static bench's step at tt, 1.383 mV at its largest and 1.380 mV on average, agrees within 0.1 percent with the unit current by hand times the differential resistance that the same bench measures: (1.8 V - 0.855 V) over the 48 kOhm reference string and 16 units is 1.231 uA, times 1122 Ohm is 1.380 mV (test_trim_step). The offset bench calibrated every one of the 40 samples inside the trim range, at codes 27 to 35.
+In that run, the static bench's step at tt, 1.383 mV at its largest and 1.380 mV on average, agrees within 0.1 percent with the unit current by hand times the differential resistance that the same bench measures: (1.8 V - 0.855 V) over the 48 kOhm reference string and 16 units is 1.231 uA, times 1122 Ohm is 1.380 mV (test_trim_step). The offset bench calibrated every one of the 40 samples inside the trim range, at codes 27 to 35.
 
 The correlation bench (`benches/correlation.sp` with its post script) moves a 5th-derivative Gaussian pulse against a template that is the same pulse hard-limited to ±300 mV on LO, integrates for 7 ns and compares INTP - INTN, less a rest run, with the numpy correlation of the same samples. TRIM sits at code 32:
 
