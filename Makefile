@@ -15,7 +15,7 @@ CORRELATOR := build/correlator
 MODEL := build/model
 JOBS ?= $(shell nproc)
 
-.PHONY: all mc venv gmid sizing resize renew-views datasheet renew-datasheet model check-model primitives correlator check-rings check-composition temperature-study signoff test studies clean
+.PHONY: all mc venv gmid sizing resize renew-views datasheet renew-datasheet model check-model primitives correlator check-rings check-composition temperature-study signoff signoff-primitives signoff-correlator test studies clean
 
 all: sizing signoff check-rings check-composition temperature-study check-model datasheet
 
@@ -114,12 +114,17 @@ mc: venv correlator
 	$(PY) -m mazetta.calibration.mc --netlist build/extracted/correlator.spice --samples 500 --jobs $(JOBS) \
 	  --out build/mc --report build/mc/report.rst
 
-signoff: primitives correlator
+signoff: signoff-primitives signoff-correlator
+
+signoff-primitives: primitives
 	signoff run signoff/primitives.toml
+
+signoff-correlator: correlator
 	signoff run signoff/correlator.toml
 
+# tests in parallel, one ngspice thread each; the long ones start first (tests/conftest.py)
 test: venv gmid
-	$(PY) -m pytest -q -rx tests
+	$(PY) -m pytest -q -rx -n $(JOBS) tests
 
 # design studies; each writes its report under build/studies
 studies: venv

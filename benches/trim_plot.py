@@ -4,7 +4,6 @@
 """
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -14,41 +13,37 @@ matplotlib.use("svg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT / "benches"), str(ROOT)]
 import static_post  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
+from mazetta import runs  # noqa: E402
+
 # the typical corner and the corners of the lowest and the highest load resistance
 CORNERS = ("tt", "ss_hot_rclow", "ss_cold_rchigh")
 SAMPLES = 40
-FIGURE = re.compile(r"\s*(\w+)\s*=\s*(\S+)\s*")
 
 
-def trim_curves(runs):
+def trim_curves(spec):
     """{corner: 64 outputs in mV} from the static bench's nominal runs."""
     curves = {}
     for corner in CORNERS:
-        log = Path(runs) / "static" / corner / "run.log"
+        log = Path(spec) / "static" / corner / "run.log"
         if not log.is_file():
             raise FileNotFoundError(f"no static run at {log}")
         curves[corner] = static_post.parse_log(log.read_text(errors="replace"))
     return curves
 
 
-def offsets(runs, samples=SAMPLES):
+def offsets(spec, samples=SAMPLES):
     """(untrimmed, trimmed) offsets in mV of the offset bench's samples at tt, every sample required."""
     untrimmed, trimmed = [], []
     for sample in range(1, samples + 1):
-        log = Path(runs) / "offset" / f"tt_sample_{sample}" / "command.log"
+        log = Path(spec) / "offset" / f"tt_sample_{sample}" / "command.log"
         if not log.is_file():
             raise FileNotFoundError(f"no offset run at {log}")
-        values = {}
-        for line in log.read_text(errors="replace").splitlines():
-            match = FIGURE.fullmatch(line)
-            if match:
-                values[match[1]] = float(match[2])
-        if "untrimmed_mv" not in values or "trimmed_mv" not in values:
-            raise ValueError(f"{log} prints no untrimmed_mv and trimmed_mv")
+        figures = runs.read_figures(log, "offset bench log")
+        values = {name: runs.single(figures, name, log) for name in ("untrimmed_mv", "trimmed_mv")}
         untrimmed.append(values["untrimmed_mv"])
         trimmed.append(values["trimmed_mv"])
     return np.array(untrimmed), np.array(trimmed)
@@ -90,11 +85,11 @@ def main(argv=None):
     try:
         curves = trim_curves(args.runs)
         untrimmed, trimmed = offsets(args.runs)
-    except (ValueError, OSError) as error:
+    except (ValueError, OSError, runs.RunError) as error:
         print(f"trim_plot: {error}", file=sys.stderr)
         return 1
-    runs = args.runs.resolve()
-    plot(curves, untrimmed, trimmed, args.out, runs.relative_to(ROOT) if runs.is_relative_to(ROOT) else runs)
+    source = args.runs.resolve()
+    plot(curves, untrimmed, trimmed, args.out, source.relative_to(ROOT) if source.is_relative_to(ROOT) else source)
     print(f"wrote {args.out}")
     return 0
 

@@ -11,6 +11,11 @@ CASES = ROOT / "tests" / "cases"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
+def pytest_collection_modifyitems(items):
+    """Slow tests first, so that the parallel workers do not end on one of them."""
+    items.sort(key=lambda item: item.get_closest_marker("slow") is None)
+
+
 @pytest.fixture
 def cases():
     return CASES
@@ -37,25 +42,18 @@ def tables():
 
 @pytest.fixture
 def ngspice(tmp_path):
-    """Run a deck body after the tt model cards and return what it prints as name = value."""
-    import re
-    import subprocess
+    """Run a deck body after the tt model cards and return each figure it prints once, by name.
 
+    A name printed more than once is left out, so a test that reads it fails.
+    """
+    from mazetta import runs
     from mazetta.gmid import models
 
     def run(body, process="tt", res="nom", cap="nom", temp=27):
-        folder = models.prepare(tmp_path / "ngspice")
-        (folder / "check.sp").write_text(f"* second simulation\n{models.header(process, res, cap)}.temp {temp}\n"
-                                         f"{body}\n.end\n")
-        result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True, text=True)
-        if result.returncode:
-            pytest.fail(f"ngspice failed:\n{result.stdout[-1500:]}{result.stderr[-1500:]}")
-        values = {}
-        for line in result.stdout.splitlines():
-            match = re.fullmatch(r"\s*([\w()@.\[\]]+)\s*=\s*(\S+)\s*", line)
-            if match:
-                values[match.group(1).lower()] = float(match.group(2))
-        return values
+        deck = f"* second simulation\n{models.header(process, res, cap)}.temp {temp}\n{body}\n.end\n"
+        log = runs.ngspice(tmp_path / "ngspice", "check.sp", deck).log
+        figures = runs.parse_figures(log, "check.log")
+        return {name: values[0] for name, values in figures.items() if len(values) == 1}
 
     return run
 
@@ -65,22 +63,16 @@ SIGNOFF = ROOT / "build" / "signoff"
 
 @pytest.fixture
 def bench_log():
-    """What a bench printed as name = value in the last signoff run of a configuration, at one corner."""
-    import re
+    """What a bench printed under each name in the last signoff run of a configuration, at one corner;
+    a name printed more than once is left out, as in the ngspice fixture."""
+    from mazetta import runs
 
     def read(config, bench, corner):
         path = SIGNOFF / config / "spec" / bench / corner / "run.log"
         if not path.is_file():
             pytest.fail(f"no log at {path}; run signoff run signoff/{config}.toml first")
-        values = {}
-        for line in path.read_text().splitlines():
-            match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-            if match:
-                try:
-                    values[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    pytest.fail(f"{path}: {line!r} does not print a number")
-        return values
+        figures = runs.read_figures(path)
+        return {name: values[0] for name, values in figures.items() if len(values) == 1}
 
     return read
 

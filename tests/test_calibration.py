@@ -263,8 +263,8 @@ def bench(header, netlist, folder, **environment):
 PROBE = """
 import os, sys
 from mazetta.calibration import session, testbench
-from mazetta.gmid import models
-folder = models.prepare(sys.argv[3])
+from mazetta import runs
+folder = runs.prepare(sys.argv[3])
 (folder / "offset.sp").write_text(testbench.deck(sys.argv[1], sys.argv[2]))
 os.chdir(folder)
 probe = session.Session(folder / "offset.sp", 1.8)

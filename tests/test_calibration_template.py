@@ -145,7 +145,7 @@ def test_missing_netlist_fails(tmp_path):
                           "3.308 mV at code 32 against 1.371 mV for the switched-state mean, and 1.612 against "
                           "-0.403 mV at the trimmed code 33 (seed 1, tt), about 2 mV apart against 0.5 mV; the "
                           "calibration does not read the transient yet (unbuilt:case:trim_with_template)",
-                   strict=False)
+                   strict=True, raises=AssertionError)
 def test_seed_1_agrees_with_the_clock(tmp_path):
     if not EXTRACTED.is_file():
         pytest.fail(f"no extracted netlist at {EXTRACTED}; run make signoff first, which builds it")

@@ -1,6 +1,5 @@
 """The R2 run: the sign-off correlation deck at ss_hot_rchigh again, with the quad-gate resistors shorted."""
 
-import re
 import shutil
 import subprocess
 import sys
@@ -8,6 +7,7 @@ import sys
 import pytest
 
 from conftest import ROOT
+from mazetta import runs
 
 RUN = ROOT / "build" / "signoff" / "correlator" / "spec" / "correlation" / "ss_hot_rchigh"
 POST = ROOT / "benches" / "correlation_post.py"
@@ -29,8 +29,8 @@ def shorted(cells):
 
 
 def figures(text):
-    return {match.group(1): float(match.group(2))
-            for match in re.finditer(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
+    found = runs.parse_figures(text, "correlation post script")
+    return {name: runs.single(found, name) for name in found}
 
 
 def test_shorting_the_quad_gate_resistors_moves_the_peak(tmp_path):
@@ -40,10 +40,7 @@ def test_shorting_the_quad_gate_resistors_moves_the_peak(tmp_path):
     text, count = shorted((RUN / "cells.spice").read_text())
     assert count == 2, f"found {count} resistors on the quad gates, expected one on each"
     (tmp_path / "cells.spice").write_text(text)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    with open(tmp_path / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, stdout=log, stderr=subprocess.STDOUT)
-    assert result.returncode == 0, (tmp_path / "run.log").read_text()[-2000:]
+    runs.ngspice(tmp_path, "run.sp")
     post = subprocess.run([sys.executable, str(POST), str(tmp_path)], capture_output=True, text=True)
     assert post.returncode == 0, post.stderr
     shorted_peak = figures(post.stdout)["peak_delay_abs_ps"]

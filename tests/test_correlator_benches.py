@@ -206,7 +206,7 @@ def spec_corners(path=LIMITS):
 
 @pytest.mark.xfail(reason="listed miss: with the third sizing record (750 ohm loads, 13.1 um RF fingers) static_gain "
                           "reads 5.278 V/V at tt, 0.787 of gm*Rload (8.948 mS x 749.3 ohm), just under the 0.80 "
-                          "window set from the second record's losses", strict=False)
+                          "window set from the second record's losses", strict=True, raises=AssertionError)
 def test_static_gain_near_gm_times_rload(ngspice):
     values = spec_log("tt")
     ratio = gain_ratio(figure(values, "static_gain", "small_signal at tt"), rf_gm(ngspice), tt_rload(values))
@@ -245,7 +245,8 @@ def test_conversion_gain_near_static_gain():
 
 
 @pytest.mark.xfail(reason="listed miss: with the third sizing record conversion_gain reads 3.413 V/V at tt, 0.800 of "
-                          "(2/pi) gm Rload, at the edge of the 0.80 window and outside it by rounding", strict=False)
+                          "(2/pi) gm Rload, at the edge of the 0.80 window and outside it by rounding", strict=True,
+                   raises=AssertionError)
 def test_conversion_gain_by_hand(ngspice):
     values = spec_log("tt", "large_signal")
     ratio = hand_ratio(figure(values, "conversion_gain", "large_signal at tt"), rf_gm(ngspice, LARGE_SIGNAL),
@@ -323,9 +324,10 @@ def test_reads_the_corners():
 
 # R7: noise figure against the formula
 
-@pytest.mark.xfail(reason="listed miss R7: the static NF reads 2.5 to 2.7 dB above the formula at tt; the RF device "
-                          "at L = 0.15 um behaves as gamma near 1.5, and its flicker noise still adds at 0.7 GHz",
-                   strict=False)
+@pytest.mark.xfail(reason="listed miss R7: the static NF at tt reads 7.56 dB, +2.03 dB off the formula's 5.52 dB "
+                          "(gm 8.948 mS, Rload 749.3 ohm; sign-off run of a8b2cc1, 2026-12-20), against 1.5 dB; the "
+                          "RF device at L = 0.15 um behaves as gamma near 1.5, and its flicker noise still adds at "
+                          "0.7 GHz", strict=True, raises=AssertionError)
 def test_noise_figure_near_the_formula(ngspice):
     values = spec_log("tt")
     difference = noise_difference_db(figure(values, "nf_static_db", "small_signal at tt"), rf_gm(ngspice),
@@ -333,13 +335,15 @@ def test_noise_figure_near_the_formula(ngspice):
     print(f"static NF less the formula: {difference:+.2f} dB")
 
 
-@pytest.mark.xfail(reason="listed miss R7: with gm halved the formula lands within 0.7 dB of the bench, so the "
-                          "comparison that must fail passes", strict=False)
+@pytest.mark.xfail(reason="listed miss R7: with gm halved the formula gives 8.33 dB, 0.77 dB from the bench's "
+                          "7.56 dB at tt (same run), so the comparison that must fail passes", strict=True,
+                   raises=AssertionError)
 def test_noise_figure_with_gm_halved_fails(ngspice):
     values = spec_log("tt")
-    with pytest.raises(AssertionError):
-        noise_difference_db(figure(values, "nf_static_db", "small_signal at tt"), rf_gm(ngspice) / 2,
-                            tt_rload(values))
+    nf_db, gm = figure(values, "nf_static_db", "small_signal at tt"), rf_gm(ngspice) / 2
+    difference = nf_db - formula_nf_db(gm, tt_rload(values))
+    assert abs(difference) > NOISE_TOLERANCE_DB, (f"with gm halved the static NF {nf_db:.2f} dB is only "
+                                                  f"{difference:+.2f} dB off the formula, inside the tolerance")
 
 
 def test_formula_by_hand():

@@ -36,11 +36,6 @@ def test_header_fails_without_the_kit(tmp_path):
         models.header("tt", root=tmp_path)
 
 
-def test_runs_are_single_threaded(tmp_path):
-    folder = models.prepare(tmp_path / "run")
-    assert "set num_threads=1" in (folder / ".spiceinit").read_text()
-
-
 # sweep deck and its output
 
 def test_deck_has_every_length_and_every_vsb(kit):

@@ -87,9 +87,11 @@ def test_unit_step_twelve_percent_high_fails():
     assert failing(items) == sorted((f"trim_code{code}", corner) for code in (0, 16, 48, 63) for corner in CORNERS)
 
 
-def test_unit_step_eight_percent_low_passes():
-    items = model_tracking.compare(figures(BLOCK_GAIN), figures(BLOCK_GAIN, step=STEP_MV * 0.92), CORNERS)
-    assert failing(items) == []
+@pytest.mark.parametrize("factor, passes", [(1.09, True), (0.91, True), (1.11, False), (0.89, False)])
+def test_unit_step_limit_both_ways(factor, passes):
+    items = model_tracking.compare(figures(BLOCK_GAIN), figures(BLOCK_GAIN, step=STEP_MV * factor), CORNERS)
+    assert failing(items) == ([] if passes else
+                              sorted((f"trim_code{code}", corner) for code in (0, 16, 48, 63) for corner in CORNERS))
 
 
 @pytest.mark.parametrize("error_mv, passes", [(0.3, True), (-0.3, True), (0.6, False), (-0.6, False)])
@@ -111,7 +113,10 @@ def test_block_without_dac_is_not_measured(cases, run, capsys):
 
 def test_case_run_passes(cases, run, capsys):
     assert check(cases, run) == 0
-    assert "MODEL TRACKING PASS: 18 of 18 items pass" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "MODEL TRACKING PASS: 18 of 18 items pass" in out
+    # by hand from the case's gains: 3.0119 / 3.3830 - 1 at ff_cold_rclow, the corner farthest from tt
+    assert "a model fixed at tt would be -11.0 % off at ff_cold_rclow" in out
 
 
 def test_pending_trim_leaves_check_open(cases, run, capsys):

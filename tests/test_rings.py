@@ -163,17 +163,26 @@ def test_outer_ring_reach_is_reported(tmp_path):
     ("primitive_alone", "the matched primitive itself"),
     ("unmatched", "nothing to judge"),
 ])
-def test_nothing_to_judge_passes(tmp_path, case, note):
-    finding = judge(case, tmp_path)
-    assert finding.passed and not finding.judged
-    assert note in finding.line()
+def test_a_file_with_nothing_to_judge_passes_on_its_own(tmp_path, case, note):
+    findings = rings.check_file(write_case(case, tmp_path), rings.matched_cells(CELLS))
+    assert len(findings) == 1 and findings[0].passed and not findings[0].judged
+    assert note in findings[0].line()
+
+
+def test_no_instance_judged_in_any_file_fails(tmp_path, capsys):
+    # a GDS whose matched cells were renamed: every file passes alone, the check must not
+    paths = [str(write_case(name, tmp_path)) for name in ("unmatched", "primitive_alone")]
+    assert rings.main([*paths, "--cells", str(CELLS)]) == 1
+    out = capsys.readouterr().out
+    assert "nothing was judged" in out
+    assert out.splitlines()[-1].startswith("FAIL rings: 0 instances judged in 2 files, 1 failures")
 
 
 def test_garbled_gds_fails(tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(b"these bytes are not a GDS stream\n" * 8)
     findings = rings.check([path], MATCHED)
-    assert len(findings) == 1 and not findings[0].passed
+    assert not findings[0].passed
     assert "cannot read" in findings[0].line()
 
 

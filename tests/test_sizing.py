@@ -235,7 +235,7 @@ def test_load_offset_hand_calculation():
 
 @pytest.mark.xfail(reason="listed miss: with the third record's RF pair (8 fingers of 13.1 um) at 0.9 mA the "
                           "estimated tail node reads 0.3616 V against ngspice's 0.3721 V, 10.5 mV apart (limit 10 mV); "
-                          "the current difference agrees", strict=False)
+                          "the current difference agrees", strict=True, raises=AssertionError)
 def test_rf_pair_split_matches_ngspice(sized, tables, ngspice):
     tail_current, common, drain, differential = 0.9e-3, 1.1, 0.6, 0.2
     node, difference = design.rf_split(sized, str(tables), "tt_27", tail_current, common, differential, drain)
@@ -250,8 +250,9 @@ def test_rf_pair_split_matches_ngspice(sized, tables, ngspice):
     assert node == pytest.approx(values["v(t)"], abs=0.01)
 
 
-@pytest.mark.xfail(reason="listed miss: with the second record's 24 um quads the estimated source node reads 0.5625 V "
-                          "against ngspice's 0.5573 V at tt, 5.3 mV apart (limit 5 mV)", strict=False)
+@pytest.mark.xfail(reason="listed miss: with the third record's quads (8 fingers of 3.0 um) the estimated source node "
+                          "reads 0.5625 V against ngspice's 0.5573 V at tt, 5.3 mV apart (limit 5 mV)", strict=True,
+                   raises=AssertionError)
 def test_quad_split_matches_ngspice(sized, tables, ngspice):
     total, locm, drain = 0.45e-3, 1.3, 1.3
     source, (on, off) = design.quad_split(sized, str(tables), "tt_27", total, (locm + 0.15, locm - 0.15), drain)

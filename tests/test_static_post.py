@@ -28,6 +28,11 @@ def test_even_sweep_by_hand():
     assert values["trim_step_max_mv"] == pytest.approx(1.1, abs=1e-5)
     assert values["trim_step_min_mv"] == pytest.approx(1.1, abs=1e-5)
     assert values["out_code32_mv"] == pytest.approx(4.0, abs=1e-5)
+    # the sweep's ends and quarters, which a swapped sweep would exchange
+    assert values["out_code0_mv"] == pytest.approx(4.0 + 32 * 1.1, abs=1e-5)
+    assert values["out_code16_mv"] == pytest.approx(4.0 + 16 * 1.1, abs=1e-5)
+    assert values["out_code48_mv"] == pytest.approx(4.0 - 16 * 1.1, abs=1e-5)
+    assert values["out_code63_mv"] == pytest.approx(4.0 - 31 * 1.1, abs=1e-5)
 
 
 def test_step_just_past_the_row():

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from mazetta import runs
 from mazetta.gmid import models
 from mazetta.studies import res_tempco
 from mazetta.studies import temperature as study
@@ -19,7 +20,7 @@ def units():
 
 
 def _corners():
-    corners, _ = study.load_limits(LIMITS)
+    corners, _ = runs.read_limits(LIMITS)
     return study.study_corners(corners)
 
 
@@ -94,18 +95,8 @@ def test_deck_body_drops_title_models_and_end():
     assert study.deck_body(deck) == "xdut a b res_load\n.control\nop\n.endc\n"
 
 
-def test_garbled_limits_fail(cases):
-    with pytest.raises(study.StudyError):
-        study.load_limits(cases / "temperature_limits_garbled.toml")
-
-
-def test_missing_limits_fail(tmp_path):
-    with pytest.raises(study.StudyError):
-        study.load_limits(tmp_path / "nokit.limits.toml")
-
-
 def test_rows_out_of_scope_are_listed():
-    _, rows = study.load_limits(LIMITS)
+    _, rows = runs.read_limits(LIMITS)
     figures = {bench: {name: {} for name in CORNERS} for bench in study.BENCHES}
     judged = {}
     skipped = {}
@@ -122,29 +113,11 @@ def test_rows_out_of_scope_are_listed():
     assert study.scope(row, figures, _corners()) == (None, "it holds only at tt")
 
 
-# run output
-
-def test_reads_figures(cases):
-    figures = study.parse_figures((cases / "temperature_good.out").read_text())
-    assert figures == {"load_ohms": [760.61855868, 760.61855868]}
-
-
-@pytest.mark.parametrize("case", ["temperature_garbled.out", "temperature_error.out"])
-def test_garbled_or_failed_output_fails(cases, case):
-    with pytest.raises(study.StudyError):
-        study.parse_figures((cases / case).read_text())
-
-
-@pytest.mark.parametrize("line", ["load_ohms = nan", "load_ohms = inf", "load_ohms = 7.6e+02V",
-                                  "tran simulation(s) aborted"])
-def test_non_numbers_and_aborted_runs_fail(line):
-    with pytest.raises(study.StudyError):
-        study.parse_figures(f"load_ohms = 760\n{line}\n")
-
+# runs
 
 def test_an_ngspice_error_in_a_real_run_fails(tmp_path):
-    deck = "* error\nr1 a 0 1k\ni1 0 a dc 1m\n.control\nop\nprint v(nowhere)\n.endc\n.end\n"
-    with pytest.raises(study.StudyError):
+    deck = "* bad vector\nr1 a 0 1k\ni1 0 a dc 1m\n.control\nop\nlet volts = v(nowhere)\nprint volts\n.endc\n.end\n"
+    with pytest.raises(runs.RunError, match="nowhere"):
         study.simulate(tmp_path / "run", deck)
 
 
@@ -212,14 +185,14 @@ def test_row_with_both_limits_takes_the_value_nearest_past_either():
 
 
 def test_pending_keys(cases):
-    patterns = study.read_pending(cases / "temperature_pending", "correlator")
+    patterns = study.read_pending(cases / "pending_keys", "correlator")
     assert patterns == ["load_low", "load_t*", "load_cold"]
-    assert study.is_pending("load_typical", patterns)
-    assert not study.is_pending("load_high", patterns)
+    assert runs.covered("load_typical", patterns)
+    assert not runs.covered("load_high", patterns)
 
 
 def test_missing_pending_list_fails(tmp_path):
-    with pytest.raises(study.StudyError):
+    with pytest.raises(runs.RunError):
         study.read_pending(tmp_path / "pending", "correlator")
 
 
@@ -334,14 +307,14 @@ def test_study_end_to_end(cases, tmp_path):
     assert code == 1
     assert re.search(r"^load_low\s.*\s+unmet$", text, re.M)
 
-    code, text = _main(cases, tmp_path, 900, cases / "temperature_pending")
+    code, text = _main(cases, tmp_path, 900, cases / "pending_keys")
     assert code == 0
     assert re.search(r"^load_low\s.*\s+unmet \(pending\)$", text, re.M)
 
 
 def test_study_without_its_netlist_fails(cases, tmp_path):
     code = study.main(["--netlist", str(tmp_path / "nokit.spice"), "--limits", str(cases / "temperature_limits.toml"),
-                       "--pending", str(cases / "temperature_pending"),
+                       "--pending", str(cases / "pending_keys"),
                        "--bench", f"res={cases / 'temperature_res_load.sp'}", "--out", str(tmp_path / "out"),
                        "--report", str(tmp_path / "report.rst")])
     assert code == 1 and not (tmp_path / "report.rst").exists()
@@ -350,7 +323,7 @@ def test_study_without_its_netlist_fails(cases, tmp_path):
 
 def test_study_without_its_deck_fails(cases, tmp_path):
     code = study.main(["--netlist", str(cases / "temperature_res_load.spice"),
-                       "--limits", str(cases / "temperature_limits.toml"), "--pending", str(cases / "temperature_pending"),
+                       "--limits", str(cases / "temperature_limits.toml"), "--pending", str(cases / "pending_keys"),
                        "--bench", f"res={tmp_path / 'nokit.sp'}", "--out", str(tmp_path / "out"),
                        "--report", str(tmp_path / "report.rst")])
     assert code == 1 and not (tmp_path / "out").exists()

@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 from mazetta.calibration import search, session, testbench
-from mazetta.gmid import models
+from mazetta import runs
 
 FIGURES = ("untrimmed_mv", "trimmed_mv", "trimmed_abs_mv", "code", "out_of_range", "measured_codes")
 
@@ -26,7 +26,7 @@ def run(header, netlist, folder, vdd):
     for path in (header, netlist):
         if not Path(path).is_file():
             raise FileNotFoundError(f"no file {path}")
-    folder = models.prepare(folder)
+    folder = runs.prepare(folder)
     deck = folder / "offset.sp"
     deck.write_text(testbench.deck(header, netlist))
     # ngspice reads its start-up file from the working folder

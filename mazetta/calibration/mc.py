@@ -13,6 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from mazetta.calibration.__main__ import FIGURES
+from mazetta import runs
 from mazetta.gmid import models
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -41,12 +42,14 @@ def run_sample(seed, netlist, out):
     if done.returncode:
         record["error"] = (done.stderr.strip().splitlines() or [f"exit code {done.returncode}"])[-1]
         return record
-    values = {}
-    for line in done.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        values[name.strip()] = float(value)
-    if set(values) != set(FIGURES):
-        record["error"] = f"printed {sorted(values)}, not {list(FIGURES)}"
+    try:
+        figures = runs.parse_figures(done.stdout, f"sample {seed}")
+        values = {name: runs.single(figures, name, f"sample {seed}") for name in FIGURES}
+    except runs.RunError as error:
+        record["error"] = str(error)
+        return record
+    if set(figures) != set(FIGURES):
+        record["error"] = f"printed {sorted(figures)}, not {list(FIGURES)}"
         return record
     record |= {name: int(values[name]) if name in ("code", "out_of_range", "measured_codes") else values[name]
                for name in FIGURES}

@@ -2,9 +2,9 @@
 
 import ctypes
 import math
-import re
 from pathlib import Path
 
+from mazetta import runs
 from mazetta.calibration import testbench
 
 LIBRARY = Path("/usr/local/lib/libngspice.so")
@@ -12,14 +12,12 @@ LIBRARY = Path("/usr/local/lib/libngspice.so")
 # Set again after start-up, in case ngspice read another start-up file than the folder's.
 SETTINGS = ("set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa")
 
-ERROR = re.compile(r"\berror\b|\bfatal\b|aborted|singular matrix|timestep too small|no convergence|interrupted|"
-                   r"unable to open|is not a valid|undefined parameter|too (few|many) parameters|no such command|"
-                   r"could not find", re.I)
+ERROR = runs.ERROR
 
 SUPPLY_TOLERANCE_V = 1e-3
 
 
-class SimulationError(RuntimeError):
+class SimulationError(runs.RunError):
     """ngspice reported an error, or a value we need is missing or not finite."""
 
 

@@ -3,16 +3,13 @@
 import argparse
 import json
 import math
-import os
 import re
-import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from mazetta import runs
 from mazetta.calibration import mc, search, session, testbench
-from mazetta.gmid import models
 
 CLOCK_HZ = 1.024e9
 PERIOD_S = 1 / CLOCK_HZ
@@ -97,7 +94,7 @@ def mean_mv(text, name):
 
 def readings(text):
     """The output and integrator means of one transient's printout, in mV."""
-    bad = [line.strip() for line in text.splitlines() if session.ERROR.search(line)]
+    bad = [line.strip() for line in text.splitlines() if runs.ERROR.search(line)]
     if bad:
         raise session.SimulationError(f"ngspice: {bad[0]}")
     return {"transient_mv": mean_mv(text, OUTPUT), "integrator_mv": mean_mv(text, INTEGRATOR)}
@@ -114,22 +111,8 @@ def compare(switched_mv, transient_mv):
 
 def transient(folder, header, netlist, code):
     """One ngspice run in its own folder, with its processor and wall time."""
-    folder = models.prepare(folder)
-    (folder / "transient.sp").write_text(deck(header, netlist, code))
-    environment = os.environ | {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
-    start = time.monotonic()
-    with open(folder / "transient.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "transient.sp"], cwd=folder, env=environment, stdout=log,
-                                   stderr=subprocess.STDOUT)
-        # wait4 gives this child's own processor time while the other code runs beside it
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    wall = time.monotonic() - start
-    text = (folder / "transient.log").read_text(errors="replace")
-    if process.returncode:
-        last = (text.strip().splitlines() or ["no output"])[-1]
-        raise session.SimulationError(f"ngspice exited with {process.returncode} at code {code} ({folder}): {last}")
-    return readings(text) | {"cpu_seconds": round(usage.ru_utime + usage.ru_stime, 2), "wall_seconds": round(wall, 2)}
+    run = runs.ngspice(folder, "transient.sp", deck(header, netlist, code))
+    return readings(run.log) | {"cpu_seconds": round(run.processor_seconds, 2), "wall_seconds": round(run.wall_seconds, 2)}
 
 
 def check(seed, netlist, out):
@@ -166,7 +149,7 @@ def main(argv=None):
 
     try:
         report = check(arguments.seed, arguments.netlist, arguments.out)
-    except (OSError, ValueError, session.SimulationError) as error:
+    except (OSError, ValueError, runs.RunError) as error:
         print(f"template check failed: {error}", file=sys.stderr)
         return 1
     Path(arguments.report).write_text(json.dumps(report, indent=1) + "\n")

@@ -11,13 +11,13 @@ stands in the pending list is printed and leaves the check open, as sign-off doe
 """
 
 import argparse
-import fnmatch
 import json
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from mazetta.views.model_runs import ModelRunError, corner_names, parse_figures, read_text, read_values
+from mazetta import runs
+from mazetta.views.model_runs import corner_names, read_text, read_values
 
 GAIN_TOLERANCE = 0.10
 STEP_TOLERANCE = 0.10
@@ -26,7 +26,7 @@ MID_CODE = 32
 TRIM_CODES = (0, 16, 48, 63)
 
 
-class TrackingError(Exception):
+class TrackingError(runs.RunError):
     pass
 
 
@@ -46,10 +46,9 @@ class Item:
 
 def read_report(path):
     """The sign-off report must be whole and must have simulated the specification."""
+    text = read_text(path, "the sign-off report")
     try:
-        report = json.loads(read_text(path, "the sign-off report"))
-    except ModelRunError as error:
-        raise TrackingError(str(error)) from None
+        report = json.loads(text)
     except json.JSONDecodeError as error:
         raise TrackingError(f"{path}: not JSON ({error})") from None
     if not isinstance(report, dict) or "verdict" not in report or not isinstance(report.get("checks"), dict):
@@ -62,23 +61,16 @@ def read_report(path):
 def block_figures(run, corners):
     """Conversion gain and trim outputs of the block, as {"gain": {corner: V/V}, "codes": {corner: {code: mV}}}."""
     run = Path(run)
-    try:
-        values = read_values(run / "spec" / "values.csv")
-    except ModelRunError as error:
-        raise TrackingError(str(error)) from None
+    values = read_values(run / "spec" / "values.csv")
     gain = values.get("gain", {})
     codes = {}
     for corner in corners:
         folder = run / "spec" / "static" / corner
-        try:
-            figures = parse_figures(read_text(folder / "run.log", "the sign-off static log"), folder / "run.log")
-            # the trim outputs come from the bench's post script, where it has one
-            if (folder / "post.log").is_file():
-                figures.update(parse_figures(read_text(folder / "post.log", "the static post log"),
-                                             folder / "post.log"))
-        except ModelRunError as error:
-            raise TrackingError(str(error)) from None
-        found = {code: figures[f"out_code{code}_mv"] for code in (MID_CODE,) + TRIM_CODES
+        figures = runs.read_figures(folder / "run.log", "sign-off static log")
+        # the trim outputs come from the bench's post script, where it has one
+        if (folder / "post.log").is_file():
+            figures.update(runs.read_figures(folder / "post.log", "static post log"))
+        found = {code: runs.single(figures, f"out_code{code}_mv", folder) for code in (MID_CODE,) + TRIM_CODES
                  if f"out_code{code}_mv" in figures}
         if found:
             codes[corner] = found
@@ -87,31 +79,17 @@ def block_figures(run, corners):
 
 def model_figures(path):
     """The record that mazetta.views.model_runs writes, in the same shape as block_figures."""
+    text = read_text(path, "the model's figures")
     try:
-        record = json.loads(read_text(path, "the model's figures"))
+        record = json.loads(text)
         corners = record["corners"]
         gain = {corner: float(entry["figures"]["large_signal.conversion_gain"])
                 for corner, entry in corners.items()}
         codes = {corner: {int(code): float(value) for code, value in entry["offsets_mv"].items()}
                  for corner, entry in corners.items()}
-    except ModelRunError as error:
-        raise TrackingError(str(error)) from None
     except (json.JSONDecodeError, KeyError, TypeError, ValueError, AttributeError) as error:
         raise TrackingError(f"{path}: not a model figures record ({error!r})") from None
     return {"gain": gain, "codes": codes}
-
-
-def read_pending(path, name):
-    """Item patterns of the pending rows model_tracking:NAME:ITEM."""
-    patterns = []
-    for line in read_text(path, "the pending list").splitlines():
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        parts = words[0].split(":")
-        if len(parts) == 3 and parts[0] == "model_tracking" and fnmatch.fnmatchcase(name, parts[1]):
-            patterns.append(parts[2])
-    return patterns
 
 
 # comparison
@@ -187,18 +165,18 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        pending = read_pending(args.pending, args.name) if args.pending else []
+        pending = runs.pending_items(runs.read_pending(args.pending), "model_tracking", args.name) if args.pending else []
         corners = corner_names(args.limits)
         report = read_report(Path(args.signoff) / "report.json")
         block = block_figures(args.signoff, corners)
         model = model_figures(args.model)
-    except (TrackingError, ModelRunError) as error:
+    except runs.RunError as error:
         print(f"FAIL model tracking: {error}")
         return 1
 
     items = compare(block, model, corners)
     for item in items:
-        open_row = not item.passed and any(fnmatch.fnmatchcase(item.name, pattern) for pattern in pending)
+        open_row = not item.passed and runs.covered(item.name, pending)
         print(item.line() + (" (pending)" if open_row else ""))
 
     print()
@@ -213,10 +191,8 @@ def main(argv=None):
         print(f"a model fixed at tt would be {100 * far[corner]:+.1f} % off at {corner}")
 
     failed = [item for item in items if not item.passed]
-    unlisted = [item for item in failed
-                if not any(fnmatch.fnmatchcase(item.name, pattern) for pattern in pending)]
-    stale = [pattern for pattern in pending
-             if not any(fnmatch.fnmatchcase(item.name, pattern) for item in failed)]
+    unlisted = [item for item in failed if not runs.covered(item.name, pending)]
+    stale = [pattern for pattern in pending if not any(runs.covered(item.name, [pattern]) for item in failed)]
     for pattern in stale:
         print(f"FAIL pending row model_tracking:{args.name}:{pattern}: nothing under it fails; remove it")
     verdict = "FAIL" if unlisted or stale else "OPEN" if failed else "PASS"

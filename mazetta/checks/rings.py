@@ -306,7 +306,7 @@ def check_file(path, matched):
 
 
 def check(paths, matched):
-    """Findings of every GDS file; no file at all, or no matched cell, is a failure."""
+    """Findings of every GDS file; no file, no matched cell or no instance judged in all of them is a failure."""
     if not matched:
         return [Finding("-", reason="no matched primitive to look for")]
     if not paths:
@@ -314,6 +314,9 @@ def check(paths, matched):
     findings = []
     for path in paths:
         findings.extend(check_file(path, matched))
+    # files whose cells were all renamed would otherwise pass with nothing judged
+    if not any(finding.judged for finding in findings):
+        findings.append(Finding("-", reason="no instance of a matched primitive in any file, so nothing was judged"))
     return findings
 
 

@@ -60,13 +60,3 @@ def header(process, res="nom", cap="nom", mismatch=False, root=None):
             raise FileNotFoundError(f"the kit has no {line.split(None, 1)[1]} (res {res}, cap {cap})")
     return text + "\n"
 
-
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
-
-
-def prepare(folder):
-    """A run folder with the start-up file that every ngspice run of ours uses."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    return folder

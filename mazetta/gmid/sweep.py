@@ -1,8 +1,6 @@
 """Batch ngspice sweeps that fill the gm/ID tables."""
 
 import os
-import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from mazetta.tech.sky130.templates import finger_pitch
+from mazetta import runs
 from . import models
 
 VGS = (0.0, 1.8, 0.025)
@@ -146,15 +145,6 @@ def parse(text, family, vsb):
     return result
 
 
-def simulator():
-    """ngspice's name and version, as it prints them."""
-    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
-    found = re.search(r"ngspice-\S+", result.stdout)
-    if result.returncode or not found:
-        raise RuntimeError(f"ngspice -v did not give a version: {result.stdout[-500:]}{result.stderr[-500:]}")
-    return found[0]
-
-
 def figures(arrays, width):
     """The figures of a gm/ID design, for readers of the stored table; NaN where no current flows."""
     with np.errstate(divide="ignore", invalid="ignore"):
@@ -171,17 +161,12 @@ def figures(arrays, width):
 def run(family, corner, out, root=None):
     """Sweep one family at one corner in its own folder and store the table."""
     process, temp = CORNERS[corner]
-    folder = models.prepare(Path(out) / "runs" / f"{family.name}_{corner}")
-    (folder / "sweep.sp").write_text(deck(family, process, temp, root))
-    result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "OMP_NUM_THREADS": "1"})
-    (folder / "sweep.out").write_text(result.stdout + result.stderr)
-    if result.returncode:
-        raise RuntimeError(f"ngspice failed on {family.name} at {corner}:\n{result.stderr[-2000:]}")
+    folder = Path(out) / "runs" / f"{family.name}_{corner}"
+    runs.ngspice(folder, "sweep.sp", deck(family, process, temp, root))
     parts = [parse((folder / f"vsb{index}.txt").read_text(), family, vsb) for index, vsb in enumerate(VSB)]
     arrays = {quantity: np.stack([part[quantity] for part in parts], axis=1) for quantity in QUANTITIES}
     path = Path(out) / f"{family.name}_{corner}.npz"
-    np.savez(path, device=family.device, width=family.width, process=process, temp=temp, simulator=simulator(),
+    np.savez(path, device=family.device, width=family.width, process=process, temp=temp, simulator=runs.version(),
              length=np.array(family.lengths), vsb=np.array(VSB), vgs=axis(*VGS), vds=axis(*VDS),
              **arrays, **figures(arrays, family.width))
     return path

@@ -8,9 +8,10 @@ each set and reports the change from 27 C.
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from mazetta import runs
 
 MODEL_SETS = ("combined", "ngspice")
 TEMPERATURES = (-40, 27, 125)
@@ -81,12 +82,8 @@ def run(model_set, pdk_root, folder):
     deck.write_text(f"* res_xhigh_po over temperature, libs.tech/{model_set} models\n"
                     f".lib {pdk_root}/sky130A/libs.tech/{model_set}/sky130.lib.spice tt\n"
                     f".include {DECK}\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "OMP_NUM_THREADS": "1"}, timeout=600)
-    (folder / f"res_tempco_{model_set}.out").write_text(result.stdout + result.stderr)
-    if result.returncode:
-        raise RuntimeError(f"ngspice failed on the {model_set} models:\n{result.stderr[-2000:]}")
-    return parse(result.stdout)
+    run = runs.ngspice(folder, deck.name, minutes=10)
+    return parse(run.log)
 
 
 def report(results):

@@ -2,17 +2,15 @@
 
 import argparse
 import datetime
-import fnmatch
-import math
 import os
 import re
 import shlex
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from mazetta import runs
 from mazetta.gmid import models
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -51,65 +49,15 @@ BARE_CORNERS = (("low", 125.0), ("high", -40.0))
 BARE_TOLERANCE_PCT = 2.0
 BARE_CURRENT = 10e-6
 
-SPICEINIT = models.SPICEINIT + "set numdgt=10\n"
-RUN_MINUTES = 30
-
-FIGURE_LINE = re.compile(r"\s*(\w+)\s*=\s*(.*?)\s*")
-ERROR_LINE = re.compile(r"\berror\b|\baborted\b", re.I)
+# printed figures keep ten digits, and decks find their data files under the project
+START_LINES = ("set numdgt=10", f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
 
 
-class StudyError(Exception):
+class StudyError(runs.RunError):
     """A run, an input or the bare-unit check that the study cannot accept."""
 
 
 # corners and rows
-
-def load_limits(path):
-    """Corners and [[spec]] rows of a limits file, with every field that the study reads checked."""
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise StudyError(f"cannot read limits file {path}: {error}") from None
-    corners = data.get("corner")
-    rows = data.get("spec")
-    if not isinstance(corners, list) or not corners:
-        raise StudyError(f"{path} has no [[corner]]")
-    if not isinstance(rows, list) or not rows:
-        raise StudyError(f"{path} has no [[spec]]")
-
-    checked = []
-    for corner in corners:
-        name = corner.get("name")
-        if not isinstance(name, str) or not name:
-            raise StudyError(f"{path}: a corner has no name")
-        for key in ("temp", "vdd"):
-            if not isinstance(corner.get(key), (int, float)) or isinstance(corner.get(key), bool):
-                raise StudyError(f"{path}: corner {name} has no number for {key}")
-        if corner.get("process") not in models.PROCESSES:
-            raise StudyError(f"{path}: corner {name} has process {corner.get('process')!r}")
-        res, cap = corner.get("res", "nom"), corner.get("cap", "nom")
-        if res not in SHEETS or cap not in SHEETS:
-            raise StudyError(f"{path}: corner {name} has res {res!r} and cap {cap!r}")
-        checked.append({**corner, "res": res, "cap": cap, "params": dict(corner.get("params", {}))})
-    names = [corner["name"] for corner in checked]
-    if len(set(names)) != len(names):
-        raise StudyError(f"{path}: corner names repeat")
-
-    for row in rows:
-        name = row.get("name")
-        if not isinstance(name, str) or not name:
-            raise StudyError(f"{path}: a [[spec]] row has no name")
-        figure = row.get("figure")
-        if not isinstance(figure, str) or not re.fullmatch(r"\w+\.\w+", figure):
-            raise StudyError(f"{path}: row {name} has figure {figure!r}, not BENCH.NAME")
-        bounds = [row[key] for key in ("min", "max") if key in row]
-        if not bounds or not all(isinstance(bound, (int, float)) and not isinstance(bound, bool)
-                                 for bound in bounds):
-            raise StudyError(f"{path}: row {name} has no numeric min or max")
-        if "corners" in row and not set(row["corners"]) <= set(names):
-            raise StudyError(f"{path}: row {name} names corners that the file does not have")
-    return checked, rows
-
 
 def study_corners(corners):
     """The corners at the coldest and the hottest temperature of the file."""
@@ -144,25 +92,8 @@ def read_pending(path, name):
     sign-off refuses a pending row under which nothing fails; it is listed as
     temperature:NAME:ROW, a key of the project's own.
     """
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise StudyError(f"cannot read pending list {path}: {error}") from None
-    patterns = []
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        parts = words[0].split(":")
-        if len(parts) in (2, 3) and fnmatch.fnmatchcase(name, parts[0]) and parts[1] == "spec":
-            patterns.append(parts[2] if len(parts) == 3 else "*")
-        elif len(parts) == 3 and parts[0] == "temperature" and fnmatch.fnmatchcase(name, parts[1]):
-            patterns.append(parts[2])
-    return patterns
-
-
-def is_pending(row_name, patterns):
-    return any(fnmatch.fnmatchcase(row_name, pattern) for pattern in patterns)
+    rows = runs.read_pending(path)
+    return runs.spec_items(rows, name) + runs.pending_items(rows, "temperature", name)
 
 
 # the body coefficient
@@ -271,46 +202,10 @@ def bench_deck(corner, units, netlist, body, pdk_root=None):
 
 # simulation
 
-def parse_figures(log):
-    """Every "name = number" that a run printed, by name; an ngspice error or a garbled figure fails."""
-    figures = {}
-    for number, line in enumerate(log.splitlines(), 1):
-        match = FIGURE_LINE.fullmatch(line)
-        if match and len(match[2].split()) == 1:
-            try:
-                value = float(match[2])
-            except ValueError:
-                raise StudyError(f"line {number}: {match[1]} is not a number: {line.strip()}") from None
-            if not math.isfinite(value):
-                raise StudyError(f"line {number}: {match[1]} is not finite: {line.strip()}")
-            figures.setdefault(match[1].lower(), []).append(value)
-        elif ERROR_LINE.search(line):
-            raise StudyError(f"line {number}: ngspice reports {line.strip()}")
-    return figures
-
-
-def simulate(folder, deck, minutes=RUN_MINUTES):
-    """One single-threaded ngspice run in its own folder; returns its figures."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
-    (folder / "run.sp").write_text(deck)
-    try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                env={**os.environ, "OMP_NUM_THREADS": "1", "ROOT": str(ROOT)},
-                                timeout=minutes * 60)
-    except FileNotFoundError:
-        raise StudyError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise StudyError(f"{folder}: ngspice ran past {minutes} minutes") from None
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode:
-        raise StudyError(f"{folder}: ngspice exited with {result.returncode}:\n{log[-1500:]}")
-    try:
-        return parse_figures(log)
-    except StudyError as error:
-        raise StudyError(f"{folder}/run.log, {error}") from None
+def simulate(folder, deck):
+    """One run of ours in its own folder; its figures by name."""
+    run = runs.ngspice(folder, "run.sp", deck, lines=START_LINES)
+    return runs.parse_figures(run.log, Path(folder) / "run.log")
 
 
 # bare-unit check
@@ -393,9 +288,9 @@ def check_bare_unit(folder, units, pdk_root=None, jobs=2):
     """Each bare unit through the wrapper against the generic device at both ends; returns the lines read."""
     work = [(res, temp, model_set) for res, temp in BARE_CORNERS for model_set in ("combined", "ngspice")]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        runs = list(pool.map(lambda item: bare_unit(folder, item[0], item[1], item[2],
+        readings = list(pool.map(lambda item: bare_unit(folder, item[0], item[1], item[2],
                                                     units if item[2] == "combined" else None, pdk_root), work))
-    readings = dict(zip(work, runs))
+    readings = dict(zip(work, readings))
     checked, failures = [], []
     for res, temp in BARE_CORNERS:
         for unit in BARE_UNITS:
@@ -443,7 +338,7 @@ def post_figures(folder, command):
     (Path(folder) / "post.log").write_text(result.stdout + result.stderr)
     if result.returncode:
         raise StudyError(f"{folder}: post script exited with {result.returncode}: {result.stderr.strip()[-500:]}")
-    figures = parse_figures(result.stdout)
+    figures = runs.parse_figures(result.stdout, f"{folder} post script")
     if not figures:
         raise StudyError(f"{folder}: post script printed no figure")
     return figures
@@ -463,13 +358,13 @@ def run_benches(out, bodies, corners, netlist, units, pdk_root=None, jobs=2, pos
                 for name, values in post_figures(folder, posts[bench]).items():
                     figures.setdefault(name, []).extend(values)
             return figures
-        except StudyError as error:
+        except runs.RunError as error:
             return error
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(one, work))
     failures = [f"{bench} at {corner['name']}: {result}" for (bench, corner), result in zip(work, results)
-                if isinstance(result, StudyError)]
+                if isinstance(result, runs.RunError)]
     if failures:
         raise StudyError("runs failed:\n  " + "\n  ".join(failures))
     figures = {}
@@ -522,7 +417,7 @@ def judge(rows, figures, corners, pending=()):
             verdict = "met"
         elif row.get("stretch"):
             verdict = "unmet (stretch)"
-        elif is_pending(row["name"], pending):
+        elif runs.covered(row["name"], pending):
             verdict = "unmet (pending)"
         else:
             verdict = "unmet"
@@ -597,17 +492,6 @@ def report(judged, skipped, bare, corners, command, date, simulator):
     return "\n".join(lines) + "\n"
 
 
-def simulator_version():
-    try:
-        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
-    except FileNotFoundError:
-        raise StudyError("ngspice is not installed") from None
-    found = re.search(r"ngspice-\S+", result.stdout)
-    if result.returncode or not found:
-        raise StudyError(f"ngspice -v gave no version: {result.stdout[-300:]}{result.stderr[-300:]}")
-    return found[0]
-
-
 def bench_table(pairs):
     if not pairs:
         return dict(BENCHES)
@@ -644,10 +528,10 @@ def main(argv=None):
         posts = dict(item.split("=", 1) for item in args.post if "=" in item)
         if len(posts) != len(args.post) or set(posts) - set(benches):
             raise StudyError(f"--post takes NAME=COMMAND for a bench that runs, got {args.post}")
-        corners, rows = load_limits(args.limits)
+        corners, rows = runs.read_limits(args.limits)
         corners = study_corners(corners)
         pending = read_pending(args.pending, args.name)
-        simulator = simulator_version()
+        simulator = runs.version()
         units = unit_widths(models.pdk_root())
         bodies = read_inputs(args.netlist, benches, units)
 
@@ -655,7 +539,7 @@ def main(argv=None):
         bare = check_bare_unit(out / "bare_unit", units, jobs=args.jobs)
         figures = run_benches(out, bodies, corners, args.netlist, units, jobs=args.jobs, posts=posts)
         judged, skipped = judge(rows, figures, corners, pending)
-    except StudyError as error:
+    except runs.RunError as error:
         print(f"temperature study: {error}", file=sys.stderr)
         return 1
 

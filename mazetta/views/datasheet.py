@@ -9,6 +9,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from mazetta import runs
 from mazetta.studies.temperature import margin
 
 GENERATOR = "python -m mazetta.views.datasheet"
@@ -62,19 +63,14 @@ def read_text(path, what):
 # configuration, limits and symbol
 
 def read_limits(path):
+    """The shared reader's corners and rows, each row with the unit that the tables print."""
     try:
-        data = tomllib.loads(read_text(path, "limits file"))
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"{path}: {error}") from None
-    corners, rows = data.get("corner"), data.get("spec")
-    if not corners or not rows:
-        raise DatasheetError(f"{path} has no [[corner]] or no [[spec]]")
+        corners, rows = runs.read_limits(path)
+    except runs.RunError as error:
+        raise DatasheetError(str(error)) from None
     for row in rows:
-        if not isinstance(row.get("name"), str) or not ("min" in row or "max" in row) or "unit" not in row:
-            raise DatasheetError(f"{path}: a [[spec]] row lacks a name, a min or max, or a unit: {row}")
-    names = [row["name"] for row in rows]
-    if len(set(names)) != len(names):
-        raise DatasheetError(f"{path}: row names repeat")
+        if "unit" not in row:
+            raise DatasheetError(f"{path}: row {row['name']} has no unit")
     return corners, rows
 
 
@@ -373,8 +369,8 @@ def datasheet(pins, parasitics, corners, rows, values, report, study, study_run,
             f"({extraction}):", ""]
     out += table(["Corner", "Devices", "Temperature", "Resistors and capacitors"],
                  [[corner["name"], PROCESS.get(corner["process"], corner["process"]), f"{number(corner['temp'], 2)} C",
-                   f"res {corner.get('res', 'typical')}, cap {corner.get('cap', 'typical')}"
-                   if "res" in corner or "cap" in corner else "typical"] for corner in corners])
+                   f"res {corner['res']}, cap {corner['cap']}"
+                   if (corner["res"], corner["cap"]) != ("nom", "nom") else "typical"] for corner in corners])
     out.append("")
 
     binding_table, binding_unmeasured = spec_lines(binding, values, reasons, study, corner_names)

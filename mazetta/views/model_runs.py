@@ -18,12 +18,10 @@ import argparse
 import csv
 import json
 import math
-import os
-import re
-import subprocess
 import sys
-import tomllib
 from pathlib import Path
+
+from mazetta import runs
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -43,14 +41,10 @@ PROBED = ("rfcm", "grp", "grn", "gp", "gn", "sp", "sn", "tail", "dacg")
 # the model's coupling capacitor; the bias resistor is set from the block's low -3 dB corner
 COUPLING = 4.64e-12
 
-SPICEINIT = "set num_threads=1\nset numdgt=10\n"
-RUN_SECONDS = 300
-
-FIGURE_LINE = re.compile(r"\s*(\w+)\s*=\s*(\S+).*")
-ERROR_LINE = re.compile(r"\berror\b|\baborted\b", re.I)
+RUN_MINUTES = 5
 
 
-class ModelRunError(Exception):
+class ModelRunError(runs.RunError):
     pass
 
 
@@ -64,14 +58,7 @@ def read_text(path, what):
 
 
 def corner_names(limits):
-    try:
-        table = tomllib.loads(read_text(limits, "the limits file"))
-        names = [corner["name"] for corner in table["corner"]]
-    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise ModelRunError(f"{limits}: no corner list ({error})") from None
-    if not names:
-        raise ModelRunError(f"{limits}: no corners")
-    return names
+    return [corner["name"] for corner in runs.read_corners(limits)]
 
 
 def read_values(path):
@@ -92,33 +79,12 @@ def read_values(path):
     return rows
 
 
-def parse_figures(log, where):
-    """Each "name = number" printed, the last value of a name kept; an ngspice error fails."""
-    figures = {}
-    for number, line in enumerate(log.splitlines(), 1):
-        match = FIGURE_LINE.fullmatch(line)
-        if match:
-            try:
-                value = float(match[2])
-            except ValueError:
-                continue
-            if not math.isfinite(value):
-                raise ModelRunError(f"{where}, line {number}: {match[1]} is not finite")
-            figures[match[1].lower()] = value
-        elif ERROR_LINE.search(line):
-            raise ModelRunError(f"{where}, line {number}: ngspice reports {line.strip()}")
-    return figures
-
-
 def bench_log(run, bench, corner, log="run.log"):
-    path = Path(run) / "spec" / bench / corner / log
-    return parse_figures(read_text(path, f"the sign-off {bench} {log} at {corner}"), path)
+    return runs.read_figures(Path(run) / "spec" / bench / corner / log, f"sign-off {bench} {log} at {corner}")
 
 
 def figure(figures, name, where):
-    if name not in figures:
-        raise ModelRunError(f"{where}: no {name}")
-    return figures[name]
+    return runs.single(figures, name, where)
 
 
 def corner_parameters(run, values, corner):
@@ -193,22 +159,9 @@ def trim_deck():
 
 
 def simulate(folder, name, deck, osdi):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT + f"osdi {Path(osdi).resolve()}\n")
-    (folder / f"{name}.sp").write_text(deck)
-    try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                                text=True, env={**os.environ, "OMP_NUM_THREADS": "1"},
-                                timeout=RUN_SECONDS)
-    except FileNotFoundError:
-        raise ModelRunError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise ModelRunError(f"{folder}/{name}.sp ran past {RUN_SECONDS} s") from None
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode:
-        raise ModelRunError(f"{folder}/{name}.sp: ngspice exited with {result.returncode}:\n{log[-1500:]}")
-    return parse_figures(log, folder / f"{name}.log")
+    run = runs.ngspice(folder, f"{name}.sp", deck, minutes=RUN_MINUTES,
+                       lines=("set numdgt=10", f"osdi {Path(osdi).resolve()}"))
+    return runs.parse_figures(run.log, Path(folder) / f"{name}.log")
 
 
 def run_corner(folder, parameters, osdi, benches=BENCHES):
@@ -247,7 +200,7 @@ def main(argv=None):
             corners[corner] = {"parameters": parameters, "figures": figures, "offsets_mv": offsets}
             print(f"{corner}: gain {parameters['gain']:.4g} V/V set, conversion_gain "
                   f"{figures['large_signal.conversion_gain']:.4g} V/V read")
-    except ModelRunError as error:
+    except runs.RunError as error:
         print(f"model runs: {error}", file=sys.stderr)
         return 1
 

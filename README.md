@@ -8,19 +8,24 @@ Today the repository holds the technology module, the gm/ID tables of nfet_01v8 
 
 ```
 make                    # builds everything from source, runs sign-off, our own checks and the temperature study
+make gmid               # the gm/ID tables
+make sizing             # the sizing record and its design note, under build/sizing
+make primitives         # the primitives' GDS, netlists and LEFs
+make signoff-primitives # signoff run signoff/primitives.toml
 make correlator         # the block's cell list, netlist, GDS and LEF from the sizing record
+make signoff-correlator # signoff run signoff/correlator.toml
 make check-rings        # the guard-ring check on every built GDS
 make check-composition  # the block's top cell holds only routing, vias and labels
 make temperature-study  # the loads' temperature coefficient at the hot and cold corners
 make check-model        # the Verilog-A model, compiled by OpenVAF, against the last sign-off run
 make datasheet          # regenerates the datasheet and fails if doc/datasheet.md differs
-make test               # runs the tests
+make test               # runs the tests, one worker per core (pytest-xdist), the slow ones first
 make mc                 # the offset bench over 500 mismatch samples, with its report in build/mc
 ```
 
-One run of the command behind `make mc` on 2026-12-20 took 27 minutes of processor time (about 3 s for each sample), which CI on two cores cannot add to sign-off, so CI does not run it; that run is summarised in `doc/design_review.rst` (R5), and the pending list says so. `python -m mazetta.calibration --header FILE --netlist FILE --dir DIR` calibrates one sample by hand.
+`make mc` is not part of CI: the specification asks for its 500 samples as a study, not a gate, and one run on 2026-12-20 took 27 minutes of processor time (about 3 s for each sample). That run is summarised in `doc/design_review.rst` (R5). `python -m mazetta.calibration --header FILE --netlist FILE --dir DIR` calibrates one sample by hand.
 
-Both targets make their own Python environment in `build/venv`. Continuous integration runs `bash .ci/run`, which installs the packages it needs and calls both targets.
+Both targets make their own Python environment in `build/venv`. Continuous integration runs `bash .ci/run`, which installs the packages it needs, calls the targets of `make` one at a time and then `make test`, and prints the wall and processor time of each stage at its end. `doc/ci.md` keeps that table from one run.
 
 `make` sweeps the gm/ID tables into `build/gmid` (`make gmid`, one single-threaded ngspice run per device and corner, `JOBS` at a time) and reruns the sizing into `build/sizing` (`make sizing`). A test holds the committed record and design note equal to the rebuilt ones. After a change to the sizing code, `make resize` rewrites both.
 
@@ -39,12 +44,13 @@ The project needs these tools on the machine:
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-The Python packages come from PyPI and are pinned in `pyproject.toml`: laygo2, gdstk, klayout, numpy, matplotlib, PyYAML and pytest. laygo2 imports matplotlib and PyYAML without declaring them. Every package that the plan names is served by the registries.
+The Python packages come from PyPI and are pinned in `pyproject.toml`: laygo2, gdstk, klayout, numpy, matplotlib, PyYAML, pytest and pytest-xdist (with its execnet). laygo2 imports matplotlib and PyYAML without declaring them. Every package that the plan names is served by the registries.
 
 ## Repository
 
 | Path | Content |
 |---|---|
+| `mazetta/runs.py` | what every script of ours shares: an ngspice run in its own folder with one thread, the strict figure parser, the limits reader and the pending-list reader |
 | `mazetta/tech/sky130` | layer map, design rules, grids, unit templates and GDS export |
 | `mazetta/gmid` | batch ngspice sweeps of the gm/ID tables and their lookup |
 | `mazetta/sizing` | the correlator's sizing, its checks and the generated record |
