@@ -15,7 +15,7 @@ CORRELATOR := build/correlator
 MODEL := build/model
 JOBS ?= $(shell nproc)
 
-.PHONY: all mc venv gmid sizing resize renew-views datasheet renew-datasheet model check-model primitives correlator check-rings check-composition temperature-study signoff test studies clean
+.PHONY: all mc venv gmid sizing resize renew-views datasheet renew-datasheet model check-model primitives correlator check-rings check-composition temperature-study signoff test test-slow studies clean
 
 all: sizing signoff check-rings check-composition temperature-study check-model datasheet
 
@@ -108,7 +108,7 @@ temperature-study: venv correlator
 	  --post static="$(PY) benches/static_post.py" \
 	  --out build/studies/temperature --report build/studies/temperature/temperature_study.rst --jobs $(JOBS)
 
-# the offset bench over 500 mismatch samples at tt, with its report; about 3 s of one core a sample
+# the offset bench over 500 mismatch samples at tt, with its report; about 8 s of one core a sample
 mc: venv correlator
 	signoff extract signoff/correlator.toml correlator
 	$(PY) -m mazetta.calibration.mc --netlist build/extracted/correlator.spice --samples 500 --jobs $(JOBS) \
@@ -119,7 +119,11 @@ signoff: primitives correlator
 	signoff run signoff/correlator.toml
 
 test: venv gmid
-	$(PY) -m pytest -q -rx tests
+	$(PY) -m pytest -q -rx -m "not slow" tests
+
+# the tests marked slow, each minutes of ngspice
+test-slow: venv
+	$(PY) -m pytest -q -rx -m slow tests
 
 # design studies; each writes its report under build/studies
 studies: venv

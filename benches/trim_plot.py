@@ -72,7 +72,7 @@ def plot(curves, untrimmed, trimmed, out, source):
     edges = np.arange(-10, 10.5, 0.5)
     right.hist(untrimmed, bins=edges, alpha=0.6, label=f"code 32: 3 sigma {3 * untrimmed.std():.2f} mV")
     right.hist(trimmed, bins=edges, alpha=0.6, label=f"trimmed: 3 sigma {3 * trimmed.std():.2f} mV")
-    right.set_xlabel("switched-state mean offset at tt (mV)")
+    right.set_xlabel("offset with the template running, at tt (mV)")
     right.set_ylabel(f"samples of {len(untrimmed)}")
     right.legend(fontsize=8)
     right.grid(alpha=0.3)

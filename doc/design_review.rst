@@ -149,17 +149,19 @@ from that run, as reported in Sizing of the correlator.
      - high
      - Calibrate and measure the trimmed offset as the mean output with the template running and
        RF quiet, in every mismatch sample, against the same 5 mV rows.
-     - The offset bench (python -m mazetta.calibration, one ngspice session per sample) calibrates on
-       the mean of the two switched LO states and signoff holds both trimmed rows on it: 1.38 mV in
-       3 sigma and 0.90 mV at worst (tt sample 2) over 40 samples (make signoff, 2026-12-20). A
-       calibration test shifts one quad device's threshold by 15 mV without mismatch: the output at
-       rest moves by about 31 mV but the switched-state mean by about 3.6 mV, and the loop ends within
-       three codes of 32. The transient cross-check (test_calibration_template) runs seed 1 at tt with
-       the template clock (1.024 GHz, 600 mVpp) and RF quiet, untrimmed and trimmed, and holds each
-       transient mean within 0.5 mV or 10 percent of the switched-state mean. On the final layout
-       they differ by about 2 mV at both codes (3.308 against 1.371 mV at code 32, 1.612 against
-       -0.403 mV at the trimmed code 33), so the test is a listed miss and the calibration should
-       read the transient, as the plan asks; that is not built (unbuilt:case:trim_with_template).
+     - The offset bench (python -m mazetta.calibration, one ngspice session per sample) makes a
+       successive approximation on the mean of the two switched LO states, then reads the mean
+       output with the template clock running (1.024 GHz, 600 mVpp, RF quiet) from short transients
+       and walks on it until its sign changes, keeping the smaller of the two codes that bracket
+       the change. The offset rows are judged on these running means. Over 40 samples at tt the
+       trimmed offset is 1.62 mV in 3 sigma and 0.82 mV at worst (sample 16), and the untrimmed one
+       15.10 mV in 3 sigma (python -m mazetta.calibration.mc --samples 40, 2026-12-20). The short
+       transients agree within 0.011 mV with references of 150 periods (python -m
+       mazetta.calibration.template, seeds 1, 35 and 40 at tt and seed 35 at ss_hot_rclow and
+       ss_cold_rchigh), and a slow test repeats seed 35. A calibration test shifts one quad
+       device's threshold by 15 mV without mismatch: the output at rest moves by 31.5 mV and the
+       switched-state mean by 3.5 mV, and the loop ends at code 37, where the switched-state mean
+       alone would keep 34.
    * - S3
      - Trim step and monotonicity are checked only on a DAC without mismatch. At the 31 to 32
        transition the step's sigma is sqrt(63) times the unit's, 16 percent of a step for a

@@ -1,5 +1,6 @@
 """The trim search, the ngspice session's checks and the offset bench on the extracted block."""
 
+import json
 import math
 import os
 import re
@@ -52,16 +53,19 @@ def line(untrimmed, step, **overrides):
     return measure, calls
 
 
+def approximate(measure):
+    readings = search.Readings(measure, "offset")
+    code, flagged = search.approximate(readings)
+    return code, flagged, readings
+
+
 def test_positive_offset():
     # 10 - 1.2 * (c - 32) = 0 at c = 40.33. The search keeps 32 (+10), drops 48 (-9.2), keeps
     # 40 (+0.4), drops 44 (-4.4), 42 (-2.0) and 41 (-0.8). Of 39 (+1.6), 40 (+0.4) and 41 (-0.8), 40 wins.
     measure, calls = line(10, 1.2)
-    result = search.calibrate(measure)
-    assert result.code == 40
-    assert result.offset_mv == pytest.approx(0.4)
-    assert result.untrimmed_mv == 10
-    assert not result.out_of_range
-    assert result.measured == [32, 48, 40, 44, 42, 41, 39]
+    code, flagged, readings = approximate(measure)
+    assert (code, flagged) == (40, False)
+    assert list(readings.values) == [32, 48, 40, 44, 42, 41, 39]
     assert sorted(calls) == sorted(set(calls))
 
 
@@ -69,61 +73,48 @@ def test_negative_offset():
     # -10 - 1.2 * (c - 32) = 0 at c = 23.67. The search keeps 16 (+9.2), 20 (+4.4), 22 (+2.0) and
     # 23 (+0.8). Of 22 (+2.0), 23 (+0.8) and 24 (-0.4), 24 wins.
     measure, calls = line(-10, 1.2)
-    result = search.calibrate(measure)
-    assert result.code == 24
-    assert result.offset_mv == pytest.approx(-0.4)
-    assert result.untrimmed_mv == -10
-    assert not result.out_of_range
-    assert len(calls) == len(set(calls)) == len(result.measured)
+    code, flagged, readings = approximate(measure)
+    assert (code, flagged) == (24, False)
+    assert len(calls) == len(set(calls)) == len(readings.values)
 
 
 def test_just_inside_the_top():
     # 37.0 - 1.2 * 31 = -0.2 at code 63, so the top code still trims and is not flagged
-    result = search.calibrate(line(37.0, 1.2)[0])
-    assert (result.code, result.out_of_range) == (63, False)
-    assert result.offset_mv == pytest.approx(-0.2)
+    assert approximate(line(37.0, 1.2)[0])[:2] == (63, False)
 
 
 def test_just_past_the_top():
     # 37.4 - 1.2 * 31 = +0.2 at code 63: more current should leave OUTP, and there is none
-    measure, calls = line(37.4, 1.2)
-    result = search.calibrate(measure)
-    assert (result.code, result.out_of_range) == (63, True)
-    assert result.offset_mv == pytest.approx(0.2)
-    assert result.measured == [32, 48, 56, 60, 62, 63]
+    code, flagged, readings = approximate(line(37.4, 1.2)[0])
+    assert (code, flagged) == (63, True)
+    assert list(readings.values) == [32, 48, 56, 60, 62, 63]
 
 
 def test_just_inside_the_bottom():
     # -38.2 + 1.2 * 32 = +0.2 at code 0; of 0 (+0.2) and 1 (-1.0), 0 wins unflagged
-    result = search.calibrate(line(-38.2, 1.2)[0])
-    assert (result.code, result.out_of_range) == (0, False)
-    assert result.offset_mv == pytest.approx(0.2)
+    assert approximate(line(-38.2, 1.2)[0])[:2] == (0, False)
 
 
 def test_just_past_the_bottom():
     # -38.6 + 1.2 * 32 = -0.2 at code 0
-    result = search.calibrate(line(-38.6, 1.2)[0])
-    assert (result.code, result.out_of_range) == (0, True)
-    assert result.offset_mv == pytest.approx(-0.2)
-    assert 0 in result.measured
+    code, flagged, readings = approximate(line(-38.6, 1.2)[0])
+    assert (code, flagged) == (0, True)
+    assert 0 in readings.values
 
 
 def test_tie_takes_the_lower_code():
     # the search ends at 40 (+0.5 kept, 41 at -0.5 dropped); 39 lies further off
-    result = search.calibrate(line(10, 1.2, c40=0.5, c41=-0.5)[0])
-    assert (result.code, result.offset_mv) == (40, 0.5)
+    assert approximate(line(10, 1.2, c40=0.5, c41=-0.5)[0])[0] == 40
 
 
 @pytest.mark.parametrize("above, below, code", [(0.3, -0.6, 40), (0.6, -0.3, 41)])
 def test_unequal_neighbours(above, below, code):
-    result = search.calibrate(line(10, 1.2, c40=above, c41=below)[0])
-    assert result.code == code
+    assert approximate(line(10, 1.2, c40=above, c41=below)[0])[0] == code
 
 
 def test_code_below_can_win():
     # a step that goes the wrong way (39 at +0.1 under 40 at +0.4) is still taken
-    result = search.calibrate(line(10, 1.2, c39=0.1)[0])
-    assert (result.code, result.offset_mv) == (39, 0.1)
+    assert approximate(line(10, 1.2, c39=0.1)[0])[0] == 39
 
 
 def test_direction_is_one_constant():
@@ -132,7 +123,131 @@ def test_direction_is_one_constant():
 
 def test_not_a_number_fails():
     with pytest.raises(ValueError, match="code 32"):
-        search.calibrate(lambda code: math.nan)
+        search.calibrate(lambda code: math.nan, lambda code: 0.0)
+
+
+def test_running_not_a_number_fails():
+    with pytest.raises(ValueError, match="running mean at code 32"):
+        search.calibrate(line(10, 1.2)[0], lambda code: math.inf)
+
+
+# the walk on the running mean
+
+
+def walk(measure, start, step=None):
+    readings = search.Readings(measure, "running mean")
+    code, flagged = search.walk(readings, start, step)
+    return code, flagged, list(readings.values)
+
+
+def test_walk_one_code_each_way():
+    # 10 - 1.2 * (c - 32) crosses at 40.33: up from 38 (+2.4) through 39 (+1.2), 40 (+0.4), 41 (-0.8)
+    assert walk(line(10, 1.2)[0], 38) == (40, False, [38, 39, 40, 41])
+    # and down from 43 (-3.2) through 42 (-2.0), 41 (-0.8), 40 (+0.4)
+    assert walk(line(10, 1.2)[0], 43) == (40, False, [43, 42, 41, 40])
+
+
+@pytest.mark.parametrize("above, below, code", [(0.3, -0.6, 40), (0.6, -0.3, 41)])
+def test_walk_keeps_the_smaller(above, below, code):
+    # the bracket is 40 and 41 whichever side the walk comes from
+    measure = line(10, 1.2, c40=above, c41=below)[0]
+    assert walk(measure, 38)[0] == code
+    assert walk(measure, 43)[0] == code
+
+
+def test_walk_tie_takes_the_lower_code():
+    assert walk(line(10, 1.2, c40=0.5, c41=-0.5)[0], 38)[0] == 40
+
+
+def test_walk_stops_at_zero():
+    assert walk(line(10, 1.2, c40=0.0)[0], 40) == (40, False, [40])
+    assert walk(line(10, 1.2, c39=0.0)[0], 37)[:2] == (39, False)
+
+
+def test_stride_from_the_step():
+    # from 32 (+10) a step of -1.2 mV predicts 8.33 codes, so the walk reads 41 (-0.8), then
+    # 40 (+0.4) on the way back, and stops
+    assert walk(line(10, 1.2)[0], 32, -1.2) == (40, False, [32, 41, 40])
+
+
+def test_stride_that_falls_short():
+    # a step estimate twice too large lands at 37 (+3.6), and the walk goes on up
+    assert walk(line(10, 1.2)[0], 32, -2.4) == (40, False, [32, 37, 38, 39, 40, 41])
+
+
+def test_stride_that_overshoots():
+    # a step estimate half too small lands at 49 (-10.4), and the walk comes back down
+    code, flagged, read = walk(line(10, 1.2)[0], 32, -0.6)
+    assert (code, flagged) == (40, False)
+    assert read == [32, 49, 48, 47, 46, 45, 44, 43, 42, 41, 40]
+
+
+@pytest.mark.parametrize("step", [1.2, 0.0, None])
+def test_step_of_the_wrong_sign_is_not_used(step):
+    assert walk(line(10, 1.2)[0], 38, step) == (40, False, [38, 39, 40, 41])
+
+
+def test_stride_stays_in_the_range():
+    # +30 at 57 predicts 25 codes up; the walk reads 63 (+22.8), which still asks for more
+    assert walk(line(60, 1.2)[0], 32 + 25, -1.2) == (63, True, [57, 63])
+
+
+def test_walk_just_inside_the_top():
+    # 37.0 - 1.2 * 31 = -0.2 at 63: 62 (+1.0) and 63 (-0.2) bracket, unflagged
+    assert walk(line(37.0, 1.2)[0], 60) == (63, False, [60, 61, 62, 63])
+
+
+def test_walk_just_past_the_top():
+    assert walk(line(37.4, 1.2)[0], 60) == (63, True, [60, 61, 62, 63])
+
+
+def test_walk_just_inside_the_bottom():
+    assert walk(line(-38.2, 1.2)[0], 3) == (0, False, [3, 2, 1, 0])
+
+
+def test_walk_just_past_the_bottom():
+    assert walk(line(-38.6, 1.2)[0], 3) == (0, True, [3, 2, 1, 0])
+
+
+def test_walk_from_the_end_asking_outwards():
+    assert walk(line(60, 1.2)[0], 63) == (63, True, [63])
+    assert walk(line(-60, 1.2)[0], 0) == (0, True, [0])
+
+
+@pytest.mark.parametrize("switched, leak, step, code", [(0.5, -6.0, -1.5, 28), (0.5, 6.0, -1.5, 36), (0.5, 0.0, -1.5, 32),
+                                                        (0.5, -6.0, 1.5, 32), (0.5, -6.0, None, 32), (0.0, 80.0, -1.5, 63),
+                                                        (0.0, -80.0, -1.5, 0)])
+def test_predicted_start(switched, leak, step, code):
+    # from 32 at +0.5 mV with -6 mV of leak, 5.5 mV at 1.5 mV a code is 3.67 codes down
+    assert search.predict(32, switched, leak, step) == code
+
+
+def test_running_mean_chooses_the_code():
+    # The switched-state mean 10 - 1.2 * (c - 32) trims to 40, but with the template running the
+    # output sits 6 mV lower, so the running mean crosses at 35.33. The walk starts at the
+    # predicted 35 (+0.4) and reads 36 (-0.8).
+    switched = line(10, 1.2)[0]
+    result = search.calibrate(switched, lambda code: switched(code) - 6)
+    assert (result.approximated, result.start, result.code) == (40, 35, 35)
+    assert result.offset_mv == pytest.approx(0.4)
+    assert result.untrimmed_mv == pytest.approx(4.0)
+    assert not result.out_of_range
+    assert list(result.running) == [32, 35, 36]
+
+
+def test_running_mean_past_the_range():
+    # the switched-state mean trims inside the range, the running mean lies past the top
+    switched = line(30, 1.2)[0]
+    result = search.calibrate(switched, lambda code: switched(code) + 8)
+    assert (result.code, result.out_of_range) == (63, True)
+    assert result.offset_mv == pytest.approx(30 + 8 - 1.2 * 31)
+
+
+def test_running_mean_back_inside_the_range():
+    # the switched-state mean lies past the top, the running mean trims at 61 (+0.2 at 61, -1.0 at 62)
+    switched = line(37.4, 1.2)[0]
+    result = search.calibrate(switched, lambda code: switched(code) - 2.4)
+    assert (result.approximated, result.code, result.out_of_range) == (63, 61, False)
 
 
 class FakeSession(session.Session):
@@ -216,8 +331,72 @@ def test_code_outside_the_dac_fails():
         FakeSession(vectors=good_vectors()).offset_mv(64)
 
 
+class FakeTransient(session.Session):
+    """The session's transient over made-up waveforms."""
+
+    def __init__(self, vectors):
+        self.vdd = 1.8
+        self.vectors = vectors
+        self.commands = []
+
+    def _run(self, text):
+        self.commands.append(text)
+        return 0, []
+
+    def _data(self, name):
+        return self.vectors.get(name)
+
+
+def ramp_vectors():
+    return {"time": [0.0, 1e-9, 2e-9], "outp": [1.30, 1.31, 1.32], "outn": [1.30, 1.30, 1.30],
+            "intp": [1.30, 1.30, 1.30], "intn": [1.30, 1.30, 1.30]}
+
+
+START = {"outp": 1.3171, "outn": 1.3235, "intp": 1.3171, "intn": 1.3235}
+
+
+def test_session_transient():
+    fake = FakeTransient(ramp_vectors())
+    table, seconds = fake.transient(START, 20e-12, 1.709e-9)
+    assert table == ramp_vectors()
+    assert seconds >= 0
+    assert "alter vstart_outp dc = 1.3171" in fake.commands
+    assert "tran 20p 1709p 0 20p" in fake.commands
+    # the operating points' reltol comes back after the transient
+    assert fake.commands.index("option reltol=0.001") < fake.commands.index("tran 20p 1709p 0 20p")
+    assert fake.commands[-1] == "option reltol=1e-05"
+
+
+@pytest.mark.parametrize("change, message", [(("intn", None), "no vector intn"), (("outp", [1.3, math.nan, 1.3]), "not finite"),
+                                             (("time", [0.0, 1e-9]), "not one count")])
+def test_session_transient_garbled_fails(change, message):
+    vectors = ramp_vectors()
+    name, value = change
+    vectors[name] = value
+    with pytest.raises(session.SimulationError, match=message):
+        FakeTransient(vectors).transient(START, 20e-12, 1.709e-9)
+
+
+def test_session_transient_needs_every_start():
+    with pytest.raises(ValueError, match="start levels"):
+        FakeTransient(ramp_vectors()).transient({"outp": 1.3, "outn": 1.3}, 20e-12, 1.709e-9)
+
+
 def test_mc_header_is_signoffs():
     assert mc.header(1) == SIGNOFF_HEADER
+    assert mc.header(1, "tt") == SIGNOFF_HEADER
+
+
+def test_mc_header_at_a_corner():
+    text = mc.header(7, "ss_hot_rclow")
+    assert text.startswith("* ss_hot_rclow sample 7\n")
+    assert text.endswith(".option seed=7\n.temp 125\n.param vdd=1.8\n")
+    assert models.header("ss", "low", "low", mismatch=True) in text
+
+
+def test_mc_unknown_corner_fails():
+    with pytest.raises(ValueError, match="nocorner"):
+        mc.header(1, "nocorner")
 
 
 def test_histogram_counts_every_sample():
@@ -303,7 +482,48 @@ def shift_quad(netlist, volts):
     return "\n".join(lines) + "\n", fingers
 
 
-def test_quad_offset_is_switched_out(tmp_path):
+# half the switched-state step at tt (1.78 mV)
+HALF_STEP_MV = 0.89
+
+
+def calibrated(done, folder):
+    """The figures the bench printed, checked for their names, and its calibration.json."""
+    assert done.returncode == 0, done.stderr[-2000:]
+    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
+    assert list(figures) == list(mc.FIGURES)
+    assert len(done.stdout.splitlines()) == len(mc.FIGURES)
+    record = json.loads((folder / "calibration.json").read_text())
+    running = {one["code"]: one["output_mv"] for one in record["transients"]}
+    code = int(figures["code"])
+    assert float(figures["trimmed_mv"]) == pytest.approx(running[code], abs=1e-4)
+    assert len(record["transients"]) == int(figures["transients"])
+    log = (folder / "calibration.log").read_text()
+    assert f"final code {code}," in log
+    return figures, record, running
+
+
+def brackets(running, code):
+    """Whether a neighbour of code was read with the running mean of the other sign."""
+    return any(other in running and running[other] * running[code] <= 0 for other in (code - 1, code + 1))
+
+
+def test_sample_35_trims_with_the_template_running(tmp_path):
+    # the switched-state mean trims sample 35 at code 27, where the running mean is about -6 mV
+    done = bench(sample_header(tmp_path, 35), extracted(), tmp_path / "run")
+    figures, record, running = calibrated(done, tmp_path / "run")
+    code = int(figures["code"])
+    print(f"sample 35: code {code} at {figures['trimmed_mv']} mV, running means {running}")
+    assert record["result"]["approximated"] == 27
+    assert abs(float(figures["trimmed_mv"])) <= HALF_STEP_MV
+    assert brackets(running, code)
+    assert figures["out_of_range"] == "0"
+    assert float(figures["untrimmed_mv"]) == pytest.approx(running[32])
+
+
+def test_quad_offset_at_rest_moves_the_code(tmp_path):
+    # Without mismatch, 15 mV on one quad device moves the output at rest by about 31 mV but the
+    # switched-state mean by about 3.6 mV. The running mean carries part of the first, so the
+    # loop ends codes away from where the switched-state mean crosses.
     netlist = extracted()
     text, fingers = shift_quad(netlist, 0.015)
     assert fingers > 0
@@ -313,18 +533,18 @@ def test_quad_offset_is_switched_out(tmp_path):
     header.write_text(f"* tt, no mismatch\n{models.header('tt')}.temp 27\n.param vdd=1.8\n")
 
     done = bench(header, shifted, tmp_path / "run")
-    assert done.returncode == 0, done.stderr[-2000:]
-    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
-    assert list(figures) == ["untrimmed_mv", "trimmed_mv", "trimmed_abs_mv", "code", "out_of_range", "measured_codes"]
-    assert len(done.stdout.splitlines()) == 6
+    figures, record, running = calibrated(done, tmp_path / "run")
     at_rest = probe(header, shifted, tmp_path / "probe", rest=True)["rest_mv"]
-    print(f"15 mV on {fingers} fingers: at rest {at_rest:.2f} mV, switched {figures['untrimmed_mv']} mV, "
-          f"code {figures['code']}")
-    assert abs(int(figures["code"]) - 32) <= 3
-    assert figures["out_of_range"] == "0"
-    assert abs(at_rest) > 5
-    log = (tmp_path / "run" / "calibration.log").read_text()
-    assert len(log.splitlines()) == int(figures["measured_codes"]) + 2
+    code = int(figures["code"])
+    switched = {int(one): value for one, value in record["switched_mv"].items()}
+    print(f"15 mV on {fingers} fingers: at rest {at_rest:.2f} mV, switched {switched[32]:.2f} mV and running "
+          f"{figures['untrimmed_mv']} mV at code 32; code {code} against {record['result']['approximated']} "
+          f"on the switched-state mean")
+    assert abs(at_rest) > 20
+    assert abs(float(figures["trimmed_mv"])) <= HALF_STEP_MV
+    assert brackets(running, code)
+    assert abs(switched[code]) > 2 * HALF_STEP_MV
+    assert abs(code - record["result"]["approximated"]) >= 2
 
 
 def test_same_seed_same_offset(tmp_path):

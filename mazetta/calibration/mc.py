@@ -1,4 +1,4 @@
-"""The offset bench over mismatch samples at tt, with a short report of the offsets before and after trim."""
+"""The offset bench over mismatch samples at one corner, with a short report of the offsets before and after trim."""
 
 import argparse
 import datetime
@@ -9,47 +9,75 @@ import statistics
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from mazetta.calibration.__main__ import FIGURES
 from mazetta.gmid import models
 
 ROOT = Path(__file__).resolve().parents[2]
-VDD = 1.8
-TEMP = 27
+LIMITS = ROOT / "signoff" / "correlator.limits.toml"
+TYPICAL = "tt"
 HISTOGRAM_BINS = 12
 HISTOGRAM_WIDTH = 50
 
+# what the offset bench prints, in order
+FIGURES = ("untrimmed_mv", "trimmed_mv", "trimmed_abs_mv", "code", "out_of_range", "measured_codes", "transients")
+COUNTS = ("code", "out_of_range", "measured_codes", "transients")
 
-def header(seed):
-    """What signoff writes for a tt mismatch sample."""
-    return f"* tt sample {seed}\n{models.header('tt', mismatch=True)}.option seed={seed}\n.temp {TEMP}\n.param vdd={VDD:g}\n"
+
+def corner(name, limits=LIMITS):
+    """A [[corner]] of the limits file, with its passive corners defaulted as signoff does."""
+    found = [one for one in tomllib.loads(Path(limits).read_text()).get("corner", []) if one.get("name") == name]
+    if len(found) != 1:
+        raise ValueError(f"{limits} has {len(found)} corners named {name!r}, not one")
+    return {"res": "nom", "cap": "nom"} | found[0]
 
 
-def run_sample(seed, netlist, out):
+def header(seed, name=TYPICAL):
+    """What signoff writes for a mismatch sample at a corner."""
+    chosen = corner(name)
+    cards = models.header(chosen["process"], chosen["res"], chosen["cap"], mismatch=True)
+    return f"* {name} sample {seed}\n{cards}.option seed={seed}\n.temp {chosen['temp']:g}\n.param vdd={chosen['vdd']:g}\n"
+
+
+def run_sample(seed, netlist, out, name=TYPICAL):
     folder = Path(out) / f"sample_{seed}"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header(seed))
+    (folder / "header.spice").write_text(header(seed, name))
     command = [sys.executable, "-m", "mazetta.calibration", "--header", str(folder / "header.spice"),
                "--netlist", str(netlist), "--dir", str(folder)]
-    environment = os.environ | {"SIGNOFF_VDD": f"{VDD:g}", "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
+    environment = os.environ | {"SIGNOFF_VDD": f"{corner(name)['vdd']:g}", "OMP_NUM_THREADS": "1",
+                                "OPENBLAS_NUM_THREADS": "1"}
     start = time.monotonic()
-    done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
-    record = {"seed": seed, "seconds": round(time.monotonic() - start, 2)}
-    (folder / "command.log").write_text(done.stdout + done.stderr)
-    if done.returncode:
-        record["error"] = (done.stderr.strip().splitlines() or [f"exit code {done.returncode}"])[-1]
+    with open(folder / "stderr.log", "w+") as errors:
+        process = subprocess.Popen(command, cwd=ROOT, env=environment, stdout=subprocess.PIPE, stderr=errors, text=True)
+        printed = process.stdout.read()
+        process.stdout.close()
+        # wait4 gives this sample's own processor time while other samples run beside it
+        _, status, usage = os.wait4(process.pid, 0)
+        errors.seek(0)
+        said = errors.read()
+    (folder / "stderr.log").unlink()
+    (folder / "command.log").write_text(printed + said)
+    record = {"seed": seed, "seconds": round(time.monotonic() - start, 2),
+              "cpu_seconds": round(usage.ru_utime + usage.ru_stime, 2)}
+    code = os.waitstatus_to_exitcode(status)
+    if code:
+        record["error"] = (said.strip().splitlines() or [f"exit code {code}"])[-1]
         return record
     values = {}
-    for line in done.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        values[name.strip()] = float(value)
+    for line in printed.splitlines():
+        figure, _, value = line.partition(" = ")
+        try:
+            values[figure.strip()] = float(value)
+        except ValueError:
+            record["error"] = f"printed {line!r}, not name = number"
+            return record
     if set(values) != set(FIGURES):
         record["error"] = f"printed {sorted(values)}, not {list(FIGURES)}"
         return record
-    record |= {name: int(values[name]) if name in ("code", "out_of_range", "measured_codes") else values[name]
-               for name in FIGURES}
+    record |= {figure: int(values[figure]) if figure in COUNTS else values[figure] for figure in FIGURES}
     return record
 
 
@@ -77,11 +105,15 @@ def summary(records):
             "trimmed_3sigma_mv": max(abs(trimmed_mean - 3 * trimmed_sigma), abs(trimmed_mean + 3 * trimmed_sigma)),
             "worst_trimmed_mv": worst["trimmed_mv"], "worst_seed": worst["seed"],
             "out_of_range": sum(one["out_of_range"] for one in records),
+            "transients_mean": statistics.fmean(one["transients"] for one in records),
             "seconds_mean": statistics.fmean(one["seconds"] for one in records),
-            "seconds_max": max(one["seconds"] for one in records)}
+            "seconds_max": max(one["seconds"] for one in records),
+            "cpu_seconds_mean": statistics.fmean(one["cpu_seconds"] for one in records),
+            "cpu_seconds_max": max(one["cpu_seconds"] for one in records),
+            "cpu_seconds_total": sum(one["cpu_seconds"] for one in records)}
 
 
-def report(records, figures, command, date, netlist):
+def report(records, figures, command, date, netlist, name=TYPICAL):
     untrimmed = [one["untrimmed_mv"] for one in records]
     share = 100 * figures["out_of_range"] / figures["samples"]
     rows = [("Untrimmed mean", f"{figures['untrimmed_mean_mv']:.3f} mV"),
@@ -90,17 +122,25 @@ def report(records, figures, command, date, netlist):
             ("Trimmed 3 sigma", f"{figures['trimmed_3sigma_mv']:.3f} mV"),
             ("Worst trimmed offset", f"{figures['worst_trimmed_mv']:.3f} mV (seed {figures['worst_seed']})"),
             ("Outside the trim range", f"{figures['out_of_range']} of {figures['samples']} ({share:.1f} %)"),
+            ("Transients per sample", f"{figures['transients_mean']:.2f} mean"),
+            ("Processor time per sample", f"{figures['cpu_seconds_mean']:.1f} s mean, {figures['cpu_seconds_max']:.1f} s most, "
+                                          f"{figures['cpu_seconds_total'] / 60:.1f} min in all"),
             ("Wall time per sample", f"{figures['seconds_mean']:.1f} s mean, {figures['seconds_max']:.1f} s most")]
     left = max(len(row[0]) for row in rows)
     right = max(len(row[1]) for row in rows)
     rule = f"{'=' * left}  {'=' * right}"
     table = [rule, f"{'Figure':<{left}}  Value", rule, *(f"{a:<{left}}  {b}" for a, b in rows), rule]
     title = "Offset calibration over mismatch samples"
+    chosen = corner(name)
     lines = [title, "=" * len(title), "",
-             f"We ran the offset bench on {figures['samples']} mismatch samples of {netlist} at tt, 27 C and 1.8 V, "
-             "with seeds 1 to {0}. Each sample finds its trim code by successive approximation on the sign of the "
-             "offset, which is the mean of V(OUTP) - V(OUTN) with the LO held at +300 mV and at -300 mV, RF quiet. "
-             "The 3 sigma figures are the larger end of mean plus or minus three sample deviations.".format(figures["samples"]),
+             f"We ran the offset bench on {figures['samples']} mismatch samples of {netlist} at {name} "
+             f"({chosen['temp']:g} C, {chosen['vdd']:g} V), with seeds 1 to {figures['samples']}. Each sample first finds "
+             "a code by successive approximation on the sign of the switched-state mean (V(OUTP) - V(OUTN) averaged over "
+             "the LO held at +300 mV and at -300 mV, RF quiet). From that code the loop walks by the mean output with "
+             "the template clock running, each read from a short transient, until the sign changes, and keeps the "
+             "smaller of the two codes that bracket the change. Every offset below is that running mean. "
+             "The 3 sigma figures are the larger end of mean plus or minus three sample deviations, and processor "
+             "time counts the bench and its ngspice runs.",
              "", *table, "", "The untrimmed offset (at code 32) falls as follows.", "", "::", "",
              *(f"   {row}" for row in histogram(untrimmed)), "",
              f"The report was written by ``{command}`` on {date}."]
@@ -112,6 +152,7 @@ def main(argv=None):
     parser.add_argument("--netlist", required=True, help="the extracted .subckt correlator")
     parser.add_argument("--samples", type=int, default=500, help="seeds 1 to this")
     parser.add_argument("--jobs", type=int, default=1, help="samples at a time, one ngspice thread each")
+    parser.add_argument("--corner", default=TYPICAL, help="a corner of the limits file (default tt)")
     parser.add_argument("--out", required=True, help="folder of the sample run folders and samples.json")
     parser.add_argument("--report", required=True, help="reStructuredText report")
     arguments = parser.parse_args(argv)
@@ -121,11 +162,16 @@ def main(argv=None):
         return 1
     if arguments.samples < 2:
         parser.error("a sigma needs two samples or more")
+    try:
+        corner(arguments.corner)
+    except (OSError, ValueError) as error:
+        parser.error(str(error))
     out = Path(arguments.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
 
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        records = list(pool.map(lambda seed: run_sample(seed, netlist, out), range(1, arguments.samples + 1)))
+        records = list(pool.map(lambda seed: run_sample(seed, netlist, out, arguments.corner),
+                                range(1, arguments.samples + 1)))
     (out / "samples.json").write_text(json.dumps(records, indent=1) + "\n")
 
     failed = [one for one in records if "error" in one]
@@ -136,7 +182,8 @@ def main(argv=None):
 
     figures = summary(records)
     command = "python -m mazetta.calibration.mc " + shlex.join(argv if argv is not None else sys.argv[1:])
-    Path(arguments.report).write_text(report(records, figures, command, datetime.date.today().isoformat(), arguments.netlist))
+    Path(arguments.report).write_text(report(records, figures, command, datetime.date.today().isoformat(), arguments.netlist,
+                                                  arguments.corner))
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0

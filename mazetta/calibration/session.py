@@ -3,6 +3,7 @@
 import ctypes
 import math
 import re
+import time
 from pathlib import Path
 
 from mazetta.calibration import testbench
@@ -143,16 +144,21 @@ class Session:
         for bit, name in zip(reversed(range(testbench.TRIM_BITS)), testbench.TRIM_SOURCES):
             self.command(f"alter {name} dc = {self.vdd if code >> bit & 1 else 0:g}")
 
-    def output_mv(self, lo_split):
-        """V(OUTP) - V(OUTN) in mV with the LO held at a differential split (V)."""
+    def levels(self, lo_split):
+        """V(OUTP) and V(OUTN) in volts with the LO held at a differential split (V)."""
         self.command(f"alter {testbench.LO_SOURCE} dc = {lo_split:g}")
         self.command("op")
         supply = self.value("vdd")
         if abs(supply - self.vdd) > SUPPLY_TOLERANCE_V:
             raise SimulationError(f"the supply node sits at {supply:.4f} V, not the {self.vdd:g} V asked for")
-        output = (self.value("outp") - self.value("outn")) * 1e3
+        outputs = self.value("outp"), self.value("outn")
         self.command("destroy all")
-        return output
+        return outputs
+
+    def output_mv(self, lo_split):
+        """V(OUTP) - V(OUTN) in mV with the LO held at a differential split (V)."""
+        outp, outn = self.levels(lo_split)
+        return (outp - outn) * 1e3
 
     def offset_mv(self, code):
         """The switched-state offset: the mean output at the two template peaks."""
@@ -160,6 +166,38 @@ class Session:
         high = self.output_mv(testbench.LO_PEAK_V)
         low = self.output_mv(-testbench.LO_PEAK_V)
         return (high + low) / 2
+
+    def waveforms(self, names):
+        """Vectors of the current plot, each finite and as long as its time."""
+        table = {}
+        for name in ("time", *names):
+            data = self._data(name)
+            if data is None:
+                raise SimulationError(f"no vector {name} after the transient")
+            if not all(math.isfinite(value) for value in data):
+                raise SimulationError(f"vector {name} holds values that are not finite")
+            table[name] = data
+        if len({len(data) for data in table.values()}) != 1:
+            raise SimulationError(f"the vectors hold {[len(data) for data in table.values()]} points, not one count")
+        return table
+
+    def transient(self, start, step_s, stop_s):
+        """V(OUTP), V(OUTN), V(INTP) and V(INTN) over a transient with the template clock, from start levels (V).
+
+        Returns the waveforms by node name, with time, and the processor seconds the run took.
+        """
+        if set(start) != set(testbench.START_NODES):
+            raise ValueError(f"start levels for {sorted(start)}, not {sorted(testbench.START_NODES)}")
+        for node, level in start.items():
+            self.command(f"alter vstart_{node} dc = {level:.9g}")
+        began = time.process_time()
+        step = testbench.picoseconds(step_s)
+        self.command(f"option reltol={testbench.TRANSIENT_RELTOL:g}")
+        self.command(f"tran {step} {testbench.picoseconds(stop_s)} 0 {step}")
+        table = self.waveforms(testbench.START_NODES)
+        self.command("destroy all")
+        self.command(f"option reltol={testbench.OP_RELTOL:g}")
+        return table, time.process_time() - began
 
     def close(self):
         if self._log:

@@ -1,40 +1,47 @@
-"""The switched-state offset of one sample against a transient with the template clock running."""
+"""The mean output with the template clock running: the short transient of the loop and the long reference."""
 
 import argparse
+import dataclasses
 import json
 import math
 import os
-import re
+import struct
 import subprocess
 import sys
-import time
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from mazetta.calibration import mc, search, session, testbench
 from mazetta.gmid import models
 
-CLOCK_HZ = 1.024e9
-PERIOD_S = 1 / CLOCK_HZ
-EDGE_S = 50e-12
-MAX_STEP_S = 10e-12
+# Windows open in the middle of the LO's low half, where every node is flat, so that where the
+# time points fall near a window's ends costs nothing.
+WINDOW_PHASE = 0.75
 
-# The integrator's 20 ns leak loads the outputs, so the mean still creeps after 6 ns. Over periods 16
-# to 20 seed 1 reads -1.428 mV at code 32 and 0.151 mV at code 31, where runs of 120 ns and 78 ns
-# end at -1.352 and 0.225 mV.
-SETTLE_PERIODS = 16
-MEAN_PERIODS = 4
-WINDOW_S = (SETTLE_PERIODS * PERIOD_S, (SETTLE_PERIODS + MEAN_PERIODS) * PERIOD_S)
+# The first transient of a sample guesses the leak from the outputs at rest.
+LEAK_GUESS = 0.2
+START_TOLERANCE_MV = 2.0
 
-AGREEMENT_MV = 0.5
-AGREEMENT_SHARE = 0.10
-
-OUTPUT = "output_mean"
-INTEGRATOR = "integrator_mean"
+AGREEMENT_MV = 0.3
 
 
-def picoseconds(seconds):
-    return f"{seconds * 1e12:.10g}p"
+@dataclasses.dataclass(frozen=True)
+class Form:
+    settle_periods: int
+    mean_periods: int
+    max_step_s: float
+    timeout_s: float
+
+    def window(self):
+        start = (self.settle_periods + WINDOW_PHASE) * testbench.PERIOD_S
+        return start, start + self.mean_periods * testbench.PERIOD_S
+
+
+SHORT = Form(settle_periods=0, mean_periods=1, max_step_s=20e-12, timeout_s=600)
+# From its own operating point (the LO held low) the integrator starts tens of mV off and
+# settles with 20 ns, so the reference runs about 130 ns before its window.
+REFERENCE = Form(settle_periods=134, mean_periods=16, max_step_s=10e-12, timeout_s=7200)
 
 
 def _replace(lines, old, new):
@@ -43,8 +50,8 @@ def _replace(lines, old, new):
     lines[lines.index(old)] = new
 
 
-def deck(header, netlist, code):
-    """The offset bench with the LO clocked, the trim code set, and the transient and its means added."""
+def deck(header, netlist, code, form=REFERENCE, start=None):
+    """The offset bench as one batch transient at a trim code, from start levels (V) when given."""
     if not 0 <= code < 1 << testbench.TRIM_BITS:
         raise ValueError(f"trim code {code} outside 0..{(1 << testbench.TRIM_BITS) - 1}")
     described, _, body = testbench.deck(header, netlist).partition("\n\n")
@@ -52,107 +59,221 @@ def deck(header, netlist, code):
         raise ValueError("the offset bench no longer starts with its description")
     lines = body.split("\n")
 
-    peak = testbench.LO_PEAK_V
-    clock = (f"pulse({-peak:g} {peak:g} 0 {picoseconds(EDGE_S)} {picoseconds(EDGE_S)} "
-             f"{picoseconds(PERIOD_S / 2 - EDGE_S)} {picoseconds(PERIOD_S)})")
-    _replace(lines, f"{testbench.LO_SOURCE} lo 0 dc 0", f"{testbench.LO_SOURCE} lo 0 {clock}")
-    # the operating points' tight reltol would slow the transient's step control many times over
-    _replace(lines, ".option reltol=1e-5", "* the transient keeps ngspice's default reltol")
-
+    _replace(lines, f".option reltol={testbench.OP_RELTOL:g}", f".option reltol={testbench.TRANSIENT_RELTOL:g}")
     for bit, name in zip(reversed(range(testbench.TRIM_BITS)), testbench.TRIM_SOURCES):
         _replace(lines, f"{name} trim{name[-1]} 0 dc 0", f"{name} trim{name[-1]} 0 dc {'{vdd}' if code >> bit & 1 else 0}")
+    hold = f"{testbench.HOLD_SOURCE} hold 0 dc 0 {testbench.HOLD_PULSE}"
+    if start is None:
+        _replace(lines, hold, f"{testbench.HOLD_SOURCE} hold 0 dc 0")
+    else:
+        if set(start) != set(testbench.START_NODES) or not all(math.isfinite(value) for value in start.values()):
+            raise ValueError(f"start levels {start} do not give one finite value for each of {testbench.START_NODES}")
+        for node in testbench.START_NODES:
+            _replace(lines, f"vstart_{node} start_{node} 0 dc 0", f"vstart_{node} start_{node} 0 dc {start[node]:.9g}")
 
-    start, stop = (picoseconds(one) for one in WINDOW_S)
+    step = testbench.picoseconds(form.max_step_s)
     _replace(lines, ".end", "\n".join((
-        "* the clock from t = 0, the means over whole periods once it has settled",
-        ".save v(outp) v(outn) v(intp) v(intn)",
-        f".tran {picoseconds(MAX_STEP_S)} {stop} 0 {picoseconds(MAX_STEP_S)}",
-        f".meas tran {OUTPUT} avg par('v(outp)-v(outn)') from={start} to={stop}",
-        f".meas tran {INTEGRATOR} avg par('v(intp)-v(intn)') from={start} to={stop}",
-        "",
-        ".end")))
-
-    title = (f"* correlator offset: the template clock on the LO, RF quiet, trim code {code}\n"
-             f"* lo is a square of +-{peak * 1e3:g} mV at {CLOCK_HZ / 1e9:g} GHz with {EDGE_S * 1e12:g} ps edges. "
-             "The bench's VCVSs\n* split it about LOCM (LOP = LOCM + lo/2, LON = LOCM - lo/2).")
+        f".save {' '.join(f'v({node})' for node in testbench.START_NODES)}",
+        f".tran {step} {testbench.picoseconds(form.window()[1])} 0 {step}", "", ".end")))
+    started = "from the start levels" if start else "from its own operating point"
+    title = f"* correlator offset: the template clock on the LO, RF quiet, trim code {code}, {started}"
     return f"{title}\n\n" + "\n".join(lines)
 
 
-def mean_mv(text, name):
-    """The value of one ngspice avg measurement in mV, held to the window asked for."""
-    found = re.findall(rf"(?im)^\s*{name}\s*=\s*(\S+)\s+from=\s*(\S+)\s+to=\s*(\S+)\s*$", text)
-    if len(found) != 1:
-        raise session.SimulationError(f"ngspice printed {len(found)} lines of {name}, not one")
-    try:
-        value, start, stop = (float(one) for one in found[0])
-    except ValueError:
-        raise session.SimulationError(f"the {name} line reads {' '.join(found[0])!r}, not three numbers") from None
-    if not all(math.isfinite(one) for one in (value, start, stop)):
-        raise session.SimulationError(f"the {name} line reads {' '.join(found[0])!r}")
-    # ngspice prints the first time point at or past each end
-    if abs(start - WINDOW_S[0]) > MAX_STEP_S or abs(stop - WINDOW_S[1]) > MAX_STEP_S:
-        raise session.SimulationError(f"{name} spans {start:.6g} to {stop:.6g} s, not {WINDOW_S[0]:.6g} to {WINDOW_S[1]:.6g} s")
-    return value * 1e3
+def simulate(folder, text, name, timeout_s):
+    """Run one deck through ngspice in batch in its own folder; its printout and processor seconds.
 
-
-def readings(text):
-    """The output and integrator means of one transient's printout, in mV."""
-    bad = [line.strip() for line in text.splitlines() if session.ERROR.search(line)]
-    if bad:
-        raise session.SimulationError(f"ngspice: {bad[0]}")
-    return {"transient_mv": mean_mv(text, OUTPUT), "integrator_mv": mean_mv(text, INTEGRATOR)}
-
-
-def compare(switched_mv, transient_mv):
-    """Agreement within 0.5 mV or 10 percent of the switched-state mean, whichever is larger."""
-    if not (math.isfinite(switched_mv) and math.isfinite(transient_mv)):
-        raise ValueError(f"cannot compare {switched_mv} with {transient_mv} mV")
-    tolerance = max(AGREEMENT_MV, AGREEMENT_SHARE * abs(switched_mv))
-    difference = transient_mv - switched_mv
-    return {"difference_mv": difference, "tolerance_mv": tolerance, "agree": abs(difference) <= tolerance}
-
-
-def transient(folder, header, netlist, code):
-    """One ngspice run in its own folder, with its processor and wall time."""
+    The waveforms go to NAME.raw beside the deck.
+    """
     folder = models.prepare(folder)
-    (folder / "transient.sp").write_text(deck(header, netlist, code))
+    (folder / f"{name}.sp").write_text(text)
+    (folder / f"{name}.raw").unlink(missing_ok=True)
     environment = os.environ | {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
-    start = time.monotonic()
-    with open(folder / "transient.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "transient.sp"], cwd=folder, env=environment, stdout=log,
-                                   stderr=subprocess.STDOUT)
-        # wait4 gives this child's own processor time while the other code runs beside it
+    with open(folder / f"{name}.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "-r", f"{name}.raw", f"{name}.sp"], cwd=folder, env=environment,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        timer = threading.Timer(timeout_s, process.kill)
+        timer.start()
+        # wait4 gives this child's own processor time while other runs go on beside it
         _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    wall = time.monotonic() - start
-    text = (folder / "transient.log").read_text(errors="replace")
-    if process.returncode:
-        last = (text.strip().splitlines() or ["no output"])[-1]
-        raise session.SimulationError(f"ngspice exited with {process.returncode} at code {code} ({folder}): {last}")
-    return readings(text) | {"cpu_seconds": round(usage.ru_utime + usage.ru_stime, 2), "wall_seconds": round(wall, 2)}
+        timer.cancel()
+    code = os.waitstatus_to_exitcode(status)
+    printed = (folder / f"{name}.log").read_text(errors="replace")
+    if code:
+        said = f"killed after {timeout_s:g} s" if code < 0 else (printed.strip().splitlines() or ["no output"])[-1]
+        raise session.SimulationError(f"ngspice exited with {code} on {folder / name}.sp: {said}")
+    bad = [line.strip() for line in printed.splitlines() if session.ERROR.search(line)]
+    if bad:
+        raise session.SimulationError(f"ngspice on {folder / name}.sp: {bad[0]}")
+    return printed, usage.ru_utime + usage.ru_stime
 
 
-def check(seed, netlist, out):
-    """Calibrate the sample as the offset bench does, then run the transient at code 32 and at the code found."""
+def read_raw(path):
+    """The one real transient plot of an ngspice binary raw file, by vector name (v(x) as x)."""
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise session.SimulationError(f"no waveforms: {error}") from None
+    marker = b"Binary:\n"
+    if marker not in data:
+        raise session.SimulationError(f"{path} holds no binary plot")
+    head, _, body = data.partition(marker)
+    fields, names = {}, []
+    lines = head.decode(errors="replace").splitlines()
+    for index, line in enumerate(lines):
+        key, _, value = line.partition(":")
+        if key == "Variables":
+            names = [row.split()[1] for row in lines[index + 1:] if len(row.split()) >= 3]
+            break
+        fields[key] = value.strip()
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise session.SimulationError(f"{path} does not say how many variables and points it holds") from None
+    if fields.get("Plotname") != "Transient Analysis" or fields.get("Flags") != "real":
+        raise session.SimulationError(f"{path} holds {fields.get('Plotname')!r} ({fields.get('Flags')}), not one real transient")
+    if len(names) != count or not names or names[0] != "time":
+        raise session.SimulationError(f"{path} names {names}, not time and {count - 1} vectors")
+    if len(body) != 8 * count * points:
+        raise session.SimulationError(f"{path} holds {len(body)} bytes of data, not {points} points of {count} values")
+    values = struct.unpack(f"<{count * points}d", body)
+    if not all(math.isfinite(value) for value in values):
+        raise session.SimulationError(f"{path} holds values that are not finite")
+    return {name[2:-1] if name.startswith("v(") else name: list(values[index::count]) for index, name in enumerate(names)}
+
+
+def window_mean(time, values, start, stop):
+    """The mean over start to stop of the piecewise-linear waveform, by the trapezoid rule."""
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise session.SimulationError("the waveform's time points are out of order")
+    if not time[0] <= start < stop <= time[-1]:
+        raise session.SimulationError(f"the waveform spans {time[0]:.6g} to {time[-1]:.6g} s, not {start:.6g} to {stop:.6g} s")
+
+    def at(moment):
+        index = next(index for index in range(1, len(time)) if time[index] >= moment)
+        share = (moment - time[index - 1]) / (time[index] - time[index - 1])
+        return values[index - 1] + share * (values[index] - values[index - 1])
+
+    points = [(start, at(start))] + [(moment, value) for moment, value in zip(time, values) if start < moment < stop]
+    points.append((stop, at(stop)))
+    area = sum((later[0] - earlier[0]) * (later[1] + earlier[1]) / 2 for earlier, later in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def window_means(table, form):
+    """Each start node's mean (V) over the form's window."""
+    start, stop = form.window()
+    missing = [name for name in ("time", *testbench.START_NODES) if name not in table]
+    if missing:
+        raise session.SimulationError(f"the transient saved no {', '.join(missing)}")
+    return {node: window_mean(table["time"], table[node], start, stop) for node in testbench.START_NODES}
+
+
+@dataclasses.dataclass
+class Transient:
+    code: int
+    levels: dict
+    start: dict
+    cpu_seconds: float
+
+    @property
+    def output_mv(self):
+        return (self.levels["outp"] - self.levels["outn"]) * 1e3
+
+    @property
+    def integrator_mv(self):
+        return (self.levels["intp"] - self.levels["intn"]) * 1e3
+
+    @property
+    def started_mv(self):
+        return (self.start["outp"] - self.start["outn"]) * 1e3 if self.start else math.nan
+
+
+def transient(folder, header, netlist, code, form=REFERENCE, start=None):
+    """One batch transient at a code in its own folder: its window means and processor time."""
+    _, seconds = simulate(folder, deck(header, netlist, code, form, start), "transient", form.timeout_s)
+    return Transient(code, window_means(read_raw(Path(folder) / "transient.raw"), form), start, seconds)
+
+
+def starting(switched, shift):
+    """Start levels with both outputs and both integrator nodes at switched + shift (V, OUTP then OUTN)."""
+    outp, outn = (level + moved for level, moved in zip(switched, shift))
+    return {"outp": outp, "outn": outn, "intp": outp, "intn": outn}
+
+
+class Running:
+    """The running mean of one sample by code, for the calibration loop.
+
+    levels(code, split) gives V(OUTP) and V(OUTN) at an operating point with the LO held at a
+    differential split, and simulate(code, start, form) the waveforms and processor seconds of a
+    short transient from start levels. Each transient starts from the switched-state levels plus
+    the leak of the last transient, or a guess from the levels at rest before the first. One that
+    ends more than START_TOLERANCE_MV away from where it started runs again from its own means.
+    """
+
+    def __init__(self, levels, simulate, form=SHORT):
+        self.levels, self.simulate, self.form = levels, simulate, form
+        self.leak = None
+        self.runs = []
+
+    def __call__(self, code):
+        high, low = (self.levels(code, split) for split in (testbench.LO_PEAK_V, -testbench.LO_PEAK_V))
+        switched = [(one + other) / 2 for one, other in zip(high, low)]
+        leak = self.leak
+        if leak is None:
+            rest = self.levels(code, 0)
+            leak = [LEAK_GUESS * (at_rest - mean) for at_rest, mean in zip(rest, switched)]
+        start = starting(switched, leak)
+        for _ in range(2):
+            table, seconds = self.simulate(code, start, self.form)
+            run = Transient(code, window_means(table, self.form), start, seconds)
+            self.runs.append(run)
+            if abs(run.output_mv - run.started_mv) <= START_TOLERANCE_MV:
+                break
+            start = starting((run.levels["outp"], run.levels["outn"]), (0, 0))
+        self.leak = [run.levels["outp"] - switched[0], run.levels["outn"] - switched[1]]
+        return run.output_mv
+
+
+def compare(short_mv, reference_mv):
+    """Agreement of the short form with the reference within AGREEMENT_MV."""
+    if not (math.isfinite(short_mv) and math.isfinite(reference_mv)):
+        raise ValueError(f"cannot compare {short_mv} with {reference_mv} mV")
+    difference = short_mv - reference_mv
+    return {"difference_mv": difference, "agree": abs(difference) <= AGREEMENT_MV}
+
+
+def check(seed, corner, netlist, out):
+    """Calibrate a sample with the offset bench, then run the reference transient at code 32 and the code kept."""
     netlist, out = Path(netlist).absolute(), Path(out).absolute()
     if not netlist.is_file():
         raise FileNotFoundError(f"no netlist {netlist}")
-    record = mc.run_sample(seed, netlist, out)
+    record = mc.run_sample(seed, netlist, out, corner)
     if "error" in record:
-        raise session.SimulationError(f"the offset bench failed on seed {seed}: {record['error']}")
-    header = out / f"sample_{seed}" / "header.spice"
+        raise session.SimulationError(f"the offset bench failed on seed {seed} at {corner}: {record['error']}")
+    folder = out / f"sample_{seed}"
+    runs = json.loads((folder / "calibration.json").read_text())["transients"]
     states = (("untrimmed", search.MID_CODE, record["untrimmed_mv"]), ("trimmed", record["code"], record["trimmed_mv"]))
     codes = sorted({code for _, code, _ in states})
 
     with ThreadPoolExecutor(max_workers=len(codes)) as pool:
-        runs = dict(zip(codes, pool.map(lambda code: transient(out / f"code_{code}", header, netlist, code), codes)))
+        references = dict(zip(codes, pool.map(
+            lambda code: transient(out / f"reference_{code}", folder / "header.spice", netlist, code), codes)))
 
-    rows = [{"state": state, "code": code, "switched_mv": switched, **runs[code], **compare(switched, runs[code]["transient_mv"])}
-            for state, code, switched in states]
-    return {"seed": seed, "netlist": str(netlist), "corner": "tt", "clock_hz": CLOCK_HZ,
-            "lo_peak_mv": testbench.LO_PEAK_V * 1e3, "edge_s": EDGE_S, "max_step_s": MAX_STEP_S, "window_s": list(WINDOW_S),
-            "calibration_seconds": record["seconds"], "out_of_range": bool(record["out_of_range"]),
-            "codes": rows, "agree": all(row["agree"] for row in rows)}
+    rows = []
+    for state, code, short_mv in states:
+        short = [run for run in runs if run["code"] == code]
+        reference = references[code]
+        rows.append({"state": state, "code": code, "short_mv": short_mv, "reference_mv": reference.output_mv,
+                     "reference_integrator_mv": reference.integrator_mv,
+                     "short_cpu_seconds": round(sum(run["cpu_seconds"] for run in short), 2),
+                     "short_transients": len(short), "reference_cpu_seconds": round(reference.cpu_seconds, 2),
+                     **compare(short_mv, reference.output_mv)})
+    return {"seed": seed, "corner": corner, "netlist": str(netlist), "clock_hz": testbench.CLOCK_HZ,
+            "lo_peak_mv": testbench.LO_PEAK_V * 1e3, "edge_s": testbench.EDGE_S,
+            "short": dataclasses.asdict(SHORT), "reference": dataclasses.asdict(REFERENCE),
+            "calibration_cpu_seconds": record["cpu_seconds"], "transients": record["transients"],
+            "out_of_range": bool(record["out_of_range"]), "codes": rows, "agree": all(row["agree"] for row in rows)}
 
 
 def main(argv=None):
@@ -160,20 +281,21 @@ def main(argv=None):
                                      epilog="Exit status 0 when both codes agree, 2 when one does not, 1 when a run fails.")
     parser.add_argument("--netlist", required=True, help="the extracted .subckt correlator")
     parser.add_argument("--seed", type=int, required=True, help="mismatch sample, as the offset bench over samples numbers it")
+    parser.add_argument("--corner", default=mc.TYPICAL, help="a corner of the limits file (default tt)")
     parser.add_argument("--out", required=True, help="folder of the calibration and transient run folders")
     parser.add_argument("--report", required=True, help="JSON report")
     arguments = parser.parse_args(argv)
 
     try:
-        report = check(arguments.seed, arguments.netlist, arguments.out)
+        report = check(arguments.seed, arguments.corner, arguments.netlist, arguments.out)
     except (OSError, ValueError, session.SimulationError) as error:
         print(f"template check failed: {error}", file=sys.stderr)
         return 1
     Path(arguments.report).write_text(json.dumps(report, indent=1) + "\n")
     for row in report["codes"]:
-        print(f"{row['state']} code {row['code']}: switched {row['switched_mv']:.4f} mV, transient {row['transient_mv']:.4f} mV, "
-              f"difference {row['difference_mv']:+.4f} mV of {row['tolerance_mv']:.4f}, "
-              f"{'agree' if row['agree'] else 'disagree'} ({row['cpu_seconds']:.1f} s of processor)")
+        print(f"{row['state']} code {row['code']}: short {row['short_mv']:.4f} mV ({row['short_cpu_seconds']:.2f} s), "
+              f"reference {row['reference_mv']:.4f} mV ({row['reference_cpu_seconds']:.1f} s), "
+              f"difference {row['difference_mv']:+.4f} mV, {'agree' if row['agree'] else 'disagree'}")
     return 0 if report["agree"] else 2
 
 

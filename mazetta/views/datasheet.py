@@ -353,7 +353,7 @@ def datasheet(pins, parasitics, corners, rows, values, report, study, study_run,
            "and a passive RC integrator with a dump switch integrates the product over a window. A 6-bit "
            "current-steering DAC trims the output offset: code 0 puts the whole DAC current into OUTN and "
            "code 63 into OUTP, so V(OUTP) - V(OUTN) falls by one step for each code. The calibration loop "
-           "(python -m mazetta.calibration) sets the code from the mean of the two switched LO states.", ""]
+           "(python -m mazetta.calibration) sets the code from the mean output with the template clock running.", ""]
 
     out += ["## Ports", "",
             "The ports are listed in the order of the block's subcircuit, which the xschem symbol keeps.", ""]
@@ -410,7 +410,7 @@ def datasheet(pins, parasitics, corners, rows, values, report, study, study_run,
             "the integrator output, less a rest run, with numpy's correlation of the same samples.", "",
             f"![Correlation curve at tt, ss_hot_rchigh and ff_cold_rclow against numpy]({plot.name})", "",
             "The static bench sweeps all 64 codes with the LO at rest, and the offset bench calibrates 40 "
-            "mismatch samples at tt on the mean of the two switched LO states.", "",
+            "mismatch samples at tt on the mean output with the template clock running.", "",
             f"![Trim curve at tt and the corners of the lowest and highest load resistance, and the offset "
             f"before and after calibration]({TRIM_PLOT})", ""]
 

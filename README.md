@@ -2,7 +2,7 @@
 
 mazetta is the coherent correlator front end of a wearable IR-UWB tag, designed on SKY130 with 1.8 V devices. It has two layers. The primitives layer is a Python library of layout primitives (matched pairs, mirrors, resistor and capacitor arrays, rings and inverters), drawn with our own templates and placed with laygo2 on our own grids. The blocks layer is built only from those primitives: first a Gilbert-cell correlator with integrate-and-dump and a 6-bit offset trim, then a charge-pump PLL for the template clock.
 
-Today the repository holds the technology module, the gm/ID tables of nfet_01v8 and pfet_01v8, the sizing of the correlator, the primitives signed off on their own (the common-centroid ABBA pair, the NMOS mirror and diode, the res_xhigh_po array, the cap_mim_m3_1 array, the inverter, the transmission gate and the p-tap guard ring around the pairs and mirrors), and the correlator block drawn from them and signed off after extraction for its gain, linear range, supply current, bandwidth, trim, offset and correlation rows. The block carries a 6-bit current-steering trim DAC, and `mazetta/calibration` is the Python loop that sets its code from the mean of the two switched LO states, one ngspice session per sample. It has its static (with the 64-code trim sweep), offset, small-signal, large-signal and correlation benches, a temperature study, and the hand-over LEF, symbol, Verilog-A model and datasheet (`doc/datasheet.md`). The sizing writes the record that the block is drawn from (`mazetta/sizing/record.toml`) and a design note (`doc/sizing.rst`). The primitives are described in `doc/primitives.md`, the block in `doc/correlator.md`, and the temperature study's last report is `doc/temperature_study.rst`. What is not built or not met yet is listed in `signoff/pending`.
+Today the repository holds the technology module, the gm/ID tables of nfet_01v8 and pfet_01v8, the sizing of the correlator, the primitives signed off on their own (the common-centroid ABBA pair, the NMOS mirror and diode, the res_xhigh_po array, the cap_mim_m3_1 array, the inverter, the transmission gate and the p-tap guard ring around the pairs and mirrors), and the correlator block drawn from them and signed off after extraction for its gain, linear range, supply current, bandwidth, trim, offset and correlation rows. The block carries a 6-bit current-steering trim DAC, and `mazetta/calibration` is the Python loop that sets its code from the mean output with the template clock running, one ngspice session per sample: a successive approximation on the mean of the two switched LO states, then a walk on short transients with the template running. It has its static (with the 64-code trim sweep), offset, small-signal, large-signal and correlation benches, a temperature study, and the hand-over LEF, symbol, Verilog-A model and datasheet (`doc/datasheet.md`). The sizing writes the record that the block is drawn from (`mazetta/sizing/record.toml`) and a design note (`doc/sizing.rst`). The primitives are described in `doc/primitives.md`, the block in `doc/correlator.md`, and the temperature study's last report is `doc/temperature_study.rst`. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Building on a fresh machine
 
@@ -14,11 +14,12 @@ make check-composition  # the block's top cell holds only routing, vias and labe
 make temperature-study  # the loads' temperature coefficient at the hot and cold corners
 make check-model        # the Verilog-A model, compiled by OpenVAF, against the last sign-off run
 make datasheet          # regenerates the datasheet and fails if doc/datasheet.md differs
-make test               # runs the tests
+make test               # runs the tests, except those marked slow
+make test-slow          # runs the slow tests (minutes of ngspice each)
 make mc                 # the offset bench over 500 mismatch samples, with its report in build/mc
 ```
 
-One run of the command behind `make mc` on 2026-12-20 took 27 minutes of processor time (about 3 s for each sample), which CI on two cores cannot add to sign-off, so CI does not run it; that run is summarised in `doc/design_review.rst` (R5), and the pending list says so. `python -m mazetta.calibration --header FILE --netlist FILE --dir DIR` calibrates one sample by hand.
+One run of the command behind `make mc` on 2026-12-20 took 27 minutes of processor time (about 3 s for each sample) when the loop read only the switched-state mean. With the short transients a sample takes about 8 s (329 s for the 40 samples of `python -m mazetta.calibration.mc --samples 40 --jobs 2`), so 500 samples would take about 70 minutes. CI on two cores cannot add that to sign-off, so CI does not run it; that run is summarised in `doc/design_review.rst` (R5), and the pending list says so. `python -m mazetta.calibration --header FILE --netlist FILE --dir DIR` calibrates one sample by hand.
 
 Both targets make their own Python environment in `build/venv`. Continuous integration runs `bash .ci/run`, which installs the packages it needs and calls both targets.
 

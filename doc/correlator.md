@@ -40,7 +40,9 @@ Code 0 puts the whole DAC current into OUTN and code 63 into OUTP, so V(OUTP) - 
 
 ## Trim DAC
 
-The DAC moves one unit current, about 1.23 uA at tt, from one output to the other for each code. Its reference is a res_xhigh_po string of 16 load units from VDD into the diode-connected reference units, so the unit current is (VDD - VGS) over 16 load units and the step is a ratio of the same resistor times a diode drop. That keeps the step within 1.25 to 1.46 mV over the nine corners, where a fixed current would follow the loads' 1.7 to 1 spread. The static bench takes the step at rest, where each output sees the load beside the drains of two quads, so the differential resistance is 1123 Ohm at tt against the loads' 1500. The sizing counts that drain conductance. Its first DAC record left it out and sized 27 units, which gave 28.5 mV of range at tt and missed the 30 mV rows, and its second counted half of it (each quad's source is not held by its partner when the outputs move apart) and sized 21, which met sign-off but left 29.9 mV in the temperature study. In the switched state the RF pair holds the quads' sources, so the step is larger there (about 1.4 mV), which the calibration loop sees. The calibration loop reads the mean of the two switched LO states. With the template clock running, a transient of seed 1 at tt reads about 2 mV more at both codes it was run at, because the edges, where both quads conduct, carry the offset at rest into the mean. The loop does not read that transient yet; this is listed as unbuilt:case:trim_with_template.
+The DAC moves one unit current, about 1.23 uA at tt, from one output to the other for each code. Its reference is a res_xhigh_po string of 16 load units from VDD into the diode-connected reference units, so the unit current is (VDD - VGS) over 16 load units and the step is a ratio of the same resistor times a diode drop. That keeps the step within 1.25 to 1.46 mV over the nine corners, where a fixed current would follow the loads' 1.7 to 1 spread. The static bench takes the step at rest, where each output sees the load beside the drains of two quads, so the differential resistance is 1123 Ohm at tt against the loads' 1500. The sizing counts that drain conductance. Its first DAC record left it out and sized 27 units, which gave 28.5 mV of range at tt and missed the 30 mV rows, and its second counted half of it (each quad's source is not held by its partner when the outputs move apart) and sized 21, which met sign-off but left 29.9 mV in the temperature study. In the switched state the RF pair holds the quads' sources, so the step is larger there (about 1.4 mV), which the calibration loop sees. The calibration loop uses that switched step for its first guess.
+
+The calibration loop (`python -m mazetta.calibration`, one ngspice session per sample) trims the mean output with the template clock running and RF quiet, because that is what the integrator accumulates. It starts with a successive approximation on the mean of the two switched LO states, two operating points per code. That mean misses part of the offset: at the edges both quads of a pair conduct, which carries about a fifth of the offset at rest into the running mean, so sample 35 at tt reads -5.9 mV with the template running at the code where its switched-state mean is zero. The loop therefore reads the running mean at code 32, which is also the untrimmed figure, moves the approximation's code by the difference it finds there, and walks from that code on running means until the sign changes, keeping the smaller of the two codes that bracket the change. Each running mean comes from a transient of 1.75 template periods at 20 ps steps, averaged over the last period, with OUTP, OUTN, INTP and INTN started at the switched-state levels plus the difference seen at the last code read. Without that start the integrator's 20 ns leak would take over 100 ns to settle. These short transients agree within 0.011 mV with references run for 150 periods from the plain operating point (seeds 1, 35 and 40 at tt and seed 35 at ss_hot_rclow and ss_cold_rchigh, `python -m mazetta.calibration.template`), and a sample takes about 8 s of one core with two or three transients.
 
 The 63 bit units and the 16 reference units are rows of one mirror cell, drawn as the sizing record's unit of two 0.5 um by 8 um fingers. Each of the 16 rows holds one reference unit (the diode), two units of bit 5, one of bit 4 and one shared unit. The shared units give bits 3 to 0 and one unit that is off, spread over the rows so that each bit's centroid sits on the middle row; bit 0 and the off unit take the two middle rows. Alternate rows are mirrored, which puts bit 4 and the shared unit on alternate sides of the centre. The fingers are too narrow to carry the row's five met2 tracks over their diffusion, so the mirror primitive runs them under the units and extends each stripe down to its track on met1.
 
