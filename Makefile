@@ -108,7 +108,7 @@ temperature-study: venv correlator
 	  --post static="$(PY) benches/static_post.py" \
 	  --out build/studies/temperature --report build/studies/temperature/temperature_study.rst --jobs $(JOBS)
 
-# the offset bench over 500 mismatch samples at tt, with its report; about 3 s of one core a sample
+# the offset bench over 500 mismatch samples at tt, with its report; about 8 s of one core a sample
 mc: venv correlator
 	signoff extract signoff/correlator.toml correlator
 	$(PY) -m mazetta.calibration.mc --netlist build/extracted/correlator.spice --samples 500 --jobs $(JOBS) \

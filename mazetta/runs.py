@@ -49,8 +49,8 @@ def prepare(folder, lines=()):
     return folder
 
 
-def ngspice(folder, name, deck=None, minutes=RUN_MINUTES, lines=(), environment=None):
-    """ngspice -b NAME in its own folder with one thread; the log goes to NAME's stem .log.
+def ngspice(folder, name, deck=None, minutes=RUN_MINUTES, lines=(), environment=None, arguments=()):
+    """ngspice -b [ARGUMENTS] NAME in its own folder with one thread; the log goes to NAME's stem .log.
 
     deck, when given, is written to folder/NAME first. A missing ngspice, a time-out or a
     non-zero exit raises RunError; the log's content is left to parse_figures.
@@ -63,7 +63,7 @@ def ngspice(folder, name, deck=None, minutes=RUN_MINUTES, lines=(), environment=
     start = time.monotonic()
     with open(log_path, "w") as log:
         try:
-            process = subprocess.Popen(["ngspice", "-b", name], cwd=folder, env=told, stdout=log,
+            process = subprocess.Popen(["ngspice", "-b", *arguments, name], cwd=folder, env=told, stdout=log,
                                        stderr=subprocess.STDOUT)
         except FileNotFoundError:
             raise RunError("ngspice is not installed") from None

@@ -33,6 +33,7 @@ def figures(text):
     return {name: runs.single(found, name) for name in found}
 
 
+@pytest.mark.slow
 def test_shorting_the_quad_gate_resistors_moves_the_peak(tmp_path):
     if not (RUN / "run.sp").is_file():
         pytest.fail(f"no correlation run at {RUN}; run make signoff")
