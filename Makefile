@@ -106,6 +106,7 @@ temperature-study: venv correlator
 	  --bench static=benches/static.sp --bench small_signal=benches/small_signal.sp \
 	  --bench large_signal=benches/large_signal.sp \
 	  --post static="$(PY) benches/static_post.py" \
+	  --command offset="$(PY) -m mazetta.calibration" --sample-corners ss_hot_rclow,ss_cold_rchigh --samples 40 \
 	  --out build/studies/temperature --report build/studies/temperature/temperature_study.rst --jobs $(JOBS)
 
 # the offset bench over 500 mismatch samples at tt, with its report; about 8 s of one core a sample

@@ -5,8 +5,9 @@
 * source resistance is 100 ohm for both the AC and the noise analysis. Each output carries 50 fF.
 *
 * static_gain is |OUTP - OUTN| over the differential source voltage at 10 MHz. rf_bw_ghz is
-* where that gain falls 3 dB below its 10 MHz value, and rf_low_mhz where it does so on the low
-* side (the coupling capacitors into the RF bias resistors). With the LO split at zero the gain
+* where that gain falls 3 dB below its passband maximum, and rf_low_mhz where it does so on the low
+* side (the coupling capacitors into the RF bias resistors). The maximum, not the 10 MHz value, is
+* the reference because the low corner near 2 MHz still takes a little off the gain at 10 MHz. With the LO split at zero the gain
 * of a matched cell is a numerical null (about 1e-15 V/V) whose -3 dB point means nothing, so
 * below 0.5 V/V, a tenth of the design's gain, rf_bw_ghz is reported as 0.
 *
@@ -108,7 +109,8 @@ let gain_db = db(gain)
 meas ac static_gain find gain at=10e6
 meas ac gain_10m_db find gain_db at=10e6
 meas ac gain_100m find gain at=100e6
-let edge_db = gain_10m_db - 3
+let passband_db = vecmax(gain_db)
+let edge_db = passband_db - 3
 meas ac rf_bw_hz when gain_db=edge_db fall=last
 meas ac rf_low_hz when gain_db=edge_db rise=1
 if static_gain < 0.5

@@ -1,13 +1,15 @@
-* correlator at rest: supply current, operating point and the 64-code trim sweep
-* The LO sits at LOCM through unity VCVSs, the RF inputs are at 0 V, DUMP is low and TRIM sits
-* at code 32 for the operating point.
+* correlator: supply current and operating point at rest, and the 64-code trim sweep switched
+* The LO follows LOCM through VCVSs (LOP = LOCM + lo/2, LON = LOCM - lo/2) with vlo at 0 for the
+* operating point, the RF inputs are at 0 V, DUMP is low and TRIM sits at code 32.
 * The tail current is the drop in supply current when the LO is pulled to ground, which
 * turns every quad off and leaves the bias branches as they were. With the quads off, the
 * DC resistance at each output is its load alone, which gives rload_p_ohm and rload_n_ohm. At
 * rest, rout_diff_ohm is V(OUTP) - V(OUTN) over a current drawn from OUTP into OUTN, through the
 * loads beside the quads' drains, and dacg_v is the gate of the DAC's sinks.
-* With the LO back at LOCM, the trim sweep prints one trim_point line (code, output in mV) for
-* each code; benches/static_post.py turns them into the trim rows' figures.
+* The trim sweep takes each code with the LO held at the template's two peaks (vlo at -300 and
+* +300 mV) and at rest. It prints one trim_point line (code, mean of the two switched outputs in
+* mV), the state that the calibration loop and the integrator see, and one rest_point line (code,
+* output at rest in mV) for each code; benches/static_post.py turns them into the trim rows' figures.
 
 .param ibias=20u
 
@@ -16,20 +18,25 @@ vsup vdd 0 {vdd}
 * the reference draws from the same supply, so idd_ma includes it
 ibias vdd ibias dc {ibias}
 
-* RF quiet, LO at LOCM
+* RF quiet, LO about LOCM
 vrfp rfp 0 dc 0
 vrfn rfn 0 dc 0
-elop lop 0 locm 0 1
-elon lon 0 locm 0 1
+vlo lo 0 dc 0
+elop lop lop_half locm 0 1
+elop_half lop_half 0 lo 0 0.5
+elon lon lon_half locm 0 1
+elon_half lon_half 0 lo 0 -0.5
 
 vdump dump 0 dc 0
-* TRIM bits follow the supply; a bit's gain is 1 when it is set
-etrim5 trim5 0 vdd 0 1
-etrim4 trim4 0 vdd 0 0
-etrim3 trim3 0 vdd 0 0
-etrim2 trim2 0 vdd 0 0
-etrim1 trim1 0 vdd 0 0
-etrim0 trim0 0 vdd 0 0
+* TRIM bits of the code on vcode, each at the supply when it is set, so one dc sweep walks
+* every code; the 1e-6 keeps floor() off its step at a whole code
+vcode code 0 dc 32
+btrim5 trim5 0 v = v(vdd) * (floor(v(code) / 32 + 1e-6) - 2 * floor(v(code) / 64 + 1e-6))
+btrim4 trim4 0 v = v(vdd) * (floor(v(code) / 16 + 1e-6) - 2 * floor(v(code) / 32 + 1e-6))
+btrim3 trim3 0 v = v(vdd) * (floor(v(code) / 8 + 1e-6) - 2 * floor(v(code) / 16 + 1e-6))
+btrim2 trim2 0 v = v(vdd) * (floor(v(code) / 4 + 1e-6) - 2 * floor(v(code) / 8 + 1e-6))
+btrim1 trim1 0 v = v(vdd) * (floor(v(code) / 2 + 1e-6) - 2 * floor(v(code) / 4 + 1e-6))
+btrim0 trim0 0 v = v(vdd) * (floor(v(code) + 1e-6) - 2 * floor(v(code) / 2 + 1e-6))
 
 xdut rfp rfn lop lon locm outp outn intp intn dump trim5 trim4 trim3 trim2 trim1 trim0 ibias vdd 0 correlator
 
@@ -74,6 +81,8 @@ alter iprobe_d dc=0
 * quads off; then 1 uA into each output
 alter elop gain=0
 alter elon gain=0
+alter elop_half gain=0
+alter elon_half gain=0
 op
 let tail_ma = $idd_rest + i(vsup) * 1e3
 print tail_ma
@@ -90,30 +99,20 @@ print rload_p_ohm rload_n_ohm
 alter iprobe_p dc=0
 alter iprobe_n dc=0
 
-* trim sweep, LO at LOCM; the counter lives in the const plot, which every op leaves alone, and
-* each op's plot is destroyed once read, which keeps the sweep from slowing down as plots pile up
+* trim sweep: the codes innermost, each point starting from the last, which costs about half of
+* an operating point per code; at rest the points equal separate operating points to the digit
 alter elop gain=1
 alter elon gain=1
-setplot const
+alter elop_half gain=0.5
+alter elon_half gain=-0.5
+dc vcode 0 63 1 vlo -0.3 0.3 0.3
+let out_mv = (v(outp) - v(outn)) * 1e3
 let code = 0
 while code < 64
-  let bit5 = floor(code / 32)
-  let bit4 = floor(code / 16) - 2 * floor(code / 32)
-  let bit3 = floor(code / 8) - 2 * floor(code / 16)
-  let bit2 = floor(code / 4) - 2 * floor(code / 8)
-  let bit1 = floor(code / 2) - 2 * floor(code / 4)
-  let bit0 = code - 2 * floor(code / 2)
-  alter etrim5 gain = $&bit5
-  alter etrim4 gain = $&bit4
-  alter etrim3 gain = $&bit3
-  alter etrim2 gain = $&bit2
-  alter etrim1 gain = $&bit1
-  alter etrim0 gain = $&bit0
-  op
-  let out_mv = (v(outp) - v(outn)) * 1e3
-  echo "trim_point $&code $&out_mv"
-  destroy all
-  setplot const
+  let switched_mv = (out_mv[code] + out_mv[128 + code]) / 2
+  let rest_mv = out_mv[64 + code]
+  echo "trim_point $&code $&switched_mv"
+  echo "rest_point $&code $&rest_mv"
   let code = code + 1
 end
 .endc

@@ -1,7 +1,9 @@
 """Trim figures of the static bench from its 64-code sweep.
 
-Reads the trim_point lines (code, V(OUTP) - V(OUTN) in mV) from run.log in the run folder
-($SIGNOFF_DIR, or the folder given) and prints the figures as name = number.
+Reads the trim_point lines (code, mean of V(OUTP) - V(OUTN) at the two switched LO states, in mV)
+and the rest_point lines (code, the same with the LO at rest) from run.log in the run folder
+($SIGNOFF_DIR, or the folder given), and prints the trim rows' figures from the first and the
+same figures prefixed rest_ from the second, as name = number.
 """
 
 import math
@@ -26,12 +28,12 @@ class SweepError(ValueError):
     pass
 
 
-def parse_log(text):
-    """Output in mV by code, from every trim_point line of a run.log."""
+def parse_log(text, kind="trim_point"):
+    """Output in mV by code, from every line of a run.log that starts with kind."""
     points = {}
     for line in text.splitlines():
         words = line.split()
-        if not words or words[0] != "trim_point":
+        if not words or words[0] != kind:
             continue
         if len(words) != 3 or not all(re.fullmatch(NUMBER, word) for word in words[1:]):
             raise SweepError(f"garbled line: {line.strip()!r}")
@@ -44,7 +46,7 @@ def parse_log(text):
         points[code] = value
     missing = sorted(set(range(CODES)) - set(points))
     if missing:
-        raise SweepError(f"{len(missing)} codes missing from the sweep, the first {missing[0]}")
+        raise SweepError(f"{len(missing)} codes missing from the {kind} sweep, the first {missing[0]}")
     extra = sorted(set(points) - set(range(CODES)))
     if extra:
         raise SweepError(f"codes outside 0 to {CODES - 1}: {extra}")
@@ -71,10 +73,17 @@ def figures(outputs):
     return values
 
 
+def both_sweeps(folder):
+    """The switched sweep's figures, then the rest sweep's under rest_ names."""
+    text = (folder / "run.log").read_text(errors="replace")
+    values = figures(parse_log(text))
+    values.update({f"rest_{name}": value for name, value in figures(parse_log(text, "rest_point")).items()})
+    return values
+
+
 def main(argv=None):
     args = post_entry.parser(__doc__.split("\n")[0]).parse_args(argv)
-    return post_entry.run("static_post", args.folder,
-                          lambda folder: figures(parse_log((folder / "run.log").read_text(errors="replace"))))
+    return post_entry.run("static_post", args.folder, both_sweeps)
 
 
 if __name__ == "__main__":

@@ -16,8 +16,13 @@ def sweep(step=1.1, offset=4.0, changes=None):
     return outputs
 
 
-def log_text(outputs):
-    return "\n".join(f"trim_point {code} {value:.6f}" for code, value in enumerate(outputs)) + "\n"
+def log_text(outputs, kind="trim_point"):
+    return "\n".join(f"{kind} {code} {value:.6f}" for code, value in enumerate(outputs)) + "\n"
+
+
+def run_folder(tmp_path, text):
+    (tmp_path / "run.log").write_text(text)
+    return tmp_path
 
 
 def test_even_sweep_by_hand():
@@ -94,3 +99,29 @@ def test_empty_log_fails():
 
 def test_missing_run_folder_fails(tmp_path):
     assert static_post.main([str(tmp_path)]) == 1
+
+
+# both sweeps from one run folder
+
+def test_switched_and_rest_sweeps_print_apart(tmp_path, capsys):
+    # the switched step is larger than the step at rest, where the quads' drains load the outputs
+    folder = run_folder(tmp_path, log_text(sweep(step=1.78)) + log_text(sweep(step=1.38), "rest_point"))
+    assert static_post.main([str(folder)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["trim_step_max_mv"]) == pytest.approx(1.78)
+    assert float(printed["rest_trim_step_max_mv"]) == pytest.approx(1.38)
+    assert float(printed["trim_range_down_mv"]) == pytest.approx(32 * 1.78, abs=1e-4)
+    assert float(printed["rest_trim_range_up_mv"]) == pytest.approx(31 * 1.38, abs=1e-4)
+
+
+@pytest.mark.parametrize("kind", ["trim_point", "rest_point"])
+def test_either_sweep_missing_fails(tmp_path, capsys, kind):
+    text = log_text(sweep(), kind)
+    assert static_post.main([str(run_folder(tmp_path, text))]) == 1
+    assert "missing" in capsys.readouterr().err
+
+
+def test_a_garbled_rest_sweep_fails(tmp_path, capsys):
+    rest = log_text(sweep(), "rest_point").replace("rest_point 7 ", "rest_point 7 x")
+    assert static_post.main([str(run_folder(tmp_path, log_text(sweep()) + rest))]) == 1
+    assert "garbled" in capsys.readouterr().err

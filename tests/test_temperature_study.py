@@ -106,7 +106,7 @@ def test_rows_out_of_scope_are_listed():
     assert sorted(judged) == ["gain", "linear_range", "noise_figure", "rf_bandwidth", "supply_current",
                               "trim_monotonic", "trim_range_down", "trim_range_up", "trim_step"]
     assert skipped["trimmed_offset"] == "its bench (offset) is not rerun by the study"
-    assert skipped["trim_step_mismatch"] == "it is judged over mismatch samples"
+    assert skipped["trim_step_mismatch"] == "it is judged over mismatch samples, which the study runs for no bench"
     assert skipped["correlation_peak"] == "its bench (correlation) is not rerun by the study"
     assert skipped["area"] == "its bench (correlator) is not rerun by the study"
     row = {"name": "typical", "figure": "static.idd_ma", "max": 1.5, "corners": ["tt"]}
@@ -332,9 +332,11 @@ def test_study_without_its_deck_fails(cases, tmp_path):
 # post scripts, as signoff runs them
 
 def test_post_figures_are_read_from_the_run_folder(tmp_path):
-    (tmp_path / "run.log").write_text("".join(f"trim_point {code} {35.0 - 1.1 * code:.4f}\n" for code in range(64)))
+    (tmp_path / "run.log").write_text("".join(f"{kind} {code} {35.0 - step * code:.4f}\n" for code in range(64)
+                                              for kind, step in (("trim_point", 1.4), ("rest_point", 1.1))))
     figures = study.post_figures(tmp_path, "python3 benches/static_post.py")
-    assert figures["trim_step_max_mv"] == pytest.approx([1.1], abs=1e-4)
+    assert figures["trim_step_max_mv"] == pytest.approx([1.4], abs=1e-4)
+    assert figures["rest_trim_step_max_mv"] == pytest.approx([1.1], abs=1e-4)
     assert (tmp_path / "post.log").is_file()
 
 
@@ -360,3 +362,74 @@ def test_post_for_no_running_bench_fails(tmp_path, post, capsys):
             "--out", str(tmp_path / "out"), "--report", str(tmp_path / "report.rst")]
     assert study.main(argv) == 1
     assert "--post" in capsys.readouterr().err
+
+
+# command benches over mismatch samples
+
+THREE_SIGMA_ROW = {"name": "trimmed", "figure": "offset.trimmed_mv", "max": 5.0, "statistic": "3sigma", "samples": 40}
+WORST_ROW = {"name": "trimmed_worst", "figure": "offset.trimmed_abs_mv", "max": 5.0, "samples": 40}
+SAMPLE_CORNERS = ["ss_hot_rclow", "ss_cold_rchigh"]
+
+
+def _sampled(hot, cold, figure="trimmed_mv"):
+    return {"offset": {"ss_hot_rclow": {figure: list(hot)}, "ss_cold_rchigh": {figure: list(cold)}}}
+
+
+def test_three_sigma_by_hand():
+    # mean 1, sample deviation 1: the ends are -2 and 4
+    assert study.three_sigma([0.0, 1.0, 2.0]) == pytest.approx(4.0)
+    assert study.three_sigma([0.0, -1.0, -2.0]) == pytest.approx(4.0)
+    with pytest.raises(study.StudyError):
+        study.three_sigma([1.0])
+
+
+@pytest.mark.parametrize("spread, met", [(1.66, True), (1.67, False)])
+def test_a_three_sigma_just_past_the_limit_fails(spread, met):
+    # three samples about zero with a sample deviation equal to spread: 3 sigma is 3 * spread
+    judged, _ = study.judge([THREE_SIGMA_ROW], _sampled([-spread, 0.0, spread], [0.0, 0.1, -0.1]),
+                            _corners(), sampled=("offset",))
+    assert judged[0]["verdict"] == ("met" if met else "unmet")
+    assert judged[0]["corner"] == "ss_hot_rclow"
+
+
+def test_three_sigma_holds_the_lower_end_too():
+    judged, _ = study.judge([THREE_SIGMA_ROW], _sampled([-4.0, -3.0, -2.0], [0.0, 0.1, -0.1]),
+                            _corners(), sampled=("offset",))
+    assert judged[0]["value"] == pytest.approx(6.0) and judged[0]["verdict"] == "unmet"
+
+
+@pytest.mark.parametrize("hot, cold, corner", [([4.9, 5.1], [1.0, 2.0], "ss_hot_rclow"),
+                                               ([1.0, 2.0], [5.1, 4.9], "ss_cold_rchigh")])
+def test_the_worst_sample_is_picked_at_either_corner(hot, cold, corner):
+    judged, _ = study.judge([WORST_ROW], _sampled(hot, cold, "trimmed_abs_mv"), _corners(), sampled=("offset",))
+    assert (judged[0]["value"], judged[0]["corner"], judged[0]["verdict"]) == (5.1, corner, "unmet")
+
+
+def test_sample_rows_wait_for_a_sampled_bench():
+    _, skipped = study.judge([THREE_SIGMA_ROW], _sampled([1.0, 2.0], [1.0, 2.0]), _corners())
+    assert "no bench" in skipped[0][1]
+
+
+OFFSET = ("python3 -c \"import os; seed = int(os.environ['SIGNOFF_SEED']); "
+          "print(f'trimmed_mv = {seed / 10}'); print(f'trimmed_abs_mv = {seed / 10}')\"")
+
+
+def test_samples_run_the_command_with_a_header_per_seed(tmp_path, units):
+    corners = [corner for corner in _corners() if corner["name"] in SAMPLE_CORNERS]
+    figures = study.run_samples(tmp_path, {"offset": OFFSET}, corners, tmp_path / "correlator.spice", units, 3)
+    assert figures["offset"]["ss_cold_rchigh"]["trimmed_mv"] == [0.1, 0.2, 0.3]
+    header = (tmp_path / "offset" / "ss_hot_rclow_sample_2" / "header.spice").read_text()
+    assert ".option seed=2" in header and header.index("res_xhigh_po body scaled") < header.index(".include")
+    assert models.header("ss", "low", "low", mismatch=True) in header
+
+
+@pytest.mark.parametrize("command, says", [
+    ("python3 -c \"print('trimmed_mv = 1.0x')\"", "not a number"),
+    ("python3 -c \"print('trimmed_mv = 1.0'); print('trimmed_mv = 1.0')\"", "2 times"),
+    ("python3 -c \"import sys; sys.exit(3)\"", "exited with 3"),
+    ("no_such_command_nokit", "cannot run"),
+])
+def test_a_bad_sample_run_fails(tmp_path, units, command, says):
+    corners = [corner for corner in _corners() if corner["name"] in SAMPLE_CORNERS]
+    with pytest.raises(study.StudyError, match=says):
+        study.run_samples(tmp_path, {"offset": command}, corners, tmp_path / "correlator.spice", units, 2)

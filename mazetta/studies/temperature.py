@@ -5,6 +5,7 @@ import datetime
 import os
 import re
 import shlex
+import statistics
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -68,21 +69,38 @@ def study_corners(corners):
     return [corner for corner in corners if corner["temp"] in (cold, hot)]
 
 
-def scope(row, benches, corners):
-    """The corners at which the study judges a row, or the reason why it does not."""
+def scope(row, benches, corners, sampled=()):
+    """The corners at which the study judges a row, or the reason why it does not.
+
+    A row over mismatch samples is judged where a bench of `sampled` ran its samples, and every
+    other row on nominal runs only.
+    """
     bench = row["figure"].split(".")[0]
     if bench not in benches:
         return None, f"its bench ({bench}) is not rerun by the study"
-    if "statistic" in row or "samples" in row:
-        return None, "it is judged over mismatch samples"
+    over_samples = "statistic" in row or "samples" in row
+    if over_samples != (bench in sampled):
+        return None, ("it is judged over mismatch samples, which the study runs for "
+                      f"{', '.join(sampled) or 'no bench'}" if over_samples else "its bench runs mismatch samples only")
     if "at" in row:
         return None, "its sweep (at) is not applied by the study"
-    names = [corner["name"] for corner in corners]
-    if "corners" in row:
+    names = [corner["name"] for corner in corners if not over_samples or corner["name"] in benches[bench]]
+    if "corners" in row and not over_samples:
         names = [name for name in names if name in row["corners"]]
         if not names:
             return None, f"it holds only at {', '.join(row['corners'])}"
     return names, None
+
+
+def three_sigma(values):
+    """How far from zero the farther end of mean plus or minus three sample deviations lies.
+
+    This holds both ends, where sign-off holds a max row to the upper end alone.
+    """
+    if len(values) < 2:
+        raise StudyError(f"a sigma needs two samples or more, got {len(values)}")
+    mean, sigma = statistics.fmean(values), statistics.stdev(values)
+    return max(abs(mean - 3 * sigma), abs(mean + 3 * sigma))
 
 
 def read_pending(path, name):
@@ -161,16 +179,19 @@ def unwrapped_units(netlist_text, units):
 
 # decks
 
-def header(corner, units=None, pdk_root=None, title=None):
-    """signoff's header for a corner, with the wrapped units ahead of the models when given."""
+def header(corner, units=None, pdk_root=None, title=None, seed=None):
+    """signoff's header for a corner, with the wrapped units ahead of the models when given.
+
+    A seed gives the mismatch models and that sample's seed, as signoff writes a sample.
+    """
     words = [corner["process"], f"{corner['vdd']:g} V", f"{corner['temp']:g} C"]
     if corner["res"] != "nom" or corner["cap"] != "nom":
         words += [f"res {corner['res']}", f"cap {corner['cap']}"]
     text = f"* {title or 'run at'} {', '.join(words)}\n"
     if units is not None:
         text += wrappers(corner["temp"], corner["res"], units)
-    text += models.header(corner["process"], corner["res"], corner["cap"], root=pdk_root)
-    text += f".option seed=1\n.temp {corner['temp']:g}\n{parameters(corner)}"
+    text += models.header(corner["process"], corner["res"], corner["cap"], mismatch=seed is not None, root=pdk_root)
+    text += f".option seed={seed or 1}\n.temp {corner['temp']:g}\n{parameters(corner)}"
     return text
 
 
@@ -373,6 +394,49 @@ def run_benches(out, bodies, corners, netlist, units, pdk_root=None, jobs=2, pos
     return figures
 
 
+def run_samples(out, commands, corners, netlist, units, samples, pdk_root=None, jobs=2):
+    """Each bench command once per mismatch sample at each corner, as signoff runs a command bench.
+
+    Figures by bench and corner, each a list over the samples.
+    """
+    work = [(bench, corner, seed) for bench in commands for corner in corners for seed in range(1, samples + 1)]
+
+    def one(item):
+        bench, corner, seed = item
+        folder = Path(out) / bench / f"{corner['name']}_sample_{seed}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "header.spice").write_text(header(corner, units, pdk_root, f"{corner['name']} sample {seed},", seed))
+        told = os.environ | {"SIGNOFF_HEADER": str((folder / "header.spice").resolve()),
+                             "SIGNOFF_NETLIST": str(Path(netlist).resolve()), "SIGNOFF_DIR": str(folder.resolve()),
+                             "SIGNOFF_CORNER": corner["name"], "SIGNOFF_PROCESS": corner["process"],
+                             "SIGNOFF_VDD": f"{corner['vdd']:g}", "SIGNOFF_TEMP": f"{corner['temp']:g}",
+                             "SIGNOFF_SEED": str(seed), "OMP_NUM_THREADS": "1"}
+        try:
+            result = subprocess.run(shlex.split(commands[bench]), cwd=ROOT, env=told, capture_output=True, text=True)
+        except OSError as error:
+            return StudyError(f"command {commands[bench]!r} cannot run: {error}")
+        (folder / "command.log").write_text(result.stdout + result.stderr)
+        if result.returncode:
+            return StudyError(f"{folder}: exited with {result.returncode}: {result.stderr.strip()[-500:]}")
+        try:
+            found = runs.parse_figures(result.stdout, folder / "command.log")
+            return {name: runs.single(found, name, folder / "command.log") for name in found}
+        except runs.RunError as error:
+            return error
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(one, work))
+    failures = [f"{bench} at {corner['name']} sample {seed}: {result}"
+                for (bench, corner, seed), result in zip(work, results) if isinstance(result, runs.RunError)]
+    if failures:
+        raise StudyError("sample runs failed:\n  " + "\n  ".join(failures))
+    figures = {}
+    for (bench, corner, _), result in zip(work, results):
+        for name, value in result.items():
+            figures.setdefault(bench, {}).setdefault(corner["name"], {}).setdefault(name, []).append(value)
+    return figures
+
+
 # judging
 
 def margin(row, value):
@@ -389,15 +453,16 @@ def margin(row, value):
     return min(margins)
 
 
-def judge(rows, figures, corners, pending=()):
+def judge(rows, figures, corners, pending=(), sampled=()):
     """Each row's worst value and corner, its verdict, and the rows the study does not run.
 
     A figure that a run did not print leaves its row unmet, as in sign-off, so a pending row
-    whose bench does not print it yet does not stop the study.
+    whose bench does not print it yet does not stop the study. A row with a statistic is judged
+    on the statistic of its samples at each corner (three_sigma).
     """
     judged, skipped = [], []
     for row in rows:
-        names, reason = scope(row, figures, corners)
+        names, reason = scope(row, figures, corners, sampled)
         if names is None:
             skipped.append((row, reason))
             continue
@@ -410,7 +475,12 @@ def judge(rows, figures, corners, pending=()):
             if figure.lower() not in values:
                 unprinted.append(name)
                 continue
-            for value in values[figure.lower()]:
+            found = values[figure.lower()]
+            if "statistic" in row:
+                if row["statistic"] != "3sigma":
+                    raise StudyError(f"row {row['name']} asks for the statistic {row['statistic']!r}")
+                found = [three_sigma(found)]
+            for value in found:
                 if worst is None or margin(row, value) < margin(row, worst[0]):
                     worst = (value, name)
         if not unprinted and margin(row, worst[0]) >= 0:
@@ -457,7 +527,7 @@ def table(header_row, body):
     return "\n".join(lines + [rule])
 
 
-def report(judged, skipped, bare, corners, command, date, simulator):
+def report(judged, skipped, bare, corners, command, date, simulator, sampled=None):
     title = "Temperature study of the correlator"
     lines = [title, "=" * len(title), "",
              "Sign-off simulates the res_xhigh_po units with the kit's combined models, whose body ignores "
@@ -470,6 +540,12 @@ def report(judged, skipped, bare, corners, command, date, simulator):
     factors = ", ".join(f"{body_factor(corner['temp'], corner['res']):.3f} at {corner['name']}"
                         for corner in corners)
     lines += [f"The body was scaled by {factors}.", ""]
+    if sampled:
+        sample_corners, samples = sampled
+        lines += [f"The command benches ran {samples} mismatch samples (seeds 1 to {samples}) at "
+                  f"{' and '.join(corner['name'] for corner in sample_corners)}. A 3 sigma row is judged on the end "
+                  "of mean plus or minus three sample deviations that lies farther from zero, at each corner, "
+                  "and a row over samples without a statistic on its worst sample.", ""]
 
     body = [[entry["row"]["name"], limit_text(entry["row"]), worst_text(entry), entry["verdict"]]
             for entry in judged]
@@ -514,12 +590,19 @@ def main(argv=None):
                         help=f"a bench to rerun (default: {', '.join(BENCHES)})")
     parser.add_argument("--post", action="append", metavar="NAME=COMMAND", default=[],
                         help="a bench's post script, run in the project root with SIGNOFF_DIR set")
+    parser.add_argument("--command", action="append", metavar="NAME=COMMAND", default=[],
+                        help="a command bench run once per mismatch sample at the --sample-corners")
+    parser.add_argument("--sample-corners", default="ss_hot_rclow,ss_cold_rchigh",
+                        help="the corners of the command benches, comma-separated")
+    parser.add_argument("--samples", type=int, default=40, help="mismatch samples of each command bench")
     parser.add_argument("--out", default="build/studies/temperature")
     parser.add_argument("--report", default="build/studies/temperature/temperature_study.rst")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be 1 or more")
+    if args.command and args.samples < 2:
+        parser.error("--samples must be 2 or more, for a sigma")
     command = " ".join(["python -m mazetta.studies.temperature",
                         shlex.join(argv if argv is not None else sys.argv[1:])]).strip()
 
@@ -528,8 +611,14 @@ def main(argv=None):
         posts = dict(item.split("=", 1) for item in args.post if "=" in item)
         if len(posts) != len(args.post) or set(posts) - set(benches):
             raise StudyError(f"--post takes NAME=COMMAND for a bench that runs, got {args.post}")
+        commands = dict(item.split("=", 1) for item in args.command if "=" in item)
+        if len(commands) != len(args.command) or set(commands) & set(benches):
+            raise StudyError(f"--command takes NAME=COMMAND for a bench that no deck runs, got {args.command}")
         corners, rows = runs.read_limits(args.limits)
         corners = study_corners(corners)
+        sample_corners = [corner for corner in corners if corner["name"] in args.sample_corners.split(",")]
+        if commands and len(sample_corners) != len(args.sample_corners.split(",")):
+            raise StudyError(f"--sample-corners {args.sample_corners} names a corner that the study does not run")
         pending = read_pending(args.pending, args.name)
         simulator = runs.version()
         units = unit_widths(models.pdk_root())
@@ -538,13 +627,16 @@ def main(argv=None):
         out = Path(args.out)
         bare = check_bare_unit(out / "bare_unit", units, jobs=args.jobs)
         figures = run_benches(out, bodies, corners, args.netlist, units, jobs=args.jobs, posts=posts)
-        judged, skipped = judge(rows, figures, corners, pending)
+        if commands:
+            figures |= run_samples(out, commands, sample_corners, args.netlist, units, args.samples, jobs=args.jobs)
+        judged, skipped = judge(rows, figures, corners, pending, sampled=tuple(commands))
     except runs.RunError as error:
         print(f"temperature study: {error}", file=sys.stderr)
         return 1
 
     date = datetime.date.today().isoformat()
-    text = report(judged, skipped, bare, corners, command, date, simulator)
+    text = report(judged, skipped, bare, corners, command, date, simulator,
+                  (sample_corners, args.samples) if commands else None)
     Path(args.report).parent.mkdir(parents=True, exist_ok=True)
     Path(args.report).write_text(text)
     print(text, end="")
