@@ -58,6 +58,12 @@ vtrim_low trim_low 0 dc 0
 
 xdut rfp rfn lop lon locm outp outn intp intn dump trim_high trim_low trim_low trim_low trim_low trim_low ibias vdd 0 correlator
 
+* A start near the outputs' level lets Newton reach each run's operating point in 10 to 18
+* iterations at every corner, where the kit's own start fails at six of the nine and falls back
+* on gmin stepping (about 150). At tt, ss_hot_rchigh and ff_cold_rclow this moved the figures by
+* 0.03 percent at most, the rest run by 0.4 uV at most and a peak of 0.09 ps by 0.003 ps.
+.nodeset v(outp)=1.37 v(outn)=1.37 v(locm)=1.33
+
 .control
 save v(intp) v(intn)
 echo "timing $&template_start $&dump_end $&window_end"

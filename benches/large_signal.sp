@@ -19,7 +19,10 @@
 * moved p1db_mvpp by 0.1 percent there, and by 0.7 percent at ff_hot_rclow after extraction, where
 * the corner sits higher.
 
-.options noinit
+* Newton from the kit's start fails at five of the nine corners after 100 iterations, and gmin
+* stepping then starts afresh from zero, so each operating point goes to it at once. A .nodeset
+* would converge faster, but ngspice 45 crashes in tf once one is given.
+.options noinit noopiter
 .param ibias=20u
 
 vsup vdd 0 {vdd}
@@ -89,6 +92,9 @@ print conversion_gain
 alter erf_mix gain=0
 alter elo gain=0
 alter vsplit dc=0.3
+* The square is delayed past the end of these runs, where elo no longer passes it, because the
+* breakpoints at its edges added a third to their time points.
+alter @vsquare[pulse] = [ -1 1 1 100e-12 100e-12 4.9e-9 10e-9 ]
 
 * Source amplitudes go up in 100 mVpp steps until the gain is 1 dB down, then the bracket is
 * halved twice. Each run waits 50 ns and takes one whole 20 MHz period.

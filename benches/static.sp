@@ -23,13 +23,14 @@ elop lop 0 locm 0 1
 elon lon 0 locm 0 1
 
 vdump dump 0 dc 0
-* TRIM bits follow the supply; a bit's gain is 1 when it is set
-etrim5 trim5 0 vdd 0 1
-etrim4 trim4 0 vdd 0 0
-etrim3 trim3 0 vdd 0 0
-etrim2 trim2 0 vdd 0 0
-etrim1 trim1 0 vdd 0 0
-etrim0 trim0 0 vdd 0 0
+* TRIM bits of the code on vcode, each at the supply when set
+vcode code 0 dc 32
+btrim5 trim5 0 v = v(vdd) * (floor(v(code) / 32) - 2 * floor(v(code) / 64))
+btrim4 trim4 0 v = v(vdd) * (floor(v(code) / 16) - 2 * floor(v(code) / 32))
+btrim3 trim3 0 v = v(vdd) * (floor(v(code) / 8) - 2 * floor(v(code) / 16))
+btrim2 trim2 0 v = v(vdd) * (floor(v(code) / 4) - 2 * floor(v(code) / 8))
+btrim1 trim1 0 v = v(vdd) * (floor(v(code) / 2) - 2 * floor(v(code) / 4))
+btrim0 trim0 0 v = v(vdd) * (v(code) - 2 * floor(v(code) / 2))
 
 xdut rfp rfn lop lon locm outp outn intp intn dump trim5 trim4 trim3 trim2 trim1 trim0 ibias vdd 0 correlator
 
@@ -47,6 +48,9 @@ iprobe_d outp outn dc 0
 .option reltol=1e-5
 
 .control
+* Only what is read is saved, which took about a tenth off the run.
+save i(vsup) v(outp) v(outn) v(locm) v(xdut.rfcm) v(xdut.grp) v(xdut.grn) v(xdut.tail) v(xdut.sp)
++ v(xdut.sn) v(ibias) v(xdut.dacg)
 op
 let idd_ma = -i(vsup) * 1e3
 print idd_ma
@@ -90,30 +94,17 @@ print rload_p_ohm rload_n_ohm
 alter iprobe_p dc=0
 alter iprobe_n dc=0
 
-* trim sweep, LO at LOCM; the counter lives in the const plot, which every op leaves alone, and
-* each op's plot is destroyed once read, which keeps the sweep from slowing down as plots pile up
+* trim sweep, LO at LOCM
+* A DC sweep of the code starts each code from the last one's solution and orders the matrix
+* once, which took a third off the analysis against an operating point for each code. At tt the
+* 64 outputs came out the same to six digits.
 alter elop gain=1
 alter elon gain=1
-setplot const
+dc vcode 0 63 1
 let code = 0
 while code < 64
-  let bit5 = floor(code / 32)
-  let bit4 = floor(code / 16) - 2 * floor(code / 32)
-  let bit3 = floor(code / 8) - 2 * floor(code / 16)
-  let bit2 = floor(code / 4) - 2 * floor(code / 8)
-  let bit1 = floor(code / 2) - 2 * floor(code / 4)
-  let bit0 = code - 2 * floor(code / 2)
-  alter etrim5 gain = $&bit5
-  alter etrim4 gain = $&bit4
-  alter etrim3 gain = $&bit3
-  alter etrim2 gain = $&bit2
-  alter etrim1 gain = $&bit1
-  alter etrim0 gain = $&bit0
-  op
-  let out_mv = (v(outp) - v(outn)) * 1e3
+  let out_mv = (v(outp)[code] - v(outn)[code]) * 1e3
   echo "trim_point $&code $&out_mv"
-  destroy all
-  setplot const
   let code = code + 1
 end
 .endc
