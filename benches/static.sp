@@ -54,6 +54,9 @@ iprobe_d outp outn dc 0
 .option reltol=1e-5
 
 .control
+* Only what is read is saved, which took about a tenth off the run.
+save i(vsup) v(outp) v(outn) v(locm) v(xdut.rfcm) v(xdut.grp) v(xdut.grn) v(xdut.tail) v(xdut.sp)
++ v(xdut.sn) v(ibias) v(xdut.dacg)
 op
 let idd_ma = -i(vsup) * 1e3
 print idd_ma
@@ -99,8 +102,9 @@ print rload_p_ohm rload_n_ohm
 alter iprobe_p dc=0
 alter iprobe_n dc=0
 
-* trim sweep: the codes innermost, each point starting from the last, which costs about half of
-* an operating point per code; at rest the points equal separate operating points to the digit
+* trim sweep: the codes innermost, each point starting from the last and the matrix ordered once,
+* which costs about half of an operating point per code; at rest the points equal separate
+* operating points to the printed digit at tt
 alter elop gain=1
 alter elon gain=1
 alter elop_half gain=0.5
