@@ -4,7 +4,7 @@
 *
 * conversion_gain: a 100 MHz square wave of 600 mVpp differential with 100 ps edges on the LO and
 * a 10 mV tone at 110 MHz from the RF source. It is the 10 MHz amplitude of OUTP - OUTN over the
-* 10 mV of the source, taken by Fourier over one whole 10 MHz period after 100 ns.
+* 10 mV of the source, taken by Fourier over one whole 10 MHz period after 30 ns.
 *
 * p1db_mvpp: the LO held at a split of +300 mV and a 20 MHz tone, one transient per amplitude. The
 * gain is the 20 MHz amplitude at the outputs over the one at the RF pins, and p1db_mvpp is the
@@ -13,11 +13,11 @@
 *
 * The RF port is AC-coupled with its corner near 1.8 MHz, an 80 ns time constant. Rather than wait
 * several of those, both tones start from the DC operating point with a phase of -atan(1.8 MHz / f),
-* at which a single-pole coupling network with that corner has no start-up term. On the schematic
-* at tt, waiting 300 ns in place of 100 ns moved conversion_gain by 0.004 percent, and halving
-* either time step changed neither figure by more than 0.01 percent. Waiting 25 ns in place of 50 ns
-* moved p1db_mvpp by 0.1 percent there, and by 0.7 percent at ff_hot_rclow after extraction, where
-* the corner sits higher.
+* at which a single-pole coupling network with that corner has no start-up term. On the extracted
+* block of 2026-12-20, waiting 30 ns in place of 100 ns moved conversion_gain by +0.05 percent at tt
+* and at ff_hot_rclow, and waiting 25 ns in place of 50 ns moved p1db_mvpp by -0.1 and -0.6 percent
+* there, for about half the processor time at ff_hot_rclow. On the schematic at tt, halving either
+* time step changed neither figure by more than 0.01 percent.
 
 * Newton from the kit's start fails at five of the nine corners after 100 iterations, and gmin
 * stepping then starts afresh from zero, so each operating point goes to it at once. A .nodeset
@@ -78,13 +78,13 @@ alter elon gain=1
 alter elop_half gain=0.5
 alter elon_half gain=-0.5
 
-* conversion gain: 100 ns to settle, then one whole 10 MHz period
-tran 100p 200n 99n 100p
+* conversion gain: 30 ns to settle, then one whole 10 MHz period
+tran 100p 130n 29n 100p
 let out = v(outp) - v(outn)
 let out_cos = out * cos(2 * pi * 10e6 * time)
 let out_sin = out * sin(2 * pi * 10e6 * time)
-meas tran mix_cos integ out_cos from=100n to=200n
-meas tran mix_sin integ out_sin from=100n to=200n
+meas tran mix_cos integ out_cos from=30n to=130n
+meas tran mix_sin integ out_sin from=30n to=130n
 let conversion_gain = 2 * sqrt(mix_cos^2 + mix_sin^2) / 100n / 10m
 print conversion_gain
 
@@ -97,7 +97,7 @@ alter vsplit dc=0.3
 alter @vsquare[pulse] = [ -1 1 1 100e-12 100e-12 4.9e-9 10e-9 ]
 
 * Source amplitudes go up in 100 mVpp steps until the gain is 1 dB down, then the bracket is
-* halved twice. Each run waits 50 ns and takes one whole 20 MHz period.
+* halved twice. Each run waits 25 ns and takes one whole 20 MHz period.
 set source_mvpp = 10
 set reference = 0
 set low_mvpp = 0
@@ -111,17 +111,17 @@ set runs = 0
 while $runs < 24
   let amplitude = $source_mvpp / 2000
   alter erf_p1db gain = $&amplitude
-  tran 200p 100n 49n 200p
+  tran 200p 75n 24n 200p
   let out = v(outp) - v(outn)
   let in = v(rfp) - v(rfn)
   let out_cos = out * cos(2 * pi * 20e6 * time)
   let out_sin = out * sin(2 * pi * 20e6 * time)
   let in_cos = in * cos(2 * pi * 20e6 * time)
   let in_sin = in * sin(2 * pi * 20e6 * time)
-  meas tran tone_out_cos integ out_cos from=50n to=100n
-  meas tran tone_out_sin integ out_sin from=50n to=100n
-  meas tran tone_in_cos integ in_cos from=50n to=100n
-  meas tran tone_in_sin integ in_sin from=50n to=100n
+  meas tran tone_out_cos integ out_cos from=25n to=75n
+  meas tran tone_out_sin integ out_sin from=25n to=75n
+  meas tran tone_in_cos integ in_cos from=25n to=75n
+  meas tran tone_in_sin integ in_sin from=25n to=75n
   let gain_now = sqrt(tone_out_cos^2 + tone_out_sin^2) / sqrt(tone_in_cos^2 + tone_in_sin^2)
   let input_mvpp = 4 * sqrt(tone_in_cos^2 + tone_in_sin^2) / 50n * 1e3
   if $reference = 0
