@@ -60,7 +60,7 @@ def plot(curves, untrimmed, trimmed, out, source):
     left.axhline(0, color="grey", linewidth=0.5)
     left.axvline(static_post.MID_CODE, color="grey", linewidth=0.5)
     left.set_xlabel("trim code")
-    left.set_ylabel("V(OUTP) - V(OUTN) at rest (mV)")
+    left.set_ylabel("V(OUTP) - V(OUTN), mean of the two switched states (mV)")
     left.legend(fontsize=8, title="range down / up", title_fontsize=8)
     left.grid(alpha=0.3)
 

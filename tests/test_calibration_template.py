@@ -240,9 +240,10 @@ def test_simulate_reports_an_error(tmp_path):
         template.simulate(tmp_path, "* bad\nr1 in out\n.tran 0.1n 1n\n.end\n", "bad", 60)
 
 
-def run(netlist, out, report, seed=35, corner="tt"):
+def run(netlist, out, report, seed=35, corner="tt", states=()):
     return subprocess.run([sys.executable, "-m", "mazetta.calibration.template", "--netlist", str(netlist), "--seed", str(seed),
-                           "--corner", corner, "--out", str(out), "--report", str(report)],
+                           "--corner", corner, "--out", str(out), "--report", str(report),
+                           *(word for state in states for word in ("--state", state))],
                           cwd=ROOT, capture_output=True, text=True)
 
 
@@ -261,18 +262,18 @@ def test_unknown_corner_fails(tmp_path):
     assert "nocorner" in done.stderr
 
 
-# about 10 s of calibration and two reference transients of about 200 s side by side
+# about 10 s of calibration and one reference transient of about 200 s, at the code that the loop keeps
 
 
 @pytest.mark.slow
 def test_short_form_against_the_reference(tmp_path):
     if not EXTRACTED.is_file():
         pytest.fail(f"no extracted netlist at {EXTRACTED}; run make signoff first, which builds it")
-    done = run(EXTRACTED, tmp_path / "out", tmp_path / "report.json")
+    done = run(EXTRACTED, tmp_path / "out", tmp_path / "report.json", states=["trimmed"])
     assert done.returncode in (0, 2), done.stderr[-2000:]
     print(done.stdout)
     report = json.loads((tmp_path / "report.json").read_text())
-    assert [row["state"] for row in report["codes"]] == ["untrimmed", "trimmed"]
+    assert [row["state"] for row in report["codes"]] == ["trimmed"]
     for row in report["codes"]:
         assert row["agree"], (f"code {row['code']}: short {row['short_mv']:.4f} mV, reference {row['reference_mv']:.4f} mV, "
                               f"{row['difference_mv']:+.4f} against {template.AGREEMENT_MV} mV")

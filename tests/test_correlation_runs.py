@@ -1,13 +1,19 @@
-"""The R2 run: the sign-off correlation deck at ss_hot_rchigh again, with the quad-gate resistors shorted."""
+"""The R2 run: the sign-off correlation deck at ss_hot_rchigh again, near zero delay, with the quad-gate resistors shorted."""
 
+import re
 import shutil
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 from conftest import ROOT
 from mazetta import runs
+
+sys.path.insert(0, str(ROOT / "benches"))
+import correlation_post  # noqa: E402
+import correlation_pulse  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "correlator" / "spec" / "correlation" / "ss_hot_rchigh"
 POST = ROOT / "benches" / "correlation_post.py"
@@ -28,27 +34,64 @@ def shorted(cells):
     return "\n".join(out) + "\n", count
 
 
-def figures(text):
-    found = runs.parse_figures(text, "correlation post script")
-    return {name: runs.single(found, name) for name in found}
+# the R2 rerun needs the peak only, so it sweeps the eleven delays about zero that hold it
+NEAR_STEPS = (25, 36)
+
+
+def near_peak(run_sp):
+    """The deck with its delay sweep cut to the steps about zero."""
+    loop = "let step = 0\nwhile step < 61\n"
+    assert run_sp.count(loop) == 1, "the correlation deck no longer sweeps 61 steps from step 0"
+    return run_sp.replace(loop, f"let step = {NEAR_STEPS[0]}\nwhile step < {NEAR_STEPS[1]}\n")
+
+
+def peak_delay_ps(folder):
+    """|simulated - numpy peak| of a run folder's sweep points, the rest run taken off, as the post script takes it."""
+    text = (folder / "run.log").read_text(errors="replace")
+    rest = [float(value) for value in re.findall(r"^rest_run (\S+)$", text, re.M)]
+    timing = [tuple(float(value) for value in found) for found in re.findall(r"^timing (\S+) (\S+) (\S+)$", text, re.M)]
+    points = {float(delay): float(value) for delay, value in re.findall(r"^sweep_point (\S+) (\S+)$", text, re.M)}
+    assert len(rest) == 1 and len(timing) == 1 and points, f"{folder}/run.log holds no whole sweep"
+    delays = np.array(sorted(points))
+    curve = np.array([points[delay] for delay in delays]) - rest[0]
+    expected = correlation_post.reference(delays, correlation_pulse.read_include(folder / "run.sp"), timing[0])
+    oriented = correlation_post.orient(curve, expected) * curve
+    return abs(correlation_post.peak_ps(delays, oriented) - correlation_post.peak_ps(delays, expected)), delays
+
+
+def test_the_signed_off_peak_is_within_its_row():
+    if not (RUN / "run.log").is_file():
+        pytest.fail(f"no correlation run at {RUN}; run make signoff")
+    peak, delays = peak_delay_ps(RUN)
+    assert len(delays) == 61
+    assert peak <= 10, f"the signed-off peak sits {peak:.2f} ps from numpy's"
 
 
 @pytest.mark.slow
 def test_shorting_the_quad_gate_resistors_moves_the_peak(tmp_path):
     if not (RUN / "run.sp").is_file():
         pytest.fail(f"no correlation run at {RUN}; run make signoff")
-    shutil.copy(RUN / "run.sp", tmp_path / "run.sp")
+    (tmp_path / "run.sp").write_text(near_peak((RUN / "run.sp").read_text()))
     text, count = shorted((RUN / "cells.spice").read_text())
     assert count == 2, f"found {count} resistors on the quad gates, expected one on each"
     (tmp_path / "cells.spice").write_text(text)
-    runs.ngspice(tmp_path, "run.sp")
-    post = subprocess.run([sys.executable, str(POST), str(tmp_path)], capture_output=True, text=True)
-    assert post.returncode == 0, post.stderr
-    shorted_peak = figures(post.stdout)["peak_delay_abs_ps"]
-
-    signed = figures(subprocess.run([sys.executable, str(POST), str(RUN)], capture_output=True, text=True).stdout)
-    assert signed["peak_delay_abs_ps"] <= 10
+    runs.parse_figures(runs.ngspice(tmp_path, "run.sp").log, tmp_path / "run.log")
+    shorted_peak, delays = peak_delay_ps(tmp_path)
+    assert list(delays) == [50.0 * (step - 30) for step in range(*NEAR_STEPS)]
     assert shorted_peak > 10, f"with the gate resistors shorted the peak sits at {shorted_peak:.1f} ps"
+
+
+def test_the_cut_sweep_reads_the_full_sweep_peak(tmp_path):
+    # the signed-off sweep cut to the same eleven delays gives the same peak as the post script
+    if not (RUN / "run.log").is_file():
+        pytest.fail(f"no correlation run at {RUN}; run make signoff")
+    shutil.copy(RUN / "run.sp", tmp_path / "run.sp")
+    kept = [line for line in (RUN / "run.log").read_text().splitlines() if not line.startswith("sweep_point")
+            or -250 <= float(line.split()[1]) <= 250]
+    (tmp_path / "run.log").write_text("\n".join(kept) + "\n")
+    post = subprocess.run([sys.executable, str(POST), str(RUN)], capture_output=True, text=True)
+    found = runs.parse_figures(post.stdout, "correlation post script")
+    assert peak_delay_ps(tmp_path)[0] == pytest.approx(runs.single(found, "peak_delay_abs_ps"), abs=1e-6)
 
 
 def test_the_short_replaces_only_gate_resistors():

@@ -223,8 +223,12 @@ def compare(short_mv, reference_mv):
     return {"difference_mv": difference, "agree": abs(difference) <= AGREEMENT_MV}
 
 
-def check(seed, corner, netlist, out):
-    """Calibrate a sample with the offset bench, then run the reference transient at code 32 and the code kept."""
+STATES = ("untrimmed", "trimmed")
+
+
+def check(seed, corner, netlist, out, states=STATES):
+    """Calibrate a sample with the offset bench, then run the reference transient at code 32 (untrimmed) and
+    at the code kept (trimmed), or at the one of them that states names."""
     netlist, out = Path(netlist).absolute(), Path(out).absolute()
     if not netlist.is_file():
         raise FileNotFoundError(f"no netlist {netlist}")
@@ -232,8 +236,9 @@ def check(seed, corner, netlist, out):
     if "error" in record:
         raise session.SimulationError(f"the offset bench failed on seed {seed} at {corner}: {record['error']}")
     folder = out / f"sample_{seed}"
-    runs = json.loads((folder / "calibration.json").read_text())["transients"]
-    states = (("untrimmed", search.MID_CODE, record["untrimmed_mv"]), ("trimmed", record["code"], record["trimmed_mv"]))
+    transients = json.loads((folder / "calibration.json").read_text())["transients"]
+    states = [one for one in (("untrimmed", search.MID_CODE, record["untrimmed_mv"]),
+                              ("trimmed", record["code"], record["trimmed_mv"])) if one[0] in states]
     codes = sorted({code for _, code, _ in states})
 
     with ThreadPoolExecutor(max_workers=len(codes)) as pool:
@@ -242,7 +247,7 @@ def check(seed, corner, netlist, out):
 
     rows = []
     for state, code, short_mv in states:
-        short = [run for run in runs if run["code"] == code]
+        short = [run for run in transients if run["code"] == code]
         reference = references[code]
         rows.append({"state": state, "code": code, "short_mv": short_mv, "reference_mv": reference.output_mv,
                      "reference_integrator_mv": reference.integrator_mv,
@@ -264,10 +269,11 @@ def main(argv=None):
     parser.add_argument("--corner", default=mc.TYPICAL, help="a corner of the limits file (default tt)")
     parser.add_argument("--out", required=True, help="folder of the calibration and transient run folders")
     parser.add_argument("--report", required=True, help="JSON report")
+    parser.add_argument("--state", action="append", choices=STATES, help="the state to run the reference at (default both)")
     arguments = parser.parse_args(argv)
 
     try:
-        report = check(arguments.seed, arguments.corner, arguments.netlist, arguments.out)
+        report = check(arguments.seed, arguments.corner, arguments.netlist, arguments.out, arguments.state or STATES)
     except (OSError, ValueError, runs.RunError) as error:
         print(f"template check failed: {error}", file=sys.stderr)
         return 1

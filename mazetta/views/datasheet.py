@@ -405,8 +405,8 @@ def datasheet(pins, parasitics, corners, rows, values, report, study, study_run,
             "The correlation bench moves a 5th-derivative Gaussian pulse against the template and compares "
             "the integrator output, less a rest run, with numpy's correlation of the same samples.", "",
             f"![Correlation curve at tt, ss_hot_rchigh and ff_cold_rclow against numpy]({plot.name})", "",
-            "The static bench sweeps all 64 codes with the LO at rest, and the offset bench calibrates 40 "
-            "mismatch samples at tt on the mean output with the template clock running.", "",
+            "The static bench sweeps all 64 codes on the mean of the two switched LO states, and the offset "
+            "bench calibrates 40 mismatch samples at tt on the mean output with the template clock running.", "",
             f"![Trim curve at tt and the corners of the lowest and highest load resistance, and the offset "
             f"before and after calibration]({TRIM_PLOT})", ""]
 

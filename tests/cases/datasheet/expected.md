@@ -87,7 +87,7 @@ The correlation bench moves a 5th-derivative Gaussian pulse against the template
 
 ![Correlation curve at tt, ss_hot_rchigh and ff_cold_rclow against numpy](correlation.svg)
 
-The static bench sweeps all 64 codes with the LO at rest, and the offset bench calibrates 40 mismatch samples at tt on the mean output with the template clock running.
+The static bench sweeps all 64 codes on the mean of the two switched LO states, and the offset bench calibrates 40 mismatch samples at tt on the mean output with the template clock running.
 
 ![Trim curve at tt and the corners of the lowest and highest load resistance, and the offset before and after calibration](trim.svg)
 
