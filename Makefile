@@ -15,7 +15,7 @@ CORRELATOR := build/correlator
 MODEL := build/model
 JOBS ?= $(shell nproc)
 
-.PHONY: all mc venv gmid sizing resize renew-views datasheet renew-datasheet model check-model primitives correlator check-rings check-composition temperature-study signoff test studies clean
+.PHONY: all mc venv gmid sizing resize renew-views datasheet renew-datasheet model check-model primitives correlator rc-extract check-rings check-composition temperature-study signoff test studies clean
 
 all: sizing signoff check-rings check-composition temperature-study check-model datasheet
 
@@ -60,6 +60,14 @@ correlator: venv
 	CELL=correlator GDS=$(CORRELATOR)/correlator.gds LEF=$(CORRELATOR)/correlator.lef \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) mazetta/primitives/lef.tcl > $(CORRELATOR)/lef.log 2>&1
 	grep -q "MACRO correlator" $(CORRELATOR)/correlator.lef || { cat $(CORRELATOR)/lef.log; exit 1; }
+
+# our own extraction of the correlator with wiring resistance on every net but the supplies,
+# each net's capacitance held to signoff's capacitance-only netlist of the same layout
+rc-extract: venv correlator
+	signoff extract signoff/correlator.toml correlator
+	$(PY) -m mazetta.extraction.rc --gds $(CORRELATOR)/correlator.gds --cell correlator --magicrc $(MAGICRC) \
+	  --reference build/extracted/correlator.spice --out build/extracted/correlator_rc.spice --work build/rcx/correlator
+	$(PY) -m mazetta.checks.net_capacitance build/extracted/correlator_rc.spice --reference build/extracted/correlator.spice
 
 # the Verilog-A model, compiled by OpenVAF, and its tracking of the last sign-off run
 $(MODEL)/correlator.osdi: models/correlator.va

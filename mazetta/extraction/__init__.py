@@ -1,0 +1,1 @@
+"""Our own parasitic extraction of the blocks, for sign-off with wiring resistance."""

@@ -1,0 +1,8 @@
+* blk with A 0.8 percent low and B 0.5 percent high
+.subckt blk A B VSS
+X0 A__1 B VSS VSS sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=1 l=0.15
+Cw0 A VSS 9.904f
+Cw1 A B 2f
+Cw2 B VSS 50.26f
+Cw3 VSS D 100f
+.ends blk

@@ -1,0 +1,12 @@
+* blk with a net E
+.subckt blk A B VSS
+X0 A__1 B VSS VSS sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=1 l=0.15
++ m=1
+Rw0 A A__1 12.5
+Cw0 A VSS 6f
+Cw1 A__1 VSS 4.119f
+Cw2 A B 2f
+Cw3 B VSS 50f
+Cw4 VSS D 100f
+Cw5 B E 0.1f
+.ends blk
