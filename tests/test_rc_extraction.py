@@ -164,18 +164,18 @@ def mesh():
 
 def test_spread_follows_the_weights_and_keeps_totals():
     nodes, out = mesh()
-    pieces = rc.spread([("C0", "A", "VSS", 4e-15, False), ("C1", "A", "B", 2e-15, False)], nodes, out)
-    assert pieces[("A", "VSS")] == pytest.approx(1e-15)
-    assert pieces[("A__2", "VSS")] == pytest.approx(2e-15)
-    # half of A-B along A to the nearest B node, half along B to the nearest A node
-    assert pieces[("A", "B")] == pytest.approx(0.25e-15 + 0.25e-15)
-    assert pieces[("A__1", "B")] == pytest.approx(0.25e-15)
-    assert pieces[("A__2", "B__1")] == pytest.approx(0.5e-15 + 0.75e-15)
-    totals = {}
-    for (a, b), farads in pieces.items():
-        for node in (a, b):
-            totals[node.split("__")[0]] = totals.get(node.split("__")[0], 0) + farads
-    assert totals == pytest.approx({"A": 6e-15, "B": 2e-15, "VSS": 4e-15})
+    pieces = rc.spread([("C0", "A", "VSS", 4e-15, False), ("C1", "A", "B", 2e-15, False),
+                        ("C2", "VSS", "B", 8e-15, False)], nodes, out)
+    assert pieces == pytest.approx({("A", "VSS"): 1e-15, ("A__1", "VSS"): 1e-15, ("A__2", "VSS"): 2e-15,
+                                    ("B", "VSS"): 2e-15, ("B__1", "VSS"): 6e-15, ("A", "B"): 2e-15})
+
+
+def test_net_kept_whole_takes_its_capacitors_at_one_node():
+    nodes, out = mesh()
+    out.update({"B.n0": "B"})
+    pieces = rc.spread([("C0", "B", "VSS", 4e-15, False), ("C1", "A", "B", 2e-15, False)], nodes, out)
+    assert pieces == pytest.approx({("B", "VSS"): 4e-15, ("A", "B"): 0.5e-15, ("A__1", "B"): 0.5e-15,
+                                    ("A__2", "B"): 1e-15})
 
 
 def test_capacitor_on_one_net_fails():

@@ -14,10 +14,13 @@ keeps NAME, so benches probe the same nodes on both netlists.
 We keep no capacitor of Magic's rc netlist. It leaves the lumped capacitance of a labelled net at
 the label node, drops that of an unlabelled net along with every coupling capacitor to it, and
 adds extresist's own estimate of the capacitance to substrate at each mesh node, marked
-FLOATING. Every capacitor of the capacitance-only netlist is spread over the mesh instead: a
-net's share at a node follows extresist's estimate there, and a coupling capacitor between two
-meshed nets goes half along each, each piece to the nearest node of the other net. Each net
-then carries exactly its capacitance-only total.
+FLOATING. The capacitors of the capacitance-only netlist take their place, so each net carries
+exactly its capacitance-only total. A capacitor between a meshed net and a supply, or a net
+without mesh, is spread over the meshed net's nodes in proportion to extresist's estimate at
+each. A capacitor between two meshed nets joins their named nodes. Spreading those too (half
+along each net, each piece to the nearest node of the other) gave the correlator of 2026-12-20
+42,815 capacitors in place of 8,144, moved its bandwidth at ss_cold_rchigh by 0.1 percent and
+made the small_signal run 4.6 times as long.
 
 --resistive keeps the mesh of the named nets only (names as in the reference) and joins every
 other net back into one node, to find which nets carry a loss.
@@ -32,8 +35,6 @@ import time
 from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
-
-import numpy as np
 
 SCRIPT = Path(__file__).with_name("rc.tcl")
 SUPPLIES = ("VDD", "VSS")
@@ -245,27 +246,14 @@ def node_names(mesh, names, resistive):
 
 
 def spread(capacitors, mesh, out):
-    """Capacitance-only capacitors spread over the mesh, as {(node, node): farads}."""
+    """Capacitance-only capacitors on the mesh, as {(node, node): farads}."""
     groups = {}
     for net, nodes in mesh.items():
-        merged = {}
+        weights = defaultdict(float)
         for node in nodes:
-            name = out[node.name]
-            weight, x, y = merged.get(name, (0.0, node.x, node.y))
-            merged[name] = (weight + max(node.weight, 0.0), x, y)
-        names = list(merged)
-        weights = np.array([merged[name][0] for name in names])
-        weights = weights / weights.sum() if weights.sum() > 0 else np.full(len(names), 1 / len(names))
-        points = np.array([merged[name][1:] for name in names])
-        groups[net] = (names, weights, points)
-
-    nearest = {}
-
-    def closest(source, target):
-        if (source, target) not in nearest:
-            distance = ((groups[source][2][:, None, :] - groups[target][2][None, :, :]) ** 2).sum(axis=2)
-            nearest[source, target] = distance.argmin(axis=1)
-        return nearest[source, target]
+            weights[out[node.name]] += max(node.weight, 0.0)
+        total = sum(weights.values())
+        groups[net] = {name: weight / total if total else 1 / len(weights) for name, weight in weights.items()}
 
     pieces = defaultdict(float)
     for name, a, b, farads, _ in capacitors:
@@ -273,17 +261,14 @@ def spread(capacitors, mesh, out):
             continue
         if a == b:
             raise ExtractionError(f"capacitor {name} has both ends on {a}")
-        sides = [(source, target) for source, target in ((a, b), (b, a)) if len(groups[source][0]) > 1]
-        if not sides:
-            pieces[tuple(sorted((groups[a][0][0], groups[b][0][0])))] += farads
+        meshed = [net for net in (a, b) if len(groups[net]) > 1]
+        if len(meshed) != 1:
+            pieces[tuple(sorted((next(iter(groups[a])), next(iter(groups[b])))))] += farads
             continue
-        share = farads / len(sides)
-        for source, target in sides:
-            names, weights, _ = groups[source]
-            target_names = groups[target][0]
-            for index, other in enumerate(closest(source, target)):
-                if weights[index] > 0:
-                    pieces[tuple(sorted((names[index], target_names[other])))] += share * weights[index]
+        other = next(iter(groups[b if meshed[0] == a else a]))
+        for node, weight in groups[meshed[0]].items():
+            if weight > 0:
+                pieces[tuple(sorted((node, other)))] += farads * weight
     return pieces
 
 

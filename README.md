@@ -11,6 +11,7 @@ make                    # builds everything from source, runs sign-off, our own 
 make correlator         # the block's cell list, netlist, GDS and LEF from the sizing record
 make check-rings        # the guard-ring check on every built GDS
 make check-composition  # the block's top cell holds only routing, vias and labels
+make rc-extract         # our own extraction of the block with wiring resistance, in build/extracted/correlator_rc.spice
 make temperature-study  # the loads' temperature coefficient at the hot and cold corners
 make check-model        # the Verilog-A model, compiled by OpenVAF, against the last sign-off run
 make datasheet          # regenerates the datasheet and fails if doc/datasheet.md differs
@@ -49,7 +50,8 @@ The Python packages come from PyPI and are pinned in `pyproject.toml`: laygo2, g
 | `mazetta/gmid` | batch ngspice sweeps of the gm/ID tables and their lookup |
 | `mazetta/sizing` | the correlator's sizing, its checks and the generated record |
 | `mazetta/primitives` | the primitives, their cell list (`cells.toml`) and the LEF script |
-| `mazetta/checks` | our own layout checks: the guard-ring check and the composition check |
+| `mazetta/checks` | our own checks: the guard-ring and composition checks on the layout, and each net's capacitance in an extracted netlist |
+| `mazetta/extraction` | our own Magic extraction with the resistance of every signal net (`make rc-extract`) |
 | `mazetta/blocks/correlator` | the correlator's description, schematic and layout |
 | `mazetta/calibration` | the trim loop, the offset bench, `make mc` and the transient check with the template running |
 | `mazetta/studies` | the resistor study and the temperature study |
