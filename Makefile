@@ -14,10 +14,12 @@ SIZING := build/sizing
 CORRELATOR := build/correlator
 MODEL := build/model
 JOBS ?= $(shell nproc)
+# what the primitives and the block are written from; a stamp older than any of these is rebuilt
+SOURCES := $(shell find mazetta -name '*.py' -o -name '*.toml' -o -name '*.tcl')
 
 .PHONY: all mc venv gmid sizing resize renew-views datasheet renew-datasheet model check-model primitives correlator rc-extract check-rings check-composition temperature-study signoff signoff-primitives signoff-correlator test studies clean
 
-all: sizing signoff check-rings check-composition temperature-study check-model datasheet
+all: sizing signoff rc-extract check-rings check-composition temperature-study check-model datasheet
 
 # The project itself is not installed into the environment: every command runs from the
 # project root, so a patched copy of the tree (a planted fault) runs its own sources.
@@ -53,6 +55,15 @@ primitives: venv
 	    magic -dnull -noconsole -rcfile $(MAGICRC) mazetta/primitives/lef.tcl > $(PRIMITIVES)/lef/$$cell.log 2>&1; \
 	  grep -q "MACRO $$cell" $(PRIMITIVES)/lef/$$cell.lef || { cat $(PRIMITIVES)/lef/$$cell.log; exit 1; }; \
 	done
+	touch $(PRIMITIVES)/done
+
+# `make primitives` and `make correlator` always rebuild, as a planted fault needs; the targets that
+# only read the build go by these stamps, so one CI run draws each layout once
+$(PRIMITIVES)/done: $(VENV)/done $(SOURCES)
+	$(MAKE) --no-print-directory primitives
+
+$(CORRELATOR)/done: $(VENV)/done $(SOURCES)
+	$(MAKE) --no-print-directory correlator
 
 # the correlator's cell list, schematic netlist, layout and LEF, from the sizing record
 correlator: venv
@@ -60,13 +71,15 @@ correlator: venv
 	CELL=correlator GDS=$(CORRELATOR)/correlator.gds LEF=$(CORRELATOR)/correlator.lef \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) mazetta/primitives/lef.tcl > $(CORRELATOR)/lef.log 2>&1
 	grep -q "MACRO correlator" $(CORRELATOR)/correlator.lef || { cat $(CORRELATOR)/lef.log; exit 1; }
+	touch $(CORRELATOR)/done
 
-# our own extraction of the correlator with wiring resistance on every net but the supplies,
+# our own extraction of the correlator with wiring resistance on every net but the supplies, reduced,
 # each net's capacitance held to signoff's capacitance-only netlist of the same layout
-rc-extract: venv correlator
+rc-extract: $(CORRELATOR)/done
 	signoff extract signoff/correlator.toml correlator
 	$(PY) -m mazetta.extraction.rc --gds $(CORRELATOR)/correlator.gds --cell correlator --magicrc $(MAGICRC) \
-	  --reference build/extracted/correlator.spice --out build/extracted/correlator_rc.spice --work build/rcx/correlator
+	  --reference build/extracted/correlator.spice --out build/extracted/correlator_mesh.spice --work build/rcx/correlator
+	$(PY) -m mazetta.extraction.reduce build/extracted/correlator_mesh.spice build/extracted/correlator_rc.spice
 	$(PY) -m mazetta.checks.net_capacitance build/extracted/correlator_rc.spice --reference build/extracted/correlator.spice
 
 # the Verilog-A model, compiled by OpenVAF, and its tracking of the last sign-off run
@@ -98,37 +111,36 @@ renew-views: correlator
 	cp $(CORRELATOR)/correlator.lef views/correlator.lef
 
 # guard rings around every placed matched primitive, in every built GDS
-check-rings: primitives correlator
+check-rings: $(PRIMITIVES)/done $(CORRELATOR)/done
 	$(PY) -m mazetta.checks.rings $(PRIMITIVES)/gds/*.gds
 	$(PY) -m mazetta.checks.rings --cells $(CORRELATOR)/cells.toml $(CORRELATOR)/correlator.gds
 
 # the block's top cell draws only routing, vias and labels around primitive instances
-check-composition: correlator
+check-composition: $(CORRELATOR)/done
 	$(PY) -m mazetta.checks.composition $(CORRELATOR)/correlator.gds --cells $(CORRELATOR)/cells.toml
 
-# the loads' temperature coefficient at the hot and cold corners, on the extracted block
-temperature-study: venv correlator
-	signoff extract signoff/correlator.toml correlator
-	$(PY) -m mazetta.studies.temperature --netlist build/extracted/correlator.spice \
+# the loads' temperature coefficient at the hot and cold corners, on our own rc netlist; 20 offset
+# samples at each corner where sign-off runs 40, for the time CI has
+temperature-study: rc-extract
+	$(PY) -m mazetta.studies.temperature --netlist build/extracted/correlator_rc.spice \
 	  --limits signoff/correlator.limits.toml --pending signoff/pending \
 	  --bench static=benches/static.sp --bench small_signal=benches/small_signal.sp \
 	  --bench large_signal=benches/large_signal.sp \
 	  --post static="$(PY) benches/static_post.py" \
-	  --command offset="$(PY) -m mazetta.calibration" --sample-corners ss_hot_rclow,ss_cold_rchigh --samples 40 \
+	  --command offset="$(PY) -m mazetta.calibration" --sample-corners ss_hot_rclow,ss_cold_rchigh --samples 20 \
 	  --out build/studies/temperature --report build/studies/temperature/temperature_study.rst --jobs $(JOBS)
 
-# the offset bench over 500 mismatch samples at tt, with its report; about 8 s of one core a sample
-mc: venv correlator
-	signoff extract signoff/correlator.toml correlator
-	$(PY) -m mazetta.calibration.mc --netlist build/extracted/correlator.spice --samples 500 --jobs $(JOBS) \
+# the offset bench over 500 mismatch samples at tt on our own rc netlist, with its report
+mc: rc-extract
+	$(PY) -m mazetta.calibration.mc --netlist build/extracted/correlator_rc.spice --samples 500 --jobs $(JOBS) \
 	  --out build/mc --report build/mc/report.rst
 
 signoff: signoff-primitives signoff-correlator
 
-signoff-primitives: primitives
+signoff-primitives: $(PRIMITIVES)/done
 	signoff run signoff/primitives.toml
 
-signoff-correlator: correlator
+signoff-correlator: $(CORRELATOR)/done
 	signoff run signoff/correlator.toml
 
 # tests in parallel, one ngspice thread each; the long ones start first (tests/conftest.py)

@@ -7,9 +7,10 @@
 * rest, rout_diff_ohm is V(OUTP) - V(OUTN) over a current drawn from OUTP into OUTN, through the
 * loads beside the quads' drains, and dacg_v is the gate of the DAC's sinks.
 * The trim sweep takes each code with the LO held at the template's two peaks (vlo at -300 and
-* +300 mV) and at rest. It prints one trim_point line (code, mean of the two switched outputs in
+* +300 mV) and, outside mismatch samples, at rest. It prints one trim_point line (code, mean of the two switched outputs in
 * mV), the state that the calibration loop and the integrator see, and one rest_point line (code,
-* output at rest in mV) for each code; benches/static_post.py turns them into the trim rows' figures.
+* output at rest in mV) for each code, and a mismatch sample prints "mismatch_sample 1" first;
+* benches/static_post.py turns them into the trim rows' figures.
 
 .param ibias=20u
 
@@ -53,6 +54,10 @@ iprobe_d outp outn dc 0
 .nodeset v(outp)=1.37 v(outn)=1.37 v(locm)=1.33
 .option reltol=1e-5
 
+* The kit's models set MC_MM_SWITCH in a mismatch sample, whose runs feed only the trim rows, so
+* they leave out the operating points after the first and the sweep at rest, a third of their time.
+.csparam mismatch_sample={mc_mm_switch}
+
 .control
 * Only what is read is saved, which took about a tenth off the run.
 save i(vsup) v(outp) v(outn) v(locm) v(xdut.rfcm) v(xdut.grp) v(xdut.grn) v(xdut.tail) v(xdut.sp)
@@ -73,6 +78,8 @@ print out_cm_v out_diff_mv locm_v rfcm_v rf_gate_v tail_v source_v ibias_v dacg_
 set idd_rest = "$&idd_ma"
 let diff_rest = v(outp) - v(outn)
 set diff_rest = "$&diff_rest"
+
+if mismatch_sample = 0
 
 * 1 uA drawn from OUTP into OUTN, as one DAC unit moving over, for the step's hand figure
 alter iprobe_d dc=1e-6
@@ -102,6 +109,8 @@ print rload_p_ohm rload_n_ohm
 alter iprobe_p dc=0
 alter iprobe_n dc=0
 
+end
+
 * trim sweep: the codes innermost, each point starting from the last and the matrix ordered once,
 * which costs about half of an operating point per code; at rest the points equal separate
 * operating points to the printed digit at tt
@@ -109,14 +118,23 @@ alter elop gain=1
 alter elon gain=1
 alter elop_half gain=0.5
 alter elon_half gain=-0.5
-dc vcode 0 63 1 vlo -0.3 0.3 0.3
+if mismatch_sample = 0
+  dc vcode 0 63 1 vlo -0.3 0.3 0.3
+  let high = 128
+else
+  echo "mismatch_sample 1"
+  dc vcode 0 63 1 vlo -0.3 0.3 0.6
+  let high = 64
+end
 let out_mv = (v(outp) - v(outn)) * 1e3
 let code = 0
 while code < 64
-  let switched_mv = (out_mv[code] + out_mv[128 + code]) / 2
-  let rest_mv = out_mv[64 + code]
+  let switched_mv = (out_mv[code] + out_mv[high + code]) / 2
   echo "trim_point $&code $&switched_mv"
-  echo "rest_point $&code $&rest_mv"
+  if high = 128
+    let rest_mv = out_mv[64 + code]
+    echo "rest_point $&code $&rest_mv"
+  end
   let code = code + 1
 end
 .endc

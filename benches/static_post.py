@@ -3,7 +3,8 @@
 Reads the trim_point lines (code, mean of V(OUTP) - V(OUTN) at the two switched LO states, in mV)
 and the rest_point lines (code, the same with the LO at rest) from run.log in the run folder
 ($SIGNOFF_DIR, or the folder given), and prints the trim rows' figures from the first and the
-same figures prefixed rest_ from the second, as name = number.
+same figures prefixed rest_ from the second, as name = number. A mismatch sample's run has no
+rest sweep and says so.
 """
 
 import math
@@ -74,9 +75,14 @@ def figures(outputs):
 
 
 def both_sweeps(folder):
-    """The switched sweep's figures, then the rest sweep's under rest_ names."""
+    """The switched sweep's figures, then the rest sweep's under rest_ names; a mismatch sample has no rest sweep."""
     text = (folder / "run.log").read_text(errors="replace")
     values = figures(parse_log(text))
+    sampled = re.search(r"^mismatch_sample 1\s*$", text, re.M)
+    if sampled:
+        if re.search(r"^rest_point ", text, re.M):
+            raise SweepError("a mismatch sample printed a sweep at rest")
+        return values
     values.update({f"rest_{name}": value for name, value in figures(parse_log(text, "rest_point")).items()})
     return values
 

@@ -125,3 +125,17 @@ def test_a_garbled_rest_sweep_fails(tmp_path, capsys):
     rest = log_text(sweep(), "rest_point").replace("rest_point 7 ", "rest_point 7 x")
     assert static_post.main([str(run_folder(tmp_path, log_text(sweep()) + rest))]) == 1
     assert "garbled" in capsys.readouterr().err
+
+
+def test_a_mismatch_sample_needs_no_rest_sweep(tmp_path, capsys):
+    folder = run_folder(tmp_path, "mismatch_sample 1\n" + log_text(sweep(step=1.78)))
+    assert static_post.main([str(folder)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["trim_step_max_mv"]) == pytest.approx(1.78)
+    assert not any(name.startswith("rest_") for name in printed)
+
+
+def test_a_mismatch_sample_with_a_rest_sweep_fails(tmp_path, capsys):
+    text = "mismatch_sample 1\n" + log_text(sweep()) + log_text(sweep(), "rest_point")
+    assert static_post.main([str(run_folder(tmp_path, text))]) == 1
+    assert "mismatch sample" in capsys.readouterr().err

@@ -1,4 +1,4 @@
-"""The static bench's trim step at tt against the hand calculation 2 * I_unit * Rout."""
+"""The static bench's trim step at rest at tt against the hand calculation I_unit times the differential Rout at rest."""
 
 import sys
 from pathlib import Path
@@ -38,7 +38,8 @@ def test_step_at_tt_by_hand():
         pytest.fail(f"no static run at {STATIC_TT}; run signoff run signoff/correlator.toml first")
     text = STATIC_TT.read_text(errors="replace")
     values = read_log(STATIC_TT)
-    outputs = static_post.parse_log(text)
+    # rout_diff_ohm is measured at rest, so the hand step is held to the sweep at rest
+    outputs = static_post.parse_log(text, "rest_point")
     figures = static_post.figures(outputs)
     simulated = (figures["trim_range_up_mv"] + figures["trim_range_down_mv"]) / 63
     design = record.load()

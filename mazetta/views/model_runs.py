@@ -129,9 +129,13 @@ def wrapper(parameters):
 
 
 def bench_deck(bench_text):
-    """A bench with the model in place of the block; the title line stays first."""
+    """A bench with the model in place of the block; the title line stays first.
+
+    The kit's models are not loaded, so the switch they set for a mismatch sample, which the static
+    bench reads, is set off here.
+    """
     title, _, body = bench_text.partition("\n")
-    return f"{title}\n.param vdd=1.8\n.include wrapper.spice\n{body}"
+    return f"{title}\n.param vdd=1.8\n.param mc_mm_switch=0\n.include wrapper.spice\n{body}"
 
 
 def trim_deck():

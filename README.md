@@ -16,12 +16,12 @@ make correlator         # the block's cell list, netlist, GDS and LEF from the s
 make signoff-correlator # signoff run signoff/correlator.toml
 make check-rings        # the guard-ring check on every built GDS
 make check-composition  # the block's top cell holds only routing, vias and labels
-make rc-extract         # our own extraction of the block with wiring resistance, in build/extracted/correlator_rc.spice
-make temperature-study  # the loads' temperature coefficient at the hot and cold corners
+make rc-extract         # our own extraction of the block with wiring resistance, reduced, in build/extracted/correlator_rc.spice
+make temperature-study  # the loads' temperature coefficient at the hot and cold corners, on our own rc netlist
 make check-model        # the Verilog-A model, compiled by OpenVAF, against the last sign-off run
 make datasheet          # regenerates the datasheet and fails if doc/datasheet.md differs
 make test               # runs the tests, one worker per core (pytest-xdist), the slow ones first
-make mc                 # the offset bench over 500 mismatch samples, with its report in build/mc
+make mc                 # the offset bench over 500 mismatch samples on our own rc netlist, with its report in build/mc
 ```
 
 `make mc` is not part of CI: the specification asks for its 500 samples as a study, not a gate, and one run on 2026-12-20 took 27 minutes of processor time (about 3 s for each sample) when the loop read only the switched-state mean; with the short transients of the running mean a sample takes about 8 s (329 s for 40 samples of `python -m mazetta.calibration.mc --samples 40 --jobs 2`), so 500 samples take about 70 minutes. That run is summarised in `doc/design_review.rst` (R5). `python -m mazetta.calibration --header FILE --netlist FILE --dir DIR` calibrates one sample by hand.
@@ -57,7 +57,7 @@ The Python packages come from PyPI and are pinned in `pyproject.toml`: laygo2, g
 | `mazetta/sizing` | the correlator's sizing, its checks and the generated record |
 | `mazetta/primitives` | the primitives, their cell list (`cells.toml`) and the LEF script |
 | `mazetta/checks` | our own checks: the guard-ring and composition checks on the layout, and each net's capacitance in an extracted netlist |
-| `mazetta/extraction` | our own Magic extraction with the resistance of every signal net (`make rc-extract`) |
+| `mazetta/extraction` | our own Magic extraction with the resistance of every signal net, and its reduction (`make rc-extract`) |
 | `mazetta/blocks/correlator` | the correlator's description, schematic and layout |
 | `mazetta/calibration` | the trim loop, the offset bench, `make mc` and the transient check with the template running |
 | `mazetta/studies` | the resistor study and the temperature study |
