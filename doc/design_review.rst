@@ -3,7 +3,8 @@ Design review
 
 Two design reviews of the plan came before any block was drawn. The first found nine faults
 (R1 to R9), each fixed in the plan. The second raised three cases (S1 to S3) from reading the plan
-and the specification, and a reading of the changes for those added S4 and S5. This table follows
+and the specification, and a reading of the changes for those added S4 and S5. A review of the
+built block found T1 to T4, and one of the revised plan with the PLL U1 to U5. This table follows
 each one to the test or run that covers it. "Planned" means that the test lands with the part it
 tests, and the part has a row in the pending list until then. Figures marked "make sizing" come
 from that run, as reported in Sizing of the correlator.
@@ -91,8 +92,10 @@ from that run, as reported in Sizing of the correlator.
      - The long_quad_device patch doubles the drawn L of one quad device, about 150 mV of offset.
      - long_quad_device doubles the drawn L of one quad device in both views. At tt without mismatch
        it moves the switched-state mean at code 32 from -0.82 to +27.12 mV, inside the trim range,
-       and the calibration loop trims it to 0.44 mV at code 47, so spec:trimmed_offset_worst passes
-       and the fault is not caught (see S5). missing_load_unit takes that role.
+       which the loop on the switched-state mean trimmed out. Since the loop reads the mean with the
+       template running, the offset at rest leaks into what it trims, and the fault is caught:
+       spec:trimmed_offset_worst reads 18.5 mV at tt sample 29, 25 of 40 samples past 5 mV (make
+       signoff-correlator, 2026-12-20). missing_load_unit is caught too (95.9 mV, sample 5).
    * - R7
      - ngspice adds no device noise in a transient, so a transient-noise cross-check reads 0 dB.
      - medium
@@ -108,8 +111,8 @@ from that run, as reported in Sizing of the correlator.
      - medium
      - Benches are grouped by analysis, the correlation sweep is one session, and every landing
        reports its CI time with a quarter of the limit in hand.
-     - Each landing's CI time against 45 minutes. The primitives landing is reported in its
-       closing note.
+     - .ci/run times every stage and prints the table at its end; doc/ci.md keeps it from one run,
+       with the budget of 40 minutes on 8 cores and 120 minutes of processor time.
    * - R9
      - A relative tracking check of the offset near code 32 is met or missed only by fitting.
      - medium
@@ -195,8 +198,90 @@ from that run, as reported in Sizing of the correlator.
      - high
      - None in the design. The offset bench measures the fault; if it is not caught it stays with a
        pending row that says why, and missing_load_unit proves the row.
-     - Both fault entries are in the correlator's configuration. long_quad_device is not caught: the
-       switched-state mean moves by 27.9 mV at tt without mismatch, more than this case expected but
-       inside the trim range, and the trim removes it (0.44 mV left). It stays in, listed as
-       correlator:faults:long_quad_device, and missing_load_unit (one load array one unit short)
-       fails spec:trimmed_offset_worst.
+     - Both fault entries are in the correlator's configuration. On the switched-state mean
+       long_quad_device was not caught: the mean moved by 27.9 mV at tt without mismatch, inside the
+       trim range, and the trim removed it. With the loop on the mean with the template running
+       (T2) it is caught, 18.5 mV at worst in 40 samples, and missing_load_unit (one load array one
+       unit short) fails spec:trimmed_offset_worst at 95.9 mV (make signoff-correlator, 2026-12-20).
+   * - T1
+     - The bandwidth row passes only without wiring resistance: 1.009 GHz at ss_cold_rchigh on the
+       capacitance-only netlist, 0.844 GHz on Magic's full rc extraction.
+     - high
+     - Sign-off on our own rc extraction (every signal net meshed, the supplies as capacitance),
+       each net's capacitance held to the capacitance-only extraction; the compact redraw.
+     - make rc-extract (mazetta/extraction) writes the mesh with extresist and reduces it (shorted
+       dummies out, mesh nodes faster than 5 ps eliminated, resistors under 1 ohm merged: 1,167 nodes
+       against 4,287), and mazetta.checks.net_capacitance holds every net's capacitance to the
+       capacitance-only netlist (0.000 percent off at worst). Against
+       Magic's full rc extraction (outside CI, 2026-12-20) the unreduced mesh reads rf_bw_ghz
+       0.851 against 0.843 GHz and static_gain 7.258 against 7.229 V/V at ss_cold_rchigh, out_cm_v
+       1.3304 against 1.3330 V at tt, and idd_ma 1.2900 against 1.2616 mA, 2.25 percent over the 2
+       percent allowed, from a VSS drop at the tail mirror that a capacitance-only VSS cannot show;
+       the conversion gain at ff_hot_rclow did not finish in 90 minutes on the full netlist. Against
+       the unreduced mesh, the reduced netlist moves the figures at tt by 0.6 percent at most (static,
+       small_signal and large_signal, one run each), but for the path skew (-1.4 percent, 0.6 ps)
+       and the output offset at code 32 (0.03 mV). Sign-off still judges the capacitance-only netlist, because the
+       reduced rc netlist costs 1.4 to 1.7 times as much per run, which the CI budget cannot carry
+       (unbuilt:correlator:rc_signoff); the temperature study and make mc run on it. Planned with
+       the compact correlator: sign-off on it, and the supplies' resistance.
+   * - T2
+     - The trimmed offset fails once the template runs: sample 35 trimmed to -0.018 mV on the
+       switched-state mean reads -5.92 mV with the template running.
+     - high
+     - The offset rows are judged on the running-template mean, and the loop picks its final code
+       by that mean.
+     - See S2: the offset bench reads the running mean from short transients and walks on it;
+       1.49 mV in 3 sigma (upper end) and 0.82 mV at worst over 40 samples at tt in sign-off, and
+       sample 35 ends at code 23 with +0.61 mV (test_calibration). In the temperature study on our
+       rc netlist, 20 samples at each of ss_hot_rclow and ss_cold_rchigh: 1.58 mV in 3 sigma at
+       worst, both ends of the interval held.
+   * - T3
+     - The trim step is measured at rest, not in the state the loop uses: 1.38 mV at rest against
+       1.78 mV switched at tt.
+     - medium
+     - The static bench sweeps the 64 codes on the mean of the two switched states and prints the
+       rest sweep beside it.
+     - The trim rows take their figures from the switched sweep (one dc sweep of the code): the
+       step is 1.78 mV at tt, 1.82 mV at worst nominally, and trim_step_mismatch misses at 2.011 mV
+       (ss_cold_rchigh sample 19, pending); the sweep at rest is printed under rest_ names and the
+       hand calculation of the step at rest holds (test_trim_step).
+   * - T4
+     - The gain has no margin with wiring resistance and the coefficient together.
+     - medium
+     - The temperature study runs on the rc netlist, and the compact redraw keeps 10 percent of gain
+       margin there.
+     - The temperature study on our reduced rc netlist reads 1.973 V/V at ff_hot_rclow, below the
+       2.0 V/V row (temperature:correlator:gain, pending); planned: the compact correlator.
+   * - U1
+     - A 5 percent coupling loss breaks the gain row, and the bandwidth is read against the gain at
+       10 MHz, which the low corner lifts.
+     - high
+     - The sizing counts the coupling division; the small_signal bench takes the -3 dB point
+       against the passband maximum.
+     - The bench now reads against the passband maximum: 0.9997 GHz at ss_cold_rchigh on the
+       capacitance-only netlist, below the row (correlator:spec:rf_bandwidth, pending). The coupling
+       division in the sizing is planned with the compact correlator.
+   * - U2
+     - 20 fF of output wiring does not close the bandwidth while wiring resistance takes 16 percent.
+     - high
+     - At most 15 fF of wiring on each output and 8 percent of bandwidth lost to wiring resistance.
+     - Planned with the compact correlator. The per-net breakdown on the present layout puts the
+       loss on the RF gate nets: 0.876 GHz with resistance on grp and grn alone, 1.010 GHz on all
+       63 others (own rc netlist, ss_cold_rchigh, 2026-12-20).
+   * - U3
+     - The VCO's gain is eight to eleven times what the loop filter assumes.
+     - high
+     - A share of each stage's current set by the band; the vco_gain row.
+     - Planned with the VCO (unbuilt:pll:vco).
+   * - U4
+     - The delay element swallows the template at the bottom of its range.
+     - high
+     - A V-to-I stage and a bench with the template running at both ends.
+     - Planned with the delay element (unbuilt:pll:delay_element).
+   * - U5
+     - A lock transient from the bottom of the window does not fit in CI.
+     - high
+     - The short form of the lock bench in CI, make acquire outside it, and a PLL-rate transient
+       timed first.
+     - Planned with the PLL (unbuilt:pll:lock, unbuilt:pll:acquire); doc/ci.md holds the budget
+       it must fit.

@@ -5,23 +5,23 @@ Sign-off simulates the res_xhigh_po units with the kit's combined models, whose 
 
 The body was scaled by 1.097 at ss_cold_rclow, 1.117 at ss_cold_rchigh, 0.895 at ss_hot_rclow, 0.865 at ss_hot_rchigh, 1.097 at ff_cold_rclow, 1.117 at ff_cold_rchigh, 0.895 at ff_hot_rclow, 0.865 at ff_hot_rchigh.
 
-The command benches ran 40 mismatch samples (seeds 1 to 40) at ss_cold_rchigh and ss_hot_rclow. A 3 sigma row is judged on the end of mean plus or minus three sample deviations that lies farther from zero, at each corner, and a row over samples without a statistic on its worst sample.
+The command benches ran 20 mismatch samples (seeds 1 to 20) at ss_cold_rchigh and ss_hot_rclow. A 3 sigma row is judged on the end of mean plus or minus three sample deviations that lies farther from zero, at each corner, and a row over samples without a statistic on its worst sample.
 
 ====================  ===========  =======================  ===============
 Row                   Limit        Worst value (corner)     Verdict
 ====================  ===========  =======================  ===============
-gain                  >= 2 V/V     2.013 (ff_hot_rclow)     met
-supply_current        <= 1.5 mA    1.355 (ff_hot_rclow)     met
-rf_bandwidth          >= 1 GHz     0.897 (ss_cold_rchigh)   unmet (pending)
-trimmed_offset        <= 5 mV      1.342 (ss_cold_rchigh)   met
-trimmed_offset_worst  <= 5 mV      0.8121 (ss_cold_rchigh)  met
-trim_range_up         >= 30 mV     50.89 (ss_hot_rclow)     met
-trim_range_down       >= 30 mV     52.45 (ss_hot_rclow)     met
-trim_step             <= 2 mV      1.822 (ff_cold_rchigh)   met
-trim_monotonic        >= 0.3 mV    1.56 (ss_hot_rclow)      met
-linear_range          >= 100 mVpp  194.5 (ff_cold_rchigh)   met
-noise_figure          <= 15 dB     9.683 (ff_hot_rclow)     met
-untrimmed_offset      <= 15 mV     19.32 (ss_cold_rchigh)   unmet (stretch)
+gain                  >= 2 V/V     1.973 (ff_hot_rclow)     unmet
+supply_current        <= 1.5 mA    1.345 (ff_hot_rclow)     met
+rf_bandwidth          >= 1 GHz     0.7749 (ss_cold_rchigh)  unmet (pending)
+trimmed_offset        <= 5 mV      1.583 (ss_cold_rchigh)   met
+trimmed_offset_worst  <= 5 mV      0.7524 (ss_hot_rclow)    met
+trim_range_up         >= 30 mV     51.7 (ss_hot_rclow)      met
+trim_range_down       >= 30 mV     53.28 (ss_hot_rclow)     met
+trim_step             <= 2 mV      1.839 (ff_cold_rchigh)   met
+trim_monotonic        >= 0.3 mV    1.58 (ss_hot_rclow)      met
+linear_range          >= 100 mVpp  198.7 (ss_cold_rchigh)   met
+noise_figure          <= 15 dB     13 (ff_hot_rclow)        met
+untrimmed_offset      <= 15 mV     21.53 (ss_cold_rchigh)   unmet (stretch)
 ====================  ===========  =======================  ===============
 
 Before any bench, one bare unit of each size was simulated through the wrapper and compared with the libs.tech/ngspice generic device, and each had to agree within 2 percent:
@@ -42,4 +42,4 @@ These rows are not run by the study:
 - correlation_shape (correlation.shape_error_pct), because its bench (correlation) is not rerun by the study
 - area (correlator.area_um2), because its bench (correlator) is not rerun by the study
 
-The study was run with ``python -m mazetta.studies.temperature --netlist build/extracted/correlator.spice --limits signoff/correlator.limits.toml --pending signoff/pending --bench static=benches/static.sp --bench small_signal=benches/small_signal.sp --bench large_signal=benches/large_signal.sp --post 'static=build/venv/bin/python benches/static_post.py' --command 'offset=build/venv/bin/python -m mazetta.calibration' --sample-corners ss_hot_rclow,ss_cold_rchigh --samples 40 --out build/studies/temperature --report build/studies/temperature/temperature_study.rst --jobs 8`` on 2026-12-20 with ngspice-45.
+The study was run with ``python -m mazetta.studies.temperature --netlist build/extracted/correlator_rc.spice --limits signoff/correlator.limits.toml --pending signoff/pending --bench static=benches/static.sp --bench small_signal=benches/small_signal.sp --bench large_signal=benches/large_signal.sp --post 'static=build/venv/bin/python benches/static_post.py' --command 'offset=build/venv/bin/python -m mazetta.calibration' --sample-corners ss_hot_rclow,ss_cold_rchigh --samples 20 --out build/studies/temperature --report build/studies/temperature/temperature_study.rst --jobs 8`` on 2026-12-20 with ngspice-45.

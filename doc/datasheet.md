@@ -55,20 +55,20 @@ Every figure below is taken over these corners, on the netlist extracted from th
 
 ## Specification
 
-Each row gives the worst value over its corners and its margin to the limit, in the row's unit and as a share of the limit. A negative margin means the row is not met. The temperature study reruns the static, small_signal and large_signal benches at the hot and cold corners with the load resistors' temperature coefficient applied, which sign-off does not see, and holds each figure to the same limit.
+Each row gives the worst value over its corners and its margin to the limit, in the row's unit and as a share of the limit. A negative margin means the row is not met. The temperature study reruns the static, small_signal and large_signal benches at the hot and cold corners, and a command bench such as the offset bench over mismatch samples at two of them, on the netlist that its run below names, with the load resistors' temperature coefficient applied, which sign-off does not see, and holds each figure to the same limit.
 
 | Row | Limit | Sign-off worst | Margin | Temperature study worst | Margin |
 |---|---|---|---|---|---|
-| gain | at least 2 V/V | 2.226 at ff_hot_rclow | +0.226 (+11 %) | 2.013 at ff_hot_rclow | +0.0130 (+0.65 %) |
-| supply_current | at most 1.5 mA | 1.339 at ff_hot_rclow | +0.161 (+11 %) | 1.355 at ff_hot_rclow | +0.145 (+9.7 %) |
-| rf_bandwidth | at least 1 GHz | 0.9997 at ss_cold_rchigh | -0.000328 (-0.033 %) | 0.8970 at ss_cold_rchigh | -0.103 (-10 %) |
-| trimmed_offset | at most 5 mV | 1.488 (tt, 3sigma of 40 samples) | +3.51 (+70 %) | 1.342 at ss_cold_rchigh | +3.66 (+73 %) |
-| trimmed_offset_worst | at most 5 mV | 0.8187 (tt sample 16) | +4.18 (+84 %) | 0.8121 at ss_cold_rchigh | +4.19 (+84 %) |
-| trim_range_up | at least 30 mV | 51.87 at ss_hot_rclow | +21.9 (+73 %) | 50.89 at ss_hot_rclow | +20.9 (+70 %) |
-| trim_range_down | at least 30 mV | 53.47 at ss_hot_rclow | +23.5 (+78 %) | 52.45 at ss_hot_rclow | +22.5 (+75 %) |
-| trim_step | at most 2 mV | 1.823 at ff_hot_rchigh | +0.177 (+8.9 %) | 1.822 at ff_cold_rchigh | +0.178 (+8.9 %) |
-| trim_monotonic | at least 0.3 mV | 1.601 at ss_hot_rclow | +1.30 (+434 %) | 1.560 at ss_hot_rclow | +1.26 (+420 %) |
-| linear_range | at least 100 mVpp | 195.7 at ff_cold_rchigh | +95.7 (+96 %) | 194.5 at ff_cold_rchigh | +94.5 (+94 %) |
+| gain | at least 2 V/V | 2.226 at ff_hot_rclow | +0.226 (+11 %) | 1.973 at ff_hot_rclow | -0.0270 (-1.3 %) |
+| supply_current | at most 1.5 mA | 1.339 at ff_hot_rclow | +0.161 (+11 %) | 1.345 at ff_hot_rclow | +0.155 (+10 %) |
+| rf_bandwidth | at least 1 GHz | 0.9997 at ss_cold_rchigh | -0.000328 (-0.033 %) | 0.7749 at ss_cold_rchigh | -0.225 (-23 %) |
+| trimmed_offset | at most 5 mV | 1.488 (tt, 3sigma of 40 samples) | +3.51 (+70 %) | 1.583 at ss_cold_rchigh | +3.42 (+68 %) |
+| trimmed_offset_worst | at most 5 mV | 0.8187 (tt sample 16) | +4.18 (+84 %) | 0.7524 at ss_hot_rclow | +4.25 (+85 %) |
+| trim_range_up | at least 30 mV | 51.87 at ss_hot_rclow | +21.9 (+73 %) | 51.70 at ss_hot_rclow | +21.7 (+72 %) |
+| trim_range_down | at least 30 mV | 53.47 at ss_hot_rclow | +23.5 (+78 %) | 53.28 at ss_hot_rclow | +23.3 (+78 %) |
+| trim_step | at most 2 mV | 1.823 at ff_hot_rchigh | +0.177 (+8.9 %) | 1.839 at ff_cold_rchigh | +0.161 (+8.1 %) |
+| trim_monotonic | at least 0.3 mV | 1.601 at ss_hot_rclow | +1.30 (+434 %) | 1.580 at ss_hot_rclow | +1.28 (+427 %) |
+| linear_range | at least 100 mVpp | 195.7 at ff_cold_rchigh | +95.7 (+96 %) | 198.7 at ss_cold_rchigh | +98.7 (+99 %) |
 | trim_step_mismatch | at most 2 mV | 2.011 (ss_cold_rchigh sample 19) | -0.0112 (-0.56 %) | not run |  |
 | trim_monotonic_mismatch | at least 0.3 mV | 1.277 (ss_cold_rchigh sample 11) | +0.977 (+326 %) | not run |  |
 | trim_range_up_mismatch | at least 30 mV | 51.48 (ss_hot_rclow sample 3) | +21.5 (+72 %) | not run |  |
@@ -81,9 +81,9 @@ Each row gives the worst value over its corners and its margin to the limit, in 
 
 | Row | Limit | Sign-off worst | Margin | Temperature study worst | Margin |
 |---|---|---|---|---|---|
-| noise_figure | at most 15 dB | 9.667 at ff_hot_rclow | +5.33 (+36 %) | 9.683 at ff_hot_rclow | +5.32 (+35 %) |
+| noise_figure | at most 15 dB | 9.667 at ff_hot_rclow | +5.33 (+36 %) | 13.00 at ff_hot_rclow | +2.00 (+13 %) |
 | area | at most 10,000 um2 | 62,987 (the bounding box of correlator) | -52,987 (-530 %) | not run |  |
-| untrimmed_offset | at most 15 mV | 15.10 (tt, 3sigma of 40 samples) | -0.101 (-0.68 %) | 19.32 at ss_cold_rchigh | -4.32 (-29 %) |
+| untrimmed_offset | at most 15 mV | 15.10 (tt, 3sigma of 40 samples) | -0.101 (-0.68 %) | 21.53 at ss_cold_rchigh | -6.53 (-44 %) |
 
 ### Definitions
 
@@ -116,12 +116,12 @@ The correlation bench moves a 5th-derivative Gaussian pulse against the template
 
 ![Correlation curve at tt, ss_hot_rchigh and ff_cold_rclow against numpy](correlation.svg)
 
-The static bench sweeps all 64 codes with the LO at rest, and the offset bench calibrates 40 mismatch samples at tt on the mean output with the template clock running.
+The static bench sweeps all 64 codes on the mean of the two switched LO states, and the offset bench calibrates 40 mismatch samples at tt on the mean output with the template clock running.
 
 ![Trim curve at tt and the corners of the lowest and highest load resistance, and the offset before and after calibration](trim.svg)
 
 ## Source runs
 
-The sign-off values come from the signoff 1.6c run of the correlator configuration, whose verdict was FAIL. Its report gives no date.
+The sign-off values come from the signoff 1.6c run of the correlator configuration, whose verdict was OPEN. Its report gives no date.
 
-The temperature study was run with `python -m mazetta.studies.temperature --netlist build/extracted/correlator.spice --limits signoff/correlator.limits.toml --pending signoff/pending --bench static=benches/static.sp --bench small_signal=benches/small_signal.sp --bench large_signal=benches/large_signal.sp --post 'static=build/venv/bin/python benches/static_post.py' --command 'offset=build/venv/bin/python -m mazetta.calibration' --sample-corners ss_hot_rclow,ss_cold_rchigh --samples 40 --out build/studies/temperature --report build/studies/temperature/temperature_study.rst --jobs 8` on 2026-12-20 with ngspice-45.
+The temperature study was run with `python -m mazetta.studies.temperature --netlist build/extracted/correlator_rc.spice --limits signoff/correlator.limits.toml --pending signoff/pending --bench static=benches/static.sp --bench small_signal=benches/small_signal.sp --bench large_signal=benches/large_signal.sp --post 'static=build/venv/bin/python benches/static_post.py' --command 'offset=build/venv/bin/python -m mazetta.calibration' --sample-corners ss_hot_rclow,ss_cold_rchigh --samples 20 --out build/studies/temperature --report build/studies/temperature/temperature_study.rst --jobs 8` on 2026-12-20 with ngspice-45.

@@ -49,7 +49,7 @@ Every figure below is taken over these corners, on the netlist extracted from th
 
 ## Specification
 
-Each row gives the worst value over its corners and its margin to the limit, in the row's unit and as a share of the limit. A negative margin means the row is not met. The temperature study reruns the static, small_signal and large_signal benches at the hot and cold corners with the load resistors' temperature coefficient applied, which sign-off does not see, and holds each figure to the same limit.
+Each row gives the worst value over its corners and its margin to the limit, in the row's unit and as a share of the limit. A negative margin means the row is not met. The temperature study reruns the static, small_signal and large_signal benches at the hot and cold corners, and a command bench such as the offset bench over mismatch samples at two of them, on the netlist that its run below names, with the load resistors' temperature coefficient applied, which sign-off does not see, and holds each figure to the same limit.
 
 | Row | Limit | Sign-off worst | Margin | Temperature study worst | Margin |
 |---|---|---|---|---|---|
