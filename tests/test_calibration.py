@@ -3,12 +3,13 @@
 import json
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from mazetta import runs
 
 from mazetta.calibration import mc, search, session
 from mazetta.gmid import models
@@ -457,7 +458,8 @@ def probe(header, netlist, folder, rest=False):
     done = subprocess.run([sys.executable, "-c", PROBE, str(header), str(netlist), str(folder), "rest" * rest], cwd=ROOT,
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr[-2000:]
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+    found = runs.parse_figures(done.stdout, "probe")
+    return {name: runs.single(found, name) for name in found}
 
 
 def sample_header(tmp_path, seed):
@@ -489,7 +491,8 @@ HALF_STEP_MV = 0.89
 def calibrated(done, folder):
     """The figures the bench printed, checked for their names, and its calibration.json."""
     assert done.returncode == 0, done.stderr[-2000:]
-    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
+    found = runs.parse_figures(done.stdout, "offset bench")
+    figures = {name: runs.single(found, name) for name in found}
     assert list(figures) == list(mc.FIGURES)
     assert len(done.stdout.splitlines()) == len(mc.FIGURES)
     record = json.loads((folder / "calibration.json").read_text())
@@ -516,7 +519,7 @@ def test_sample_35_trims_with_the_template_running(tmp_path):
     assert record["result"]["approximated"] == 27
     assert abs(float(figures["trimmed_mv"])) <= HALF_STEP_MV
     assert brackets(running, code)
-    assert figures["out_of_range"] == "0"
+    assert figures["out_of_range"] == 0
     assert float(figures["untrimmed_mv"]) == pytest.approx(running[32])
 
 

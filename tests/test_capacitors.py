@@ -4,6 +4,8 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from mazetta import runs
+
 from mazetta.primitives import capacitors, cells
 from mazetta.sizing.resistor import MIM_DENSITY, MIM_DW, mim
 from mazetta.tech.sky130 import rules
@@ -259,17 +261,7 @@ def test_hand_capacitance_of_a_group():
 
 def _figures(path):
     """Every 'name = number' of a bench log, in order, by name."""
-    if not Path(path).is_file():
-        raise FileNotFoundError(f"no bench log at {path}; run signoff on the capacitors bench first")
-    found = {}
-    for line in Path(path).read_text().splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if match:
-            try:
-                found.setdefault(match.group(1), []).append(float(match.group(2)))
-            except ValueError:
-                raise ValueError(f"{path}: {match.group(1)} is not a number: {match.group(2)!r}") from None
-    return found
+    return runs.read_figures(path, "capacitors bench log")
 
 
 def _check_against_hand(figures, loaded, tolerance=HAND_TOLERANCE_PCT):
@@ -337,7 +329,7 @@ def test_bench_log_reader(cases, tmp_path):
     figures = _figures(cases / "capacitors_tt.out")
     assert figures["integrator_a_ff"] == [511.179]
     assert figures["ratio_error_pct"] == [0.0115, 0.0145]
-    with pytest.raises(ValueError, match="not a number"):
+    with pytest.raises(runs.RunError, match="not a number"):
         _figures(cases / "capacitors_garbled.out")
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(runs.RunError, match="cannot read"):
         _figures(tmp_path / "absent.log")

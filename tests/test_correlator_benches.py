@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from mazetta import runs
+
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "correlator" / "correlator.spice"
 SMALL_SIGNAL = ROOT / "benches" / "small_signal.sp"
@@ -37,25 +39,11 @@ GAIN_FLOOR = 2.2
 
 def read_log(path):
     """Every figure a bench printed as name = number; each name may appear once."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"no log at {path}; run signoff run signoff/correlator.toml first")
-    values = {}
-    for line in path.read_text().splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if not match:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise ValueError(f"{path}: {line.strip()!r} does not print a number") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{path}: {name} = {text} is not finite")
-        if name in values:
-            raise ValueError(f"{path}: {name} is printed twice")
-        values[name] = value
-    return values
+    found = runs.read_figures(path, "bench log")
+    twice = sorted(name for name, values in found.items() if len(values) > 1)
+    if twice:
+        raise runs.RunError(f"{path}: {', '.join(twice)} printed more than once")
+    return {name: values[0] for name, values in found.items()}
 
 
 def figure(values, name, where):
@@ -67,7 +55,7 @@ def figure(values, name, where):
 def spec_log(corner, bench="small_signal"):
     try:
         return read_log(SPEC_RUN / bench / corner / "run.log")
-    except (FileNotFoundError, ValueError) as error:
+    except runs.RunError as error:
         pytest.fail(str(error))
 
 
@@ -408,12 +396,12 @@ def test_reads_a_log(cases):
 @pytest.mark.parametrize("case", ["correlator_small_signal_garbled.out", "correlator_small_signal_twice.out",
                                   "correlator_small_signal_nan.out"])
 def test_refuses_a_garbled_log(cases, case):
-    with pytest.raises(ValueError):
+    with pytest.raises(runs.RunError):
         read_log(cases / case)
 
 
 def test_refuses_a_missing_log(tmp_path):
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(runs.RunError, match="cannot read"):
         read_log(tmp_path / "run.log")
 
 
@@ -432,12 +420,16 @@ def test_reads_a_large_signal_log(cases):
 
 @pytest.mark.parametrize("case", ["correlator_large_signal_garbled.out", "correlator_large_signal_twice.out"])
 def test_refuses_a_garbled_large_signal_log(cases, case):
-    with pytest.raises(ValueError):
+    with pytest.raises(runs.RunError):
         read_log(cases / case)
 
 
-def test_refuses_a_large_signal_log_without_the_gain(cases):
-    values = read_log(cases / "correlator_large_signal_no_gain.out")
+def test_refuses_a_large_signal_log_that_stopped_without_the_gain(cases):
+    # the run stopped on ngspice's error before the gain: the error fails the log before the missing figure
+    with pytest.raises(runs.RunError, match="Timestep too small"):
+        read_log(cases / "correlator_large_signal_no_gain.out")
+    values = read_log(cases / "correlator_large_signal_good.out")
+    values.pop("conversion_gain")
     with pytest.raises(ValueError):
         figure(values, "conversion_gain", "the case")
 

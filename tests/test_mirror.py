@@ -1,8 +1,9 @@
-import re
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
+
+from mazetta import runs
 
 from mazetta.primitives import cells, mirror
 from mazetta.tech.sky130 import templates
@@ -32,21 +33,10 @@ def params(fingers=(4, 16), width=2000, length=1000, dummies=1, name="mirror_t")
 
 def bench_ratios(text):
     """Output over input current of each bench mirror, from the lines the bench printed."""
-    values = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if match:
-            values[match[1]] = match[2]
+    values = runs.parse_figures(text, "mirror bench log")
     ratios = {}
     for part in BENCH_CELLS:
-        currents = []
-        for name in (f"iin_{part}_ua", f"iout_{part}_ua"):
-            if name not in values:
-                raise ValueError(f"the bench printed no {name}")
-            try:
-                currents.append(float(values[name]))
-            except ValueError:
-                raise ValueError(f"{name} = {values[name]} is not a number") from None
+        currents = [runs.single(values, name, "the mirror bench") for name in (f"iin_{part}_ua", f"iout_{part}_ua")]
         if currents[0] <= 0:
             raise ValueError(f"iin_{part}_ua = {currents[0]} is not a forced input current")
         ratios[part] = currents[1] / currents[0]
@@ -367,9 +357,9 @@ def test_a_ratio_just_past_the_limit_fails(cases, case, part):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("mirror_bench_missing.out", "no iout_tail_ua"),
+    ("mirror_bench_missing.out", "iout_tail_ua 0 times"),
     ("mirror_bench_garbled.out", "not a number"),
 ])
 def test_bad_bench_log_fails(cases, case, message):
-    with pytest.raises(ValueError, match=message):
+    with pytest.raises(runs.RunError, match=message):
         bench_ratios((cases / case).read_text())

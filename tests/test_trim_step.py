@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from mazetta import runs
 from mazetta.sizing import record
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -70,5 +71,5 @@ def test_compare_fails_a_swapped_sense():
 
 
 def test_missing_log_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(runs.RunError, match="cannot read"):
         read_log(tmp_path / "run.log")

@@ -40,7 +40,7 @@ Code 0 puts the whole DAC current into OUTN and code 63 into OUTP, so V(OUTP) - 
 
 ## Trim DAC
 
-The DAC moves one unit current, about 1.23 uA at tt, from one output to the other for each code. Its reference is a res_xhigh_po string of 16 load units from VDD into the diode-connected reference units, so the unit current is (VDD - VGS) over 16 load units and the step is a ratio of the same resistor times a diode drop. That keeps the step within 1.25 to 1.46 mV over the nine corners, where a fixed current would follow the loads' 1.7 to 1 spread. The static bench takes the step at rest, where each output sees the load beside the drains of two quads, so the differential resistance is 1123 Ohm at tt against the loads' 1500. The sizing counts that drain conductance. Its first DAC record left it out and sized 27 units, which gave 28.5 mV of range at tt and missed the 30 mV rows, and its second counted half of it (each quad's source is not held by its partner when the outputs move apart) and sized 21, which met sign-off but left 29.9 mV in the temperature study. In the switched state the RF pair holds the quads' sources, so the step is larger there (about 1.4 mV), which the calibration loop sees. The calibration loop uses that switched step for its first guess.
+The DAC moves one unit current, about 1.23 uA at tt, from one output to the other for each code. Its reference is a res_xhigh_po string of 16 load units from VDD into the diode-connected reference units, so the unit current is (VDD - VGS) over 16 load units and the step is a ratio of the same resistor times a diode drop. That keeps the step within 1.25 to 1.46 mV at rest over the nine corners, where a fixed current would follow the loads' 1.7 to 1 spread. At rest each output sees the load beside the drains of two quads, so the differential resistance is 1123 Ohm at tt against the loads' 1500. The sizing counts that drain conductance. Its first DAC record left it out and sized 27 units, which gave 28.5 mV of range at tt and missed the 30 mV rows, and its second counted half of it (each quad's source is not held by its partner when the outputs move apart) and sized 21, which met sign-off but left 29.9 mV in the temperature study. In the switched state the RF pair holds the quads' sources, so the step is larger there: 1.78 mV at tt against 1.38 mV at rest. The static bench therefore sweeps the 64 codes on the mean of the two switched LO states, the state that the loop and the integrator see, in one dc sweep of the code, and prints the sweep at rest beside it under rest_ names. The trim rows take the switched sweep, where the step in mismatch samples reaches 2.011 mV (ss_cold_rchigh sample 19), just past its 2 mV row; the sizing of the first DAC counted the step at rest. The calibration loop uses the switched step for its first guess.
 
 The calibration loop (`python -m mazetta.calibration`, one ngspice session per sample) trims the mean output with the template clock running and RF quiet, because that is what the integrator accumulates. It starts with a successive approximation on the mean of the two switched LO states, two operating points per code. That mean misses part of the offset: at the edges both quads of a pair conduct, which carries about a fifth of the offset at rest into the running mean, so sample 35 at tt reads -5.9 mV with the template running at the code where its switched-state mean is zero. The loop therefore reads the running mean at code 32, which is also the untrimmed figure, moves the approximation's code by the difference it finds there, and walks from that code on running means until the sign changes, keeping the smaller of the two codes that bracket the change. Each running mean comes from a transient of 1.75 template periods at 20 ps steps, averaged over the last period, with OUTP, OUTN, INTP and INTN started at the switched-state levels plus the difference seen at the last code read. Without that start the integrator's 20 ns leak would take over 100 ns to settle. These short transients agree within 0.011 mV with references run for 150 periods from the plain operating point (seeds 1, 35 and 40 at tt and seed 35 at ss_hot_rclow and ss_cold_rchigh, `python -m mazetta.calibration.template`), and a sample takes about 8 s of one core with two or three transients.
 
@@ -58,26 +58,28 @@ The block is 62,987 um2 as signoff measures it, six times the 10,000 um2 stretch
 
 ## Results
 
-From `make signoff` on 2026-12-20: signoff/correlator.toml on capacitance-only extraction (build/signoff/correlator/spec/values.csv), and `make temperature-study` for the hot and cold corners with the loads' coefficient applied (doc/temperature_study.rst):
+From `make signoff-correlator` and `make temperature-study` on 2026-12-20 at the commit of this note: signoff/correlator.toml on capacitance-only extraction (build/signoff/correlator/spec/values.csv), and the temperature study on our own reduced rc netlist at the hot and cold corners with the loads' coefficient applied (doc/temperature_study.rst):
 
 | Row | Limit | Sign-off worst | Temperature study worst |
 |---|---|---|---|
-| gain | 2.0 V/V | 2.225 V/V at ff_hot_rclow (3.413 at tt) | 2.012 V/V at ff_hot_rclow |
-| linear_range | 100 mVpp | 195.3 mVpp at ff_cold_rchigh | 194 mVpp at ff_cold_rchigh |
-| supply_current | 1.5 mA | 1.339 mA at ff_hot_rclow | 1.355 mA at ff_hot_rclow |
-| rf_bandwidth | 1.0 GHz | 1.009 GHz at ss_cold_rchigh (1.191 at tt) | 0.903 GHz at ss_cold_rchigh (listed) |
-| trim_range_up, trim_range_down | 30 mV | 39.5 and 40.8 mV at ff_cold_rchigh | 38.1 and 39.3 mV at ff_cold_rchigh |
-| trim_step | 2 mV | 1.46 mV at ff_hot_rclow | 1.47 mV at ff_hot_rclow |
-| trim_monotonic | 0.3 mV | 1.25 mV at ff_cold_rchigh | 1.21 mV at ff_cold_rchigh |
-| trim rows in 40 mismatch samples | as above | largest step 1.54 mV, smallest 0.95 mV, range 38.8 and 40.0 mV | |
-| trimmed_offset, trimmed_offset_worst | 5 mV | 1.38 mV in 3 sigma, 0.90 mV at worst (40 samples at tt) | |
-| untrimmed_offset (stretch) | 15 mV | 9.40 mV in 3 sigma | |
-| noise_figure (stretch) | 15 dB | 9.67 dB at ff_hot_rclow | |
+| gain | 2.0 V/V | 2.226 V/V at ff_hot_rclow | 1.973 V/V at ff_hot_rclow (listed) |
+| linear_range | 100 mVpp | 195.7 mVpp at ff_cold_rchigh | 198.7 mVpp at ss_cold_rchigh |
+| supply_current | 1.5 mA | 1.339 mA at ff_hot_rclow | 1.345 mA at ff_hot_rclow |
+| rf_bandwidth | 1.0 GHz | 0.9997 GHz at ss_cold_rchigh (listed) | 0.775 GHz at ss_cold_rchigh (listed) |
+| trim_range_up, trim_range_down | 30 mV | 51.9 and 53.5 mV at ss_hot_rclow | 51.7 and 53.3 mV at ss_hot_rclow |
+| trim_step | 2 mV | 1.82 mV at ff_hot_rchigh | 1.84 mV at ff_cold_rchigh |
+| trim_monotonic | 0.3 mV | 1.60 mV at ss_hot_rclow | 1.58 mV at ss_hot_rclow |
+| trim rows in 40 mismatch samples | as above | largest step 2.011 mV (listed), smallest 1.28 mV, range 51.5 and 53.1 mV | |
+| trimmed_offset, trimmed_offset_worst | 5 mV | 1.49 mV in 3 sigma (upper end), 0.82 mV at worst (40 samples at tt) | 1.58 mV in 3 sigma (both ends), 0.75 mV at worst (20 samples at each of two corners) |
+| untrimmed_offset (stretch) | 15 mV | 15.10 mV in 3 sigma (missed) | 21.5 mV in 3 sigma (missed) |
+| noise_figure (stretch) | 15 dB | 9.67 dB at ff_hot_rclow | 13.0 dB at ff_hot_rclow |
 | area (stretch) | 10,000 um2 | 62,987 um2 | |
 
-The path skew (RF-to-OUT against LO-to-OUT group delay at 0.7 GHz) reads +0.75 ps at tt, -2.35 ps at ss_hot_rchigh and +3.26 ps at ff_cold_rclow, within the 5 ps budget at the three corners where it is held; elsewhere it runs from -8.5 ps (ff_cold_rchigh) to +11.0 ps (ss_hot_rclow).
+The bandwidth, gain and noise of the temperature column are lower than sign-off's mostly because that column has wiring resistance: on our rc netlist the RF gate fingers (2.23 kOhm of poly each from their contacts) take the bandwidth at ss_cold_rchigh from 1.01 to 0.85 GHz before the coefficient, and the same poly delays the RF path, so the path skew reads about 46 ps at tt on that netlist against +0.75 ps on the capacitance-only one. The compact redraw with the RF fingers contacted at both ends is the fix (issue 24).
 
-In that run, the static bench's step at tt, 1.383 mV at its largest and 1.380 mV on average, agrees within 0.1 percent with the unit current by hand times the differential resistance that the same bench measures: (1.8 V - 0.855 V) over the 48 kOhm reference string and 16 units is 1.231 uA, times 1122 Ohm is 1.380 mV (test_trim_step). The offset bench calibrated every one of the 40 samples inside the trim range, at codes 27 to 35.
+The path skew (RF-to-OUT against LO-to-OUT group delay at 0.7 GHz) on the capacitance-only netlist reads +0.75 ps at tt, -2.35 ps at ss_hot_rchigh and +3.26 ps at ff_cold_rclow, within the 5 ps budget at the three corners where it is held; elsewhere it runs from -8.5 ps (ff_cold_rchigh) to +11.0 ps (ss_hot_rclow).
+
+The static bench's step at rest at tt, 1.383 mV at its largest and 1.380 mV on average, agrees within 0.1 percent with the unit current by hand times the differential resistance at rest that the same bench measures: (1.8 V - 0.855 V) over the 48 kOhm reference string and 16 units is 1.231 uA, times 1122 Ohm is 1.380 mV (test_trim_step). The offset bench calibrated every one of the 40 samples inside the trim range, at codes 23 to 37.
 
 The correlation bench (`benches/correlation.sp` with its post script) moves a 5th-derivative Gaussian pulse against a template that is the same pulse hard-limited to ±300 mV on LO, integrates for 7 ns and compares INTP - INTN, less a rest run, with the numpy correlation of the same samples. TRIM sits at code 32:
 
@@ -95,6 +97,8 @@ The first layout, from the first sizing record (loads of 3 units in series and 1
 
 Three changes followed. The resistor array lost its dummy track and spaces its tracks, which moved tt from 0.68 to 0.84 GHz on that layout. The sizing now counts 3.5 fF for every joint between load units and 40 fF of output wiring, both measured on that extraction, and searches load targets of 800, 900 and 1000 ohm: at 800 ohm with one unit per string it meets every check, and the new layout reaches 1.30 GHz at tt and 1.09 GHz at its worst corner. The RF path's delay on that extraction was 50 ps against the sizing's 19.6 ps estimate, and each LO gate drives two quads where the estimate counted one, so the sizing now adds 30 ps to the RF path and counts both gates; the gate resistor went from 688 to 871 ohm, and the skew from +9.6 to -1.4 ps at tt.
 
-The temperature study reads 0.903 GHz at ss_cold_rchigh, where the loads are 11.7 percent higher at -40 C than sign-off sees, listed as temperature:correlator:rf_bandwidth. Its gain is met now (2.012 V/V at ff_hot_rclow), after the third sizing record moved to 750 Ohm loads and a fixed 1.26 mA tail. The sizing's own bandwidth check, with the coefficient applied, still misses at ss_cold_rchigh (1.068 against its 1.1 GHz target) and its supply check at ff_hot_rclow (1.351 against 1.3 mA), so a design that meets the bandwidth in the study too needs less output capacitance, as the second layout's extraction showed.
+The sizing's own bandwidth check, with the coefficient applied, misses at ss_cold_rchigh (1.068 against its 1.1 GHz target) and its supply check at ff_hot_rclow (1.351 against 1.3 mA), so a design that meets the bandwidth in the study too needs less output capacitance, as the second layout's extraction showed.
 
-The first sign-off run used rc extraction: 0.650 GHz at tt against 0.677 GHz with capacitance only, on the first layout. It took 5 minutes per small_signal run and about a minute per static run, which CI cannot afford for nine corners and 80 mismatch samples, so the block is signed off on capacitance-only extraction.
+## Wiring resistance
+
+`make rc-extract` writes our own rc netlist: Magic's extresist meshes every net but VDD and VSS, the capacitors of the capacitance-only extraction are spread over each mesh, and `python -m mazetta.extraction.reduce` drops the shorted dummies, eliminates the mesh nodes faster than 5 ps and merges the resistors under 1 ohm, which leaves 1,167 nodes of the mesh's 4,287. The temperature study and `make mc` run on it. Sign-off still judges the capacitance-only netlist, because a run on the reduced rc netlist costs 1.4 to 1.7 times as much, which the CI budget cannot carry, and because against Magic's full rc extraction our netlist reads the supply current 2.25 percent high at tt: the full extraction also has the VSS wiring, whose drop at the tail mirror lowers the tail current. Both are listed (unbuilt:correlator:rc_signoff).
