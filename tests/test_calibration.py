@@ -10,7 +10,6 @@ from pathlib import Path
 import pytest
 
 from mazetta import runs
-
 from mazetta.calibration import mc, search, session
 from mazetta.gmid import models
 

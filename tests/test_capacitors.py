@@ -5,7 +5,6 @@ import klayout.db as kdb
 import pytest
 
 from mazetta import runs
-
 from mazetta.primitives import capacitors, cells
 from mazetta.sizing.resistor import MIM_DENSITY, MIM_DW, mim
 from mazetta.tech.sky130 import rules

@@ -4,7 +4,6 @@ import klayout.db as kdb
 import pytest
 
 from mazetta import runs
-
 from mazetta.primitives import cells, mirror
 from mazetta.tech.sky130 import templates
 from mazetta.tech.sky130.export import flatten
