@@ -53,11 +53,9 @@ from that run, as reported in Sizing of the correlator.
        prints it as baseline_mv.
      - Post-script tests with the rest run missing, garbled or doubled fail, and a curve plus a
        constant without a rest run fails both the crossing and shape rows. With the DAC in the block
-       the correlation bench holds TRIM at code 32. The run with TRIM at code 0 is not in CI: a
-       correlation run now takes about 9 minutes of one core, and CI on two cores already runs four.
-       As a stand-in before the DAC, 32 uA injected across the outputs at tt (about 44 mV of offset)
-       left the three figures at 3.05 ps, 7.50 ps and 2.27 percent with the rest run subtracted (one
-       run outside CI, on the build of 2026-12-19). Listed as unbuilt:case:correlation_at_code0.
+       the correlation bench holds TRIM at code 32. A slow test (test_correlation_runs) runs the
+       tt deck again with TRIM at code 0: peak 3.39 ps, sign changes 6.93 ps and shape 2.17 percent,
+       with a baseline of 14.07 mV taken off (pytest tests/test_correlation_runs.py, 2026-12-20).
    * - R4
      - The gain has no margin at ss_hot_rclow, and ngspice drops the res_xhigh_po temperature
        coefficient with the continuous models.

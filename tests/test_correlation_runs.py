@@ -102,3 +102,41 @@ def test_the_short_replaces_only_gate_resistors():
     assert "R1short gp LOP 0.01" in text and "R3short LON gn 0.01" in text
     assert "X2 VSS VSS VSS" in text and "X4 sp a b" in text
 
+
+
+# R3: the rows hold with TRIM at code 0, where the switched-state offset is about 56 mV at tt
+
+TT_RUN = ROOT / "build" / "signoff" / "correlator" / "spec" / "correlation" / "tt"
+LIMITS = {"peak_delay_abs_ps": 10, "crossing_error_ps": 25, "shape_error_pct": 10}
+
+
+def at_code_zero(run_sp):
+    """The deck with TRIM5 low, so every bit of the code is 0."""
+    line = "vtrim_high trim_high 0 dc {vdd}"
+    assert run_sp.count(line) == 1, "the correlation deck no longer sets TRIM5 from vtrim_high"
+    return run_sp.replace(line, "vtrim_high trim_high 0 dc 0")
+
+
+@pytest.mark.slow
+def test_the_rows_hold_at_code_zero(tmp_path):
+    if not (TT_RUN / "run.sp").is_file():
+        pytest.fail(f"no correlation run at {TT_RUN}; run make signoff")
+    (tmp_path / "run.sp").write_text(at_code_zero((TT_RUN / "run.sp").read_text()))
+    shutil.copy(TT_RUN / "cells.spice", tmp_path / "cells.spice")
+    runs.parse_figures(runs.ngspice(tmp_path, "run.sp").log, tmp_path / "run.log")
+    post = subprocess.run([sys.executable, str(POST), str(tmp_path)], capture_output=True, text=True)
+    assert post.returncode == 0, post.stderr
+    found = runs.parse_figures(post.stdout, "correlation post script")
+    figures = {name: runs.single(found, name) for name in (*LIMITS, "baseline_mv")}
+    print(figures)
+    # the rest run carries the offset of code 0, which it must take off
+    assert abs(figures["baseline_mv"]) > 10 * abs(runs.single(runs.read_figures(TT_RUN / "post.log"), "baseline_mv"))
+    for name, limit in LIMITS.items():
+        assert figures[name] <= limit, f"{name} = {figures[name]:.3f} at code 0 against {limit}"
+
+
+def test_code_zero_sets_every_bit_low():
+    deck = "vtrim_high trim_high 0 dc {vdd}\nvtrim_low trim_low 0 dc 0\n"
+    assert at_code_zero(deck) == "vtrim_high trim_high 0 dc 0\nvtrim_low trim_low 0 dc 0\n"
+    with pytest.raises(AssertionError):
+        at_code_zero("vtrim_low trim_low 0 dc 0\n")
