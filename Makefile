@@ -13,13 +13,14 @@ GMID := build/gmid
 SIZING := build/sizing
 CORRELATOR := build/correlator
 MODEL := build/model
+RC_NETLIST := build/extracted/correlator_rc.spice
 JOBS ?= $(shell nproc)
 # what the primitives and the block are written from; a stamp older than any of these is rebuilt
 SOURCES := $(shell find mazetta -name '*.py' -o -name '*.toml' -o -name '*.tcl')
 
 .PHONY: all mc venv gmid sizing resize renew-views datasheet renew-datasheet model check-model primitives correlator rc-extract check-rings check-composition temperature-study signoff signoff-primitives signoff-correlator test studies clean
 
-all: sizing signoff rc-extract check-rings check-composition temperature-study check-model datasheet
+all: sizing rc-extract signoff check-rings check-composition temperature-study check-model datasheet
 
 # The project itself is not installed into the environment: every command runs from the
 # project root, so a patched copy of the tree (a planted fault) runs its own sources.
@@ -76,11 +77,16 @@ correlator: venv
 # our own extraction of the correlator with wiring resistance on every net but the supplies, reduced,
 # each net's capacitance held to signoff's capacitance-only netlist of the same layout
 rc-extract: $(CORRELATOR)/done
-	signoff extract signoff/correlator.toml correlator
+	signoff extract -D extracted= signoff/correlator.toml correlator
 	$(PY) -m mazetta.extraction.rc --gds $(CORRELATOR)/correlator.gds --cell correlator --magicrc $(MAGICRC) \
 	  --reference build/extracted/correlator.spice --out build/extracted/correlator_mesh.spice --work build/rcx/correlator
 	$(PY) -m mazetta.extraction.reduce build/extracted/correlator_mesh.spice build/extracted/correlator_rc.spice
 	$(PY) -m mazetta.checks.net_capacitance build/extracted/correlator_rc.spice --reference build/extracted/correlator.spice
+
+# `make rc-extract` always extracts, as a planted fault needs; the targets that only read the
+# netlist go by its date
+$(RC_NETLIST): $(CORRELATOR)/done
+	$(MAKE) --no-print-directory rc-extract
 
 # the Verilog-A model, compiled by OpenVAF, and its tracking of the last sign-off run
 $(MODEL)/correlator.osdi: models/correlator.va
@@ -121,7 +127,7 @@ check-composition: $(CORRELATOR)/done
 
 # the loads' temperature coefficient at the hot and cold corners, on our own rc netlist; 20 offset
 # samples at each corner where sign-off runs 40, for the time CI has
-temperature-study: rc-extract
+temperature-study: $(RC_NETLIST)
 	$(PY) -m mazetta.studies.temperature --netlist build/extracted/correlator_rc.spice \
 	  --limits signoff/correlator.limits.toml --pending signoff/pending \
 	  --bench static=benches/static.sp --bench small_signal=benches/small_signal.sp \
@@ -131,7 +137,7 @@ temperature-study: rc-extract
 	  --out build/studies/temperature --report build/studies/temperature/temperature_study.rst --jobs $(JOBS)
 
 # the offset bench over 500 mismatch samples at tt on our own rc netlist, with its report
-mc: rc-extract
+mc: $(RC_NETLIST)
 	$(PY) -m mazetta.calibration.mc --netlist build/extracted/correlator_rc.spice --samples 500 --jobs $(JOBS) \
 	  --out build/mc --report build/mc/report.rst
 
@@ -140,7 +146,7 @@ signoff: signoff-primitives signoff-correlator
 signoff-primitives: $(PRIMITIVES)/done
 	signoff run signoff/primitives.toml
 
-signoff-correlator: $(CORRELATOR)/done
+signoff-correlator: $(RC_NETLIST)
 	signoff run signoff/correlator.toml
 
 # tests in parallel, one ngspice thread each; the long ones start first (tests/conftest.py)
