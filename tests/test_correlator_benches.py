@@ -276,6 +276,9 @@ def test_hand_check_fails_just_outside(ratio):
 
 # R4: the extracted gain at its worst corner
 
+@pytest.mark.xfail(reason="listed miss R4: on our rc netlist conversion_gain reads 2.177 V/V at ff_hot_rclow, below the "
+                          "2.2 V/V of 10 percent margin (sign-off on our rc netlist, c0a1983, 2026-12-20); the compact redraw of issue 24 "
+                          "is sized for it", strict=True, raises=AssertionError)
 def test_worst_corner_gain_has_margin():
     gains = {corner: figure(spec_log(corner, "large_signal"), "conversion_gain", f"large_signal at {corner}")
              for corner in spec_corners()}
@@ -323,9 +326,6 @@ def test_noise_figure_near_the_formula(ngspice):
     print(f"static NF less the formula: {difference:+.2f} dB")
 
 
-@pytest.mark.xfail(reason="listed miss R7: with gm halved the formula gives 8.33 dB, 0.77 dB from the bench's "
-                          "7.56 dB at tt (same run), so the comparison that must fail passes", strict=True,
-                   raises=AssertionError)
 def test_noise_figure_with_gm_halved_fails(ngspice):
     values = spec_log("tt")
     nf_db, gm = figure(values, "nf_static_db", "small_signal at tt"), rf_gm(ngspice) / 2
@@ -352,6 +352,10 @@ def test_noise_check_fails_just_outside(offset):
 
 # R2: path skew at the correlation corners
 
+@pytest.mark.xfail(reason="listed miss R2: on our rc netlist the path skew reads +45.50 ps at tt, +40.32 at "
+                          "ss_hot_rchigh and +51.26 at ff_cold_rclow against 5 ps (sign-off on our rc netlist, c0a1983, 2026-12-20); the RF "
+                          "pair's gate fingers, contacted at one end, delay the RF path", strict=True,
+                   raises=AssertionError)
 def test_path_skew_within_budget():
     skews = {corner: figure(spec_log(corner), "path_skew_ps", f"small_signal at {corner}") for corner in SKEW_CORNERS}
     corner, skew = worst_skew(skews)

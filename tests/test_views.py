@@ -279,3 +279,38 @@ def test_both_ends_of_a_3sigma_row_are_read_and_the_upper_one_is_worst():
     row = {"name": "trimmed_offset", "max": 5, "statistic": "3sigma"}
     for found in ([(-1.56, "tt, 3sigma"), (1.38, "tt, 3sigma")], [(1.38, "tt, 3sigma"), (-1.56, "tt, 3sigma")]):
         assert datasheet.worst(row, found) == (1.38, "tt, 3sigma")
+
+
+def configuration(tmp_path, library):
+    text = (ROOT / "signoff" / "correlator.toml").read_text()
+    start, end = text.index("[library]"), text.index("[[cell]]")
+    path = tmp_path / "correlator.toml"
+    path.write_text(text[:start].split("[vars]")[0] + library + "\n" + text[end:])
+    return path
+
+
+def test_the_datasheet_names_our_own_extraction():
+    from mazetta.views import datasheet
+
+    assert datasheet.read_config(ROOT / "signoff" / "correlator.toml")[1] == datasheet.OWN_EXTRACTION
+
+
+@pytest.mark.parametrize("library, phrase", [
+    ('[library]\nparasitics = "c"\n', "capacitance only"),
+    ('[library]\nparasitics = "rc"\n', "resistance and capacitance"),
+    ('[library]\nparasitics = "c"\nextracted = "build/extracted/correlator_rc.spice"\n', "our own extraction"),
+    ('[vars]\nextracted = ""\n[library]\nparasitics = "c"\nextracted = "$extracted"\n', "capacitance only"),
+])
+def test_the_datasheet_names_the_extraction_judged(tmp_path, library, phrase):
+    from mazetta.views import datasheet
+
+    assert datasheet.read_config(configuration(tmp_path, library))[1].startswith(phrase)
+
+
+@pytest.mark.parametrize("library", ['[library]\nparasitics = "c"\nextracted = "$nothing"\n',
+                                     '[library]\nparasitics = "lumped"\n'])
+def test_a_garbled_extraction_fails(tmp_path, library):
+    from mazetta.views import datasheet
+
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_config(configuration(tmp_path, library))

@@ -39,7 +39,7 @@ The ports are listed in the order of the block's subcircuit, which the xschem sy
 | bias | 20 uA from VDD into IBIAS |
 | load | 50 fF from each of OUTP and OUTN to ground |
 
-Every figure below is taken over these corners, on the netlist extracted from the layout (capacitance only):
+Every figure below is taken over these corners, on the netlist extracted from the layout (our own extraction: wiring resistance on every signal net, VDD and VSS with capacitance only):
 
 | Corner | Devices | Temperature | Resistors and capacitors |
 |---|---|---|---|
