@@ -10,7 +10,7 @@ The command benches ran 20 mismatch samples (seeds 1 to 20) at ss_cold_rchigh an
 ====================  ===========  =======================  ===============
 Row                   Limit        Worst value (corner)     Verdict
 ====================  ===========  =======================  ===============
-gain                  >= 2 V/V     1.973 (ff_hot_rclow)     unmet
+gain                  >= 2 V/V     1.973 (ff_hot_rclow)     unmet (pending)
 supply_current        <= 1.5 mA    1.345 (ff_hot_rclow)     met
 rf_bandwidth          >= 1 GHz     0.7749 (ss_cold_rchigh)  unmet (pending)
 trimmed_offset        <= 5 mV      1.583 (ss_cold_rchigh)   met

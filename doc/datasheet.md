@@ -39,7 +39,7 @@ The ports are listed in the order of the block's subcircuit, which the xschem sy
 | bias | 20 uA from VDD into IBIAS |
 | load | 50 fF from each of OUTP and OUTN to ground |
 
-Every figure below is taken over these corners, on the netlist extracted from the layout (capacitance only):
+Every figure below is taken over these corners, on the netlist extracted from the layout (our own extraction: wiring resistance on every signal net, VDD and VSS with capacitance only):
 
 | Corner | Devices | Temperature | Resistors and capacitors |
 |---|---|---|---|
@@ -59,31 +59,35 @@ Each row gives the worst value over its corners and its margin to the limit, in 
 
 | Row | Limit | Sign-off worst | Margin | Temperature study worst | Margin |
 |---|---|---|---|---|---|
-| gain | at least 2 V/V | 2.226 at ff_hot_rclow | +0.226 (+11 %) | 1.973 at ff_hot_rclow | -0.0270 (-1.3 %) |
-| supply_current | at most 1.5 mA | 1.339 at ff_hot_rclow | +0.161 (+11 %) | 1.345 at ff_hot_rclow | +0.155 (+10 %) |
-| rf_bandwidth | at least 1 GHz | 0.9997 at ss_cold_rchigh | -0.000328 (-0.033 %) | 0.7749 at ss_cold_rchigh | -0.225 (-23 %) |
-| trimmed_offset | at most 5 mV | 1.488 (tt, 3sigma of 40 samples) | +3.51 (+70 %) | 1.583 at ss_cold_rchigh | +3.42 (+68 %) |
-| trimmed_offset_worst | at most 5 mV | 0.8187 (tt sample 16) | +4.18 (+84 %) | 0.7524 at ss_hot_rclow | +4.25 (+85 %) |
-| trim_range_up | at least 30 mV | 51.87 at ss_hot_rclow | +21.9 (+73 %) | 51.70 at ss_hot_rclow | +21.7 (+72 %) |
-| trim_range_down | at least 30 mV | 53.47 at ss_hot_rclow | +23.5 (+78 %) | 53.28 at ss_hot_rclow | +23.3 (+78 %) |
-| trim_step | at most 2 mV | 1.823 at ff_hot_rchigh | +0.177 (+8.9 %) | 1.839 at ff_cold_rchigh | +0.161 (+8.1 %) |
-| trim_monotonic | at least 0.3 mV | 1.601 at ss_hot_rclow | +1.30 (+434 %) | 1.580 at ss_hot_rclow | +1.28 (+427 %) |
-| linear_range | at least 100 mVpp | 195.7 at ff_cold_rchigh | +95.7 (+96 %) | 198.7 at ss_cold_rchigh | +98.7 (+99 %) |
-| trim_step_mismatch | at most 2 mV | 2.011 (ss_cold_rchigh sample 19) | -0.0112 (-0.56 %) | not run |  |
-| trim_monotonic_mismatch | at least 0.3 mV | 1.277 (ss_cold_rchigh sample 11) | +0.977 (+326 %) | not run |  |
-| trim_range_up_mismatch | at least 30 mV | 51.48 (ss_hot_rclow sample 3) | +21.5 (+72 %) | not run |  |
-| trim_range_down_mismatch | at least 30 mV | 53.07 (ss_hot_rclow sample 3) | +23.1 (+77 %) | not run |  |
-| correlation_peak | at most 10 ps | 7.455 at ss_hot_rchigh | +2.55 (+25 %) | not run |  |
-| correlation_sign_changes | at most 25 ps | 10.49 at ss_hot_rchigh | +14.5 (+58 %) | not run |  |
-| correlation_shape | at most 10 % | 2.761 at ff_cold_rclow | +7.24 (+72 %) | not run |  |
+| gain | at least 2 V/V | 2.177 at ff_hot_rclow | +0.177 (+8.8 %) | 1.973 at ff_hot_rclow | -0.0270 (-1.3 %) |
+| supply_current | at most 1.5 mA | 1.330 at ff_hot_rclow | +0.170 (+11 %) | 1.345 at ff_hot_rclow | +0.155 (+10 %) |
+| rf_bandwidth | at least 1 GHz | 0.8443 at ss_cold_rchigh | -0.156 (-16 %) | 0.7749 at ss_cold_rchigh | -0.225 (-23 %) |
+| trimmed_offset | at most 5 mV | 1.473 (tt, 3sigma of 40 samples) | +3.53 (+71 %) | 1.583 at ss_cold_rchigh | +3.42 (+68 %) |
+| trimmed_offset_worst | at most 5 mV | 0.8511 (tt sample 29) | +4.15 (+83 %) | 0.7524 at ss_hot_rclow | +4.25 (+85 %) |
+| trim_range_up | at least 30 mV | 52.59 at ss_hot_rclow | +22.6 (+75 %) | 51.70 at ss_hot_rclow | +21.7 (+72 %) |
+| trim_range_down | at least 30 mV | 54.21 at ss_hot_rclow | +24.2 (+81 %) | 53.28 at ss_hot_rclow | +23.3 (+78 %) |
+| trim_step | at most 2 mV | 1.840 at ff_hot_rchigh | +0.160 (+8.0 %) | 1.839 at ff_cold_rchigh | +0.161 (+8.1 %) |
+| trim_monotonic | at least 0.3 mV | 1.620 at ss_hot_rclow | +1.32 (+440 %) | 1.580 at ss_hot_rclow | +1.28 (+427 %) |
+| linear_range | at least 100 mVpp | 201.3 at ss_cold_rchigh | +101 (+101 %) | 198.7 at ss_cold_rchigh | +98.7 (+99 %) |
+| trim_step_mismatch | at most 2 mV | 1.970 (ss_cold_rchigh sample 25) | +0.0299 (+1.5 %) | not run |  |
+| trim_monotonic_mismatch | at least 0.3 mV | 1.397 (ss_hot_rclow sample 18) | +1.10 (+366 %) | not run |  |
+| trim_range_up_mismatch | at least 30 mV | 52.09 (ss_hot_rclow sample 30) | +22.1 (+74 %) | not run |  |
+| trim_range_down_mismatch | at least 30 mV | 53.72 (ss_hot_rclow sample 30) | +23.7 (+79 %) | not run |  |
+| correlation_peak | at most 10 ps | 55.34 at ff_cold_rclow | -45.3 (-453 %) | not run |  |
+| correlation_sign_changes | at most 25 ps | 61.27 at ff_cold_rclow | -36.3 (-145 %) | not run |  |
+| correlation_shape | at most 10 % | 16.09 at ff_cold_rclow | -6.09 (-61 %) | not run |  |
 
 ### Stretch rows
 
 | Row | Limit | Sign-off worst | Margin | Temperature study worst | Margin |
 |---|---|---|---|---|---|
-| noise_figure | at most 15 dB | 9.667 at ff_hot_rclow | +5.33 (+36 %) | 13.00 at ff_hot_rclow | +2.00 (+13 %) |
+| noise_figure | at most 15 dB | 12.99 at ff_hot_rclow | +2.01 (+13 %) | 13.00 at ff_hot_rclow | +2.00 (+13 %) |
 | area | at most 10,000 um2 | 62,987 (the bounding box of correlator) | -52,987 (-530 %) | not run |  |
-| untrimmed_offset | at most 15 mV | 15.10 (tt, 3sigma of 40 samples) | -0.101 (-0.68 %) | 21.53 at ss_cold_rchigh | -6.53 (-44 %) |
+| untrimmed_offset | at most 15 mV | not measured |  | 21.53 at ss_cold_rchigh | -6.53 (-44 %) |
+
+These rows have no value yet, for the reason the sign-off run gives:
+
+- untrimmed_offset: untrimmed_mv is -16.98, at most 15 by its sign alone (a source's current, an earlier edge, an offset with no abs?); if it is right, give the [[bench]] as_printed = ["untrimmed_mv"]
 
 ### Definitions
 
@@ -108,7 +112,7 @@ Each row gives the worst value over its corners and its margin to the limit, in 
 | correlation_shape | RMS difference from the numpy curve after scaling, relative to its peak | at tt, ss_hot_rchigh, ff_cold_rclow |
 | noise_figure | DSB noise figure, LO held switched, 100 ohm differential source | at every corner |
 | area | 0.01 mm2 | the bounding box of correlator |
-| untrimmed_offset | differential output offset before calibration, 3 sigma | tt, 3sigma of 40 samples, over 40 mismatch samples |
+| untrimmed_offset | differential output offset before calibration, 3 sigma | at every corner, over 40 mismatch samples |
 
 ## Plots
 
