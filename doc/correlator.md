@@ -58,36 +58,39 @@ The block is 62,987 um2 as signoff measures it, six times the 10,000 um2 stretch
 
 ## Results
 
-From `make signoff-correlator` and `make temperature-study` on 2026-12-20 at the commit of this note: signoff/correlator.toml on capacitance-only extraction (build/signoff/correlator/spec/values.csv), and the temperature study on our own reduced rc netlist at the hot and cold corners with the loads' coefficient applied (doc/temperature_study.rst):
+From `make signoff-correlator` and `make temperature-study` of commit cc04b0b on 2026-12-20: signoff/correlator.toml on our own rc netlist (build/signoff/correlator/spec/values.csv), and the temperature study on the same netlist at the hot and cold corners with the loads' coefficient applied (doc/temperature_study.rst):
 
 | Row | Limit | Sign-off worst | Temperature study worst |
 |---|---|---|---|
-| gain | 2.0 V/V | 2.226 V/V at ff_hot_rclow | 1.973 V/V at ff_hot_rclow (listed) |
-| linear_range | 100 mVpp | 195.7 mVpp at ff_cold_rchigh | 198.7 mVpp at ss_cold_rchigh |
-| supply_current | 1.5 mA | 1.339 mA at ff_hot_rclow | 1.345 mA at ff_hot_rclow |
-| rf_bandwidth | 1.0 GHz | 0.9997 GHz at ss_cold_rchigh (listed) | 0.775 GHz at ss_cold_rchigh (listed) |
-| trim_range_up, trim_range_down | 30 mV | 51.9 and 53.5 mV at ss_hot_rclow | 51.7 and 53.3 mV at ss_hot_rclow |
-| trim_step | 2 mV | 1.82 mV at ff_hot_rchigh | 1.84 mV at ff_cold_rchigh |
-| trim_monotonic | 0.3 mV | 1.60 mV at ss_hot_rclow | 1.58 mV at ss_hot_rclow |
-| trim rows in 40 mismatch samples | as above | largest step 2.011 mV (listed), smallest 1.28 mV, range 51.5 and 53.1 mV | |
-| trimmed_offset, trimmed_offset_worst | 5 mV | 1.49 mV in 3 sigma (upper end), 0.82 mV at worst (40 samples at tt) | 1.58 mV in 3 sigma (both ends), 0.75 mV at worst (20 samples at each of two corners) |
-| untrimmed_offset (stretch) | 15 mV | 15.10 mV in 3 sigma (missed) | 21.5 mV in 3 sigma (missed) |
-| noise_figure (stretch) | 15 dB | 9.67 dB at ff_hot_rclow | 13.0 dB at ff_hot_rclow |
+| gain | 2.0 V/V | 2.177 V/V at ff_hot_rclow | 1.973 V/V at ff_hot_rclow (listed) |
+| linear_range | 100 mVpp | 201.3 mVpp at ss_cold_rchigh | 198.7 mVpp at ss_cold_rchigh |
+| supply_current | 1.5 mA | 1.330 mA at ff_hot_rclow | 1.345 mA at ff_hot_rclow |
+| rf_bandwidth | 1.0 GHz | 0.844 GHz at ss_cold_rchigh (listed) | 0.775 GHz at ss_cold_rchigh (listed) |
+| trim_range_up, trim_range_down | 30 mV | 52.6 and 54.2 mV at ss_hot_rclow | 51.7 and 53.3 mV at ss_hot_rclow |
+| trim_step | 2 mV | 1.84 mV at ff_hot_rchigh | 1.84 mV at ff_cold_rchigh |
+| trim_monotonic | 0.3 mV | 1.62 mV at ss_hot_rclow | 1.58 mV at ss_hot_rclow |
+| trim rows in 40 mismatch samples | as above | largest step 1.970 mV (ss_cold_rchigh sample 25), smallest 1.40 mV, range 52.1 and 53.7 mV | |
+| trimmed_offset, trimmed_offset_worst | 5 mV | 1.47 mV in 3 sigma (upper end), 0.85 mV at worst (40 samples at tt) | 1.58 mV in 3 sigma, 0.75 mV at worst (20 samples at each of two corners) |
+| untrimmed_offset (stretch) | 15 mV | 3 sigma from -16.98 to +14.21 mV (missed) | 21.5 mV in 3 sigma (missed) |
+| noise_figure (stretch) | 15 dB | 12.99 dB at ff_hot_rclow | 13.0 dB at ff_hot_rclow |
 | area (stretch) | 10,000 um2 | 62,987 um2 | |
+| correlation_peak | 10 ps | 55.3 ps at ff_cold_rclow (listed) | not rerun |
+| correlation_sign_changes | 25 ps | 61.3 ps at ff_cold_rclow (listed) | not rerun |
+| correlation_shape | 10 % | 16.1 % at ff_cold_rclow (listed) | not rerun |
 
-The bandwidth, gain and noise of the temperature column are lower than sign-off's mostly because that column has wiring resistance: on our rc netlist the RF gate fingers (2.23 kOhm of poly each from their contacts) take the bandwidth at ss_cold_rchigh from 1.01 to 0.85 GHz before the coefficient, and the same poly delays the RF path, so the path skew reads about 46 ps at tt on that netlist against +0.75 ps on the capacitance-only one. The compact redraw with the RF fingers contacted at both ends is the fix (issue 24).
+On the capacitance-only netlist the same layout met the correlation rows (3.4 ps, 7.0 ps and 2.8 % at worst, CI run of 15750f6) and read 0.9997 GHz at ss_cold_rchigh. With wiring resistance the RF gate fingers (2.23 kOhm of poly each from their contacts) take the bandwidth at ss_cold_rchigh to 0.844 GHz, and the same poly delays the RF path: the path skew reads +45.5 ps at tt on our rc netlist against +0.75 ps with capacitance only, and +43.9 ps with rc on the RF gate nets alone (small_signal at tt, one run each). The correlation peak moves with it, to 47.1 ps at tt. The compact redraw with the RF fingers contacted at both ends is the fix (issue 24).
 
-The path skew (RF-to-OUT against LO-to-OUT group delay at 0.7 GHz) on the capacitance-only netlist reads +0.75 ps at tt, -2.35 ps at ss_hot_rchigh and +3.26 ps at ff_cold_rclow, within the 5 ps budget at the three corners where it is held; elsewhere it runs from -8.5 ps (ff_cold_rchigh) to +11.0 ps (ss_hot_rclow).
+On the capacitance-only netlist the path skew (RF-to-OUT against LO-to-OUT group delay at 0.7 GHz) read +0.75 ps at tt, -2.35 ps at ss_hot_rchigh and +3.26 ps at ff_cold_rclow, within the 5 ps budget at the three corners where it is held; elsewhere it runs from -8.5 ps (ff_cold_rchigh) to +11.0 ps (ss_hot_rclow).
 
 The static bench's step at rest at tt, 1.383 mV at its largest and 1.380 mV on average, agrees within 0.1 percent with the unit current by hand times the differential resistance at rest that the same bench measures: (1.8 V - 0.855 V) over the 48 kOhm reference string and 16 units is 1.231 uA, times 1122 Ohm is 1.380 mV (test_trim_step). The offset bench calibrated every one of the 40 samples inside the trim range, at codes 23 to 37.
 
-The correlation bench (`benches/correlation.sp` with its post script) moves a 5th-derivative Gaussian pulse against a template that is the same pulse hard-limited to ±300 mV on LO, integrates for 7 ns and compares INTP - INTN, less a rest run, with the numpy correlation of the same samples. TRIM sits at code 32:
+The correlation bench (`benches/correlation.sp` with its post script) moves a 5th-derivative Gaussian pulse against a template that is the same pulse hard-limited to ±300 mV on LO, integrates for 7 ns and compares INTP - INTN, less a rest run, with the numpy correlation of the same samples. TRIM sits at code 32. On our rc netlist (sign-off of cc04b0b) and, for comparison, on the capacitance-only netlist (CI run of 15750f6):
 
 | Corner | Peak delay (10 ps) | Sign-change error (25 ps) | Shape error (10 %) |
 |---|---|---|---|
-| tt | 3.40 ps | 6.99 ps | 2.13 % |
-| ss_hot_rchigh | 7.46 ps | 10.49 ps | 2.42 % |
-| ff_cold_rclow | 0.09 ps | 4.73 ps | 2.76 % |
+| tt | 47.07 ps (3.40) | 52.19 ps (6.99) | 13.66 % (2.13) |
+| ss_hot_rchigh | 39.68 ps (7.46) | 44.39 ps (10.49) | 11.52 % (2.42) |
+| ff_cold_rclow | 55.34 ps (0.09) | 61.27 ps (4.73) | 16.09 % (2.76) |
 
 The block inverts: INT falls for a matched pulse, and the post script takes the polarity from its fit (it prints polarity = -1). The integrator's 20 ns leak counts against the block, since numpy integrates ideally. `doc/correlation.svg` plots both curves (`benches/correlation_plot.py`), and `doc/trim.svg` the trim curves and the offsets before and after calibration (`benches/trim_plot.py`).
 
