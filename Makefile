@@ -14,6 +14,8 @@ SIZING := build/sizing
 CORRELATOR := build/correlator
 MODEL := build/model
 RC_NETLIST := build/extracted/correlator_rc.spice
+# supplies that our rc extraction meshes too, e.g. "VSS VDD"; none by default
+RC_SUPPLIES ?=
 JOBS ?= $(shell nproc)
 # what the primitives and the block are written from; a stamp older than any of these is rebuilt
 SOURCES := $(shell find mazetta -name '*.py' -o -name '*.toml' -o -name '*.tcl')
@@ -74,13 +76,15 @@ correlator: venv
 	grep -q "MACRO correlator" $(CORRELATOR)/correlator.lef || { cat $(CORRELATOR)/lef.log; exit 1; }
 	touch $(CORRELATOR)/done
 
-# our own extraction of the correlator with wiring resistance on every net but the supplies, reduced,
-# each net's capacitance held to signoff's capacitance-only netlist of the same layout
+# our own extraction of the correlator with wiring resistance on every net but the supplies not in
+# RC_SUPPLIES, reduced, each net's capacitance held to signoff's capacitance-only netlist of the same layout
 rc-extract: $(CORRELATOR)/done
 	signoff extract -D extracted= signoff/correlator.toml correlator
 	$(PY) -m mazetta.extraction.rc --gds $(CORRELATOR)/correlator.gds --cell correlator --magicrc $(MAGICRC) \
-	  --reference build/extracted/correlator.spice --out build/extracted/correlator_mesh.spice --work build/rcx/correlator
-	$(PY) -m mazetta.extraction.reduce build/extracted/correlator_mesh.spice build/extracted/correlator_rc.spice
+	  --reference build/extracted/correlator.spice --out build/extracted/correlator_mesh.spice --work build/rcx/correlator \
+	  $(if $(strip $(RC_SUPPLIES)),--mesh-supplies $(RC_SUPPLIES))
+	$(PY) -m mazetta.extraction.reduce build/extracted/correlator_mesh.spice build/extracted/correlator_rc.spice \
+	  $(if $(strip $(RC_SUPPLIES)),--supplies $(RC_SUPPLIES))
 	$(PY) -m mazetta.checks.net_capacitance build/extracted/correlator_rc.spice --reference build/extracted/correlator.spice
 
 # `make rc-extract` always extracts, as a planted fault needs; the targets that only read the

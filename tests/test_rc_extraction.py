@@ -35,10 +35,10 @@ def draw(name, folder):
     return path
 
 
-def extract(name, folder, reference="wire_reference.spice", resistive=None):
+def extract(name, folder, reference="wire_reference.spice", resistive=None, meshed_supplies=()):
     out = folder / f"{name}_rc.spice"
     counts = rc.extract(draw(name, folder), "wire", EXTRACTION / reference, out, folder / name,
-                        supplies=("VSS",), resistive=resistive, magicrc=MAGICRC)
+                        supplies=("VSS",), resistive=resistive, magicrc=MAGICRC, meshed_supplies=meshed_supplies)
     return rc.read_netlist(out), counts
 
 
@@ -60,6 +60,24 @@ def test_supply_is_not_meshed(tmp_path):
     netlist, _ = extract("wire_short", tmp_path)
     nodes = {node for _, a, b, _ in netlist.resistors for node in (a, b)}
     assert not [node for node in nodes if node.startswith("VSS")]
+
+
+def test_a_meshed_supply_keeps_its_capacitors_at_its_named_node(tmp_path, capsys):
+    netlist, counts = extract("wire_short", tmp_path, meshed_supplies=("VSS",))
+    assert counts["meshed"] == ["IN", "OUT", "VSS"]
+    (_, nodes, _), = netlist.devices
+    assert all(node.startswith("VSS__") for node in nodes[2:])
+    assert {node for _, a, b, _, _ in netlist.capacitors for node in (a, b) if node.startswith("VSS")} == {"VSS"}
+    assert "wiring resistance on every net," in (tmp_path / "wire_short_rc.spice").read_text()
+    code = net_capacitance.main([str(tmp_path / "wire_short_rc.spice"),
+                                 "--reference", str(tmp_path / "wire_short" / "wire_flat_c.spice")])
+    assert code == 0, capsys.readouterr().out
+
+
+def test_a_meshed_supply_must_be_a_supply(tmp_path):
+    with pytest.raises(rc.ExtractionError, match="VDD to be meshed but not among the supplies VSS"):
+        extract("wire_short", tmp_path, meshed_supplies=("VDD",))
+    assert not (tmp_path / "wire_short").exists()
 
 
 def test_wire_resistance_grows_with_the_met1_squares(tmp_path):
@@ -116,6 +134,11 @@ def test_continuations_and_floating_capacitors():
 def test_garbled_line_fails():
     with pytest.raises(rc.ExtractionError, match="magic_rc_garbled.spice:7"):
         rc.read_netlist(EXTRACTION / "magic_rc_garbled.spice")
+
+
+def test_the_substrate_node_has_a_point(tmp_path):
+    (tmp_path / "flat.ext").write_text('node "OUT" 30 7.5 12 -64 m1 0 0\nsubstrate "VSS" 0 0 -1340 -62838 m4 0 0\n')
+    assert rc.read_points(tmp_path / "flat.ext") == {"OUT": (12.0, -64.0), "VSS": (-1340.0, -62838.0)}
 
 
 def test_node_names_to_nets():
@@ -176,6 +199,16 @@ def test_net_kept_whole_takes_its_capacitors_at_one_node():
     pieces = rc.spread([("C0", "B", "VSS", 4e-15, False), ("C1", "A", "B", 2e-15, False)], nodes, out)
     assert pieces == pytest.approx({("B", "VSS"): 4e-15, ("A", "B"): 0.5e-15, ("A__1", "B"): 0.5e-15,
                                     ("A__2", "B"): 1e-15})
+
+
+def test_a_lumped_supply_takes_its_capacitors_at_its_named_node():
+    nodes, out = mesh()
+    nodes["VSS"].append(rc.Node("VSS.n0", 5, 20, 0))
+    out["VSS.n0"] = "VSS__1"
+    pieces = rc.spread([("C0", "A", "VSS", 4e-15, False), ("C1", "VSS", "B", 8e-15, False)], nodes, out,
+                       lumped=("VSS",))
+    assert pieces == pytest.approx({("A", "VSS"): 1e-15, ("A__1", "VSS"): 1e-15, ("A__2", "VSS"): 2e-15,
+                                    ("B", "VSS"): 2e-15, ("B__1", "VSS"): 6e-15})
 
 
 def test_capacitor_on_one_net_fails():

@@ -90,3 +90,105 @@ def test_a_garbled_or_zero_resistor_fails(tmp_path, line):
 def test_a_missing_netlist_fails(tmp_path, capsys):
     assert reduce.main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
     assert "no netlist" in capsys.readouterr().err
+
+
+# a meshed supply
+
+SUPPLY = CASES / "extraction" / "reduce_supply.spice"
+QUIET = CASES / "extraction" / "reduce_quiet.spice"
+LOOP_OHMS = 600         # Rw3, the tap diffusion beside the metal
+METAL_OHMS = 3 * 0.4    # Rw0 to Rw2 in series
+
+
+def supply_reduced(tmp_path, source=SUPPLY, **options):
+    counts = reduce.reduce(source, tmp_path / "out.spice", **options)
+    netlist = read_netlist(tmp_path / "out.spice")
+    return {tuple(sorted((a, b))): ohms for _, a, b, ohms in netlist.resistors}, netlist, counts
+
+
+def test_a_dummy_on_supply_mesh_nodes_goes(tmp_path):
+    _, netlist, counts = supply_reduced(tmp_path, supplies=("VSS",))
+    assert [name for name, _, _ in netlist.devices] == ["X0"] and counts["dropped"] == 1
+
+
+def test_the_supply_metal_is_not_merged(tmp_path):
+    resistors, netlist, counts = supply_reduced(tmp_path, supplies=("VSS",))
+    assert counts["pruned"] == 1
+    assert resistors == pytest.approx({("VSS", "VSS__3"): METAL_OHMS})
+    assert netlist.devices[0][1] == ["OUT", "IN", "VSS__3", "VSS__3"]
+
+
+def test_without_the_option_the_metal_merges_away(tmp_path):
+    resistors, netlist, _ = supply_reduced(tmp_path)
+    assert resistors == pytest.approx({("VSS", "VSS__4"): 700})
+    assert netlist.devices[0][1][2] == "VSS"
+
+
+@pytest.mark.parametrize("factor, pruned", [(0.99, True), (1.01, False)])
+def test_the_loop_is_pruned_from_the_limit(tmp_path, factor, pruned):
+    resistors, _, counts = supply_reduced(tmp_path, supplies=("VSS",), prune_ohms=LOOP_OHMS * factor)
+    inner = 1 / (1 / (METAL_OHMS - 0.4) + 1 / LOOP_OHMS)
+    assert counts["pruned"] == (1 if pruned else 0)
+    assert resistors[("VSS", "VSS__3")] == pytest.approx(METAL_OHMS if pruned else 0.4 + inner, rel=1e-5)
+
+
+def test_the_spanning_tree_keeps_a_body_tied_by_diffusion_alone():
+    kept, pruned = reduce.prune(read_netlist(SUPPLY).resistors, ("VSS",), 1)
+    assert [name for name, *_ in kept] == ["Rw0", "Rw1", "Rw2", "Rw4"] and pruned == 1
+
+
+@pytest.mark.parametrize("first, second, target", [(10, 20, "VSS__1"), (20, 10, "VSS__2")])
+def test_quiet_pins_move_to_the_neighbour_of_most_conductance(tmp_path, first, second, target):
+    text = QUIET.read_text().replace("VSS__1 10", f"VSS__1 {first}").replace("VSS__2 20", f"VSS__2 {second}")
+    (tmp_path / "quiet.spice").write_text(text)
+    resistors, netlist, counts = supply_reduced(tmp_path, tmp_path / "quiet.spice", supplies=("VSS",))
+    assert counts["moved"] == 1
+    assert [nodes[3] for _, nodes, _ in netlist.devices] == [target, target]
+    assert resistors == pytest.approx({("VSS", "VSS__1"): 1, ("VSS", "VSS__2"): 1, ("VSS__1", "VSS__2"): 30})
+
+
+def test_a_node_with_a_current_pin_stays(tmp_path):
+    text = QUIET.read_text().replace("X1 OUT IN VSS__2 VSS__3", "X1 OUT IN VSS__3 VSS__3")
+    (tmp_path / "quiet.spice").write_text(text)
+    _, netlist, counts = supply_reduced(tmp_path, tmp_path / "quiet.spice", supplies=("VSS",))
+    assert counts["moved"] == 0 and netlist.devices[1][1][2:] == ["VSS__3", "VSS__3"]
+
+
+def test_quiet_pins_stay_without_the_option(tmp_path):
+    _, netlist, counts = supply_reduced(tmp_path, QUIET, merge_ohms=0)
+    assert counts["moved"] == 0 and [nodes[3] for _, nodes, _ in netlist.devices] == ["VSS__3", "VSS__3"]
+
+
+def test_a_device_of_unknown_pins_on_a_supply_fails(tmp_path):
+    text = SUPPLY.read_text().replace(".ends supply", "X2 VSS__4 OUT sky130_fd_pr__diode_pw2nd_05v5 area=1\n.ends supply")
+    (tmp_path / "supply.spice").write_text(text)
+    with pytest.raises(ExtractionError, match="which of its pins carry current is not known"):
+        reduce.reduce(tmp_path / "supply.spice", tmp_path / "out.spice", supplies=("VSS",))
+
+
+def test_the_supply_keeps_its_dc_resistance_when_nothing_is_pruned(tmp_path, ngspice):
+    deck = ".include {}\nvin in 0 0\nvout out 0 0\nX1 in out 0 supply\nidrive 0 x1.vss__3 1m\n" \
+           ".control\nop\nlet ohms = v(x1.vss__3) / 1m\nprint ohms\n.endc"
+    reduce.reduce(SUPPLY, tmp_path / "out.spice", supplies=("VSS",), prune_ohms=1e6)
+    assert ngspice(deck.format(SUPPLY))["ohms"] == pytest.approx(ngspice(deck.format(tmp_path / "out.spice"))["ohms"],
+                                                                rel=1e-5)
+
+
+def test_a_supply_that_is_no_port_fails(tmp_path):
+    with pytest.raises(ExtractionError, match="VDD is not a port"):
+        reduce.reduce(SUPPLY, tmp_path / "out.spice", supplies=("VDD",))
+
+
+@pytest.mark.parametrize("line", ["Rw3 VSS__1 VSS__3 x600", "Rw3 VSS__1 VSS__3 0", "Rw3 VSS__1 VSS__3"])
+def test_a_garbled_supply_resistor_fails(tmp_path, line):
+    (tmp_path / "supply.spice").write_text(SUPPLY.read_text().replace("Rw3 VSS__1 VSS__3 600", line))
+    with pytest.raises(ExtractionError):
+        reduce.reduce(tmp_path / "supply.spice", tmp_path / "out.spice", supplies=("VSS",), prune_ohms=1e6)
+
+
+def test_the_command_takes_a_supply_and_refuses_a_zero_prune(tmp_path, capsys):
+    out = tmp_path / "out.spice"
+    assert reduce.main([str(SUPPLY), str(out), "--supplies", "VSS"]) == 0
+    assert "1 supply resistors pruned" in capsys.readouterr().out
+    with pytest.raises(SystemExit):
+        reduce.main([str(SUPPLY), str(out), "--supplies", "VSS", "--prune-ohms", "0"])

@@ -1,7 +1,7 @@
 """Wiring resistance on every signal net of a block, with the supplies as capacitance only.
 
 python -m mazetta.extraction.rc --gds GDS --cell CELL --reference CELL.spice --out CELL_rc.spice
-    [--work FOLDER] [--supplies VDD VSS] [--resistive NET ...]
+    [--work FOLDER] [--supplies VDD VSS] [--mesh-supplies VSS ...] [--resistive NET ...]
 
 Magic (rc.tcl) flattens the cell and writes two netlists of it: with capacitance only, and with
 every net but the supplies meshed by extresist. The reference is the capacitance-only netlist
@@ -21,6 +21,11 @@ each. A capacitor between two meshed nets joins their named nodes. Spreading tho
 along each net, each piece to the nearest node of the other) gave the correlator of 2026-12-20
 42,815 capacitors in place of 8,144, moved its bandwidth at ss_cold_rchigh by 0.1 percent and
 made the small_signal run 4.6 times as long.
+
+--mesh-supplies meshes the named supplies as well. A supply's capacitors all stay at its named
+node, as in the capacitance-only netlist, so its mesh carries no capacitance and the reduction
+can fold it into the resistance between the device terminals on it. VSS is Magic's substrate
+node: its mesh is the taps and the metal over them, and the substrate itself has no resistance.
 
 --resistive keeps the mesh of the named nets only (names as in the reference) and joins every
 other net back into one node, to find which nets carry a loss.
@@ -147,11 +152,11 @@ def read_mesh(path):
 
 
 def read_points(path):
-    """Magic's point for each node of an .ext file."""
+    """Magic's point for each node of an .ext file, the substrate node's included."""
     points = {}
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         words = line.split()
-        if words and words[0] == "node":
+        if words and words[0] in ("node", "substrate"):
             try:
                 points[words[1].strip('"')] = (float(words[4]), float(words[5]))
             except (IndexError, ValueError):
@@ -245,10 +250,14 @@ def node_names(mesh, names, resistive):
     return out
 
 
-def spread(capacitors, mesh, out):
-    """Capacitance-only capacitors on the mesh, as {(node, node): farads}."""
+def spread(capacitors, mesh, out, lumped=()):
+    """Capacitance-only capacitors on the mesh, as {(node, node): farads}; a net in lumped takes
+    its capacitors at its named node."""
     groups = {}
     for net, nodes in mesh.items():
+        if net in lumped:
+            groups[net] = {out[nodes[0].name]: 1.0}
+            continue
         weights = defaultdict(float)
         for node in nodes:
             weights[out[node.name]] += max(node.weight, 0.0)
@@ -274,8 +283,16 @@ def spread(capacitors, mesh, out):
 
 # Magic
 
+def whole_supplies(supplies, meshed_supplies):
+    """The supplies that Magic keeps as single nodes."""
+    if others := [supply for supply in meshed_supplies if supply not in supplies]:
+        raise ExtractionError(f"{', '.join(others)} to be meshed but not among the supplies {', '.join(supplies)}")
+    return [supply for supply in supplies if supply not in meshed_supplies]
+
+
 def run_magic(gds, cell, work, supplies, magicrc):
-    """Magic's two netlists of the flattened cell, and its run time in seconds."""
+    """Magic's two netlists of the flattened cell, every net meshed but the supplies, and its run
+    time in seconds."""
     work.mkdir(parents=True, exist_ok=True)
     flat = f"{cell}_flat"
     outputs = [work / f"{flat}{suffix}" for suffix in (".ext", ".res.ext", "_c.spice", "_rc.spice")]
@@ -310,12 +327,13 @@ def run_magic(gds, cell, work, supplies, magicrc):
 
 # writing
 
-def build(c_only, rc, mesh_nodes, points, reference, supplies, resistive=None):
+def build(c_only, rc, mesh_nodes, points, reference, supplies, resistive=None, meshed_supplies=()):
     """The rc netlist under the reference's names, as text, and its counts."""
     names = reference_names(c_only, reference)
     nets = set(names)
     if missing := [supply for supply in supplies if supply not in nets]:
         raise ExtractionError(f"no supply net {', '.join(missing)} in the extraction")
+    whole = whole_supplies(supplies, meshed_supplies)
     if resistive is not None and (unknown := sorted(set(resistive) - set(names.values()))):
         raise ExtractionError(f"no net {', '.join(unknown)} in the reference")
     if len(rc.devices) != len(c_only.devices):
@@ -324,8 +342,8 @@ def build(c_only, rc, mesh_nodes, points, reference, supplies, resistive=None):
     mesh = meshes(rc, mesh_nodes, points, nets)
     out = node_names(mesh, names, resistive)
 
-    lines = [f"* {reference.name}, wiring resistance on every net but {' and '.join(supplies)}, "
-             "written by python -m mazetta.extraction.rc",
+    scope = f"every net but {' and '.join(whole)}" if whole else "every net"
+    lines = [f"* {reference.name}, wiring resistance on {scope}, written by python -m mazetta.extraction.rc",
              f".subckt {reference.name} {' '.join(reference.ports)}"]
     for (name, nodes, what), (_, plain, _) in zip(rc.devices, c_only.devices):
         if [net_of(node, nets) for node in nodes] != plain:
@@ -343,7 +361,7 @@ def build(c_only, rc, mesh_nodes, points, reference, supplies, resistive=None):
         lines.append(f"Rw{count} {out[a]} {out[b]} {ohms:.6g}")
         count += 1
 
-    pieces = spread(c_only.capacitors, mesh, out)
+    pieces = spread(c_only.capacitors, mesh, out, lumped=supplies)
     for index, ((a, b), farads) in enumerate(sorted(pieces.items())):
         lines.append(f"Cw{index} {a} {b} {farads:.6g}")
     lines.append(f".ends {reference.name}")
@@ -352,11 +370,12 @@ def build(c_only, rc, mesh_nodes, points, reference, supplies, resistive=None):
     return "\n".join(lines) + "\n", counts
 
 
-def extract(gds, cell, reference, out, work, supplies=SUPPLIES, resistive=None, magicrc=None):
+def extract(gds, cell, reference, out, work, supplies=SUPPLIES, resistive=None, magicrc=None, meshed_supplies=()):
     magicrc = magicrc or Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    (ext, res_ext, c_spice, rc_spice), seconds = run_magic(gds, cell, Path(work), supplies, magicrc)
+    whole = whole_supplies(supplies, meshed_supplies)
+    (ext, res_ext, c_spice, rc_spice), seconds = run_magic(gds, cell, Path(work), whole, magicrc)
     text, counts = build(read_netlist(c_spice), read_netlist(rc_spice), read_mesh(res_ext), read_points(ext),
-                         read_netlist(reference), supplies, resistive)
+                         read_netlist(reference), supplies, resistive, meshed_supplies)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)
     return {**counts, "magic_seconds": seconds, "bytes": len(text.encode())}
@@ -370,12 +389,13 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--work", help="Magic's folder (default: build/rcx/CELL)")
     parser.add_argument("--supplies", nargs="+", default=list(SUPPLIES))
+    parser.add_argument("--mesh-supplies", nargs="+", default=[], help="mesh these supplies too")
     parser.add_argument("--resistive", nargs="+", help="keep resistance on these nets only")
     parser.add_argument("--magicrc")
     args = parser.parse_args(argv)
     try:
         counts = extract(args.gds, args.cell, args.reference, args.out, args.work or f"build/rcx/{args.cell}",
-                         args.supplies, args.resistive, args.magicrc)
+                         args.supplies, args.resistive, args.magicrc, args.mesh_supplies)
     except ExtractionError as error:
         print(f"rc extraction failed: {error}", file=sys.stderr)
         return 1

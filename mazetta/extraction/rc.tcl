@@ -1,4 +1,4 @@
-# Magic: flat extraction of one cell, with wiring resistance on every net but the supplies.
+# Magic: flat extraction of one cell, with wiring resistance on every net but the supplies named in SUPPLIES.
 # Called as: magic -dnull -noconsole -rcfile RC rc.tcl with CELL, GDS and SUPPLIES in the environment,
 # from the folder that takes CELL_flat.ext, CELL_flat_c.spice and CELL_flat_rc.spice.
 crashbackups stop
@@ -27,16 +27,16 @@ if {[catch {
     extract all
     ext2spice -o ${flat}_c.spice
 
-    # every node of the extraction; resistor bodies among them are skipped by extresist
+    # every node of the extraction and the substrate node; resistor bodies among them are skipped by extresist
     set nets {}
     set ext [open $flat.ext]
     while {[gets $ext line] >= 0} {
-        if {[lindex $line 0] eq "node"} { lappend nets [lindex $line 1] }
+        if {[lindex $line 0] in {node substrate}} { lappend nets [lindex $line 1] }
     }
     close $ext
 
-    # extresist include takes one net a command, and the supplies stay single nodes: VSS is the
-    # substrate node, which extresist ignore would still mesh.
+    # extresist include takes one net a command, and the supplies in SUPPLIES stay single nodes: VSS
+    # is the substrate node, which extresist ignore would still mesh.
     extresist threshold 0
     extresist tolerance 1e-6
     foreach net $nets {
