@@ -210,18 +210,23 @@ from that run, as reported in Sizing of the correlator.
      - make rc-extract (mazetta/extraction) writes the mesh with extresist and reduces it (shorted
        dummies out, mesh nodes faster than 5 ps eliminated, resistors under 1 ohm merged: 1,167 nodes
        against 4,287), and mazetta.checks.net_capacitance holds every net's capacitance to the
-       capacitance-only netlist (0.000 percent off at worst). Against
-       Magic's full rc extraction (outside CI, 2026-12-20) the unreduced mesh reads rf_bw_ghz
-       0.851 against 0.843 GHz and static_gain 7.258 against 7.229 V/V at ss_cold_rchigh, out_cm_v
-       1.3304 against 1.3330 V at tt, and idd_ma 1.2900 against 1.2616 mA, 2.25 percent over the 2
-       percent allowed, from a VSS drop at the tail mirror that a capacitance-only VSS cannot show;
-       the conversion gain at ff_hot_rclow did not finish in 90 minutes on the full netlist. Against
-       the unreduced mesh, the reduced netlist moves the figures at tt by 0.6 percent at most (static,
-       small_signal and large_signal, one run each), but for the path skew (-1.4 percent, 0.6 ps)
-       and the output offset at code 32 (0.03 mV). Sign-off still judges the capacitance-only netlist, because the
-       reduced rc netlist costs 1.4 to 1.7 times as much per run, which the CI budget cannot carry
-       (unbuilt:correlator:rc_signoff); the temperature study and make mc run on it. Planned with
-       the compact correlator: sign-off on it, and the supplies' resistance.
+       capacitance-only netlist (0.000 percent off at worst). Sign-off judges this netlist
+       (`extracted` in signoff/correlator.toml; make signoff-correlator of cc04b0b, 2026-12-20):
+       rf_bandwidth 0.844 GHz at ss_cold_rchigh and the three correlation rows (peak 55.3 ps at
+       ff_cold_rclow) miss and are listed; the RF gate fingers delay the RF path by about 45 ps
+       (path skew +45.5 ps at tt, +43.9 ps with rc on the RF gate nets alone). Every fault is
+       still caught on it. Against Magic's full rc extraction (outside CI, 2026-12-20) the
+       unreduced mesh reads rf_bw_ghz 0.851 against 0.843 GHz and static_gain 7.258 against
+       7.229 V/V at ss_cold_rchigh, and the reduced netlist out_cm_v 1.3296 against 1.3330 V and
+       idd_ma 1.2926 against 1.2616 mA at tt (+2.46 percent, limit 2). The full extraction's
+       conversion-gain transient at ff_hot_rclow did not finish in 3,600 s of processor time, so the
+       switched-state gain at 10 MHz stands in for it: 3.324 against 3.338 V/V (-0.42 percent,
+       limit 0.3). With VSS and VDD meshed too (make rc-extract RC_SUPPLIES="VSS VDD", 1,535 nodes)
+       both are met, +0.19 and +0.21 percent, but a run costs 1.1 to 2.2 times as much, about 80 to
+       100 minutes more of CI processor time against the budget of 120, so sign-off stays without
+       supply resistance and the miss is listed (extraction:correlator:supplies). Planned with the
+       compact correlator: the RF pair's fingers contacted at both ends, and the supplies'
+       resistance once a run affords it.
    * - T2
      - The trimmed offset fails once the template runs: sample 35 trimmed to -0.018 mV on the
        switched-state mean reads -5.92 mV with the template running.

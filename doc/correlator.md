@@ -104,6 +104,6 @@ The sizing's own bandwidth check, with the coefficient applied, misses at ss_col
 
 ## Wiring resistance
 
-`make rc-extract` writes our own rc netlist: Magic's extresist meshes every net but VDD and VSS, the capacitors of the capacitance-only extraction are spread over each mesh, and `python -m mazetta.extraction.reduce` drops the shorted dummies, eliminates the mesh nodes faster than 5 ps and merges the resistors under 1 ohm, which leaves 1,167 nodes of the mesh's 4,287. The temperature study and `make mc` run on it. Sign-off still judges the capacitance-only netlist, because a run on the reduced rc netlist costs 1.4 to 1.7 times as much, which the CI budget cannot carry, and because against Magic's full rc extraction our netlist reads the supply current 2.25 percent high at tt: the full extraction also has the VSS wiring, whose drop at the tail mirror lowers the tail current. Both are listed (unbuilt:correlator:rc_signoff).
+`make rc-extract` writes our own rc netlist, and sign-off judges it (`extracted` in signoff/correlator.toml): Magic's extresist meshes every net but VDD and VSS, the capacitors of the capacitance-only extraction are spread over each mesh, and `python -m mazetta.extraction.reduce` drops the shorted dummies, eliminates the mesh nodes faster than 5 ps and merges the resistors under 1 ohm, which leaves 1,167 nodes of the mesh's 4,287. The temperature study and `make mc` run on it too. Run beside a run on the capacitance-only netlist under the same load, a static run took 1.03 times, a small_signal run 0.86 to 1.25 times and a correlation run 1.21 times the processor time (one run each at tt and ss_cold_rchigh, 2026-12-20). Against Magic's full rc extraction at tt it reads the supply current 2.46 percent high (1.2926 against 1.2616 mA) and at ff_hot_rclow the switched-state gain 0.42 percent low (3.324 against 3.338 V/V), past the 2 and 0.3 percent allowed: the full extraction also has the supplies' wiring, whose drop at the tail mirror lowers the tail current.
 
-`make rc-extract RC_SUPPLIES="VSS VDD"` meshes the supplies too. VSS is Magic's substrate node, and its mesh (80,547 nodes and 138,723 resistors, mostly tap diffusion) would make every run many times as long, so the reduction treats a meshed supply apart. Its sub-ohm metal is never merged, its tap-diffusion resistors of 300 ohm or more that are not needed to keep it connected are pruned, and the nodes that only bodies, gates and capacitor plates touch are eliminated with their pins moved to the nearest node that is left. That leaves 1,535 nodes and 4,020 resistors in all. At tt it reads the supply current 0.19 percent and the output common mode 0.06 percent from Magic's full rc extraction (1.2641 against 1.2616 mA, 1.3322 against 1.3330 V), and unreduced the same mesh matches the full extraction to five digits. At ff_hot_rclow the switched-state gain at 10 MHz reads 3.345 against 3.338 V/V (+0.21 percent), where the netlist without supply resistance reads 3.324 (-0.42 percent). The conversion-gain transient on the full extraction does not finish in an hour, so the switched-state gain stands in for it. On our three netlists the conversion gain is 0.6548 of the switched-state gain to four digits. The cost is 1.1 (small_signal) to 2.2 (static) times the processor time of a run on the netlist without supply resistance. The static bench's 68 operating points each reorder the larger matrix, which takes most of that time.
+`make rc-extract RC_SUPPLIES="VSS VDD"` meshes the supplies too. VSS is Magic's substrate node, and its mesh (80,547 nodes and 138,723 resistors, mostly tap diffusion) would make every run many times as long, so the reduction treats a meshed supply apart. Its sub-ohm metal is never merged, its tap-diffusion resistors of 300 ohm or more that are not needed to keep it connected are pruned, and the nodes that only bodies, gates and capacitor plates touch are eliminated with their pins moved to the nearest node that is left. That leaves 1,535 nodes and 4,020 resistors in all. At tt it reads the supply current 0.19 percent and the output common mode 0.06 percent from Magic's full rc extraction (1.2641 against 1.2616 mA, 1.3322 against 1.3330 V), and unreduced the same mesh matches the full extraction to five digits. At ff_hot_rclow the switched-state gain at 10 MHz reads 3.345 against 3.338 V/V (+0.21 percent), where the netlist without supply resistance reads 3.324 (-0.42 percent). The conversion-gain transient on the full extraction does not finish in an hour, so the switched-state gain stands in for it. On our three netlists the conversion gain is 0.6548 of the switched-state gain to four digits. The cost is 1.1 (small_signal) to 2.2 (static) times the processor time of a run on the netlist without supply resistance (one run each, on a loaded machine), about 80 to 100 minutes more of CI processor time in all, against a budget of 120 that sign-off on the netlist without supply resistance already nearly fills. The static bench's 68 operating points each reorder the larger matrix, which takes most of that time; with KLU in place of Sparse the static run took longer still. Sign-off therefore stays on the netlist without supply resistance, and the miss is listed (extraction:correlator:supplies).
