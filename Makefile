@@ -15,7 +15,7 @@ CORRELATOR := build/correlator
 MODEL := build/model
 JOBS ?= $(shell nproc)
 
-.PHONY: all mc venv gmid sizing resize renew-views datasheet renew-datasheet model check-model primitives correlator rc-extract check-rings check-composition temperature-study signoff signoff-primitives signoff-correlator test studies clean
+.PHONY: all mc venv gmid sizing resize renew-views datasheet renew-datasheet model check-model primitives correlator rc-extract check-wiring check-rings check-composition temperature-study signoff signoff-primitives signoff-correlator test studies clean
 
 all: sizing signoff check-rings check-composition temperature-study check-model datasheet
 
@@ -64,7 +64,7 @@ correlator: venv
 # our own extraction of the correlator with wiring resistance on every net but the supplies,
 # each net's capacitance held to signoff's capacitance-only netlist of the same layout
 rc-extract: venv correlator
-	signoff extract signoff/correlator.toml correlator
+	signoff extract -D extracted= signoff/correlator.toml correlator
 	$(PY) -m mazetta.extraction.rc --gds $(CORRELATOR)/correlator.gds --cell correlator --magicrc $(MAGICRC) \
 	  --reference build/extracted/correlator.spice --out build/extracted/correlator_rc.spice --work build/rcx/correlator
 	$(PY) -m mazetta.checks.net_capacitance build/extracted/correlator_rc.spice --reference build/extracted/correlator.spice
@@ -102,14 +102,17 @@ check-rings: primitives correlator
 	$(PY) -m mazetta.checks.rings $(PRIMITIVES)/gds/*.gds
 	$(PY) -m mazetta.checks.rings --cells $(CORRELATOR)/cells.toml $(CORRELATOR)/correlator.gds
 
+# the extracted wiring on each output of the block, from the netlist that sign-off judges
+check-wiring: rc-extract
+	$(PY) -m mazetta.checks.output_wiring build/extracted/correlator_rc.spice
+
 # the block's top cell draws only routing, vias and labels around primitive instances
 check-composition: correlator
 	$(PY) -m mazetta.checks.composition $(CORRELATOR)/correlator.gds --cells $(CORRELATOR)/cells.toml
 
 # the loads' temperature coefficient at the hot and cold corners, on the extracted block
-temperature-study: venv correlator
-	signoff extract signoff/correlator.toml correlator
-	$(PY) -m mazetta.studies.temperature --netlist build/extracted/correlator.spice \
+temperature-study: venv rc-extract
+	$(PY) -m mazetta.studies.temperature --netlist build/extracted/correlator_rc.spice \
 	  --limits signoff/correlator.limits.toml --pending signoff/pending \
 	  --bench static=benches/static.sp --bench small_signal=benches/small_signal.sp \
 	  --bench large_signal=benches/large_signal.sp \
@@ -118,9 +121,8 @@ temperature-study: venv correlator
 	  --out build/studies/temperature --report build/studies/temperature/temperature_study.rst --jobs $(JOBS)
 
 # the offset bench over 500 mismatch samples at tt, with its report; about 8 s of one core a sample
-mc: venv correlator
-	signoff extract signoff/correlator.toml correlator
-	$(PY) -m mazetta.calibration.mc --netlist build/extracted/correlator.spice --samples 500 --jobs $(JOBS) \
+mc: venv rc-extract
+	$(PY) -m mazetta.calibration.mc --netlist build/extracted/correlator_rc.spice --samples 500 --jobs $(JOBS) \
 	  --out build/mc --report build/mc/report.rst
 
 signoff: signoff-primitives signoff-correlator
@@ -128,7 +130,7 @@ signoff: signoff-primitives signoff-correlator
 signoff-primitives: primitives
 	signoff run signoff/primitives.toml
 
-signoff-correlator: correlator
+signoff-correlator: rc-extract
 	signoff run signoff/correlator.toml
 
 # tests in parallel, one ngspice thread each; the long ones start first (tests/conftest.py)

@@ -31,7 +31,7 @@ multiplies it by the share of the RF current that the switched quads pass on, th
 device's own gds does not keep, a 2 ohm source wiring allowance, the integrator's load at 10 MHz,
 the division at the RF coupling capacitor and the LO edges. The output node carries the 50 fF load,
 the quad drains, the DAC switches, the load array's poly capacitance, the integrator resistor's near
-end and 60 fF of wiring, and the quad source node 5 fF of wiring. The bandwidth combines the output
+end and 53 fF of wiring, and the quad source node 5 fF of wiring. The bandwidth combines the output
 pole, the quad source pole and the RF input's pole.
 
 The thesis operating point
@@ -59,9 +59,9 @@ Chosen sizes
    * - rf
      - one half of the RF pair
      - nfet_01v8
-     - 13.1
+     - 3.45
      - 0.15
-     - 8
+     - 32
    * - quad
      - one quad device, four in all
      - nfet_01v8
@@ -73,7 +73,7 @@ Chosen sizes
      - nfet_01v8
      - 2.6
      - 0.5
-     - 126
+     - 132
    * - tail_reference
      - tail mirror diode, fed by IBIAS and the tracking resistor
      - nfet_01v8
@@ -148,45 +148,45 @@ Chosen sizes
    * - load
      - each output load
      - 5.73
-     - 8.42
+     - 8.99
      - 1 x 4
-     - 750
+     - 800.3
    * - dac_resistor
      - DAC reference resistor, the loads' unit
      - 5.73
-     - 8.42
-     - 16 x 1
-     - 4.8e+04
+     - 8.99
+     - 28 x 1
+     - 8.963e+04
    * - replica_rf_top
      - RF replica, VDD side
      - 0.69
-     - 8.05
+     - 8.1
      - 5 x 1
-     - 1.27e+05
+     - 1.277e+05
    * - replica_rf_bottom
      - RF replica, ground side
      - 0.69
-     - 6.39
+     - 6.42
      - 2 x 1
-     - 4.031e+04
+     - 4.05e+04
    * - replica_lo_top
      - LO replica, VDD side
      - 0.69
-     - 5.26
-     - 2 x 1
-     - 3.318e+04
+     - 9.88
+     - 1 x 1
+     - 3.116e+04
    * - replica_lo_bottom
      - LO replica, ground side
      - 0.69
-     - 5.87
+     - 5.63
      - 2 x 1
-     - 3.703e+04
+     - 3.551e+04
    * - gate_resistor
      - series resistor on each quad gate
      - 5.73
-     - 2.46
+     - 2.51
      - 1 x 1
-     - 899.3
+     - 917
    * - integrator_resistor
      - integrator resistor, one per side
      - 0.69
@@ -196,9 +196,9 @@ Chosen sizes
    * - rf_bias_resistor
      - RF gate bias, one per side
      - 0.69
-     - 4.13
+     - 7.9
      - 1 x 1
-     - 1.303e+04
+     - 2.492e+04
 
 .. list-table::
    :header-rows: 1
@@ -214,10 +214,10 @@ Chosen sizes
      - 0.502
    * - coupling_cap
      - RF coupling capacitor, one per side
-     - 55.15 x 55.15
-     - 6.12
+     - 50.75 x 50.75
+     - 5.18
 
-The tail runs 1.26 mA at tt, of which a share of 0 comes from the tracking resistor and the rest
+The tail runs 1.32 mA at tt, of which a share of 0 comes from the tracking resistor and the rest
 from IBIAS. The RF pair sits at gm/ID = 16 at tt. The replicas put the tail node near 0.25 V and the
 quad sources near 0.6 V at tt.
 
@@ -238,28 +238,28 @@ the allowance for the output wiring and for each joint between load units.
      - Worst supply (mA)
      - 
    * - 700
-     - 2
-     - 2.22
-     - 1.1
-     - 1.41
+     - 1
+     - 2.21
+     - 1.14
+     - 1.53
      - 
    * - 750
-     - 2
+     - 1
      - 2.21
-     - 1.07
-     - 1.35
-     - chosen
+     - 1.11
+     - 1.46
+     - 
    * - 800
      - 2
      - 2.22
-     - 1
-     - 1.32
-     - 
+     - 1.04
+     - 1.36
+     - chosen
    * - 900
-     - 2
-     - 2.22
-     - 0.885
-     - 1.32
+     - 1
+     - 2.2
+     - 0.923
+     - 1.26
      - 
 
 Loads
@@ -282,68 +282,68 @@ which leaves room in the trim budget for the rest.
      - C at output (fF)
      - Area (um2)
      - 
-   * - 1.41 x 2
+   * - 1.41 x 2.13
      - 1 x 4
-     - 750.7
-     - 9.36
-     - 1.17
-     - 11.28
+     - 798.7
+     - 9.1
+     - 1.21
+     - 12.01
      - 
-   * - 1.41 x 2
+   * - 1.41 x 2.13
      - 2 x 8
-     - 750.7
-     - 4.68
-     - 10.5
-     - 45.12
+     - 798.7
+     - 4.55
+     - 10.6
+     - 48.05
      - 
-   * - 1.41 x 2
+   * - 1.41 x 2.13
      - 3 x 12
-     - 750.7
-     - 3.12
-     - 30.8
-     - 101.5
+     - 798.7
+     - 3.03
+     - 31
+     - 108.1
      - 
-   * - 2.85 x 4.13
+   * - 2.85 x 4.4
      - 1 x 4
-     - 750.9
-     - 4.66
-     - 3.68
-     - 47.08
+     - 799.2
+     - 4.52
+     - 3.84
+     - 50.16
      - 
-   * - 2.85 x 4.13
+   * - 2.85 x 4.4
      - 2 x 8
-     - 750.9
-     - 2.33
-     - 18
-     - 188.3
+     - 799.2
+     - 2.26
+     - 18.5
+     - 200.6
      - 
-   * - 2.85 x 4.13
+   * - 2.85 x 4.4
      - 3 x 12
-     - 750.9
-     - 1.55
-     - 46.6
-     - 423.7
+     - 799.2
+     - 1.51
+     - 47.6
+     - 451.4
      - 
-   * - 5.73 x 8.42
+   * - 5.73 x 8.99
      - 1 x 4
-     - 750
-     - 2.33
-     - 12.6
-     - 193
+     - 800.3
+     - 2.25
+     - 13.3
+     - 206.1
      - chosen
-   * - 5.73 x 8.42
+   * - 5.73 x 8.99
      - 2 x 8
-     - 750
-     - 1.16
-     - 44.9
-     - 771.9
+     - 800.3
+     - 1.13
+     - 46.9
+     - 824.2
      - 
-   * - 5.73 x 8.42
+   * - 5.73 x 8.99
      - 3 x 12
-     - 750
-     - 0.775
-     - 103
-     - 1737
+     - 800.3
+     - 0.751
+     - 108
+     - 1854
      - 
 
 Bias and the RF pair
@@ -394,21 +394,21 @@ with the smallest estimated area. A share of 1 would leave IBIAS without a use.
      - 
    * - 0
      - 14
-     - 1.36
-     - 2.21 (ff_hot_rclow+tc)
-     - 1.43 (ff_hot_rclow+tc)
-     - 1.02
-     - 17788
-     - bandwidth, supply
+     - 1.42
+     - 2.2 (ff_hot_rclow+tc)
+     - 1.46 (ff_hot_rclow+tc)
+     - 0.994
+     - 18103
+     - DAC unit sigma, bandwidth, step in 3 sigma, supply
      - 
    * - 0
      - 16
-     - 1.24
-     - 2.22 (ff_hot_rclow+tc)
-     - 1.31 (ff_hot_rclow+tc)
-     - 1.02
-     - 20672
-     - bandwidth, supply
+     - 1.28
+     - 2.2 (ff_hot_rclow+tc)
+     - 1.32 (ff_hot_rclow+tc)
+     - 0.992
+     - 20273
+     - DAC unit sigma, bandwidth, step in 3 sigma, supply
      - chosen
    * - 0.25
      - 10
@@ -421,32 +421,68 @@ with the smallest estimated area. A share of 1 would leave IBIAS without a use.
      - 
    * - 0.25
      - 12
-     - 1.36
+     - 1.43
      - 2.21 (ff_hot_rclow+tc)
-     - 1.71 (ff_hot_rclow+tc)
-     - 1.02
-     - 15879
-     - bandwidth, supply
+     - 1.76 (ff_hot_rclow+tc)
+     - 0.996
+     - 16663
+     - DAC unit sigma, bandwidth, step in 3 sigma, supply
      - 
    * - 0.25
+     - 14
+     - 1.24
+     - 2.22 (ff_hot_rclow+tc)
+     - 1.55 (ff_hot_rclow+tc)
+     - 0.997
+     - 17551
+     - DAC unit sigma, bandwidth, step in 3 sigma, supply
+     - 
+   * - 0.25
+     - 16
+     - 1.1
+     - 2.21 (ff_hot_rclow+tc)
+     - 1.38 (ff_hot_rclow+tc)
+     - 0.996
+     - 19264
+     - DAC unit sigma, bandwidth, step in 3 sigma, supply
+     - 
+   * - 0.5
+     - 10
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - no tail current meets the gain
+     - 
+   * - 0.5
+     - 12
+     - 1.37
+     - 2.21 (ff_hot_rclow+tc)
+     - 1.83 (ff_hot_rclow+tc)
+     - 0.998
+     - 16350
+     - DAC unit sigma, bandwidth, step in 3 sigma, supply
+     - 
+   * - 0.5
      - 14
      - 1.18
-     - 2.2 (ff_hot_rclow+tc)
-     - 1.5 (ff_hot_rclow+tc)
-     - 1.03
-     - 17008
-     - bandwidth, supply
-     - 
-   * - 0.25
-     - 16
-     - 1.05
      - 2.21 (ff_hot_rclow+tc)
-     - 1.34 (ff_hot_rclow+tc)
-     - 1.02
-     - 19453
-     - bandwidth, supply
+     - 1.58 (ff_hot_rclow+tc)
+     - 0.999
+     - 17189
+     - DAC unit sigma, bandwidth, step in 3 sigma, supply
      - 
    * - 0.5
+     - 16
+     - 1.04
+     - 2.21 (ff_hot_rclow+tc)
+     - 1.41 (ff_hot_rclow+tc)
+     - 0.997
+     - 18846
+     - DAC unit sigma, bandwidth, step in 3 sigma, supply
+     - 
+   * - 0.75
      - 10
      - n/a
      - n/a
@@ -455,68 +491,32 @@ with the smallest estimated area. A share of 1 would leave IBIAS without a use.
      - n/a
      - no tail current meets the gain
      - 
-   * - 0.5
+   * - 0.75
      - 12
-     - 1.31
+     - 1.32
      - 2.21 (ff_hot_rclow+tc)
-     - 1.77 (ff_hot_rclow+tc)
-     - 1.03
-     - 15550
-     - bandwidth, supply
-     - 
-   * - 0.5
-     - 14
-     - 1.12
-     - 2.2 (ff_hot_rclow+tc)
-     - 1.53 (ff_hot_rclow+tc)
-     - 1.03
-     - 16712
-     - bandwidth, supply
-     - 
-   * - 0.5
-     - 16
+     - 1.93 (ff_hot_rclow+tc)
      - 1
-     - 2.22 (ff_hot_rclow+tc)
-     - 1.38 (ff_hot_rclow+tc)
-     - 1.02
-     - 18969
-     - bandwidth, supply
-     - 
-   * - 0.75
-     - 10
-     - n/a
-     - n/a
-     - n/a
-     - n/a
-     - n/a
-     - no tail current meets the gain
-     - 
-   * - 0.75
-     - 12
-     - 1.26
-     - 2.21 (ff_hot_rclow+tc)
-     - 1.86 (ff_hot_rclow+tc)
-     - 1.03
-     - 15312
-     - bandwidth, supply
+     - 16130
+     - DAC unit sigma, bandwidth, step in 3 sigma, supply
      - 
    * - 0.75
      - 14
-     - 1.08
-     - 2.22 (ff_hot_rclow+tc)
-     - 1.63 (ff_hot_rclow+tc)
-     - 1.03
-     - 16463
-     - bandwidth, supply
+     - 1.13
+     - 2.21 (ff_hot_rclow+tc)
+     - 1.67 (ff_hot_rclow+tc)
+     - 1
+     - 16914
+     - DAC unit sigma, bandwidth, step in 3 sigma, supply
      - 
    * - 0.75
      - 16
-     - 0.95
+     - 0.99
      - 2.21 (ff_hot_rclow+tc)
-     - 1.45 (ff_hot_rclow+tc)
-     - 1.02
-     - 18569
-     - bandwidth, supply
+     - 1.49 (ff_hot_rclow+tc)
+     - 0.997
+     - 18544
+     - DAC unit sigma, bandwidth, step in 3 sigma, supply
      - 
    * - 1
      - 10
@@ -529,30 +529,30 @@ with the smallest estimated area. A share of 1 would leave IBIAS without a use.
      - 
    * - 1
      - 12
-     - 1.12
-     - 2.21 (ss_hot_rclow+tc)
-     - 2.1 (ff_hot_rclow+tc)
-     - 1.03
-     - 15039
-     - bandwidth, supply, tail headroom
+     - 1.17
+     - 2.2 (ss_hot_rclow+tc)
+     - 2.17 (ff_hot_rclow+tc)
+     - 0.997
+     - 15835
+     - DAC unit sigma, bandwidth, step in 3 sigma, supply, tail headroom
      - 
    * - 1
      - 14
-     - 0.89
+     - 0.93
      - 2.2 (ff_hot_rclow+tc)
-     - 1.72 (ff_hot_rclow+tc)
-     - 1.03
-     - 15658
-     - bandwidth, supply, tail headroom
+     - 1.77 (ff_hot_rclow+tc)
+     - 1
+     - 16294
+     - DAC unit sigma, bandwidth, step in 3 sigma, supply, tail headroom
      - 
    * - 1
      - 16
-     - 0.77
+     - 0.8
      - 2.21 (ff_hot_rclow+tc)
-     - 1.5 (ff_hot_rclow+tc)
-     - 1.03
-     - 17439
-     - bandwidth, supply, tail headroom
+     - 1.54 (ff_hot_rclow+tc)
+     - 0.999
+     - 17563
+     - DAC unit sigma, bandwidth, step in 3 sigma, supply, tail headroom
      - 
 
 Quads
@@ -581,111 +581,111 @@ largest at the three correlation corners, with the gate resistor matched at tt f
      - 
    * - 16
      - 0.15
-     - 2.05
-     - 1.13
-     - 3.6
-     - 30.9
-     - 2.98
-     - gain, supply
+     - 2.02
+     - 1.1
+     - 3.8
+     - 33.3
+     - 3.38
+     - DAC unit sigma, gain, step in 3 sigma, supply
      - 
    * - 16
      - 0.18
-     - 1.98
-     - 1.13
-     - 3.11
-     - 24.5
-     - 2.63
-     - gain, supply
+     - 1.94
+     - 1.1
+     - 3.29
+     - 26.7
+     - 3.07
+     - DAC unit sigma, gain, step in 3 sigma, supply
      - 
    * - 16
      - 0.25
-     - 1.81
-     - 1.1
-     - 2.51
-     - 16.7
-     - 2.9
-     - gain, supply
+     - 1.77
+     - 1.08
+     - 2.67
+     - 18
+     - 3.45
+     - DAC unit sigma, bandwidth, gain, step in 3 sigma, supply
      - 
    * - 24
      - 0.15
-     - 2.18
-     - 1.07
-     - 3.69
-     - 26.5
-     - 1.51
-     - bandwidth, gain, supply
+     - 2.16
+     - 1.04
+     - 3.91
+     - 28.6
+     - 1.69
+     - DAC unit sigma, bandwidth, gain, step in 3 sigma, supply
      - chosen
    * - 24
      - 0.18
-     - 2.15
-     - 1.07
-     - 3.3
-     - 21.3
-     - 1.33
-     - bandwidth, gain, supply
+     - 2.12
+     - 1.05
+     - 3.41
+     - 23.2
+     - 1.5
+     - DAC unit sigma, bandwidth, gain, step in 3 sigma, supply
      - 
    * - 24
      - 0.25
-     - 2.08
-     - 1.04
-     - 2.46
-     - 15.1
-     - 1.35
-     - bandwidth, gain, supply
-     - 
-   * - 32
-     - 0.15
-     - 2.24
+     - 2.05
      - 1.01
-     - 3.8
-     - 23.9
-     - 0.99
-     - bandwidth, supply
+     - 2.62
+     - 16.4
+     - 1.5
+     - DAC unit sigma, bandwidth, gain, step in 3 sigma, supply
+     - 
+   * - 32
+     - 0.15
+     - 2.22
+     - 0.986
+     - 3.97
+     - 25.8
+     - 1.11
+     - DAC unit sigma, bandwidth, step in 3 sigma, supply
      - 
    * - 32
      - 0.18
-     - 2.22
-     - 1.02
-     - 3.38
-     - 19.3
-     - 0.838
-     - bandwidth, supply
+     - 2.2
+     - 0.992
+     - 3.43
+     - 21.1
+     - 0.94
+     - DAC unit sigma, bandwidth, step in 3 sigma, supply
      - 
    * - 32
      - 0.25
-     - 2.18
-     - 0.984
-     - 2.32
-     - 14
-     - 0.801
-     - bandwidth, gain, supply
+     - 2.16
+     - 0.956
+     - 2.51
+     - 15.2
+     - 0.908
+     - DAC unit sigma, bandwidth, gain, step in 3 sigma, supply
      - 
    * - 48
      - 0.15
-     - 2.3
-     - 0.919
-     - 3.75
-     - 20.6
-     - 0.599
-     - bandwidth, supply
+     - 2.28
+     - 0.89
+     - 3.87
+     - 22.3
+     - 0.672
+     - DAC unit sigma, bandwidth, step in 3 sigma, supply
      - 
    * - 48
      - 0.18
-     - 2.29
-     - 0.927
-     - 3.71
-     - 16.7
-     - 0.506
-     - bandwidth, supply
+     - 2.27
+     - 0.898
+     - 3.69
+     - 18.2
+     - 0.552
+     - DAC unit sigma, bandwidth, step in 3 sigma, supply
      - 
    * - 48
      - 0.25
-     - 2.28
-     - 0.885
-     - 2.32
-     - 12.5
-     - 0.405
-     - bandwidth
+     - 2.25
+     - 0.856
+     - 2.59
+     - 13.6
+     - 0.456
+     - DAC unit sigma, bandwidth, step in 3 sigma, supply
      - 
 
 Path delay
@@ -693,9 +693,9 @@ Path delay
 
 The RF current reaches the quads through their common source node, and the RF source's 50 ohm
 charges the RF gates, while the LO drives the quad gates directly. A series res_xhigh_po resistor on
-each quad gate delays the LO by the same amount at tt. It comes out at 899 ohm against 57.5 fF of
-gate, for 51.7 ps. The skew that remains (RF delay less LO delay) is +0.02 ps at tt, -2.51 ps at
-ss_hot_rchigh, +3.76 ps at ff_cold_rclow, against the 5 ps budget. The LO is taken as driven from a
+each quad gate delays the LO by the same amount at tt. It comes out at 917 ohm against 57.7 fF of
+gate, for 52.8 ps. The skew that remains (RF delay less LO delay) is -0.04 ps at tt, -2.66 ps at
+ss_hot_rchigh, +3.87 ps at ff_cold_rclow, against the 5 ps budget. The LO is taken as driven from a
 low impedance, as the template driver will be.
 
 Trim DAC
@@ -721,12 +721,52 @@ every condition, and then the step that leaves the most margin.
      - none
      - 
    * - 8
-     - 1.2 to 1.5
+     - 1.05 to 1.15
      - chosen
 
-The chosen unit is 0.5 um by 8 um, at a step of 1.3 mV at tt. It runs at gm/ID = 4.23 to 8.35, and
-the reference voltage VDD - VGS spreads from 0.871 to 1.01 V over the conditions. The unit's current
-sigma runs from 0.74 to 1.46 percent over the conditions, and the step from 1.15 to 1.48 mV.
+The chosen unit is 0.5 um by 8 um, at a step of 1.15 mV at tt. It runs at gm/ID = 5.73 to 10.9, and
+the reference voltage VDD - VGS spreads from 0.96 to 1.09 V over the conditions. The unit's current
+sigma runs from 1 to 1.9 percent over the conditions, and the step from 1.07 to 1.22 mV.
+
+Coupling capacitors
+-------------------
+
+Each RF coupling capacitor divides the signal against the RF pair's input, its gate capacitance and
+15 fF more for Miller and the gate wiring, and that loss comes straight off the gain. The search
+starts at the largest capacitor it tries and takes a smaller one only while the design misses no
+more than with the largest. A res_xhigh_po resistor from the RF replica biases each gate and sets
+the high-pass corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loss at tt (%)
+     - Capacitor (pF)
+     - Worst gain (V/V)
+     - Misses
+     - 
+   * - 2.75
+     - 5.18
+     - 2.22
+     - bandwidth, supply
+     - chosen
+   * - 3.5
+     - 4.04
+     - 2.2
+     - bandwidth, gain, supply
+     - 
+
+At tt the RF input is 146 fF, the division keeps 97.25 percent of the signal, and the bias resistor
+of 24.9 kOhm puts the high-pass corner at 1.20 MHz; its highest over the conditions is 1.77 MHz.
+
+Gain-bandwidth product
+----------------------
+
+The load resistance moves by about 1.7 to 1 over corners and temperature, so the gain is lowest
+where the bandwidth is highest and the other way round. Both rows hold only if the gain at
+ff_hot_rclow+tc times the bandwidth at ss_cold_rchigh+tc, both with the loads' coefficient, reaches
+2.42 V/V GHz, the rows' 2.0 with 10 percent on each. With the rc factor of 0.9998 the estimate is
+2.216 V/V times 1.041 GHz, or 2.307 V/V GHz.
 
 Offset budget
 -------------
@@ -734,7 +774,7 @@ Offset budget
 The untrimmed offset is the mean of the two switched LO states at code 32. Its sigma adds the loads,
 the quads' remainder once switched, the RF devices' gds acting on the quads' threshold mismatch
 through the source node, and the DAC units at code 32. It must stay within a quarter of the smallest
-trim range in 3 sigma, 35.0 mV, so within 8.74 mV. All figures are one sigma in mV.
+trim range in 3 sigma, 32.5 mV, so within 8.13 mV. All figures are one sigma in mV.
 
 .. list-table::
    :header-rows: 1
@@ -746,107 +786,107 @@ trim range in 3 sigma, 35.0 mV, so within 8.74 mV. All figures are one sigma in 
      - Total, switched
      - Total, LO at rest
    * - tt
-     - 2.16
-     - 0.5
-     - 1.6
-     - 2.73
-     - 17.7
+     - 2.27
+     - 0.594
+     - 1.79
+     - 2.95
+     - 19.5
    * - ss_cold_rclow
-     - 1.83
-     - 0.16
-     - 1.21
-     - 2.2
-     - 16.5
+     - 1.92
+     - 0.195
+     - 1.35
+     - 2.36
+     - 18.1
    * - ss_cold_rclow+tc
-     - 2
-     - 0.177
-     - 1.32
-     - 2.4
-     - 18
-   * - ss_cold_rchigh
-     - 2.43
-     - 0.222
-     - 1.62
-     - 2.93
-     - 22.1
-   * - ss_cold_rchigh+tc
-     - 2.69
-     - 0.25
-     - 1.81
-     - 3.25
-     - 24.6
-   * - ss_hot_rclow
-     - 1.86
-     - 1.17
-     - 0.902
-     - 2.37
-     - 12.8
-   * - ss_hot_rclow+tc
-     - 1.68
-     - 1.05
-     - 0.812
-     - 2.14
-     - 11.5
-   * - ss_hot_rchigh
-     - 2.46
-     - 1.55
-     - 1.21
-     - 3.15
-     - 17.3
-   * - ss_hot_rchigh+tc
-     - 2.15
-     - 1.36
-     - 1.05
-     - 2.75
-     - 15
-   * - ff_cold_rclow
-     - 1.84
-     - 0.0855
      - 2.1
-     - 2.8
-     - 18.6
+     - 0.215
+     - 1.48
+     - 2.58
+     - 19.8
+   * - ss_cold_rchigh
+     - 2.57
+     - 0.27
+     - 1.82
+     - 3.16
+     - 24.3
+   * - ss_cold_rchigh+tc
+     - 2.85
+     - 0.304
+     - 2.02
+     - 3.51
+     - 27
+   * - ss_hot_rclow
+     - 1.95
+     - 1.34
+     - 1.01
+     - 2.57
+     - 14.1
+   * - ss_hot_rclow+tc
+     - 1.76
+     - 1.2
+     - 0.907
+     - 2.32
+     - 12.7
+   * - ss_hot_rchigh
+     - 2.6
+     - 1.78
+     - 1.35
+     - 3.43
+     - 19
+   * - ss_hot_rchigh+tc
+     - 2.27
+     - 1.56
+     - 1.18
+     - 2.99
+     - 16.5
+   * - ff_cold_rclow
+     - 1.93
+     - 0.101
+     - 2.35
+     - 3.04
+     - 20.4
    * - ff_cold_rclow+tc
-     - 2.01
-     - 0.0957
-     - 2.3
-     - 3.06
-     - 20.2
+     - 2.1
+     - 0.114
+     - 2.58
+     - 3.33
+     - 22.1
    * - ff_cold_rchigh
-     - 2.44
-     - 0.124
-     - 2.86
-     - 3.76
-     - 24.5
+     - 2.57
+     - 0.155
+     - 3.2
+     - 4.11
+     - 26.6
    * - ff_cold_rchigh+tc
-     - 2.7
-     - 0.145
-     - 3.19
-     - 4.19
-     - 26.9
+     - 2.86
+     - 0.188
+     - 3.59
+     - 4.59
+     - 29.3
    * - ff_hot_rclow
-     - 1.88
-     - 1.12
-     - 1.71
-     - 2.77
-     - 13
+     - 1.97
+     - 1.3
+     - 1.91
+     - 3.03
+     - 14.3
    * - ff_hot_rclow+tc
-     - 1.7
-     - 1
-     - 1.53
-     - 2.5
-     - 11.7
+     - 1.77
+     - 1.16
+     - 1.71
+     - 2.73
+     - 12.9
    * - ff_hot_rchigh
-     - 2.48
-     - 1.53
-     - 2.31
-     - 3.72
-     - 17.3
+     - 2.62
+     - 1.73
+     - 2.59
+     - 4.07
+     - 19.1
    * - ff_hot_rchigh+tc
-     - 2.17
-     - 1.32
-     - 2
-     - 3.24
-     - 15.1
+     - 2.29
+     - 1.53
+     - 2.24
+     - 3.55
+     - 16.6
 
 Estimated figures
 -----------------
@@ -866,192 +906,192 @@ Estimated figures
      - P1dB (mVpp)
      - NF DSB (dB)
    * - tt
-     - 750
-     - 1.16
-     - 1.3
-     - 3.79
-     - 1.39
-     - 0.0
-     - 1.38
-     - 42.7
-     - 199
-     - 6.26
-   * - ss_cold_rclow
-     - 637.6
-     - 1.15
-     - 1.3
-     - 3.73
-     - 1.65
-     - +6.6
-     - 1.38
-     - 42.8
-     - 186
-     - 5.92
-   * - ss_cold_rclow+tc
-     - 698.4
-     - 1.15
-     - 1.29
-     - 4.08
-     - 1.51
-     - +2.5
-     - 1.37
-     - 42.5
-     - 187
-     - 5.89
-   * - ss_cold_rchigh
-     - 861.8
-     - 1.15
-     - 1.26
-     - 5.03
-     - 1.19
-     - -8.9
-     - 1.33
-     - 41.4
-     - 191
-     - 5.82
-   * - ss_cold_rchigh+tc
-     - 960.7
-     - 1.15
-     - 1.25
-     - 5.6
-     - 1.07
-     - -15.6
+     - 800.3
+     - 1.21
      - 1.31
-     - 40.5
-     - 193
-     - 5.8
-   * - ss_hot_rclow
-     - 635.9
-     - 1.17
-     - 1.32
-     - 2.71
-     - 1.63
-     - +12.3
-     - 1.47
-     - 45.7
-     - 251
-     - 6.91
-   * - ss_hot_rclow+tc
-     - 570.1
-     - 1.17
-     - 1.33
-     - 2.44
-     - 1.8
-     - +16.5
-     - 1.46
-     - 45.4
-     - 249
-     - 6.96
-   * - ss_hot_rchigh
-     - 859.6
-     - 1.16
-     - 1.28
-     - 3.65
-     - 1.18
-     - -2.5
-     - 1.47
-     - 45.6
-     - 247
-     - 6.78
-   * - ss_hot_rchigh+tc
-     - 745.3
-     - 1.17
-     - 1.3
-     - 3.17
+     - 3.81
      - 1.36
-     - +4.8
-     - 1.48
-     - 45.8
-     - 254
-     - 6.83
-   * - ff_cold_rclow
-     - 637.6
-     - 1.15
+     - 0.0
+     - 1.14
+     - 35.4
+     - 200
+     - 6.07
+   * - ss_cold_rclow
+     - 680.3
+     - 1.21
      - 1.31
-     - 3.63
-     - 1.69
-     - +3.8
-     - 1.32
-     - 40.9
-     - 140
-     - 5.87
-   * - ff_cold_rclow+tc
-     - 698.4
-     - 1.15
-     - 1.3
-     - 3.96
-     - 1.55
-     - -0.3
-     - 1.29
-     - 40
-     - 141
-     - 5.84
-   * - ff_cold_rchigh
-     - 861.8
-     - 1.15
-     - 1.27
-     - 4.86
-     - 1.22
-     - -11.6
+     - 3.75
+     - 1.61
+     - +6.7
+     - 1.07
+     - 33.1
+     - 186
+     - 5.74
+   * - ss_cold_rclow+tc
+     - 745.3
      - 1.2
-     - 37.3
-     - 144
-     - 5.78
-   * - ff_cold_rchigh+tc
-     - 960.7
-     - 1.15
-     - 1.26
-     - 5.39
+     - 1.3
+     - 4.1
+     - 1.47
+     - +2.6
+     - 1.08
+     - 33.4
+     - 188
+     - 5.71
+   * - ss_cold_rchigh
+     - 919.6
+     - 1.2
+     - 1.28
+     - 5.06
+     - 1.16
+     - -9.1
+     - 1.1
+     - 34.2
+     - 192
+     - 5.65
+   * - ss_cold_rchigh+tc
+     - 1025
+     - 1.2
+     - 1.28
+     - 5.63
+     - 1.04
+     - -16.0
+     - 1.11
+     - 34.5
+     - 194
+     - 5.63
+   * - ss_hot_rclow
+     - 678.6
+     - 1.22
+     - 1.33
+     - 2.72
+     - 1.59
+     - +12.4
+     - 1.1
+     - 34.2
+     - 252
+     - 6.7
+   * - ss_hot_rclow+tc
+     - 608.3
+     - 1.23
+     - 1.34
+     - 2.44
+     - 1.76
+     - +16.7
      - 1.09
-     - -18.2
+     - 33.7
+     - 250
+     - 6.74
+   * - ss_hot_rchigh
+     - 917.4
+     - 1.22
+     - 1.31
+     - 3.67
+     - 1.15
+     - -2.7
+     - 1.15
+     - 35.7
+     - 239
+     - 6.58
+   * - ss_hot_rchigh+tc
+     - 795.2
+     - 1.22
+     - 1.32
+     - 3.19
+     - 1.32
+     - +4.9
+     - 1.13
+     - 35
+     - 255
+     - 6.63
+   * - ff_cold_rclow
+     - 680.3
+     - 1.21
+     - 1.32
+     - 3.64
+     - 1.66
+     - +3.9
+     - 1.14
+     - 35.3
+     - 141
+     - 5.69
+   * - ff_cold_rclow+tc
+     - 745.3
+     - 1.2
+     - 1.31
+     - 3.98
+     - 1.52
+     - -0.2
      - 1.15
      - 35.6
+     - 142
+     - 5.66
+   * - ff_cold_rchigh
+     - 919.6
+     - 1.2
+     - 1.29
+     - 4.88
+     - 1.19
+     - -11.8
+     - 1.17
+     - 36.3
      - 144
-     - 5.76
+     - 5.61
+   * - ff_cold_rchigh+tc
+     - 1025
+     - 1.2
+     - 1.28
+     - 5.41
+     - 1.07
+     - -18.6
+     - 1.18
+     - 36.6
+     - 145
+     - 5.59
    * - ff_hot_rclow
-     - 635.9
-     - 1.18
-     - 1.34
-     - 2.46
-     - 1.67
-     - +9.6
-     - 1.4
-     - 43.3
-     - 257
-     - 7.05
-   * - ff_hot_rclow+tc
-     - 570.1
-     - 1.18
+     - 678.6
+     - 1.23
      - 1.35
-     - 2.21
-     - 1.85
-     - +13.8
-     - 1.41
-     - 43.7
-     - 256
-     - 7.1
-   * - ff_hot_rchigh
-     - 859.6
-     - 1.17
-     - 1.3
-     - 3.29
-     - 1.21
-     - -5.2
-     - 1.31
-     - 40.7
-     - 261
-     - 6.92
-   * - ff_hot_rchigh+tc
-     - 745.3
-     - 1.17
-     - 1.32
-     - 2.87
-     - 1.39
-     - +2.2
+     - 2.46
+     - 1.64
+     - +9.7
+     - 1.18
+     - 36.5
+     - 258
+     - 6.83
+   * - ff_hot_rclow+tc
+     - 608.3
+     - 1.23
      - 1.36
-     - 42.1
-     - 259
-     - 6.97
+     - 2.22
+     - 1.81
+     - +14.0
+     - 1.16
+     - 35.9
+     - 257
+     - 6.88
+   * - ff_hot_rchigh
+     - 917.4
+     - 1.23
+     - 1.32
+     - 3.3
+     - 1.18
+     - -5.5
+     - 1.22
+     - 37.8
+     - 261
+     - 6.72
+   * - ff_hot_rchigh+tc
+     - 795.2
+     - 1.23
+     - 1.33
+     - 2.88
+     - 1.36
+     - +2.1
+     - 1.2
+     - 37.2
+     - 260
+     - 6.77
 
 The bias voltages, and the headroom that each device of the stack keeps above V* + 50 mV (the quad's
 with the output swing of a 100 mVpp input):
@@ -1070,157 +1110,157 @@ with the output swing of a 100 mVpp input):
      - Quad margin (V)
    * - tt
      - 1.04
-     - 1.36
+     - 1.37
      - 0.25
      - 0.6
-     - 1.34
+     - 1.3
      - 0.054
      - 0.18
-     - 0.35
+     - 0.29
    * - ss_cold_rclow
      - 1.1
-     - 1.4
+     - 1.41
      - 0.243
      - 0.574
-     - 1.41
-     - 0.067
+     - 1.37
+     - 0.066
      - 0.17
-     - 0.46
+     - 0.41
    * - ss_cold_rclow+tc
      - 1.1
-     - 1.4
-     - 0.24
+     - 1.41
+     - 0.239
      - 0.57
-     - 1.37
+     - 1.33
      - 0.063
      - 0.17
-     - 0.42
+     - 0.36
    * - ss_cold_rchigh
      - 1.09
      - 1.4
-     - 0.233
+     - 0.232
      - 0.561
-     - 1.28
+     - 1.23
      - 0.056
      - 0.17
-     - 0.29
+     - 0.22
    * - ss_cold_rchigh+tc
      - 1.09
-     - 1.39
+     - 1.4
      - 0.229
-     - 0.557
-     - 1.22
-     - 0.053
+     - 0.556
+     - 1.17
+     - 0.052
      - 0.17
-     - 0.22
+     - 0.14
    * - ss_hot_rclow
      - 1.04
      - 1.38
      - 0.263
      - 0.595
-     - 1.4
+     - 1.37
      - 0.036
      - 0.14
-     - 0.43
+     - 0.38
    * - ss_hot_rclow+tc
      - 1.05
-     - 1.38
+     - 1.39
      - 0.268
      - 0.6
-     - 1.44
-     - 0.042
+     - 1.41
+     - 0.041
      - 0.14
-     - 0.47
+     - 0.43
    * - ss_hot_rchigh
-     - 1.03
-     - 1.36
+     - 1.02
+     - 1.37
      - 0.249
      - 0.58
-     - 1.27
-     - 0.023
+     - 1.22
+     - 0.022
      - 0.14
-     - 0.28
+     - 0.21
    * - ss_hot_rchigh+tc
      - 1.03
-     - 1.37
+     - 1.38
      - 0.256
      - 0.587
-     - 1.34
+     - 1.3
      - 0.029
      - 0.14
-     - 0.35
+     - 0.3
    * - ff_cold_rclow
      - 1.03
-     - 1.36
+     - 1.37
      - 0.263
      - 0.64
-     - 1.4
+     - 1.37
      - 0.09
      - 0.22
-     - 0.42
+     - 0.37
    * - ff_cold_rclow+tc
      - 1.03
      - 1.36
      - 0.26
      - 0.635
-     - 1.37
+     - 1.33
      - 0.087
      - 0.22
-     - 0.37
+     - 0.32
    * - ff_cold_rchigh
      - 1.02
-     - 1.35
+     - 1.36
      - 0.252
-     - 0.623
-     - 1.28
-     - 0.08
+     - 0.622
+     - 1.23
+     - 0.079
      - 0.21
-     - 0.25
+     - 0.18
    * - ff_cold_rchigh+tc
      - 1.02
      - 1.35
-     - 0.249
-     - 0.616
-     - 1.22
-     - 0.076
+     - 0.248
+     - 0.614
+     - 1.17
+     - 0.075
      - 0.21
-     - 0.18
+     - 0.1
    * - ff_hot_rclow
      - 0.991
-     - 1.34
-     - 0.287
-     - 0.654
-     - 1.4
+     - 1.35
+     - 0.286
+     - 0.653
+     - 1.36
      - 0.065
      - 0.17
-     - 0.38
+     - 0.34
    * - ff_hot_rclow+tc
      - 0.997
-     - 1.34
+     - 1.35
      - 0.292
-     - 0.661
-     - 1.44
+     - 0.66
+     - 1.41
      - 0.07
      - 0.17
-     - 0.42
+     - 0.38
    * - ff_hot_rchigh
-     - 0.976
-     - 1.33
-     - 0.273
-     - 0.635
-     - 1.27
-     - 0.051
+     - 0.975
+     - 1.34
+     - 0.272
+     - 0.632
+     - 1.22
+     - 0.05
      - 0.16
-     - 0.24
+     - 0.17
    * - ff_hot_rchigh+tc
      - 0.983
-     - 1.33
+     - 1.34
      - 0.279
-     - 0.644
-     - 1.33
+     - 0.643
+     - 1.29
      - 0.057
      - 0.16
-     - 0.31
+     - 0.26
 
 Worst cases
 -----------
@@ -1237,81 +1277,87 @@ Worst cases
    * - gain
      - conversion_gain
      - min 2.2
-     - 2.213
+     - 2.216
      - ff_hot_rclow+tc
-     - +0.6 %
+     - +0.7 %
    * - supply
      - idd_ma
      - max 1.3
-     - 1.352
+     - 1.357
      - ff_hot_rclow+tc
-     - -4.0 %
+     - -4.4 %
    * - bandwidth
-     - rf_bw_ghz
+     - rf_bw_rc_ghz
      - min 1.1
-     - 1.068
+     - 1.041
      - ss_cold_rchigh+tc
-     - -2.9 %
+     - -5.4 %
    * - tail headroom
      - headroom_tail_v
      - min 0
-     - 0.02251
+     - 0.02231
      - ss_hot_rchigh
-     - +0.023 V
+     - +0.022 V
    * - RF pair headroom
      - headroom_rf_v
      - min 0
-     - 0.1353
+     - 0.135
      - ss_hot_rchigh
      - +0.135 V
    * - quad headroom
      - headroom_quad_v
      - min 0
-     - 0.3646
+     - 0.3145
      - ff_hot_rchigh
-     - +0.365 V
+     - +0.314 V
    * - skew
      - path_skew_abs_ps
      - max 5
-     - 3.757
+     - 3.867
      - ff_cold_rclow
-     - +24.9 %
+     - +22.7 %
    * - step in 3 sigma
      - trim_step_max_3s_mv
-     - max 2
-     - 1.787
-     - ss_hot_rchigh
-     - +10.6 %
+     - max 1.8
+     - 1.715
+     - ff_cold_rchigh+tc
+     - +4.7 %
    * - monotonic in 3 sigma
      - trim_step_min_3s_mv
      - min 0.3
-     - 0.7484
-     - ff_cold_rchigh+tc
-     - +149.5 %
+     - 0.6429
+     - ss_cold_rchigh+tc
+     - +114.3 %
    * - range in 3 sigma
      - trim_range_min_3s_mv
      - min 30
-     - 34.97
-     - ff_cold_rchigh+tc
-     - +16.6 %
+     - 32.53
+     - ss_cold_rclow
+     - +8.4 %
    * - DAC unit sigma
      - dac_unit_sigma_ratio
      - max 1
-     - 0.6207
-     - ss_cold_rchigh
-     - +37.9 %
+     - 0.862
+     - ff_cold_rchigh+tc
+     - +13.8 %
    * - offset budget
      - offset_budget_ratio
      - max 0.25
-     - 0.1198
+     - 0.1411
      - ff_cold_rchigh+tc
-     - +52.1 %
+     - +43.6 %
    * - linear range
      - p1db_mvpp
      - min 110
-     - 139.8
+     - 141
      - ff_cold_rclow
-     - +27.1 %
+     - +28.2 %
+   * - high-pass corner
+     - rf_low_mhz
+     - max 2
+     - 1.773
+     - ss_hot_rclow+tc
+     - +11.4 %
 
 The sizing limits are the specification's with margin: 10 percent on the gain, the bandwidth and the
 linear range, 0.2 mA on the supply current, and the trim rows in 3 sigma. The skew budget applies at
@@ -1325,14 +1371,14 @@ The combined set's card multiplies the whole sheet resistance where the libs.tec
 its deviation, which gives -2.47e-3/K. We take that for a slip in the model text and design to the
 libs.tech/ngspice coefficient. With -2.47e-3/K the estimates would read:
 
-- ss_hot_rclow+slip: gain 2.13 V/V, supply 1.35 mA, bandwidth 2.03 GHz
-- ss_cold_rchigh+slip: gain 5.86 V/V, supply 1.25 mA, bandwidth 1.02 GHz
-- ff_hot_rclow+slip: gain 1.94 V/V, supply 1.37 mA, bandwidth 2.1 GHz
+- ss_hot_rclow+slip: gain 2.14 V/V, supply 1.36 mA, bandwidth 1.99 GHz
+- ss_cold_rchigh+slip: gain 5.9 V/V, supply 1.27 mA, bandwidth 0.993 GHz
+- ff_hot_rclow+slip: gain 1.95 V/V, supply 1.37 mA, bandwidth 2.06 GHz
 
 Area
 ----
 
-The estimated area is 20416 um2, against the stretch row's 10000 um2. It counts the drawn devices
+The estimated area is 20969 um2, against the stretch row's 10000 um2. It counts the drawn devices
 with their dummies, resistor units with their heads and spacing, capacitors with spacing, rings at
 60 percent of the devices they enclose, and 30 percent for routing.
 
@@ -1342,11 +1388,11 @@ with their dummies, resistor units with their heads and spacing, capacitors with
    * - Part
      - um2
    * - RF pair
-     - 135
+     - 158
    * - quads
      - 85
    * - tail and reference
-     - 510
+     - 533
    * - DAC sinks
      - 2747
    * - DAC switches and drivers
@@ -1354,26 +1400,26 @@ with their dummies, resistor units with their heads and spacing, capacitors with
    * - replicas and dump switch
      - 20
    * - loads
-     - 754
+     - 793
    * - bias resistors
-     - 1769
+     - 3029
    * - gate, integrator and RF bias resistors
-     - 297
+     - 317
    * - integrator capacitors
      - 627
    * - coupling capacitors
-     - 6532
+     - 5565
    * - guard rings
-     - 2147
+     - 2175
    * - routing
-     - 4711
+     - 4839
 
 What the sizing could not reach
 -------------------------------
 
 The sizing leaves these checks unmet:
 
-- supply at ff_hot_rclow+tc: 1.352 against max 1.3
-- bandwidth at ss_cold_rchigh+tc: 1.068 against min 1.1
+- supply at ff_hot_rclow+tc: 1.357 against max 1.3
+- bandwidth at ss_cold_rchigh+tc: 1.041 against min 1.1
 
 The area estimate is above the stretch row, which stays open until the layout is drawn.

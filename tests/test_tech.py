@@ -133,6 +133,7 @@ def _overlaps(first, second):
 @pytest.mark.parametrize("kind", ["n", "p"])
 @pytest.mark.parametrize("fingers, width, length, gate", [
     (1, 420, 150, "bottom"), (2, 3250, 150, "top"), (2, 6000, 300, "bottom"), (3, 1000, 500, "top"),
+    (2, 3250, 150, "both"),
 ])
 def test_transistor_unit_geometry(kind, fingers, width, length, gate):
     drawing = templates.mos(kind, fingers, width, length, gate)
@@ -178,15 +179,17 @@ def test_transistor_unit_geometry(kind, fingers, width, length, gate):
     else:
         assert not drawing.on("nwell")
 
-    # the gate contact row on the chosen side, enclosed by poly and npc
+    # the gate contact rows on the chosen sides, enclosed by poly and npc
     gate_contacts = [box for box in drawing.on("licon1") if not _overlaps(box, diff)]
     assert gate_contacts
+    above = {box.y0 > diff.y1 for box in gate_contacts}
+    assert above == {"top": {True}, "bottom": {False}, "both": {True, False}}[gate]
     for box in gate_contacts:
-        assert (box.y0 > diff.y1) == (gate == "top")
         assert min(abs(box.y0 - diff.y1), abs(diff.y0 - box.y1)) >= rules.nm("licon.14")
         assert any(_inside(box, bar, rules.nm("licon.8"), rules.nm("licon.8")) for bar in drawing.on("poly"))
         assert any(_inside(box, npc, 100, 100) for npc in drawing.on("npc"))
-    assert set(drawing.pins) == {"g"} | {f"sd{region}" for region in range(fingers + 1)}
+    gates = {"g", "g_bottom"} if gate == "both" else {"g"}
+    assert set(drawing.pins) == gates | {f"sd{region}" for region in range(fingers + 1)}
 
 
 @pytest.mark.parametrize("arguments", [

@@ -1,9 +1,10 @@
-"""NMOS current mirror with dummies: one diode-connected input and any outputs in one row.
+"""NMOS current mirror with dummies: one diode-connected input and any outputs, in one row or
+in several rows inside one cell.
 
 Every device is built from two-finger units whose source regions are shared with their
 neighbours. The units are placed common-centroid where the counts allow, and one description
-(the unit sequence) gives both the layout and the schematic netlist. A mirror without outputs
-is a lone diode-connected device, used for bias replicas.
+(the unit sequence, or one per row) gives both the layout and the schematic netlist. A mirror
+without outputs is a lone diode-connected device, used for bias replicas.
 """
 
 from dataclasses import dataclass
@@ -12,6 +13,7 @@ from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect
 
 from mazetta.tech.sky130 import templates
+from mazetta.tech.sky130.export import as_drawing
 from mazetta.tech.sky130.rules import nm
 
 from . import entry as cell_entry
@@ -30,6 +32,11 @@ UNIT_ROW = 3
 FIRST_TRACK_ROW = 4
 MAX_RAISE = 16
 EXTENSION_PAD = 165  # met1 below a track's centre: the via pad's half height and a margin
+# rows of a multi-row mirror: their nets join on met1 columns beyond the rows' ends, two
+# placement columns apart, the first one two columns past the tap
+JOIN_PITCH = 2
+JOIN_START = 2
+ROW_GAP = 2         # placement rows between one row's top and the next row's tap
 
 
 @dataclass(frozen=True)
@@ -38,7 +45,8 @@ class MirrorParams:
     width: int        # finger width, nm
     length: int       # gate length, nm
     fingers: tuple    # fingers per device, the input first
-    dummies: int = 1  # dummy units (two fingers each) at each end
+    dummies: int = 1  # dummy units (two fingers each) at each end of each row
+    rows: int = 1     # rows of units, stacked in one cell
 
     def __post_init__(self):
         if not isinstance(self.name, str) or not self.name.isidentifier():
@@ -57,6 +65,15 @@ class MirrorParams:
         templates.check_mos_params(2, self.width, self.length)
         if isinstance(self.dummies, bool) or not isinstance(self.dummies, int) or self.dummies < 1:
             raise ValueError(f"a mirror needs at least one dummy unit at each end, got {self.dummies!r}")
+        if isinstance(self.rows, bool) or not isinstance(self.rows, int) or self.rows < 1:
+            raise ValueError(f"a mirror needs at least one row, got {self.rows!r}")
+        if self.rows > 1:
+            units = sum(count // 2 for count in self.fingers)
+            if units % self.rows:
+                raise ValueError(f"{units} units do not fill {self.rows} rows equally")
+            if (self.fingers[0] // 2) % self.rows:
+                raise ValueError(f"the input's {self.fingers[0] // 2} units do not give each of "
+                                 f"{self.rows} rows the same number, which each row's gates need")
 
     @property
     def outputs(self):
@@ -77,12 +94,13 @@ class Finger:
 
 def parse(name, entry):
     """MirrorParams from a [cell.NAME] table of the cell list."""
-    cell_entry.keys(name, entry, ("finger_width", "length", "fingers"), ("dummies",))
+    cell_entry.keys(name, entry, ("finger_width", "length", "fingers"), ("dummies", "rows"))
     values = dict(
         width=cell_entry.nm(name, "finger_width", entry["finger_width"]),
         length=cell_entry.nm(name, "length", entry["length"]),
         fingers=entry["fingers"],
         dummies=entry.get("dummies", 1),
+        rows=entry.get("rows", 1),
     )
     try:
         return MirrorParams(name=name, **values)
@@ -151,9 +169,78 @@ def unit_sequence(params):
     return "D" * params.dummies + "".join(slots) + "D" * params.dummies
 
 
-def tracks_needed(params):
-    """met2 tracks of the row: IN, one for the sources and one per output (a diode needs one)."""
-    return 1 if params.diode else params.outputs + 2
+def unit_grid(params):
+    """Role sequences of the rows, bottom up, each with its dummies.
+
+    One row is unit_sequence. In several rows the input's units come first, the same number
+    in each row, and every other device's units fill the remaining slots in pairs placed point
+    symmetric about the array's centre, nearest the centre first, dealt as in a single row so
+    that each device spreads from the centre out. A device with an even number of units then
+    has its centroid exactly at the centre. Single units of devices with odd counts take the
+    pairs nearest the centre, two devices to a pair.
+    """
+    if params.rows == 1:
+        return [unit_sequence(params)]
+    rows = params.rows
+    per_row = sum(count // 2 for count in params.fingers) // rows
+    slots = [[None] * per_row for _ in range(rows)]
+    centre = ((rows - 1) / 2, (per_row - 1) / 2)
+
+    def partner(row, column):
+        return rows - 1 - row, per_row - 1 - column
+
+    def distance(place):
+        row, column = place
+        return ((row - centre[0]) * 2) ** 2 + (column - centre[1]) ** 2
+
+    # input units: the same count in each row, point symmetric, from each row's middle out
+    inputs = params.fingers[0] // 2 // rows
+    for row in range(rows):
+        order = sorted(range(per_row), key=lambda column: (abs(column - centre[1]), column))
+        taken = 0
+        for column in order:
+            if taken == inputs:
+                break
+            if slots[row][column] is None:
+                slots[row][column] = "I"
+                taken += 1
+
+    free = sorted((place for place in ((row, column) for row in range(rows) for column in range(per_row))
+                   if slots[place[0]][place[1]] is None and place < partner(*place)), key=distance)
+    lone = [place for place in ((row, column) for row in range(rows) for column in range(per_row))
+            if slots[place[0]][place[1]] is None and place == partner(*place)]
+    units = {role: count // 2 for role, count in zip(roles(params), params.fingers)}
+    units["I"] = 0
+    odd = [role for role in units if units[role] % 2]
+    if lone:
+        row, column = lone[0]
+        slots[row][column] = odd.pop(0)
+        units[slots[row][column]] -= 1
+    for left_role, right_role in zip(odd[0::2], odd[1::2]):
+        place = free.pop(0)
+        (row, column), (other_row, other_column) = place, partner(*place)
+        slots[row][column], slots[other_row][other_column] = left_role, right_role
+        units[left_role] -= 1
+        units[right_role] -= 1
+    share = {role: units[role] // 2 / len(free) for role in units} if free else {}
+    dealt = {role: 0 for role in units}
+    for index, place in enumerate(free):
+        open_roles = [role for role in units if dealt[role] < units[role] // 2]
+        role = max(open_roles, key=lambda role: (index + 1) * share[role] - dealt[role])
+        (row, column), (other_row, other_column) = place, partner(*place)
+        slots[row][column] = slots[other_row][other_column] = role
+        dealt[role] += 1
+    dummies = "D" * params.dummies
+    return [dummies + "".join(row) + dummies for row in slots]
+
+
+def tracks_needed(params, sequence=None):
+    """met2 tracks of a row: IN, one for the sources and one per output in it (a diode needs one)."""
+    if params.diode:
+        return 1
+    if sequence is None:
+        return params.outputs + 2
+    return len({role for role in sequence if role not in "DI"}) + 2
 
 
 def _unit(params, gate):
@@ -175,9 +262,9 @@ def below(params):
     return False
 
 
-def _raised_rows(params, active):
+def _raised_rows(params, active, sequence=None):
     """(unit row, met2 rows low to high) for a row whose tracks run under the units."""
-    needed = tracks_needed(params)
+    needed = tracks_needed(params, sequence)
     stripe = active.pins()["sd0"]
     for raise_by in range(1, MAX_RAISE + 1):
         unit_row = UNIT_ROW + TRACK_STEP * raise_by
@@ -193,7 +280,7 @@ def fingers(params):
     result = []
     count = {}
     dummy_gate = "S" if below(params) else "B"
-    for role in unit_sequence(params):
+    for role in "".join(unit_grid(params)):
         drain = drain_net(params, role)
         gate = dummy_gate if role == "D" else "IN"
         for _ in range(2):
@@ -216,6 +303,8 @@ def netlist(params):
         title = f"diode-connected NMOS, {params.fingers[0]} fingers"
     else:
         title = f"NMOS mirror, fingers {', '.join(str(count) for count in params.fingers)} (input first)"
+    if params.rows > 1:
+        title += f" in {params.rows} rows"
     lines = [f"* {params.name}: {title} of {width:g} um by {length:g} um",
              f".subckt {params.name} {' '.join(ports(params))}"]
     for finger in fingers(params):
@@ -229,20 +318,76 @@ def netlist(params):
 
 def layout(params):
     """The mirror as a laygo2 design."""
+    if params.rows == 1:
+        return _row(params, params.name, unit_sequence(params))
+    return _rows(params)
+
+
+def _rows(params):
+    """Rows stacked bottom up, each its own subcell with its own tap, joined by met1 columns.
+
+    Each net leaves every row on its own met2 track, extended past the row's end to the net's
+    column; the nets alternate between the left and the right end, which keeps the ring close
+    to the devices on both sides.
+    """
+    m1_m2 = routing_met1_met2()
+    design = Design(name=params.name, libname=LIBNAME)
+    sequences = unit_grid(params)
+    nets = [net for net in ports(params) if net != "B"]
+    sides = {net: -1 if index % 2 else 1 for index, net in enumerate(nets)}
+    reach = {}
+    unit_columns = int(_unit(params, "top").size()[0]) // templates.COLUMN
+    total_columns = 2 * UNIT_COLUMN + unit_columns * len(sequences[0])
+    for side in (1, -1):
+        for order, net in enumerate(net for net in nets if sides[net] == side):
+            reach[net] = (side, JOIN_START + JOIN_PITCH * order)
+
+    top, placed = 0, []
+    for index, sequence in enumerate(sequences):
+        drawing = as_drawing(_row(params, f"{params.name}_r{index}", sequence, reach), LIBRARY)
+        instance = LIBRARY.template(drawing.name).generate(name=f"R{index}")
+        instance.xy = [0, top]
+        design.append(instance)
+        placed.append((drawing, top))
+        top += templates.ROW * (-(-drawing.size[1] // templates.ROW) + ROW_GAP)
+
+    # join each net's tracks on its column
+    for net in nets:
+        side, offset = reach[net]
+        column = total_columns + offset if side > 0 else -offset
+        ys = [base + drawing.pins[net].y0 + (drawing.pins[net].y1 - drawing.pins[net].y0) // 2
+              for drawing, base in placed if net in drawing.pins]
+        rows = [y // templates.ROW for y in ys]
+        design.append(m1_m2.route([[column, min(rows)], [column, max(rows)]]))
+        for row in rows:
+            design.append(m1_m2.via([column, row]))
+        middle = rows[len(rows) // 2]
+        x, y = m1_m2[[column, middle]]
+        half = int(m1_m2.vwidth[0]) // 2
+        design.append(Pin(xy=[[x - half + 15, y - 60], [x + half - 15, y + 60]], layer=["met1", "pin"],
+                          netname=net, name=net))
+    tap = placed[0][0].pins["B"]
+    design.append(Pin(xy=[[tap.x0, tap.y0], [tap.x1, tap.y1]], layer=["met1", "pin"], netname="B", name="B"))
+    return design
+
+
+def _row(params, name, sequence, reach=None):
+    """One row of units over its tap; `reach` takes each net's track to a join column,
+    (side, columns past the tap's end) by net."""
     grid = placement()
     li_m1 = routing_li1_met1()
     m1_m2 = routing_met1_met2()
-    design = Design(name=params.name, libname=LIBNAME)
+    design = Design(name=name, libname=LIBNAME)
 
-    sequence = unit_sequence(params)
     under = below(params)
     active = _unit(params, "top")
     dummy = _unit(params, "top" if under else "bottom")
+    present = [role for role in roles(params) if role in sequence]
     if under:
-        unit_row, rows = _raised_rows(params, active)
+        unit_row, rows = _raised_rows(params, active, sequence)
     else:
         unit_row = UNIT_ROW
-        rows = track_rows(active, unit_row * templates.ROW, tracks_needed(params))
+        rows = track_rows(active, unit_row * templates.ROW, tracks_needed(params, sequence))
     unit_width = int(active.size()[0])
     unit_columns = unit_width // templates.COLUMN
     total_columns = 2 * UNIT_COLUMN + unit_columns * len(sequence)
@@ -257,11 +402,12 @@ def layout(params):
         placed.append((role, instance))
 
     # met2 rows: IN lowest, outputs highest, sources between (a diode's drains meet IN on met1)
+    outputs = [role for role in present if role != "I"]
     if params.diode:
         track = {"S": rows}
     else:
-        track = {"IN": [rows[0]], "S": rows[1:len(rows) - params.outputs]}
-    for offset, role in enumerate(roles(params)[1:]):
+        track = {"IN": [rows[0]], "S": rows[1:len(rows) - len(outputs)]}
+    for offset, role in enumerate(outputs):
         track[drain_net(params, role)] = [rows[-1 - offset]]
 
     # diffusion stripes to their met2 tracks
@@ -334,6 +480,15 @@ def layout(params):
             x, y = centre(instance.pins["g"])
             design.append(m1_m2.route([[column(x), tap_y // templates.ROW], [column(x), y // templates.ROW]]))
 
+    # tracks out to their join columns
+    for net, (side, offset) in (reach or {}).items():
+        if net not in track:
+            continue
+        row = track[net][len(track[net]) // 2]
+        end = total_columns + offset if side > 0 else -offset
+        start = max(reached[net]) if side > 0 else min(reached[net])
+        design.append(m1_m2.route([[start, row], [end, row]]))
+
     # ports, labelled at the middle of their wires
     middle = (placed[0][1].xy[0] + placed[-1][1].xy[0] + unit_width) // 2
     labels = {}
@@ -344,6 +499,8 @@ def layout(params):
     if params.diode:
         labels["IN"] = ("met1", pads[0][1], int(li_m1.hwidth[0]) // 2)
     for net in ports(params):
+        if net not in labels:
+            continue
         layer, y, half = labels[net]
         design.append(Pin(xy=[[middle - 60, y - half + 15], [middle + 60, y + half - 15]],
                           layer=[layer, "pin"], netname=net, name=net))

@@ -92,8 +92,9 @@ def _mirrored(params):
 def unit_sequence(params):
     """Groups of the units from left to right, D for a dummy.
 
-    Two groups of equal size alternate, ABAB..., so that B is A mirrored about the row
-    centre. Otherwise the left half takes half of each group's units, spread in proportion
+    Two groups of equal size alternate, ABAB..., so that B is A turned by half a turn about
+    the row centre: its strings run from the right and start at the top heads, which puts the
+    two groups' ends on opposite sides of the row (the loads' outputs do not run side by side). Otherwise the left half takes half of each group's units, spread in proportion
     to the counts, and the right half mirrors it, which centres every group with an even
     count. Odd units go to the middle, which centres one odd group only.
     """
@@ -140,6 +141,8 @@ def units(params):
                 top, bottom = below, after
             else:
                 bottom, top = below, after
+            if group == "B" and _mirrored(params):
+                bottom, top = top, bottom
             result.append(Unit(f"X{group}{index}", position, bottom, top))
     dummies = [position for position, role in enumerate(sequence) if role == "D"]
     result += [Unit(f"XD{index}", position, "B", "B") for index, position in enumerate(dummies)]
@@ -186,6 +189,12 @@ def _tracks(params, side):
     return spaced
 
 
+# Tracks lie beyond the heads, not over them: a track over the heads of the other group's units
+# (the loads' two outputs) coupled to them by about 7 fF. Each head reaches its track by a met1
+# finger.
+TRACK_CLEAR = 3
+
+
 def _track_of(net):
     return f"chain_{net[0]}" if "_" in net else net
 
@@ -207,12 +216,12 @@ def layout(params):
     tracks = {side: _tracks(params, side) for side in ("bottom", "top")}
     pad_low, pad_high = int(heads["bottom"][0][1]), int(heads["bottom"][1][1])
     unit_row = _lowest_unit_row()
-    while row_of(unit_row * templates.ROW + pad_high - 160) - TRACK_STEP * (len(tracks["bottom"]) - 1) < LOWEST_TRACK_ROW:
+    while (row_of(unit_row * templates.ROW + pad_low + 160) - TRACK_CLEAR
+           - TRACK_STEP * (len(tracks["bottom"]) - 1) < LOWEST_TRACK_ROW):
         unit_row += 1
     unit_y = unit_row * templates.ROW
-    first_bottom = row_of(unit_y + pad_high - 160)
-    top_pad_low = unit_y + int(heads["top"][0][1])
-    first_top = -(-(top_pad_low + 160) // templates.ROW)
+    first_bottom = row_of(unit_y + pad_low + 160) - TRACK_CLEAR
+    first_top = row_of(unit_y + int(heads["top"][1][1]) - 160) + TRACK_CLEAR
     rows = {"bottom": {net: first_bottom - TRACK_STEP * k for k, net in enumerate(tracks["bottom"]) if net},
             "top": {net: first_top + TRACK_STEP * k for k, net in enumerate(tracks["top"]) if net}}
     pad_rows = {"bottom": row_of(unit_y + pad_low + 160), "top": row_of(unit_y + int(heads["top"][1][1]) - 160)}

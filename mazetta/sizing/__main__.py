@@ -37,6 +37,10 @@ def main(argv=None):
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         Path(path).write_text(text)
         print(f"wrote {path}")
+    product = search.gain_bandwidth(result["assessment"])
+    if product:
+        print(f"gain-bandwidth product: {product[0]:.3f} V/V at {search.PRODUCT_GAIN} times {product[1]:.3f} GHz "
+              f"at {search.PRODUCT_BANDWIDTH} (rc factor applied) = {product[2]:.3f} V/V GHz")
     for where, name, text, _ in result["assessment"].misses:
         print(f"sizing miss: {name} at {where}: {text}")
     return 0

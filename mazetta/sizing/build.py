@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass, replace
 
 from . import devices
-from .design import Condition, Design, evaluate, rest_output_ohms
+from .design import Condition, Design, evaluate
 from .devices import Mos, at, diode
 from .resistor import MIM_DENSITY, MIM_DW, Array, Unit, unit_length
 
@@ -13,6 +13,10 @@ BIAS_WIDTH, BIAS_LONGEST = 0.69, 10.0
 GATE_UNIT_WIDTH = 5.73
 RF_LENGTH = 0.15
 PAIR_FINGERS = 8
+# The RF pair's gate fingers are kept short and contacted at both ends: 13.1 um fingers
+# contacted at one end put 2.23 kOhm of poly behind each, which took about 15 percent of the
+# bandwidth at ss_cold_rchigh on an rc extraction.
+RF_FINGER_LONGEST = 3.5
 TAIL_LENGTH = 0.5
 TAIL_PROBE = 5.0             # finger of the table lookup that sizes the tail
 TAIL_SATURATION = 0.1         # tail V* this far below its drain
@@ -26,8 +30,12 @@ DAC_REFERENCE_UNITS = 16
 DAC_SWITCH_WIDTH = 0.42
 DAC_SINK_DRAIN = 0.8
 INTEGRATOR_OHMS, INTEGRATOR_FARADS = 40e3, 0.5e-12
-COUPLING_LOSS = 0.02
-RF_HIGHPASS = 2e6
+# share of the RF signal lost in the coupling capacitor against the RF pair's input
+COUPLING_LOSS = 0.0275
+# The bias resistor puts the high-pass corner at this frequency at tt, so that with the sheet at
+# its lowest, the loads' coefficient at 125 C and the capacitor at its smallest corner (about
+# 1.5 times as high) it still stays under 2 MHz.
+RF_HIGHPASS = 1.2e6
 ARRAY_ERROR = 0.03
 
 
@@ -43,6 +51,7 @@ class Choice:
     dac_length: float
     tail_node: float = 0.25
     quad_source: float = 0.6
+    coupling_loss: float = COUPLING_LOSS
 
 
 def fit(target, unit, max_series=64, max_parallel=16, tolerance=0.01):
@@ -89,27 +98,25 @@ def gate_array(ohms):
     raise ValueError(f"no gate resistor of {ohms:.0f} ohm from {GATE_UNIT_WIDTH} um units")
 
 
-def rest_output(choice, tables, tt, quad):
-    """An output's resistance at tt with the LO at rest, the load beside two quads' drains."""
-    rload = choice.load.ohms(temp=27)
-    current = choice.tail_ma * 1e-3 / 4
-    out = tt.vdd - rload * 2 * current
-    source = choice.quad_source
-    table = quad.table(tables, tt.table)
-    vgs = table.vgs("id_w", current / quad.width, quad.length, out - source, source)
-    point = at(quad, tables, tt.table, vgs, out - source, source)
-    return rest_output_ohms(rload, point, point)
-
-
 def dac_parts(choice, tables, tt, quad):
-    """DAC unit sink and the resistor that feeds its reference diode, for the step at tt."""
+    """DAC unit sink and the resistor that feeds its reference diode, for the step at tt.
+
+    The step is taken with the LO switched, where the RF pair holds the quads' sources and each
+    output sees its load alone, as the calibration loop and the static bench's sweep see it.
+    """
     unit = Mos("dac_unit", DAC_FINGER, choice.dac_length, DAC_UNIT_FINGERS)
-    unit_current = choice.dac_step_mv * 1e-3 / (2 * rest_output(choice, tables, tt, quad))
+    unit_current = choice.dac_step_mv * 1e-3 / (2 * choice.load.ohms(temp=27))
     gate = unit.table(tables, tt.table).vgs("id_w", unit_current / unit.width, unit.length, DAC_SINK_DRAIN)
     reference = Mos("dac_reference", DAC_FINGER, choice.dac_length, DAC_UNIT_FINGERS * DAC_REFERENCE_UNITS)
     current = at(reference, tables, tt.table, gate, gate).id
-    # the step follows the resistor, and the search sets the step, so the fewest units will do
-    return unit, fit((tt.vdd - gate) / current, choice.load.unit, tolerance=ARRAY_ERROR)
+    # the step follows the resistor, and the search sets the step, so the fewest units will do;
+    # an even count, which the layout splits into two equal arrays
+    target = (tt.vdd - gate) / current
+    array = fit(target, choice.load.unit, tolerance=ARRAY_ERROR)
+    if array.series % 2 and array.series > 1:
+        array = min((Array(array.unit, array.series + step, array.parallel) for step in (-1, 1)),
+                    key=lambda option: abs(option.ohms(temp=27) - target))
+    return unit, array
 
 
 def build(choice, tables, spec, iterations=3):
@@ -123,7 +130,9 @@ def build(choice, tables, spec, iterations=3):
     table = nfet4.table(tables, corner)
     vgs = table.vgs("gm_id", choice.gm_id_rf, RF_LENGTH, vds_rf, choice.tail_node)
     density = table.lookup("id_w", RF_LENGTH, vgs, vds_rf, choice.tail_node)
-    rf = Mos("rf", max(_snap(tail_current / 2 / density / PAIR_FINGERS), 0.5), RF_LENGTH, PAIR_FINGERS)
+    rf_width = tail_current / 2 / density
+    rf_fingers = 4 * math.ceil(rf_width / RF_FINGER_LONGEST / 4)
+    rf = Mos("rf", max(_snap(rf_width / rf_fingers), 0.5), RF_LENGTH, rf_fingers)
     quad = Mos("quad", _snap(choice.quad_width / PAIR_FINGERS), choice.quad_length, PAIR_FINGERS)
 
     # tail at a V* below its drain, and its reference diode
@@ -184,14 +193,14 @@ def build(choice, tables, spec, iterations=3):
         tail_bottom += choice.tail_node - value["tail_v"]
         source_bottom += choice.quad_source - value["source_v"]
 
-        # gate resistor matches the LO path to the RF path; coupling and bias from the RF gate
+        # gate resistor matches the LO path to the RF path; coupling and bias from the RF input
         rg = value["rf_delay_ps"] * 1e-12 / (value["quad_gate_ff"] * 1e-15)
         design = _with(design, gate_resistor=gate_array(rg))
-        gate_cap = value["rf_gate_ff"] * 1e-15
-        coupling = gate_cap * (1 - COUPLING_LOSS) / COUPLING_LOSS
+        input_cap = value["rf_input_ff"] * 1e-15
+        coupling = input_cap * (1 - choice.coupling_loss) / choice.coupling_loss
         side = mim_side(coupling)
         design = _with(design, coupling_cap=(side, side),
-                       rf_bias_resistor=bias_array(1 / (2 * math.pi * RF_HIGHPASS * coupling)))
+                       rf_bias_resistor=bias_array(1 / (2 * math.pi * RF_HIGHPASS * (coupling + input_cap))))
     return design
 
 

@@ -16,11 +16,19 @@ SOURCE_DIFFERENTIAL = 100.0
 LO_HZ, IF_HZ = 100e6, 10e6
 P1DB_TARGET = 0.1         # differential RF, Vpp
 
-# extraction allowances
-# Each output of the block with the trim DAC, extracted on 2026-12-20: about 60 fF, of which 17 fF
-# to the other output, 19 fF to VSS and 10 fF to the quad sources; the DAC's switch row and the
-# longer output trunk to it added about 15 fF to the 43.5 fF of the block without it.
-OUTPUT_WIRING_CAP = 60e-15
+# extraction allowances, from the compact layout's extraction
+# Each output of the compact block with 900 ohm loads, extracted on 2026-12-20: 48.7 and 53.1 fF
+# (python -m mazetta.checks.output_wiring), about 14 fF of it to the quad sources, 13 to 16 fF
+# to VSS and 8 to 9 fF to VDD.
+OUTPUT_WIRING_CAP = 53e-15
+# the RF pair's input beyond its own gate capacitance: Miller from the drain and the gate wiring
+RF_INPUT_EXTRA_CAP = 15e-15
+# Conversion gain measured over the estimate: the temperature study read 2.012 V/V at
+# ff_hot_rclow on the block of 2026-12-20, where these estimates gave 2.21 V/V.
+GAIN_ALLOWANCE = 0.91
+# bandwidth kept once wiring resistance is extracted, rc netlist against capacitance only at
+# ss_cold_rchigh: 0.9171 against 0.9173 GHz on the same compact block (signoff sim small_signal)
+RC_BANDWIDTH_FACTOR = 0.9998
 # The MSB's switch pair is drawn with this many of the record's switch fingers: on one, at 32
 # units, its VGS held B5 low enough for the MSB sinks' channel-length modulation to take 0.43 mV
 # off the 31 to 32 step at ss_hot_rclow in the extracted block.
@@ -240,10 +248,11 @@ def evaluate(design, tables, condition, detail=True):
         value.update(tail_ma=tail_current * 1e3, tail_v=tail_node, source_v=source, out_v=out_cm)
         value["tail_tracking_share"] = tracking / (tracking + design.ibias)
 
-        # at rest, for the offset of the quads and the DAC's step
+        # at rest, for the offset of the quads; the DAC's step with the LO switched
         rest_source, (rest_one, rest_two) = quad_split(design, tables, table, rf_current, (locm, locm), out_cm)
         value["rest_out_ohm"] = rest_output_ohms(rl, rest_one, rest_two)
-        dac = trim(design, tables, condition, value["rest_out_ohm"], out_cm)
+        value["switched_out_ohm"] = rl
+        dac = trim(design, tables, condition, value["switched_out_ohm"], out_cm)
         value.update(dac)
         sink_drain = dac["dac_sink_v"]
         unit_current = dac["dac_unit_ua"] * 1e-6
@@ -267,14 +276,18 @@ def evaluate(design, tables, condition, detail=True):
         z_int = complex(r_int, -1 / (2 * math.pi * IF_HZ * c_int))
         integrator = abs(z_int / (z_int + rl))
         c_coupling = mim(*design.coupling_cap, corner.cap)
-        coupling = c_coupling / (c_coupling + rf_point.cgg)
+        c_rf_input = rf_point.cgg + RF_INPUT_EXTRA_CAP
+        coupling = c_coupling / (c_coupling + c_rf_input)
         edge = math.sin(math.pi * LO_HZ * LO_EDGE) / (math.pi * LO_HZ * LO_EDGE)
         static = rf_point.gm * rl * split * drain_share * degeneration * integrator * coupling
         value.update(loss_drain=drain_share, loss_degeneration=degeneration, loss_integrator=integrator,
                      loss_coupling=coupling, loss_edge=edge)
         value["rf_gate_ff"] = rf_point.cgg * 1e15
+        value["rf_input_ff"] = c_rf_input * 1e15
+        r_bias = _ohms(design.rf_bias_resistor, corner, tempco)
+        value["rf_low_mhz"] = 1 / (2 * math.pi * r_bias * (c_coupling + c_rf_input)) / 1e6
         value.update(gm_rf_ms=rf_point.gm * 1e3, gm_id_rf=rf_point.gm_id, quad_split=split,
-                     static_gain=static, conversion_gain=2 / math.pi * static * edge,
+                     static_gain=static, conversion_gain=2 / math.pi * static * edge * GAIN_ALLOWANCE,
                      gain_losses_pct=100 * (1 - split * drain_share * degeneration * integrator * coupling * edge))
 
         # supply
@@ -288,7 +301,7 @@ def evaluate(design, tables, condition, detail=True):
         int_cap = design.integrator_resistor.output_capacitance(corner.cap)
         c_out = LOAD_CAP + on.cdd + off.cdd + load_cap + switch_cap + int_cap + OUTPUT_WIRING_CAP
         c_source = rf_point.cdd + on.css + off.css + SOURCE_NODE_WIRING_CAP
-        c_input = rf_point.cgg * c_coupling / (rf_point.cgg + c_coupling)
+        c_input = c_rf_input * c_coupling / (c_rf_input + c_coupling)
         poles = [1 / (2 * math.pi * rl * c_out), (g_on + g_off) / (2 * math.pi * c_source),
                  1 / (2 * math.pi * SOURCE_OHMS * c_input)]
         value.update(c_quads_ff=(on.cdd + off.cdd) * 1e15, c_load_ff=load_cap * 1e15, c_switches_ff=switch_cap * 1e15,
@@ -300,6 +313,7 @@ def evaluate(design, tables, condition, detail=True):
             return 1 / math.prod(math.hypot(1, frequency / pole) for pole in poles)
 
         value["rf_bw_ghz"] = solve(lambda f: magnitude(f) - 1 / math.sqrt(2), 1e6, 100e9) / 1e9
+        value["rf_bw_rc_ghz"] = value["rf_bw_ghz"] * RC_BANDWIDTH_FACTOR
 
         # path skew: RF through the input and the quad source node, LO through the gate resistor
         # each LO gate drives one quad of each pair
@@ -356,7 +370,7 @@ def rest_output_ohms(rl, one, two):
 def trim(design, tables, condition, rl, out_cm):
     """The DAC's step, range and their spread from mismatch, with the outputs at out_cm.
 
-    `rl` is the output's resistance at rest, where the static bench sweeps the code.
+    `rl` is the output's resistance with the LO switched, where the static bench sweeps the code.
     """
     corner, tempco = condition.corner, condition.tempco
     table, vdd = corner.table, corner.vdd

@@ -5,7 +5,8 @@ import textwrap
 
 from . import build as rules
 from . import search as searching
-from .design import LO_SWING, OUTPUT_WIRING_CAP, SOURCE_NODE_WIRING_CAP, SOURCE_WIRING_OHMS, area_parts, area_um2
+from .design import (LO_SWING, OUTPUT_WIRING_CAP, RC_BANDWIDTH_FACTOR, RF_INPUT_EXTRA_CAP, SOURCE_NODE_WIRING_CAP,
+                     SOURCE_WIRING_OHMS, area_parts, area_um2)
 from .resistor import mim
 from .thesis import operating_point
 
@@ -72,6 +73,7 @@ def record_text(result, tables):
              f"quad_length = {number(final.quad_length)}",
              f"dac_step_mv = {number(final.dac_step_mv)}",
              f"dac_length = {number(final.dac_length)}",
+             f"coupling_loss = {number(final.coupling_loss)}",
              f"tail_node_v = {number(final.tail_node)}",
              f"quad_source_v = {number(final.quad_source)}",
              f"ibias_ua = {number(design.ibias * 1e6)}",
@@ -92,6 +94,12 @@ def record_text(result, tables):
                   f"width = {number(width)}", f"length = {number(length)}",
                   f"farads = {number(mim(width, length))}"]
     lines += ["", "[area]", f"total_um2 = {number(area_um2(design))}"]
+    product = searching.gain_bandwidth(assessment)
+    if product:
+        lines += ["", "[product]", f'gain_condition = "{searching.PRODUCT_GAIN}"',
+                  f'bandwidth_condition = "{searching.PRODUCT_BANDWIDTH}"', f"rc_factor = {number(RC_BANDWIDTH_FACTOR)}",
+                  f"gain = {number(product[0])}", f"bandwidth_ghz = {number(product[1])}",
+                  f"product = {number(product[2])}"]
     for figures in assessment.results:
         lines += ["", f'[estimate."{figures.condition}"]']
         if figures.problems:
@@ -328,6 +336,35 @@ def document_text(result, tables, spec):
                  f"{_f(_values(assessment, 'trim_step_mv', min))} to {_f(_values(assessment, 'trim_step_mv'))} mV.")
 
     smallest_range = _values(assessment, "trim_range_min_3s_mv", min)
+    out += _heading("Coupling capacitors")
+    out += _para("Each RF coupling capacitor divides the signal against the RF pair's input, its gate",
+                 f"capacitance and {RF_INPUT_EXTRA_CAP * 1e15:.0f} fF more for Miller and the gate wiring, and",
+                 "that loss comes straight off the gain. The search starts at the largest capacitor it tries and",
+                 "takes a smaller one only while the design misses no more than with the largest. A",
+                 "res_xhigh_po resistor from the RF replica biases each gate and sets the high-pass corner.")
+    rows = []
+    for choice, found in record["coupling"]:
+        chosen = "chosen" if choice.coupling_loss == final.coupling_loss else ""
+        rows.append([f"{100 * choice.coupling_loss:g}", _f(mim(*found.design.coupling_cap) * 1e12),
+                     _f(_worst(found, "gain")[0]), ", ".join(sorted({miss[1] for miss in found.misses})) or "none",
+                     chosen])
+    out += _table(["Loss at tt (%)", "Capacitor (pF)", "Worst gain (V/V)", "Misses", ""], rows)
+    out += _para(f"At tt the RF input is {tt['rf_input_ff']:.0f} fF, the division keeps",
+                 f"{100 * tt['loss_coupling']:.2f} percent of the signal, and the bias resistor of",
+                 f"{design.rf_bias_resistor.ohms(temp=27) / 1e3:.1f} kOhm puts the high-pass corner at",
+                 f"{tt['rf_low_mhz']:.2f} MHz; its highest over the conditions is",
+                 f"{_values(assessment, 'rf_low_mhz'):.2f} MHz.")
+
+    product = searching.gain_bandwidth(assessment)
+    if product:
+        out += _heading("Gain-bandwidth product")
+        out += _para("The load resistance moves by about 1.7 to 1 over corners and temperature, so the gain is",
+                     "lowest where the bandwidth is highest and the other way round. Both rows hold only if the",
+                     f"gain at {searching.PRODUCT_GAIN} times the bandwidth at {searching.PRODUCT_BANDWIDTH},",
+                     "both with the loads' coefficient, reaches 2.42 V/V GHz, the rows' 2.0 with 10 percent on",
+                     f"each. With the rc factor of {RC_BANDWIDTH_FACTOR:g} the estimate is",
+                     f"{product[0]:.3f} V/V times {product[1]:.3f} GHz, or {product[2]:.3f} V/V GHz.")
+
     out += _heading("Offset budget")
     out += _para("The untrimmed offset is the mean of the two switched LO states at code 32. Its sigma adds the",
                  "loads, the quads' remainder once switched, the RF devices' gds acting on the quads' threshold",

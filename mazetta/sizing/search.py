@@ -12,6 +12,8 @@ from .resistor import Array, Unit, unit_length
 from mazetta.roots import solve
 
 GAIN_MARGIN = 1.1
+STEP_MARGIN = 0.9
+HIGHPASS_MHZ = 2.0
 SUPPLY_MARGIN_MA = 0.2
 BANDWIDTH_MARGIN = 1.1
 SKEW_BUDGET_PS = 5.0
@@ -30,6 +32,9 @@ DAC_STEPS = tuple(round(1.0 + 0.05 * index, 2) for index in range(13))
 LOAD_WIDTHS = (1.41, 2.85, 5.73)
 LOAD_TARGETS = (700.0, 750.0, 800.0, 900.0)
 LOAD_SERIES = (1, 2, 3)
+# coupling losses tried from the smallest up; a larger one (a smaller capacitor) is kept only
+# while the design misses no more than with the smallest
+COUPLING_LOSSES = (0.0275, 0.035, 0.05)
 
 
 def conditions(spec):
@@ -63,18 +68,19 @@ def checks(spec):
     return [
         Check("gain", "conversion_gain", "min", gain),
         Check("supply", "idd_ma", "max", supply),
-        Check("bandwidth", "rf_bw_ghz", "min", bandwidth),
+        Check("bandwidth", "rf_bw_rc_ghz", "min", bandwidth),
         Check("tail headroom", "headroom_tail_v", "min", 0.0),
         Check("RF pair headroom", "headroom_rf_v", "min", 0.0),
         Check("quad headroom", "headroom_quad_v", "min", 0.0),
         Check("skew", "path_skew_abs_ps", "max", SKEW_BUDGET_PS, SKEW_CORNERS),
-        Check("step in 3 sigma", "trim_step_max_3s_mv", "max", spec.limit("trim_step", "max")),
+        Check("step in 3 sigma", "trim_step_max_3s_mv", "max", spec.limit("trim_step", "max") * STEP_MARGIN),
         Check("monotonic in 3 sigma", "trim_step_min_3s_mv", "min", spec.limit("trim_monotonic", "min")),
         Check("range in 3 sigma", "trim_range_min_3s_mv", "min", max(spec.limit("trim_range_up", "min"),
                                                                       spec.limit("trim_range_down", "min"))),
         Check("DAC unit sigma", "dac_unit_sigma_ratio", "max", 1.0),
         Check("offset budget", "offset_budget_ratio", "max", 0.25),
         Check("linear range", "p1db_mvpp", "min", spec.limit("linear_range", "min") * LINEAR_MARGIN),
+        Check("high-pass corner", "rf_low_mhz", "max", HIGHPASS_MHZ),
     ]
 
 
@@ -108,7 +114,7 @@ def assess(design, tables, spec, detail=False, only=None):
 
 
 def summarise(design, results, selected, spec):
-    largest, smallest = spec.limit("trim_step", "max"), spec.limit("trim_monotonic", "min")
+    largest, smallest = spec.limit("trim_step", "max") * STEP_MARGIN, spec.limit("trim_monotonic", "min")
     for figures in results:
         if not figures.problems:
             figures.values["path_skew_abs_ps"] = abs(figures.values["path_skew_ps"])
@@ -236,11 +242,25 @@ def dac_assessment(design, reference, choice, tables, spec):
         figures = Figures(old.condition, dict(old.values), list(old.problems))
         if not figures.problems:
             try:
-                figures.values.update(trim(variant, tables, condition, old.values["rest_out_ohm"], old.values["out_v"]))
+                figures.values.update(trim(variant, tables, condition, old.values["switched_out_ohm"], old.values["out_v"]))
             except (OutsideGrid, ValueError) as error:
                 figures.problems.append(str(error))
         results.append(figures)
     return summarise(variant, results, [check for check in checks(spec) if check.name in wanted], spec)
+
+
+PRODUCT_GAIN, PRODUCT_BANDWIDTH = "ff_hot_rclow+tc", "ss_cold_rchigh+tc"
+
+
+def gain_bandwidth(assessment):
+    """Gain at ff_hot_rclow times the bandwidth at ss_cold_rchigh, both with the loads' coefficient
+    and the bandwidth with the rc factor; (gain, bandwidth, product) or None where a figure is missing."""
+    found = {f.condition: f.values for f in assessment.results if not f.problems}
+    if PRODUCT_GAIN not in found or PRODUCT_BANDWIDTH not in found:
+        return None
+    gain = found[PRODUCT_GAIN]["conversion_gain"]
+    bandwidth = found[PRODUCT_BANDWIDTH]["rf_bw_rc_ghz"]
+    return gain, bandwidth, gain * bandwidth
 
 
 def score(assessment):
@@ -304,5 +324,19 @@ def _search_at(tables, spec, jobs, target):
         return (missed, unit_area, -round(min(margins), 2))
 
     final = min(record["dac"], key=trim_score)[0]
+
+    # coupling capacitors: as small as the gain allows
+    record["coupling"] = []
+    settled = None
+    for loss in COUPLING_LOSSES:
+        trial = replace(final, coupling_loss=loss)
+        result = assess(build(trial, tables, spec), tables, spec)
+        record["coupling"].append((trial, result))
+        missed = sum(miss[3] for miss in result.misses)
+        if settled is None:
+            settled = missed
+        elif missed > settled + 1e-9:
+            break
+        final = trial
     design = build(final, tables, spec)
     return final, design, assess(design, tables, spec, detail=True), record

@@ -22,13 +22,12 @@ PORTS = ("RFP", "RFN", "LOP", "LON", "LOCM", "OUTP", "OUTN", "INTP", "INTN", "DU
 UNCONNECTED = ()
 BITS = 6
 
-# The DAC's sinks are rows of one mirror cell, each with one reference unit (the diode),
-# two units of bit 5, one of bit 4 and one shared unit. The shared units give bits 3 to 0
-# and one unit that is off, spread over the rows so that each bit's centroid sits at the
-# middle row (bit 0 and the off unit take the two middle rows).
-DAC_SHARED = {3: (0, 2, 4, 6, 9, 11, 13, 15), 2: (1, 5, 10, 14), 1: (3, 12), 0: (7,), None: (8,)}
-DAC_ROW_UNITS = {"reference": 1, 5: 2, 4: 1, "shared": 1}
-DAC_PIECE_UNITS = 12        # most series units in one array of the reference resistor
+# The DAC's sinks are one mirror array in one ring: the reference diode's units, bits 5 to 0
+# (OUT1 to OUT6) and one unit that is off (OUT7, its drain on VSS), common-centroid over its
+# rows. The array takes the fewest rows that keep a row within DAC_WIDEST.
+DAC_ROWS = (4, 8, 16)
+DAC_WIDEST = 120.0          # um
+DAC_PIECE_UNITS = 15        # most series units in one array of the reference resistor
 
 CAP_COLUMNS, CAP_ROWS = 4, "ABBA"
 
@@ -44,9 +43,12 @@ def _um(value):
     return round(value, 3)
 
 
-def _pair(mos):
-    return {"generator": "abba_pair", "finger_width": _um(mos.finger_width), "length": _um(mos.length),
-            "fingers": mos.fingers}
+def _pair(mos, both_ends=False):
+    entry = {"generator": "abba_pair", "finger_width": _um(mos.finger_width), "length": _um(mos.length),
+             "fingers": mos.fingers}
+    if both_ends:
+        entry["both_ends"] = True
+    return entry
 
 
 def _diode(mos):
@@ -74,25 +76,25 @@ def _cap_unit(farads):
     return round(side, 2)
 
 
-def _dac_rows(design):
-    """Rows of the sink array, checked against the record's unit counts."""
-    rows = design.dac_reference_units // DAC_ROW_UNITS["reference"]
-    if rows * DAC_ROW_UNITS["reference"] != design.dac_reference_units:
-        raise ValueError(f"{design.dac_reference_units} reference units do not fill whole DAC rows")
-    counts = {bit: 0 for bit in range(BITS)}
-    for bit in (5, 4):
-        counts[bit] = DAC_ROW_UNITS[bit] * rows
-    for bit, places in DAC_SHARED.items():
-        if bit is not None:
-            counts[bit] += len(places)
-    shared = sorted(row for places in DAC_SHARED.values() for row in places)
-    if shared != list(range(rows)):
-        raise ValueError(f"the shared DAC units must take each of the {rows} rows once")
-    unit_fingers = design.dac_unit.fingers
-    wrong = {bit: count for bit, count in counts.items() if count * unit_fingers != design.dac_bit(bit).fingers}
-    if wrong:
-        raise ValueError(f"the DAC rows give bits {wrong} units, against the record's binary weights")
-    return rows
+def dac_fingers(design):
+    """Finger counts of the sink array: the reference, bits 5 to 0 and the unit that is off."""
+    unit = design.dac_unit.fingers
+    return [design.dac_reference.fingers] + [design.dac_bit(bit).fingers for bit in reversed(range(BITS))] + [unit]
+
+
+def dac_rows(design):
+    """The fewest rows, each with the same number of reference units, that keep a row narrow enough."""
+    from mazetta.tech.sky130.templates import finger_pitch
+    fingers = dac_fingers(design)
+    units = sum(fingers) // design.dac_unit.fingers
+    reference = fingers[0] // design.dac_unit.fingers
+    pitch = finger_pitch(round(design.dac_unit.length * 1000)) / 1000
+    for rows in DAC_ROWS:
+        if units % rows or reference % rows:
+            continue
+        if (units // rows + 2) * design.dac_unit.fingers * pitch <= DAC_WIDEST:
+            return rows
+    raise ValueError(f"no row count in {DAC_ROWS} keeps the DAC's {units} units within {DAC_WIDEST} um")
 
 
 def _dac_unit(mos):
@@ -125,7 +127,7 @@ def cells(design, inverter):
     if design.tail.finger_width != design.tail_reference.finger_width or design.tail.length != design.tail_reference.length:
         raise ValueError("the tail and its diode must share one finger for the mirror primitive")
     table = {
-        "corr_rf": _pair(design.rf),
+        "corr_rf": _pair(design.rf, both_ends=True),
         "corr_quad": _pair(design.quad),
         "corr_tail": {"generator": "mirror", "finger_width": _um(design.tail.finger_width),
                       "length": _um(design.tail.length),
@@ -149,10 +151,8 @@ def cells(design, inverter):
     }
     if design.tail_resistor is not None:
         table["corr_tail_res"] = _resistors(design.tail_resistor)
-    _dac_rows(design)
-    per_row = [DAC_ROW_UNITS[key] for key in ("reference", 5, 4, "shared")]
     table["corr_dac"] = {"generator": "mirror", **_dac_unit(design.dac_unit),
-                         "fingers": [2 * units for units in per_row]}
+                         "fingers": dac_fingers(design), "rows": dac_rows(design)}
     # the switch: the record's nfet, drawn as a transmission gate with a pfet of the same size
     switch = design.dac_switch
     table["corr_dac_sw"] = {"generator": "tgate", "n_width": _um(switch.finger_width),
@@ -215,12 +215,9 @@ def dac_instances(design):
             Instance(f"XSN{bit}", switch, {"A": f"B{bit}", "Z": "OUTN", "GN": inverted, "GP": "VDD",
                                            "VDD": "VDD", "VSS": "VSS"}),
         ]
-    shared = {row: bit for bit, rows in DAC_SHARED.items() for row in rows}
-    for row in range(_dac_rows(design)):
-        bit = shared[row]
-        placed.append(Instance(f"XDAC{row:02d}", "corr_dac_ring",
-                               {"IN": "DACG", "OUT1": "B5", "OUT2": "B4",
-                                "OUT3": "VSS" if bit is None else f"B{bit}", "S": "VSS", "B": "VSS"}))
+    sinks = {f"OUT{index}": f"B{bit}" for index, bit in enumerate(reversed(range(BITS)), start=1)}
+    placed.append(Instance("XDAC", "corr_dac_ring",
+                           {"IN": "DACG", **sinks, f"OUT{BITS + 1}": "VSS", "S": "VSS", "B": "VSS"}))
     # the reference resistor from VDD to the diodes' gate, in equal series pieces
     pieces = dac_resistor_pieces(design)
     ends = ["VDD"] + [f"DR{piece}" for piece in range(1, pieces)] + ["DACG"]
@@ -236,7 +233,10 @@ def cell_list(design, inverter):
     for name, entry in cells(design, inverter).items():
         lines.append(f"[cell.{name}]")
         for key, value in entry.items():
-            text = f'"{value}"' if isinstance(value, str) else repr(value).replace("(", "[").replace(")", "]")
+            if isinstance(value, bool):
+                text = "true" if value else "false"
+            else:
+                text = f'"{value}"' if isinstance(value, str) else repr(value).replace("(", "[").replace(")", "]")
             lines.append(f"{key} = {text}")
         lines.append("")
     return "\n".join(lines)

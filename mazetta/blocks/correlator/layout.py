@@ -22,7 +22,7 @@ from . import description
 # routing widths, nm; nets that carry the core's current get wider trunks
 COLUMN_WIDTH = 400
 TRUNK_WIDTH = 400
-WIDE_TRUNKS = {"VDD": 1600, "VSS": 1600, "VDD_DAC": 800, "VSS_DAC": 800, "VDD_SW": 800, "VSS_SW": 800, "VDD_INV": 800, "VSS_INV": 800, "TAIL": 1000, "SP": 800, "SN": 800}
+WIDE_TRUNKS = {"VDD": 1600, "VSS": 1600, "VDD_DAC": 800, "VSS_DAC": 800, "VDD_SW": 800, "VSS_SW": 800, "VSS_CAP": 800, "TAIL": 1000, "SP": 800, "SN": 800}
 # met3 keeps the wide-metal spacing (m3.3cd) everywhere, since the capacitor plates are wide
 SPACE = {"met1": nm("m1.2"), "met2": nm("m2.2"), "met3": 400, "met4": 400}
 STEP = 230                 # site search step along a wire
@@ -53,35 +53,37 @@ class Placed:
                 max(box.x1 for box in self.boxes), max(box.y1 for box in self.boxes))
 
 
-DAC_ROW_GAP = 1500         # between the rows of the DAC's sink array, whose rings need no more
-DAC_ROWS = 16
-
 # floorplan, top row first: (instances, their transforms, the gap below the row); every row
-# is centred on x = 0. The DAC's sink rows alternate in orientation, so that the units that
-# sit left of the centre in one row sit right of it in the next.
+# is centred on x = 0. The loads, the quads, the DAC's switches and the integrator resistors
+# sit in the rows around the outputs, the DAC and its resistor above them and the capacitors
+# below.
+ITEM_GAP = 3000            # between cells in one row
+CAP_GAP = 6000             # beside the coupling capacitors, for their top plates' stubs
+OUTPUT_GAP = 6000          # between the loads and the row of the quads and switches, for the outputs' trunks
+SWITCH_GAP = 3000          # between the DAC's switches, for their columns
+INVERTER_GAP = 3000
+ROW_SHIFT = {}
+# cells moved across to sit under another cell: each inverter under the switch it drives
+ALIGNED = {}
+# rows shifted so that one cell sits on the axis (none: centring the quads' row left VSS unrouted)
+CENTRED = {}
+
 FLOORPLAN = (
     (("XIC",), ("R0",), ROW_GAP),
-    *(((f"XDR{piece}",), ("R0",), ROW_GAP) for piece in range(4)),
-    *(((f"XDAC{row:02d}",), ("R0" if row % 2 == 0 else "MY",), DAC_ROW_GAP if row < DAC_ROWS - 1 else ROW_GAP)
-      for row in range(DAC_ROWS)),
-    (("XIR", "XTG", "XDINV"), ("R0", "R0", "R0"), ROW_GAP),
-    (("XLOAD",), ("R0",), ROW_GAP),
-    (tuple(f"XI{bit}" for bit in range(6)), ("R0",) * 6, ROW_GAP),
-    (tuple(f"X{kind}{bit}" for bit in range(6) for kind in ("SP", "SN")), ("R0",) * 12, ROW_GAP),
+    *(((f"XDR{piece}",), ("R0",), ROW_GAP) for piece in range(2)),
+    (("XDAC",), ("R0",), ROW_GAP),
+    (("XLOAD",), ("R0",), OUTPUT_GAP),
+    ((*(f"XSP{bit}" for bit in reversed(range(6))), "XQP", "XIR", "XQN",
+      *(name for bit in range(6) for name in (f"XSN{bit}", f"XI{bit}"))),
+     ("R0",) * 6 + ("R0", "R0", "MY") + ("R0",) * 12, ROW_GAP),
     (("XGR",), ("R0",), ROW_GAP),
-    (("XQP", "XQN"), ("R0", "MY"), ROW_GAP),
     (("XRF",), ("R0",), ROW_GAP),
     (("XTAIL",), ("R0",), ROW_GAP),
-    (("XRRT", "XDRF", "XRRB", "XRB", "XRLB", "XDLO", "XRLT", "XRT"), ("R0",) * 8, ROW_GAP),
+    (("XRRT", "XRRB", "XDRF", "XRB", "XDINV", "XTG", "XRT", "XDLO", "XRLB", "XRLT"), ("R0",) * 10, ROW_GAP),
     (("XCC",), ("R0",), ROW_GAP),
 )
-ITEM_GAP = 3000            # between cells in one row
-DAC_ITEM_GAP = 7000        # between the DAC's switches, for their columns
-INVERTER_GAP = 17000       # between the DAC's inverters, one above each switch pair
-# the switch row is shifted by half its pitch, so that the columns from the switches up to the
-# inverters' nets pass between the inverters
-SWITCH_WIDTH = 1740
-ROW_SHIFT = {"XSP0": -(SWITCH_WIDTH + DAC_ITEM_GAP) // 2}
+# row's item gap by its first cell
+ROW_ITEM_GAP = {"XSP5": SWITCH_GAP, "XCC": CAP_GAP}
 
 
 def _drawings(cells, instances):
@@ -110,7 +112,7 @@ def floorplan(cells, instances):
         names = [name for name in names if name in by_name]
         if not names:
             continue
-        item_gap = {"XI0": INVERTER_GAP, "XSP0": DAC_ITEM_GAP}.get(names[0] if names else "", ITEM_GAP)
+        item_gap = ROW_ITEM_GAP.get(names[0], ITEM_GAP)
         # sizes of the row's cells as drawn at the origin
         shapes = []
         for name, transform in zip(names, transforms):
@@ -121,6 +123,10 @@ def floorplan(cells, instances):
         width = sum(x1 - x0 for x0, _, x1, _ in shapes) + item_gap * (len(names) - 1)
         height = max(y1 - y0 for _, y0, _, y1 in shapes)
         left = -width // 2 + ROW_SHIFT.get(names[0], 0) if names else 0
+        if names and names[0] in CENTRED:
+            index = names.index(CENTRED[names[0]])
+            before = sum(x1 - x0 for x0, _, x1, _ in shapes[:index]) + item_gap * index
+            left = -before - (shapes[index][2] - shapes[index][0]) // 2
         for name, transform, (x0, y0, x1, y1) in zip(names, transforms, shapes):
             x = _snap(left - x0)
             y = _snap(top - height + (height - (y1 - y0)) // 2 - y0)
@@ -128,6 +134,12 @@ def floorplan(cells, instances):
             placed[name] = Placed(by_name[name], x, y, transform, boxes, pins)
             left += x1 - x0 + item_gap
         top -= height + gap
+    for name, under in ALIGNED.items():
+        if name in placed and under in placed:
+            cell = placed[name]
+            shift = _snap((sum(placed[under].bbox()[0::2]) - sum(cell.bbox()[0::2])) // 2)
+            boxes, pins = _place(drawings[cell.instance.cell], cell.x + shift, cell.y, cell.transform)
+            placed[name] = Placed(cell.instance, cell.x + shift, cell.y, cell.transform, boxes, pins)
     return placed, drawings
 
 
@@ -348,11 +360,6 @@ def _access_options(router, placed_cell, port, net):
 def route(placed, net_order):
     """Route every net in order; returns the router with its shapes, trunks and problems."""
     router = Router(placed)
-    caps = [p.bbox() for p in placed.values() if p.instance.cell in ("corr_int_cap", "corr_cpl_cap")]
-    # trunks run between the capacitor arrays, at the top and the bottom of the floorplan
-    caps.sort(key=lambda box: box[1])
-    bottom_cap = caps[0][3] if len(caps) > 1 else -10**9
-    top_cap = caps[-1][1] if len(caps) > 1 else 10**9
     pins = {}
     for cell in placed.values():
         for port, net in cell.instance.nets.items():
@@ -362,13 +369,11 @@ def route(placed, net_order):
         if net not in pins:
             continue
         ys = sorted((cell.pins[port].y0 + cell.pins[port].y1) // 2 for cell, port in pins[net])
-        middle = min(max(ys[len(ys) // 2], bottom_cap + 2000), top_cap - 2000)
+        middle = ys[len(ys) // 2]
         width = WIDE_TRUNKS.get(net, TRUNK_WIDTH)
         options = {}
         for step in range(400):
             trunk_y = _snap(middle + (step + 1) // 2 * 700 * (1 if step % 2 else -1), 5)
-            if not bottom_cap + 1000 + width // 2 < trunk_y < top_cap - 1000 - width // 2:
-                continue
             chosen = _accesses(router, pins[net], net, trunk_y, options)
             if chosen is None:
                 continue
@@ -435,9 +440,9 @@ def _fits(new, old):
 # the DAC's switches and one for the core; one trunk cannot reach them all.
 # A met3 strap past the block's edge joins each supply's trunks (VSS left, VDD right).
 SPLIT_SUPPLIES = {"VSS": -1, "VDD": 1}
-SUPPLY_GROUPS = {"corr_dac_ring": "_DAC", "corr_dac_res": "_DAC", "corr_int_cap": "_DAC", "corr_int_res": "_DAC",
-                 "corr_dump_inv": "_DAC", "corr_dump_tg": "_DAC",
-                 "corr_dac_inv": "_INV", "corr_dac_sw": "_SW", "corr_dac_sw_msb": "_SW"}
+SUPPLY_GROUPS = {"corr_dac_ring": "_DAC", "corr_dac_res": "_DAC",
+                 "corr_dac_inv": "_SW", "corr_dac_sw": "_SW", "corr_dac_sw_msb": "_SW",
+                 "corr_cpl_cap": "_CAP", "corr_int_cap": "_CAP"}
 STRAP_MARGIN = 2000        # from the outermost shape to the strap's edge
 STRAP_WIDTH = 1600
 
@@ -494,8 +499,8 @@ def _straps(router, placed):
 # nets of the small cells first, where the pins have few sites, and the integrator's, whose
 # columns cross the DAC; then the DAC, the core and the supplies
 NET_ORDER = ("RFCM", "LOCM", "DUMPB", "DUMP", "RFS", "LOS", "IBIAS", "INTP", "INTN", "OUTP", "OUTN",
-             "VSS_INV", "VDD_INV", *(f"TKB{bit}" for bit in range(6)),
-             *(f"TRIM{bit}" for bit in range(6)), "VSS_SW", "VDD_SW", "VSS_DAC", "VDD_DAC",
+             *(f"TKB{bit}" for bit in range(6)),
+             *(f"TRIM{bit}" for bit in range(6)), "VSS_SW", "VDD_SW", "VSS_DAC", "VDD_DAC", "VSS_CAP",
              "DR1", "DR2", "DR3", "DACG", *(f"B{bit}" for bit in range(6)),
              "SP", "SN", "TAIL",
              "GP", "GN", "GRP", "GRN", "LOP", "LON", "RFP", "RFN", "VSS", "VDD")

@@ -48,20 +48,25 @@ def check_mos_params(fingers, width, length):
         raise ValueError("finger width must be on the 5 nm grid and length on a 10 nm grid")
 
 
+GATE_SIDES = {"top": "t", "bottom": "b", "both": "tb"}
+
+
 def mos(kind, fingers, width, length, gate="bottom"):
     """A transistor unit of `fingers` poly fingers with every diffusion region contacted to met1.
 
     Regions sit at x = 0, pitch, 2 pitch, ...; the diffusion reaches past the placement box
     by half a contact so that units placed side by side share their end regions exactly.
+    The gate is contacted above the diffusion, below it, or on both sides ("both"), where the
+    top pad is pin g and the bottom one g_bottom.
     """
     if kind not in ("n", "p"):
         raise ValueError(f"transistor kind must be 'n' or 'p', got {kind!r}")
-    if gate not in ("top", "bottom"):
-        raise ValueError(f"gate side must be 'top' or 'bottom', got {gate!r}")
+    if gate not in GATE_SIDES:
+        raise ValueError(f"gate side must be 'top', 'bottom' or 'both', got {gate!r}")
     check_mos_params(fingers, width, length)
 
     pitch = finger_pitch(length)
-    name = f"{kind}mos_f{fingers}_w{width}_l{length}_{gate[0]}"
+    name = f"{kind}mos_f{fingers}_w{width}_l{length}_{GATE_SIDES[gate]}"
     drawing = Drawing(name)
     licon = nm("licon.1")
     half = licon // 2
@@ -106,8 +111,7 @@ def mos(kind, fingers, width, length, gate="bottom"):
             drawing.add("mcon", x - half, y - half, x + half, y + half)
         drawing.pins[f"sd{region}"] = drawing.add("met1", x - met1_half, li_y0, x + met1_half, li_y1)
 
-    # poly fingers, the gate bar and its contacts
-    gate_y = GATE_ROW_Y if gate == "bottom" else top_row
+    # poly fingers, the gate bars and their contacts
     bar_half = half + nm("licon.8")
     cap = nm("poly.8")
     if fingers == 1:
@@ -115,26 +119,28 @@ def mos(kind, fingers, width, length, gate="bottom"):
     else:
         contacts_x = [region * pitch for region in range(1, fingers, 2)]
     finger_x = [(index * 2 + 1) * pitch // 2 for index in range(fingers)]
+    low = GATE_ROW_Y - bar_half if gate != "top" else diff_y - cap
+    high = top_row + bar_half if gate != "bottom" else diff_top + cap
     for x in finger_x:
-        if gate == "bottom":
-            drawing.add("poly", x - length // 2, gate_y - bar_half, x + length // 2, diff_top + cap)
-        else:
-            drawing.add("poly", x - length // 2, diff_y - cap, x + length // 2, gate_y + bar_half)
-    poly_side = half + nm("licon.8a")
-    bar_x0 = min(finger_x[0] - length // 2, contacts_x[0] - poly_side)
-    bar_x1 = max(finger_x[-1] + length // 2, contacts_x[-1] + poly_side)
-    drawing.add("poly", bar_x0, gate_y - bar_half, bar_x1, gate_y + bar_half)
-    npc_grow = 100
-    drawing.add("npc", contacts_x[0] - half - npc_grow, gate_y - half - npc_grow,
-                contacts_x[-1] + half + npc_grow, gate_y + half + npc_grow)
-    for x in contacts_x:
-        drawing.add("licon1", x - half, gate_y - half, x + half, gate_y + half)
-        drawing.add("mcon", x - half, gate_y - half, x + half, gate_y + half)
-    pad_side = half + 90
-    drawing.add("li1", contacts_x[0] - pad_side, gate_y - half, contacts_x[-1] + pad_side, gate_y + half)
-    m1_side = half + nm("m1.5")
-    drawing.pins["g"] = drawing.add("met1", contacts_x[0] - m1_side, gate_y - 115,
-                                    contacts_x[-1] + m1_side, gate_y + 115)
+        drawing.add("poly", x - length // 2, low, x + length // 2, high)
+    sides = {"top": [("g", top_row)], "bottom": [("g", GATE_ROW_Y)],
+             "both": [("g", top_row), ("g_bottom", GATE_ROW_Y)]}[gate]
+    for pin, gate_y in sides:
+        poly_side = half + nm("licon.8a")
+        bar_x0 = min(finger_x[0] - length // 2, contacts_x[0] - poly_side)
+        bar_x1 = max(finger_x[-1] + length // 2, contacts_x[-1] + poly_side)
+        drawing.add("poly", bar_x0, gate_y - bar_half, bar_x1, gate_y + bar_half)
+        npc_grow = 100
+        drawing.add("npc", contacts_x[0] - half - npc_grow, gate_y - half - npc_grow,
+                    contacts_x[-1] + half + npc_grow, gate_y + half + npc_grow)
+        for x in contacts_x:
+            drawing.add("licon1", x - half, gate_y - half, x + half, gate_y + half)
+            drawing.add("mcon", x - half, gate_y - half, x + half, gate_y + half)
+        pad_side = half + 90
+        drawing.add("li1", contacts_x[0] - pad_side, gate_y - half, contacts_x[-1] + pad_side, gate_y + half)
+        m1_side = half + nm("m1.5")
+        drawing.pins[pin] = drawing.add("met1", contacts_x[0] - m1_side, gate_y - 115,
+                                        contacts_x[-1] + m1_side, gate_y + 115)
     return drawing
 
 
