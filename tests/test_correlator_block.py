@@ -85,29 +85,31 @@ def test_ports_and_probed_nets_are_labelled_in_the_top_cell():
 
 # trim DAC
 
-def _dac_units(instances):
-    """Sink units on each net, from the rows' ports: the row cell holds 1, 2, 1 and 1 units."""
-    per_port = {"IN": 1, "OUT1": 2, "OUT2": 1, "OUT3": 1}
+def _dac_units(instances, fingers):
+    """Sink units on each net, from the array's ports and its finger counts (two to a unit)."""
     units = {}
     for instance in instances:
         if instance.cell == "corr_dac_ring":
-            for port, count in per_port.items():
-                units[instance.nets[port]] = units.get(instance.nets[port], 0) + count
+            for port, count in zip(("IN", *(f"OUT{index}" for index in range(1, 8))), fingers):
+                units[instance.nets[port]] = units.get(instance.nets[port], 0) + count // 2
     return units
 
 
 def test_dac_bits_are_binary_weighted(block):
-    _, instances = block
-    units = _dac_units(instances)
+    cells, instances = block
+    units = _dac_units(instances, cells["corr_dac"][1].fingers)
     assert {bit: units[f"B{bit}"] for bit in range(6)} == {bit: 2**bit for bit in range(6)}
     assert units["DACG"] == 16
     assert units["VSS"] == 1
 
 
-def test_dac_row_cell_draws_the_counted_units(block):
-    cells, _ = block
+def test_dac_sinks_are_one_array_in_one_ring(block):
+    cells, instances = block
     generator, params = cells["corr_dac"]
-    assert generator == "mirror" and params.fingers == (2, 4, 2, 2)
+    assert generator == "mirror" and params.rows > 1
+    assert params.fingers == (32, 64, 32, 16, 8, 4, 2, 2)
+    assert [instance.name for instance in instances if instance.cell == "corr_dac_ring"] == ["XDAC"]
+    assert cells["corr_dac_ring"][1].inner == "corr_dac"
 
 
 def test_a_set_bit_steers_its_sinks_out_of_outp(block):
@@ -137,8 +139,8 @@ def test_dac_resistor_in_parallel_strings_fails():
         description.dac_resistor_pieces(design)
 
 
-def test_shared_rows_that_miss_a_row_fail(monkeypatch):
+def test_dac_too_wide_for_every_row_count_fails(monkeypatch):
     design, _ = description.load()
-    monkeypatch.setitem(description.DAC_SHARED, 3, (0, 2, 4, 6, 9, 11, 13, 14))
-    with pytest.raises(ValueError):
-        description.dac_instances(design)
+    monkeypatch.setattr(description, "DAC_WIDEST", 10.0)
+    with pytest.raises(ValueError, match="within"):
+        description.dac_rows(design)

@@ -373,3 +373,36 @@ def test_a_ratio_just_past_the_limit_fails(cases, case, part):
 def test_bad_bench_log_fails(cases, case, message):
     with pytest.raises(ValueError, match=message):
         bench_ratios((cases / case).read_text())
+
+
+# several rows in one cell
+
+def _array(rows=8, fingers=(32, 64, 32, 16, 8, 4, 2, 2)):
+    return mirror.MirrorParams(name="mirror_rows", width=500, length=4000, fingers=fingers, rows=rows)
+
+
+def test_rows_give_every_row_the_same_input_units():
+    grid = mirror.unit_grid(_array())
+    assert len(grid) == 8 and len({len(row) for row in grid}) == 1
+    assert {row.count("I") for row in grid} == {2}
+
+
+def test_rows_put_each_even_device_on_the_centre():
+    grid = [row.strip("D") for row in mirror.unit_grid(_array())]
+    centre = ((len(grid) - 1) / 2, (len(grid[0]) - 1) / 2)
+    for role in "I12345":
+        places = [(r, c) for r, row in enumerate(grid) for c, slot in enumerate(row) if slot == role]
+        assert sum(r for r, _ in places) / len(places) == pytest.approx(centre[0])
+        assert sum(c for _, c in places) / len(places) == pytest.approx(centre[1])
+
+
+def test_rows_count_the_fingers_in_layout_and_netlist():
+    p = _array()
+    poly = [box for box in flatten(mirror.layout(p)) if box.layer == "poly" and box.width == p.length]
+    assert len(poly) == len(mirror.fingers(p)) == sum(2 * len(row) for row in mirror.unit_grid(p))
+
+
+@pytest.mark.parametrize("fingers, rows", [((30, 64, 32, 16, 8, 4, 2, 2), 8), ((32, 64, 32, 16, 8, 4, 2, 4), 8)])
+def test_rows_that_cannot_be_filled_equally_fail(fingers, rows):
+    with pytest.raises(ValueError):
+        _array(rows, fingers)

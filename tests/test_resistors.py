@@ -30,7 +30,7 @@ def test_unit_sequence(series, parallel, dummies, expected):
     assert resistors.unit_sequence(params(series, parallel, dummies=dummies)) == expected
 
 
-def test_equal_groups_are_mirror_images():
+def test_equal_groups_are_turned_by_half_a_turn():
     p = params((3, 3), (2, 2))
     members = resistors.units(p)
     last = len(members) - 1
@@ -38,9 +38,9 @@ def test_equal_groups_are_mirror_images():
     by_position = {unit.position: unit for unit in members}
     for unit in members:
         if unit.name.startswith("XA"):
-            mirror = by_position[last - unit.position]
-            assert mirror.name == unit.name.translate(swap)
-            assert (mirror.bottom, mirror.top) == (unit.bottom.translate(swap), unit.top.translate(swap))
+            turned = by_position[last - unit.position]
+            assert turned.name == unit.name.translate(swap)
+            assert (turned.top, turned.bottom) == (unit.bottom.translate(swap), unit.top.translate(swap))
 
 
 @pytest.mark.parametrize("parallel", [(4, 2), (2, 6), (6, 4)])

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from mazetta.sizing import build, design, record, search, spec as specification, thesis
-from mazetta.sizing.design import Condition, Figures, evaluate
+from mazetta.sizing.design import GAIN_ALLOWANCE, Condition, Figures, evaluate
 from mazetta.sizing.devices import diode
 from mazetta.sizing.resistor import Array, Unit, mim
 from mazetta.studies import res_tempco
@@ -105,9 +105,10 @@ def test_gain_follows_the_load_with_a_fixed_tail(sized, tables, spec):
 # checks: worst picks and limits
 
 def _passing():
-    return {"conversion_gain": 2.5, "idd_ma": 1.2, "rf_bw_ghz": 1.3, "headroom_tail_v": 0.05,
+    return {"conversion_gain": 2.5, "idd_ma": 1.2, "rf_bw_ghz": 1.3, "rf_bw_rc_ghz": 1.3, "rf_low_mhz": 1.5,
+            "headroom_tail_v": 0.05,
             "headroom_rf_v": 0.1, "headroom_quad_v": 0.3, "path_skew_ps": 2.0, "trim_step_mv": 1.2,
-            "dac_unit_sigma_pct": 1.0, "dac_common_sigma_pct": 0.5, "trim_step_max_3s_mv": 1.8,
+            "dac_unit_sigma_pct": 1.0, "dac_common_sigma_pct": 0.5, "trim_step_max_3s_mv": 1.7,
             "trim_step_min_3s_mv": 0.8, "trim_range_min_3s_mv": 35.0, "offset_switched_mv": 3.0,
             "p1db_mvpp": 200.0}
 
@@ -122,8 +123,8 @@ def test_a_passing_case_has_no_miss(spec):
 
 
 @pytest.mark.parametrize("check, figure, value", [
-    ("gain", "conversion_gain", 2.199), ("supply", "idd_ma", 1.301), ("bandwidth", "rf_bw_ghz", 1.099),
-    ("skew", "path_skew_ps", -5.001), ("step in 3 sigma", "trim_step_max_3s_mv", 2.001),
+    ("gain", "conversion_gain", 2.199), ("supply", "idd_ma", 1.301), ("bandwidth", "rf_bw_rc_ghz", 1.099),
+    ("skew", "path_skew_ps", -5.001), ("step in 3 sigma", "trim_step_max_3s_mv", 1.801),
     ("monotonic in 3 sigma", "trim_step_min_3s_mv", 0.299), ("range in 3 sigma", "trim_range_min_3s_mv", 29.99),
     ("linear range", "p1db_mvpp", 109.9), ("tail headroom", "headroom_tail_v", -0.001),
 ])
@@ -135,8 +136,8 @@ def test_just_past_a_limit_misses(spec, check, figure, value):
 
 
 @pytest.mark.parametrize("figure, value", [
-    ("conversion_gain", 2.201), ("idd_ma", 1.299), ("rf_bw_ghz", 1.101), ("path_skew_ps", -4.999),
-    ("trim_step_max_3s_mv", 1.999), ("trim_step_min_3s_mv", 0.301), ("trim_range_min_3s_mv", 30.01),
+    ("conversion_gain", 2.201), ("idd_ma", 1.299), ("rf_bw_rc_ghz", 1.101), ("path_skew_ps", -4.999),
+    ("trim_step_max_3s_mv", 1.799), ("trim_step_min_3s_mv", 0.301), ("trim_range_min_3s_mv", 30.01),
 ])
 def test_just_inside_a_limit_passes(spec, figure, value):
     values = _passing()
@@ -153,10 +154,11 @@ def test_offset_budget_is_a_quarter_of_the_smallest_range(spec):
 
 
 def test_unit_sigma_just_past_its_budget_misses(spec):
-    # at a 1.2 mV step the 31 to 32 step may grow by (2 / 1.2 - 1) / 3 = 0.2222 in one sigma;
-    # less the common 0.5 percent that leaves sqrt(0.2222^2 - 0.005^2) / sqrt(63) = 2.799 percent
-    allowed = math.sqrt(((2 / 1.2 - 1) / 3) ** 2 - 0.005**2) / math.sqrt(63) * 100
-    assert allowed == pytest.approx(2.799, abs=0.001)
+    # at a 1.2 mV step the 31 to 32 step may grow to 1.8 mV (2 mV less the 10 percent margin), by
+    # (1.8 / 1.2 - 1) / 3 = 0.1667 in one sigma; less the common 0.5 percent that leaves
+    # sqrt(0.1667^2 - 0.005^2) / sqrt(63) = 2.099 percent
+    allowed = math.sqrt(((1.8 / 1.2 - 1) / 3) ** 2 - 0.005**2) / math.sqrt(63) * 100
+    assert allowed == pytest.approx(2.099, abs=0.001)
     values = _passing()
     values["dac_unit_sigma_pct"] = allowed * 1.001
     assert [miss[1] for miss in _summary(spec, ("tt", values)).misses] == ["DAC unit sigma"]
@@ -210,14 +212,21 @@ def test_reported_figures_against_hand_calculations(sized, tables, spec):
     rl, cout = values["rload_ohm"], values["c_out_ff"] * 1e-15
     assert values["output_pole_ghz"] == pytest.approx(1 / (2 * math.pi * rl * cout) / 1e9, rel=1e-9)
     assert values["rest_out_ohm"] < rl
-    assert values["trim_step_mv"] == pytest.approx(2 * values["dac_unit_ua"] * 1e-6 * values["rest_out_ohm"] * 1e3,
-                                                   rel=1e-9)
+    # the step with the LO switched, where each output sees its load alone
+    assert values["trim_step_mv"] == pytest.approx(2 * values["dac_unit_ua"] * 1e-6 * rl * 1e3, rel=1e-9)
     assert values["trim_range_up_mv"] == pytest.approx(31 * values["trim_step_mv"], rel=1e-9)
     losses = (values["quad_split"] * values["loss_drain"] * values["loss_degeneration"]
               * values["loss_integrator"] * values["loss_coupling"])
     static = values["gm_rf_ms"] * 1e-3 * rl * losses
     assert values["static_gain"] == pytest.approx(static, rel=1e-9)
-    assert values["conversion_gain"] == pytest.approx(2 / math.pi * static * values["loss_edge"], rel=1e-9)
+    assert values["conversion_gain"] == pytest.approx(2 / math.pi * static * values["loss_edge"] * GAIN_ALLOWANCE,
+                                                      rel=1e-9)
+    # the coupling capacitor against the RF input, and the high-pass corner with the bias resistor
+    c_coupling = mim(*sized.coupling_cap)
+    c_input = values["rf_input_ff"] * 1e-15
+    assert values["loss_coupling"] == pytest.approx(c_coupling / (c_coupling + c_input), rel=1e-9)
+    r_bias = sized.rf_bias_resistor.ohms(temp=27)
+    assert values["rf_low_mhz"] == pytest.approx(1 / (2 * math.pi * r_bias * (c_coupling + c_input)) / 1e6, rel=1e-3)
     # the loads: half the tail and half the DAC across each, sqrt(2) of one array's sigma
     drop = rl * (values["tail_ma"] * 1e-3 / 2 + 63 * values["dac_unit_ua"] * 1e-6 / 2)
     assert values["offset_loads_mv"] == pytest.approx(drop * math.sqrt(2) * sized.load.sigma() * 1e3, rel=0.02)
@@ -233,9 +242,6 @@ def test_load_offset_hand_calculation():
 
 # second simulations of the large-signal helpers
 
-@pytest.mark.xfail(reason="listed miss: with the third record's RF pair (8 fingers of 13.1 um) at 0.9 mA the "
-                          "estimated tail node reads 0.3616 V against ngspice's 0.3721 V, 10.5 mV apart (limit 10 mV); "
-                          "the current difference agrees", strict=True, raises=AssertionError)
 def test_rf_pair_split_matches_ngspice(sized, tables, ngspice):
     tail_current, common, drain, differential = 0.9e-3, 1.1, 0.6, 0.2
     node, difference = design.rf_split(sized, str(tables), "tt_27", tail_current, common, differential, drain)
