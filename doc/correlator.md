@@ -22,7 +22,7 @@ Code 0 puts the whole DAC current into OUTN and code 63 into OUTP, so V(OUTP) - 
 
 | Instance | Cell | Nets |
 |---|---|---|
-| XRF | corr_rf_ring (ABBA pair of 8 fingers of 13.1 um per half, in a p-tap ring) | SP, GRP, SN, GRN, TAIL |
+| XRF | corr_rf_ring (ABBA pair of short fingers contacted at both ends, sizes in doc/sizing.rst, in a p-tap ring) | SP, GRP, SN, GRN, TAIL |
 | XQP, XQN | corr_quad_ring (8 fingers of 3.0 um per device) | OUTP/OUTN by GP and GN from SP (XQP) and SN (XQN), crossed |
 | XTAIL | corr_tail_ring (mirror, 2 and 126 fingers of 2.6 um by 0.5 um, 20 uA in, 1.26 mA out) | IBIAS, TAIL |
 | XLOAD | corr_loads (A and B, 4 units of 5.73 um by 8.42 um in parallel each, 750 ohm) | VDD to OUTP and OUTN |
@@ -32,7 +32,7 @@ Code 0 puts the whole DAC current into OUTN and code 63 into OUTP, so V(OUTP) - 
 | XRLT, XDLO, XRLB | LO replica | LOCM |
 | XIR, XIC | corr_int_res, corr_int_cap | OUTP/OUTN to INTP/INTN, INTP/INTN to VSS |
 | XDINV, XTG | inverter, transmission gate | DUMP opens INTP to INTN |
-| XDAC00 to XDAC15 | corr_dac_ring (mirror of 0.5 um by 8 um fingers, 2, 4, 2 and 2 fingers, in a p-tap ring) | DACG; B5, B4 and one of B3 to B0 each |
+| XDAC | corr_dac_ring (one mirror array of 0.5 um by 8 um fingers in 16 rows, inside one p-tap ring) | DACG; B5 to B0 on OUT1 to OUT6, the unit that is off on OUT7 (VSS) |
 | XDR0, XDR1 | corr_dac_res (8 load units in series each, 48 kOhm in all) | VDD to DACG |
 | XI0 to XI5 | corr_dac_inv | TRIMk to TKBk |
 | XSP0 to XSP4, XSN0 to XSN4 | corr_dac_sw (transmission gate of 0.42 um devices, its pfet held off) | Bk to OUTP while TRIMk is high, to OUTN while it is low |
@@ -52,13 +52,21 @@ The DAC's switch row and the longer output trunks that reach it added about 15 f
 
 ## Layout
 
-The cells sit in rows centred on x = 0, from the top: the integrator capacitors, the DAC's reference resistor in two rows, its 16 sink rows, its six inverters, its twelve switches (shifted by half their pitch against the inverters, so that the columns from the switches pass between them), the integrator resistors with the dump switch and its inverter, the loads, the gate resistors, the two quad pairs (XQN mirrored), the RF pair, the tail mirror, the bias and replica cells, and the coupling capacitors. Every net is wired the same way. Each pin of a cell gets a via stack up to met3 at a site on its own wire (or on a short extension of a narrow wire past its end) that keeps its spacing from the cell's other metal, and a met3 column runs from there to the net's met4 trunk. Trunks lie between the two capacitor arrays, which are the only cells that draw met3 and met4, so columns and trunks pass over every other cell. Nets of the small cells are routed first, since their pins have few sites, and the supplies last. Each supply has four trunks, for the DAC's sinks with the integrator capacitors, the DAC's inverters, its switches and the core, which no single trunk can reach together, and a met3 strap past the block's edge joins them (VSS on the left, VDD on the right). The top cell holds only these wires, vias and labels; `make check-composition` holds it to that, and `make check-rings` finds every placed pair, mirror and diode, the DAC's 16 sink rows among them, inside its ring.
+The block is drawn compact around its outputs. From the top, the rows are the integrator capacitors, the DAC's reference resistor in two arrays, the DAC's sink array, the loads, one strip with everything else on OUTP and OUTN, the gate resistors, the RF pair, the tail mirror, the bias and replica cells, and the coupling capacitors. The strip holds the six OUTP switches, the two quad pairs with the integrator resistors between them, and the six OUTN switches, each with its inverter beside it, so the outputs' trunks run in the gap between the loads and the strip and each spans only its own side of the strip. The loads' two groups are drawn turned by half a turn about the row's centre, so OUTP leaves the load array at the top and OUTN at the bottom and the two never run side by side; in the first layout their tracks coupled by 7.5 fF.
 
-The block is 62,987 um2 as signoff measures it, six times the 10,000 um2 stretch row. The coupling capacitors (two 6.1 pF groups in an array whose ring of 20 dummy units is larger than its 16 active ones), the DAC's 16 sink rows of 8 um long units and the integrator capacitors set most of its size.
+The RF pair has short gate fingers, each contacted above and below the diffusion. Above it A's pads sit on A's met2 row and B's jog up to B's, below it the other way round, and met1 columns beyond the dummies join each half's two rows. A first trial of the old 13.1 um fingers contacted at one end put 2.23 kOhm of poly behind each, and with rc on the gate nets the bandwidth at ss_cold_rchigh fell by 15 percent.
+
+The DAC's 80 units (16 reference, 63 bit units and one that is off) form one mirror array in 16 rows inside one ring. Every row holds the same number of reference units, which ties each row's gates to DACG through its own diode, and the other units fill point-symmetric pairs of slots about the array's centre, so every bit but bit 0 has its centroid there. Each net leaves every row on its own met2 track to a met1 column beyond the rows' ends. `make check-rings` finds the array, like every pair and mirror, inside its ring.
+
+Every net is routed by one met4 trunk that spans only its own pins, with a met3 column from each pin's via stack. Each supply has a trunk for the DAC's array and resistor, one for the switch strip, one for the capacitors and one for the core, joined by a met3 strap past the block's edge.
+
+The block is 50,512 um2 as signoff measures it (`signoff run signoff/correlator.toml --only drc,lvs,pex,lef`). The outputs carry 42.6 fF (OUTP) and 48.0 fF (OUTN) of extracted wiring (`make check-wiring`), against 58.9 and 62.6 fF on the first layout and the 15 fF that the bandwidth budget asks; about 14 fF of it couples to the quad sources.
+
+Sign-off judges the block on our own rc netlist (`make rc-extract`). On it the bandwidth at ss_cold_rchigh is 1.0756 GHz against 1.0935 GHz with capacitance only, a loss of 1.6 percent to wiring resistance (`signoff sim signoff/correlator.toml small_signal --corner ss_cold_rchigh`, with and without `-D extracted=`); the first layout lost 15.6 percent there (0.8435 against 0.9997 GHz).
 
 ## Results
 
-From `make signoff` on 2026-12-20: signoff/correlator.toml on capacitance-only extraction (build/signoff/correlator/spec/values.csv), and `make temperature-study` for the hot and cold corners with the loads' coefficient applied (doc/temperature_study.rst):
+The table below is the first layout's; the compact layout has not had a whole sign-off run or a temperature study yet. From `make signoff` on 2026-12-20: signoff/correlator.toml on capacitance-only extraction (build/signoff/correlator/spec/values.csv), and `make temperature-study` for the hot and cold corners with the loads' coefficient applied (doc/temperature_study.rst):
 
 | Row | Limit | Sign-off worst | Temperature study worst |
 |---|---|---|---|
