@@ -18,7 +18,7 @@ JOBS ?= $(shell nproc)
 # what the primitives and the block are written from; a stamp older than any of these is rebuilt
 SOURCES := $(shell find mazetta -name '*.py' -o -name '*.toml' -o -name '*.tcl')
 
-.PHONY: all mc venv gmid sizing resize renew-views datasheet renew-datasheet model check-model primitives correlator rc-extract check-rings check-composition temperature-study signoff signoff-primitives signoff-correlator test studies clean
+.PHONY: all mc venv gmid sizing resize renew-views datasheet renew-datasheet model check-model primitives correlator rc-extract check-wiring check-rings check-composition temperature-study signoff signoff-primitives signoff-correlator test studies clean
 
 all: sizing rc-extract signoff check-rings check-composition temperature-study check-model datasheet
 
@@ -120,6 +120,10 @@ renew-views: correlator
 check-rings: $(PRIMITIVES)/done $(CORRELATOR)/done
 	$(PY) -m mazetta.checks.rings $(PRIMITIVES)/gds/*.gds
 	$(PY) -m mazetta.checks.rings --cells $(CORRELATOR)/cells.toml $(CORRELATOR)/correlator.gds
+
+# the extracted wiring on each output of the block, from the netlist that sign-off judges
+check-wiring: $(RC_NETLIST)
+	$(PY) -m mazetta.checks.output_wiring build/extracted/correlator_rc.spice
 
 # the block's top cell draws only routing, vias and labels around primitive instances
 check-composition: $(CORRELATOR)/done
