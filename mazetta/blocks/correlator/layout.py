@@ -22,7 +22,7 @@ from . import description
 # routing widths, nm; nets that carry the core's current get wider trunks
 COLUMN_WIDTH = 400
 TRUNK_WIDTH = 400
-WIDE_TRUNKS = {"VDD": 1600, "VSS": 1600, "VDD_DAC": 800, "VSS_DAC": 800, "VDD_SW": 800, "VSS_SW": 800, "VSS_CAP": 800, "TAIL": 1000, "SP": 800, "SN": 800}
+WIDE_TRUNKS = {"VDD": 1600, "VSS": 1600, "VDD_DAC": 800, "VSS_DAC": 800, "VDD_SW": 800, "VSS_SW": 800, "VDD_INV": 800, "VSS_INV": 800, "VSS_CAP": 800, "TAIL": 1000, "SP": 800, "SN": 800}
 # met3 keeps the wide-metal spacing (m3.3cd) everywhere, since the capacitor plates are wide
 SPACE = {"met1": nm("m1.2"), "met2": nm("m2.2"), "met3": 400, "met4": 400}
 STEP = 230                 # site search step along a wire
@@ -56,16 +56,18 @@ class Placed:
 # floorplan, top row first: (instances, their transforms, the gap below the row); every row
 # is centred on x = 0. The loads, the quads, the DAC's switches and the integrator resistors
 # sit in the rows around the outputs, the DAC and its resistor above them and the capacitors
-# below.
+# below. The switch strip holds the same cells on both sides of the integrator resistors, so
+# the quads are mirror images about the axis; the inverters sit in the gate resistors' row.
 ITEM_GAP = 3000            # between cells in one row
 CAP_GAP = 6000             # beside the coupling capacitors, for their top plates' stubs
 OUTPUT_GAP = 6000          # between the loads and the row of the quads and switches, for the outputs' trunks
 SWITCH_GAP = 3000          # between the DAC's switches, for their columns
-INVERTER_GAP = 3000
+SWITCH_WIDTH = 1740
 ROW_SHIFT = {}
-# cells moved across to sit under another cell: each inverter under the switch it drives
-ALIGNED = {}
-# rows shifted so that one cell sits on the axis (none: centring the quads' row left VSS unrouted)
+# cells moved across to sit under another cell, and by how much more: each inverter half a switch
+# pitch beside the switch it drives, so that its columns pass between the switches' columns
+ALIGNED = {f"XI{bit}": (f"XSN{bit}", (SWITCH_WIDTH + SWITCH_GAP) // 2) for bit in range(6)}
+# rows placed so that one cell sits on the axis, by the row's first cell
 CENTRED = {}
 
 FLOORPLAN = (
@@ -73,9 +75,9 @@ FLOORPLAN = (
     *(((f"XDR{piece}",), ("R0",), ROW_GAP) for piece in range(2)),
     (("XDAC",), ("R0",), ROW_GAP),
     (("XLOAD",), ("R0",), OUTPUT_GAP),
-    ((*(f"XSP{bit}" for bit in reversed(range(6))), "XQP", "XIR", "XQN",
-      *(name for bit in range(6) for name in (f"XSN{bit}", f"XI{bit}"))),
-     ("R0",) * 6 + ("R0", "R0", "MY") + ("R0",) * 12, ROW_GAP),
+    ((*(f"XSP{bit}" for bit in reversed(range(6))), "XQP", "XIR", "XQN", *(f"XSN{bit}" for bit in range(6))),
+     ("R0",) * 6 + ("R0", "R0", "MY") + ("R0",) * 6, ROW_GAP),
+    (tuple(f"XI{bit}" for bit in range(6)), ("R0",) * 6, ROW_GAP),
     (("XGR",), ("R0",), ROW_GAP),
     (("XRF",), ("R0",), ROW_GAP),
     (("XTAIL",), ("R0",), ROW_GAP),
@@ -134,10 +136,10 @@ def floorplan(cells, instances):
             placed[name] = Placed(by_name[name], x, y, transform, boxes, pins)
             left += x1 - x0 + item_gap
         top -= height + gap
-    for name, under in ALIGNED.items():
+    for name, (under, offset) in ALIGNED.items():
         if name in placed and under in placed:
             cell = placed[name]
-            shift = _snap((sum(placed[under].bbox()[0::2]) - sum(cell.bbox()[0::2])) // 2)
+            shift = _snap((sum(placed[under].bbox()[0::2]) - sum(cell.bbox()[0::2])) // 2 + offset)
             boxes, pins = _place(drawings[cell.instance.cell], cell.x + shift, cell.y, cell.transform)
             placed[name] = Placed(cell.instance, cell.x + shift, cell.y, cell.transform, boxes, pins)
     return placed, drawings
@@ -206,6 +208,10 @@ class Router:
             if other != net or not box.touches(shape):
                 return False
         return True
+
+    def off_plates(self, cut):
+        """True when a via3 cut keeps its space from every MIM top plate, so that it lands on met3."""
+        return (self.cell_shapes["capm"] & kdb.Region(cut).sized(nm("capm.5") - 1)).is_empty()
 
     def draw(self, layer, net, box):
         self.drawn.append((layer, net, box))
@@ -328,6 +334,11 @@ def _column(x, y, trunk_y):
     return kdb.Box(x - half, low, x + half, high)
 
 
+def _trunk_via(x, trunk_y):
+    """The via3 where a column meets its trunk."""
+    return kdb.Box(x - 100, trunk_y - 100, x + 100, trunk_y + 100)
+
+
 def _access_options(router, placed_cell, port, net):
     """Every legal access of a pin, nearest its label first."""
     pin = placed_cell.pins[port]
@@ -392,7 +403,7 @@ def route(placed, net_order):
                 # columns of one net that touch share a via
                 if all(abs(option.x - x) >= COLUMN_WIDTH + 300 for x in vias):
                     vias.append(option.x)
-                    router.draw("via3", net, kdb.Box(option.x - 100, trunk_y - 100, option.x + 100, trunk_y + 100))
+                    router.draw("via3", net, _trunk_via(option.x, trunk_y))
             router.draw("met4", net, trunk)
             router.trunks[net] = trunk
             break
@@ -414,7 +425,10 @@ def _accesses(router, pins, net, trunk_y, options):
         for option in options[key]:
             column = _column(option.x, option.y, trunk_y)
             candidate = option.shapes + [("met3", column)]
-            if router._clear("met3", net, column, option.own) and _fits(candidate, shapes):
+            # A via3 on a capacitor's top plate would join the trunk to the plate, not to the
+            # column's met3 under it, so the column must meet the trunk beside the plates.
+            if (router._clear("met3", net, column, option.own) and _fits(candidate, shapes)
+                    and router.off_plates(_trunk_via(option.x, trunk_y))):
                 chosen.append(option)
                 shapes += candidate
                 break
@@ -435,13 +449,14 @@ def _fits(new, old):
     return True
 
 
-# Each supply has four trunks: one for the DAC's sinks, its resistor and the integrator above
-# them, one for the DAC's inverters, routed first along their rails, one for
-# the DAC's switches and one for the core; one trunk cannot reach them all.
+# Each supply has up to five trunks: one for the DAC's sinks and its resistor, one for the DAC's
+# inverters, routed first along their rails, one for the switch strip (the DAC's switches and
+# the integrator resistors), one for the capacitors and one for the core; one trunk cannot
+# reach them all.
 # A met3 strap past the block's edge joins each supply's trunks (VSS left, VDD right).
 SPLIT_SUPPLIES = {"VSS": -1, "VDD": 1}
 SUPPLY_GROUPS = {"corr_dac_ring": "_DAC", "corr_dac_res": "_DAC",
-                 "corr_dac_inv": "_SW", "corr_dac_sw": "_SW", "corr_dac_sw_msb": "_SW",
+                 "corr_dac_inv": "_INV", "corr_dac_sw": "_SW", "corr_int_res": "_SW", "corr_dac_sw_msb": "_SW",
                  "corr_cpl_cap": "_CAP", "corr_int_cap": "_CAP"}
 STRAP_MARGIN = 2000        # from the outermost shape to the strap's edge
 STRAP_WIDTH = 1600
@@ -499,7 +514,7 @@ def _straps(router, placed):
 # nets of the small cells first, where the pins have few sites, and the integrator's, whose
 # columns cross the DAC; then the DAC, the core and the supplies
 NET_ORDER = ("RFCM", "LOCM", "DUMPB", "DUMP", "RFS", "LOS", "IBIAS", "INTP", "INTN", "OUTP", "OUTN",
-             *(f"TKB{bit}" for bit in range(6)),
+             "VSS_INV", "VDD_INV", *(f"TKB{bit}" for bit in range(6)),
              *(f"TRIM{bit}" for bit in range(6)), "VSS_SW", "VDD_SW", "VSS_DAC", "VDD_DAC", "VSS_CAP",
              "DR1", "DR2", "DR3", "DACG", *(f"B{bit}" for bit in range(6)),
              "SP", "SN", "TAIL",
