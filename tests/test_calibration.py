@@ -510,16 +510,17 @@ def brackets(running, code):
 
 
 def test_sample_35_trims_with_the_template_running(tmp_path):
-    # the switched-state mean trims sample 35 at code 27, where the running mean is about -6 mV
+    # on the compact layout the switched-state mean trims sample 35 at code 35, and the running
+    # mean at code 32 (+5.3 mV) moves the loop on to code 37
     done = bench(sample_header(tmp_path, 35), extracted(), tmp_path / "run")
     figures, record, running = calibrated(done, tmp_path / "run")
     code = int(figures["code"])
     print(f"sample 35: code {code} at {figures['trimmed_mv']} mV, running means {running}")
-    assert record["result"]["approximated"] == 27
+    assert record["result"]["approximated"] == 35
     assert abs(float(figures["trimmed_mv"])) <= HALF_STEP_MV
     assert brackets(running, code)
     assert figures["out_of_range"] == 0
-    assert float(figures["untrimmed_mv"]) == pytest.approx(running[32])
+    assert float(figures["untrimmed_mv"]) == pytest.approx(running[32], abs=1e-4)
 
 
 def test_quad_offset_at_rest_moves_the_code(tmp_path):

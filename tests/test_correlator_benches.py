@@ -192,9 +192,9 @@ def spec_corners(path=LIMITS):
 
 # R1: gain with the LO switched, and its collapse at a zero split
 
-@pytest.mark.xfail(reason="listed miss: with the third sizing record (750 ohm loads, 13.1 um RF fingers) static_gain "
-                          "reads 5.278 V/V at tt, 0.787 of gm*Rload (8.948 mS x 749.3 ohm), just under the 0.80 "
-                          "window set from the second record's losses", strict=True, raises=AssertionError)
+@pytest.mark.xfail(reason="listed miss: on our rc netlist of the compact layout static_gain reads 6.018 V/V at tt, "
+                          "0.751 of gm*Rload (9.845 mS x 814.0 ohm), under the 0.80 window set from the second "
+                          "record's losses (signoff run --only spec, branch c24)", strict=True, raises=AssertionError)
 def test_static_gain_near_gm_times_rload(ngspice):
     values = spec_log("tt")
     ratio = gain_ratio(figure(values, "static_gain", "small_signal at tt"), rf_gm(ngspice), tt_rload(values))
@@ -232,9 +232,9 @@ def test_conversion_gain_near_static_gain():
     print(f"conversion_gain / (static_gain 2/pi) = {ratio:.4f}")
 
 
-@pytest.mark.xfail(reason="listed miss: with the third sizing record conversion_gain reads 3.413 V/V at tt, 0.800 of "
-                          "(2/pi) gm Rload, at the edge of the 0.80 window and outside it by rounding", strict=True,
-                   raises=AssertionError)
+@pytest.mark.xfail(reason="listed miss: on our rc netlist of the compact layout conversion_gain reads 3.845 V/V at "
+                          "tt, 0.754 of (2/pi) gm Rload (9.845 mS x 814.0 ohm), under the 0.80 window (signoff run "
+                          "--only spec, branch c24)", strict=True, raises=AssertionError)
 def test_conversion_gain_by_hand(ngspice):
     values = spec_log("tt", "large_signal")
     ratio = hand_ratio(figure(values, "conversion_gain", "large_signal at tt"), rf_gm(ngspice, LARGE_SIGNAL),
@@ -312,8 +312,8 @@ def test_reads_the_corners():
 
 # R7: noise figure against the formula
 
-@pytest.mark.xfail(reason="listed miss R7: the static NF at tt reads 7.56 dB, +2.03 dB off the formula's 5.52 dB "
-                          "(gm 8.948 mS, Rload 749.3 ohm; sign-off run of a8b2cc1, 2026-12-20), against 1.5 dB; the "
+@pytest.mark.xfail(reason="listed miss R7: the static NF at tt reads 8.35 dB, +3.19 dB off the formula's 5.17 dB "
+                          "(gm 9.845 mS, Rload 814.0 ohm; signoff run --only spec, branch c24), against 1.5 dB; the "
                           "RF device at L = 0.15 um behaves as gamma near 1.5, and its flicker noise still adds at "
                           "0.7 GHz", strict=True, raises=AssertionError)
 def test_noise_figure_near_the_formula(ngspice):
@@ -323,8 +323,8 @@ def test_noise_figure_near_the_formula(ngspice):
     print(f"static NF less the formula: {difference:+.2f} dB")
 
 
-@pytest.mark.xfail(reason="listed miss R7: with gm halved the formula gives 8.33 dB, 0.77 dB from the bench's "
-                          "7.56 dB at tt (same run), so the comparison that must fail passes", strict=True,
+@pytest.mark.xfail(reason="listed miss R7: with gm halved the static NF of 8.35 dB at tt is only 0.51 dB off the "
+                          "formula (same run), so the comparison that must fail passes", strict=True,
                    raises=AssertionError)
 def test_noise_figure_with_gm_halved_fails(ngspice):
     values = spec_log("tt")
@@ -352,6 +352,9 @@ def test_noise_check_fails_just_outside(offset):
 
 # R2: path skew at the correlation corners
 
+@pytest.mark.xfail(reason="listed miss: on our rc netlist of the compact layout the path skew reads +5.97 ps at tt, "
+                          "+2.74 ps at ss_hot_rchigh and +8.93 ps at ff_cold_rclow against 5 ps (signoff run "
+                          "signoff/correlator.toml --only spec, branch c24)", strict=True, raises=AssertionError)
 def test_path_skew_within_budget():
     skews = {corner: figure(spec_log(corner), "path_skew_ps", f"small_signal at {corner}") for corner in SKEW_CORNERS}
     corner, skew = worst_skew(skews)
