@@ -24,16 +24,16 @@ Code 0 puts the whole DAC current into OUTN and code 63 into OUTP, so V(OUTP) - 
 |---|---|---|
 | XRF | corr_rf_ring (ABBA pair of short fingers contacted at both ends, sizes in doc/sizing.rst, in a p-tap ring) | SP, GRP, SN, GRN, TAIL |
 | XQP, XQN | corr_quad_ring (8 fingers of 3.0 um per device) | OUTP/OUTN by GP and GN from SP (XQP) and SN (XQN), crossed |
-| XTAIL | corr_tail_ring (mirror, 2 and 126 fingers of 2.6 um by 0.5 um, 20 uA in, 1.26 mA out) | IBIAS, TAIL |
-| XLOAD | corr_loads (A and B, 4 units of 5.73 um by 8.42 um in parallel each, 750 ohm) | VDD to OUTP and OUTN |
-| XGR | corr_gate_res (899 ohm) | LOP to GP, LON to GN |
-| XCC, XRB | corr_cpl_cap (6.1 pF each), corr_rf_bias | RFP/RFN to GRP/GRN, RFCM to GRP/GRN |
+| XTAIL | corr_tail_ring (mirror, 2 and 132 fingers of 2.6 um by 0.5 um, 20 uA in, 1.32 mA out) | IBIAS, TAIL |
+| XLOAD | corr_loads (A and B, 4 units of 5.73 um by 8.99 um in parallel each, 800 ohm) | VDD to OUTP and OUTN |
+| XGR | corr_gate_res (917 ohm) | LOP to GP, LON to GN |
+| XCC, XRB | corr_cpl_cap (5.2 pF each), corr_rf_bias | RFP/RFN to GRP/GRN, RFCM to GRP/GRN |
 | XRRT, XDRF, XRRB | RF replica: resistor, diode, resistor | RFCM |
 | XRLT, XDLO, XRLB | LO replica | LOCM |
 | XIR, XIC | corr_int_res, corr_int_cap | OUTP/OUTN to INTP/INTN, INTP/INTN to VSS |
 | XDINV, XTG | inverter, transmission gate | DUMP opens INTP to INTN |
 | XDAC | corr_dac_ring (one mirror array of 0.5 um by 8 um fingers in 16 rows, inside one p-tap ring) | DACG; B5 to B0 on OUT1 to OUT6, the unit that is off on OUT7 (VSS) |
-| XDR0, XDR1 | corr_dac_res (8 load units in series each, 48 kOhm in all) | VDD to DACG |
+| XDR0, XDR1 | corr_dac_res (14 load units in series each, 89.6 kOhm in all) | VDD to DACG |
 | XI0 to XI5 | corr_dac_inv | TRIMk to TKBk |
 | XSP0 to XSP4, XSN0 to XSN4 | corr_dac_sw (transmission gate of 0.42 um devices, its pfet held off) | Bk to OUTP while TRIMk is high, to OUTN while it is low |
 | XSP5, XSN5 | corr_dac_sw_msb (the same with two fingers) | B5 likewise |
@@ -52,50 +52,48 @@ The DAC's switch row and the longer output trunks that reach it added about 15 f
 
 ## Layout
 
-The block is drawn compact around its outputs. From the top, the rows are the integrator capacitors, the DAC's reference resistor in two arrays, the DAC's sink array, the loads, one strip with everything else on OUTP and OUTN, the gate resistors, the RF pair, the tail mirror, the bias and replica cells, and the coupling capacitors. The strip holds the six OUTP switches, the two quad pairs with the integrator resistors between them, and the six OUTN switches, each with its inverter beside it, so the outputs' trunks run in the gap between the loads and the strip and each spans only its own side of the strip. The loads' two groups are drawn turned by half a turn about the row's centre, so OUTP leaves the load array at the top and OUTN at the bottom and the two never run side by side; in the first layout their tracks coupled by 7.5 fF.
+The block is drawn compact around its outputs. From the top, the rows are the integrator capacitors, the DAC's reference resistor in two arrays, the DAC's sink array, the loads, one strip with everything else on OUTP and OUTN, the DAC's inverters, the gate resistors, the RF pair, the tail mirror, the bias and replica cells, and the coupling capacitors. The strip holds the six OUTP switches, the two quad pairs with the integrator resistors between them, and the six OUTN switches, so the outputs' trunks run in the gap between the loads and the strip and each spans only its own side of the strip. Both sides of the strip hold the same cells, so the quad pairs are mirror images about the block's axis. Each inverter sits in the row below, half a switch pitch to the right of the OUTN switch that it drives, where its columns pass between the switches' columns. The loads' two groups are drawn turned by half a turn about the row's centre, so OUTP leaves the load array at the top and OUTN at the bottom and the two never run side by side; in the first layout their tracks coupled by 7.5 fF.
 
 The RF pair has short gate fingers, each contacted above and below the diffusion. Above it A's pads sit on A's met2 row and B's jog up to B's, below it the other way round, and met1 columns beyond the dummies join each half's two rows. A first trial of the old 13.1 um fingers contacted at one end put 2.23 kOhm of poly behind each, and with rc on the gate nets the bandwidth at ss_cold_rchigh fell by 15 percent.
 
 The DAC's 80 units (16 reference, 63 bit units and one that is off) form one mirror array in 16 rows inside one ring. Every row holds the same number of reference units, which ties each row's gates to DACG through its own diode, and the other units fill point-symmetric pairs of slots about the array's centre, so every bit but bit 0 has its centroid there. Each net leaves every row on its own met2 track to a met1 column beyond the rows' ends. `make check-rings` finds the array, like every pair and mirror, inside its ring.
 
-Every net is routed by one met4 trunk that spans only its own pins, with a met3 column from each pin's via stack. Each supply has a trunk for the DAC's array and resistor, one for the switch strip, one for the capacitors and one for the core, joined by a met3 strap past the block's edge.
+Every net is routed by one met4 trunk that spans only its own pins, with a met3 column from each pin's via stack. Each supply has a trunk for the DAC's array and resistor, one for the inverters, one for the switch strip, one for the capacitors and one for the core, joined by a met3 strap past the block's edge. A column meets its trunk beside the capacitors' top plates, never over one. A via3 on a plate contacts the plate rather than the met3 under it, which had joined the integrator capacitor's dummy ring to VSS only through the dummies' top plates, and the LEF check did not count that metal as VSS.
 
-The block is 50,512 um2 as signoff measures it (`signoff run signoff/correlator.toml --only drc,lvs,pex,lef`). The outputs carry 42.6 fF (OUTP) and 48.0 fF (OUTN) of extracted wiring (`make check-wiring`), against 58.9 and 62.6 fF on the first layout and the 15 fF that the bandwidth budget asks; about 14 fF of it couples to the quad sources.
+The block is 51,633 um2 as signoff measures it (`signoff run signoff/correlator.toml --only drc,lvs,pex,lef`). The outputs carry 42.4 fF (OUTP) and 44.6 fF (OUTN) of extracted wiring (`make check-wiring`), against 58.9 and 62.6 fF on the first layout and the 15 fF that the bandwidth budget asks; about 14 fF of it couples to the quad sources.
 
-Sign-off judges the block on our own rc netlist (`make rc-extract`). On it the bandwidth at ss_cold_rchigh is 1.0756 GHz against 1.0935 GHz with capacitance only, a loss of 1.6 percent to wiring resistance (`signoff sim signoff/correlator.toml small_signal --corner ss_cold_rchigh`, with and without `-D extracted=`); the first layout lost 15.6 percent there (0.8435 against 0.9997 GHz).
+Sign-off judges the block on our own rc netlist (`make rc-extract`). On it the bandwidth at ss_cold_rchigh is 1.0834 GHz against 1.1000 GHz with capacitance only, a loss of 1.5 percent to wiring resistance (`signoff sim signoff/correlator.toml small_signal --corner ss_cold_rchigh`, with and without `-D extracted=`); the first layout lost 15.6 percent there (0.8435 against 0.9997 GHz).
 
 ## Results
 
-The table below is the first layout's; the compact layout has not had a whole sign-off run or a temperature study yet. From `make signoff` on 2026-12-20: signoff/correlator.toml on capacitance-only extraction (build/signoff/correlator/spec/values.csv), and `make temperature-study` for the hot and cold corners with the loads' coefficient applied (doc/temperature_study.rst):
+From `signoff run signoff/correlator.toml --only spec` on branch c24, on our own reduced rc netlist of the compact layout (build/signoff/correlator/spec/values.csv). The temperature study has not run on the compact layout yet.
 
-| Row | Limit | Sign-off worst | Temperature study worst |
-|---|---|---|---|
-| gain | 2.0 V/V | 2.226 V/V at ff_hot_rclow | 1.973 V/V at ff_hot_rclow (listed) |
-| linear_range | 100 mVpp | 195.7 mVpp at ff_cold_rchigh | 198.7 mVpp at ss_cold_rchigh |
-| supply_current | 1.5 mA | 1.339 mA at ff_hot_rclow | 1.345 mA at ff_hot_rclow |
-| rf_bandwidth | 1.0 GHz | 0.9997 GHz at ss_cold_rchigh (listed) | 0.775 GHz at ss_cold_rchigh (listed) |
-| trim_range_up, trim_range_down | 30 mV | 51.9 and 53.5 mV at ss_hot_rclow | 51.7 and 53.3 mV at ss_hot_rclow |
-| trim_step | 2 mV | 1.82 mV at ff_hot_rchigh | 1.84 mV at ff_cold_rchigh |
-| trim_monotonic | 0.3 mV | 1.60 mV at ss_hot_rclow | 1.58 mV at ss_hot_rclow |
-| trim rows in 40 mismatch samples | as above | largest step 2.011 mV (listed), smallest 1.28 mV, range 51.5 and 53.1 mV | |
-| trimmed_offset, trimmed_offset_worst | 5 mV | 1.49 mV in 3 sigma (upper end), 0.82 mV at worst (40 samples at tt) | 1.58 mV in 3 sigma (both ends), 0.75 mV at worst (20 samples at each of two corners) |
-| untrimmed_offset (stretch) | 15 mV | 15.10 mV in 3 sigma (missed) | 21.5 mV in 3 sigma (missed) |
-| noise_figure (stretch) | 15 dB | 9.67 dB at ff_hot_rclow | 13.0 dB at ff_hot_rclow |
-| area (stretch) | 10,000 um2 | 62,987 um2 | |
+| Row | Limit | Sign-off worst |
+|---|---|---|
+| gain | 2.0 V/V | 2.522 V/V at ff_hot_rclow |
+| linear_range | 100 mVpp | 205.1 mVpp at ss_cold_rchigh |
+| supply_current | 1.5 mA | 1.333 mA at ff_hot_rclow |
+| rf_bandwidth | 1.0 GHz | 1.083 GHz at ss_cold_rchigh |
+| trim_range_up, trim_range_down | 30 mV | 32.7 and 33.8 mV at ss_cold_rclow |
+| trim_step | 2 mV | 1.133 mV at ff_hot_rchigh |
+| trim_monotonic | 0.3 mV | 1.03 mV at ss_cold_rclow |
+| trim rows in 40 mismatch samples at two corners | as above | largest step 1.391 mV, smallest monotonic step 0.746 mV, range 32.8 and 33.9 mV, all at ss_cold_rchigh |
+| trimmed_offset, trimmed_offset_worst | 5 mV | 1.01 mV in 3 sigma, 0.53 mV at worst (40 samples at tt) |
+| untrimmed_offset (stretch) | 15 mV | 16.31 mV in 3 sigma (missed) |
+| noise_figure (stretch) | 15 dB | 10.27 dB at ss_hot_rclow |
+| area (stretch) | 10,000 um2 | 51,633 um2 (missed) |
 
-The bandwidth, gain and noise of the temperature column are lower than sign-off's mostly because that column has wiring resistance: on our rc netlist the RF gate fingers (2.23 kOhm of poly each from their contacts) take the bandwidth at ss_cold_rchigh from 1.01 to 0.85 GHz before the coefficient, and the same poly delays the RF path, so the path skew reads about 46 ps at tt on that netlist against +0.75 ps on the capacitance-only one. The compact redraw with the RF fingers contacted at both ends is the fix (issue 24).
+The path skew (RF-to-OUT against LO-to-OUT group delay at 0.7 GHz) on the same netlist reads +5.97 ps at tt, +2.74 ps at ss_hot_rchigh and +8.93 ps at ff_cold_rclow, past the 5 ps budget at tt and ff_cold_rclow (listed in test_path_skew_within_budget); elsewhere it runs from -1.45 ps (ff_cold_rchigh) to +15.8 ps (ss_hot_rclow).
 
-The path skew (RF-to-OUT against LO-to-OUT group delay at 0.7 GHz) on the capacitance-only netlist reads +0.75 ps at tt, -2.35 ps at ss_hot_rchigh and +3.26 ps at ff_cold_rclow, within the 5 ps budget at the three corners where it is held; elsewhere it runs from -8.5 ps (ff_cold_rchigh) to +11.0 ps (ss_hot_rclow).
-
-The static bench's step at rest at tt, 1.383 mV at its largest and 1.380 mV on average, agrees within 0.1 percent with the unit current by hand times the differential resistance at rest that the same bench measures: (1.8 V - 0.855 V) over the 48 kOhm reference string and 16 units is 1.231 uA, times 1122 Ohm is 1.380 mV (test_trim_step). The offset bench calibrated every one of the 40 samples inside the trim range, at codes 23 to 37.
+test_trim_step holds the static bench's step at rest at tt to the hand step, the unit current through the reference string times the differential resistance at rest that the same bench measures. The offset bench calibrated every one of the 40 samples inside the trim range, at codes 20 to 43.
 
 The correlation bench (`benches/correlation.sp` with its post script) moves a 5th-derivative Gaussian pulse against a template that is the same pulse hard-limited to ±300 mV on LO, integrates for 7 ns and compares INTP - INTN, less a rest run, with the numpy correlation of the same samples. TRIM sits at code 32:
 
 | Corner | Peak delay (10 ps) | Sign-change error (25 ps) | Shape error (10 %) |
 |---|---|---|---|
-| tt | 3.40 ps | 6.99 ps | 2.13 % |
-| ss_hot_rchigh | 7.46 ps | 10.49 ps | 2.42 % |
-| ff_cold_rclow | 0.09 ps | 4.73 ps | 2.76 % |
+| tt | 4.87 ps | 8.77 ps | 2.29 % |
+| ss_hot_rchigh | 11.18 ps (listed) | 14.69 ps | 3.33 % |
+| ff_cold_rclow | 1.55 ps | 5.96 ps | 2.80 % |
 
 The block inverts: INT falls for a matched pulse, and the post script takes the polarity from its fit (it prints polarity = -1). The integrator's 20 ns leak counts against the block, since numpy integrates ideally. `doc/correlation.svg` plots both curves (`benches/correlation_plot.py`), and `doc/trim.svg` the trim curves and the offsets before and after calibration (`benches/trim_plot.py`).
 
@@ -109,4 +107,4 @@ The sizing's own bandwidth check, with the coefficient applied, misses at ss_col
 
 ## Wiring resistance
 
-`make rc-extract` writes our own rc netlist: Magic's extresist meshes every net but VDD and VSS, the capacitors of the capacitance-only extraction are spread over each mesh, and `python -m mazetta.extraction.reduce` drops the shorted dummies, eliminates the mesh nodes faster than 5 ps and merges the resistors under 1 ohm, which leaves 1,167 nodes of the mesh's 4,287. The temperature study and `make mc` run on it. Sign-off still judges the capacitance-only netlist, because a run on the reduced rc netlist costs 1.4 to 1.7 times as much, which the CI budget cannot carry, and because against Magic's full rc extraction our netlist reads the supply current 2.25 percent high at tt: the full extraction also has the VSS wiring, whose drop at the tail mirror lowers the tail current. Both are listed (unbuilt:correlator:rc_signoff).
+`make rc-extract` writes our own rc netlist: Magic's extresist meshes every net but VDD and VSS, the capacitors of the capacitance-only extraction are spread over each mesh, and `python -m mazetta.extraction.reduce` drops the shorted dummies, eliminates the mesh nodes faster than 5 ps and merges the resistors under 1 ohm, which leaves 1,277 nodes of the compact layout's 3,644. Sign-off, the temperature study and `make mc` run on it. The spec group on it took 30 minutes of wall time and 84 of processor time at `-j 3`. Its supplies have capacitance only, and on the first layout it read the supply current 2.25 percent above Magic's full rc extraction at tt, because the full extraction also has the VSS wiring, whose drop at the tail mirror lowers the tail current (unbuilt:correlator:rc_supplies).
