@@ -21,7 +21,8 @@ GATES = ("gp", "gn")
 
 
 def shorted(cells):
-    """The extracted netlist with each resistor that ends on a quad gate (or a mesh node of one) replaced by 0.01 ohm."""
+    """The extracted netlist with each resistor that ends on a quad gate, or on a node of its mesh in
+    our rc netlist (gp__16), replaced by 0.01 ohm."""
     out, count = [], 0
     for line in cells.splitlines():
         words = line.split()
@@ -59,9 +60,9 @@ def peak_delay_ps(folder):
     return abs(correlation_post.peak_ps(delays, oriented) - correlation_post.peak_ps(delays, expected)), delays
 
 
-@pytest.mark.xfail(reason="listed miss: on our rc netlist the signed-off peak at ss_hot_rchigh sits 39.68 ps from "
-                          "numpy's (sign-off on our rc netlist, c0a1983, 2026-12-20); the RF pair's gate fingers, contacted at one end, delay "
-                          "the RF path", strict=True, raises=AssertionError)
+@pytest.mark.xfail(reason="listed miss correlator:spec:correlation_peak: 11.18 ps at ss_hot_rchigh against 10 ps "
+                          "on our rc netlist of the compact layout (signoff run signoff/correlator.toml --only spec, "
+                          "branch c24)", strict=True, raises=AssertionError)
 def test_the_signed_off_peak_is_within_its_row():
     if not (RUN / "run.log").is_file():
         pytest.fail(f"no correlation run at {RUN}; run make signoff")
@@ -70,9 +71,9 @@ def test_the_signed_off_peak_is_within_its_row():
     assert peak <= 10, f"the signed-off peak sits {peak:.2f} ps from numpy's"
 
 
-@pytest.mark.xfail(reason="listed miss: the signed-off peak at ss_hot_rchigh is already 39.68 ps off on our rc "
-                          "netlist (sign-off on our rc netlist, c0a1983, 2026-12-20), so shorting the quad gates cannot show their part",
-                   strict=True, raises=AssertionError)
+@pytest.mark.xfail(reason="listed miss: the signed-off peak at ss_hot_rchigh is already 11.18 ps off on our rc netlist "
+                          "of the compact layout (signoff run signoff/correlator.toml --only spec, branch c24), so "
+                          "shorting the quad gates cannot show their part", strict=True, raises=AssertionError)
 @pytest.mark.slow
 def test_shorting_the_quad_gate_resistors_moves_the_peak(tmp_path):
     if not (RUN / "run.sp").is_file():
@@ -113,6 +114,16 @@ def test_the_short_replaces_only_gate_resistors():
     assert "X2 VSS VSS VSS" in text and "X4 sp a b" in text
 
 
+def test_the_short_finds_gate_resistors_on_mesh_nodes():
+    cells = "X54 LON__1 gn__31 VSS sky130_fd_pr__res_xhigh_po_5p73 l=2.51\n" \
+            "X417 gp__16 LOP__1 VSS sky130_fd_pr__res_xhigh_po_5p73 l=2.51\n" \
+            "X9 gpb__2 LOP__1 VSS sky130_fd_pr__res_xhigh_po_5p73 l=2.51\n"
+    text, count = shorted(cells)
+    assert count == 2
+    assert "R54short LON__1 gn__31 0.01" in text and "R417short gp__16 LOP__1 0.01" in text
+    assert "X9 gpb__2" in text
+
+
 
 # R3: the rows hold with TRIM at code 0, where the switched-state offset is about 56 mV at tt
 
@@ -127,9 +138,6 @@ def at_code_zero(run_sp):
     return run_sp.replace(line, "vtrim_high trim_high 0 dc 0")
 
 
-@pytest.mark.xfail(reason="listed miss R3: on our rc netlist the peak at tt with TRIM at code 0 sits 47.07 ps from "
-                          "numpy's, as at code 32 (sign-off on our rc netlist, c0a1983, 2026-12-20); the RF path's delay, not the offset, "
-                          "sets it", strict=True, raises=AssertionError)
 @pytest.mark.slow
 def test_the_rows_hold_at_code_zero(tmp_path):
     if not (TT_RUN / "run.sp").is_file():

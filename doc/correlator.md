@@ -22,18 +22,18 @@ Code 0 puts the whole DAC current into OUTN and code 63 into OUTP, so V(OUTP) - 
 
 | Instance | Cell | Nets |
 |---|---|---|
-| XRF | corr_rf_ring (ABBA pair of 8 fingers of 13.1 um per half, in a p-tap ring) | SP, GRP, SN, GRN, TAIL |
+| XRF | corr_rf_ring (ABBA pair of short fingers contacted at both ends, sizes in doc/sizing.rst, in a p-tap ring) | SP, GRP, SN, GRN, TAIL |
 | XQP, XQN | corr_quad_ring (8 fingers of 3.0 um per device) | OUTP/OUTN by GP and GN from SP (XQP) and SN (XQN), crossed |
-| XTAIL | corr_tail_ring (mirror, 2 and 126 fingers of 2.6 um by 0.5 um, 20 uA in, 1.26 mA out) | IBIAS, TAIL |
-| XLOAD | corr_loads (A and B, 4 units of 5.73 um by 8.42 um in parallel each, 750 ohm) | VDD to OUTP and OUTN |
-| XGR | corr_gate_res (899 ohm) | LOP to GP, LON to GN |
-| XCC, XRB | corr_cpl_cap (6.1 pF each), corr_rf_bias | RFP/RFN to GRP/GRN, RFCM to GRP/GRN |
+| XTAIL | corr_tail_ring (mirror, 2 and 132 fingers of 2.6 um by 0.5 um, 20 uA in, 1.32 mA out) | IBIAS, TAIL |
+| XLOAD | corr_loads (A and B, 4 units of 5.73 um by 8.99 um in parallel each, 800 ohm) | VDD to OUTP and OUTN |
+| XGR | corr_gate_res (917 ohm) | LOP to GP, LON to GN |
+| XCC, XRB | corr_cpl_cap (5.2 pF each), corr_rf_bias | RFP/RFN to GRP/GRN, RFCM to GRP/GRN |
 | XRRT, XDRF, XRRB | RF replica: resistor, diode, resistor | RFCM |
 | XRLT, XDLO, XRLB | LO replica | LOCM |
 | XIR, XIC | corr_int_res, corr_int_cap | OUTP/OUTN to INTP/INTN, INTP/INTN to VSS |
 | XDINV, XTG | inverter, transmission gate | DUMP opens INTP to INTN |
-| XDAC00 to XDAC15 | corr_dac_ring (mirror of 0.5 um by 8 um fingers, 2, 4, 2 and 2 fingers, in a p-tap ring) | DACG; B5, B4 and one of B3 to B0 each |
-| XDR0, XDR1 | corr_dac_res (8 load units in series each, 48 kOhm in all) | VDD to DACG |
+| XDAC | corr_dac_ring (one mirror array of 0.5 um by 8 um fingers in 16 rows, inside one p-tap ring) | DACG; B5 to B0 on OUT1 to OUT6, the unit that is off on OUT7 (VSS) |
+| XDR0, XDR1 | corr_dac_res (14 load units in series each, 89.6 kOhm in all) | VDD to DACG |
 | XI0 to XI5 | corr_dac_inv | TRIMk to TKBk |
 | XSP0 to XSP4, XSN0 to XSN4 | corr_dac_sw (transmission gate of 0.42 um devices, its pfet held off) | Bk to OUTP while TRIMk is high, to OUTN while it is low |
 | XSP5, XSN5 | corr_dac_sw_msb (the same with two fingers) | B5 likewise |
@@ -52,45 +52,48 @@ The DAC's switch row and the longer output trunks that reach it added about 15 f
 
 ## Layout
 
-The cells sit in rows centred on x = 0, from the top: the integrator capacitors, the DAC's reference resistor in two rows, its 16 sink rows, its six inverters, its twelve switches (shifted by half their pitch against the inverters, so that the columns from the switches pass between them), the integrator resistors with the dump switch and its inverter, the loads, the gate resistors, the two quad pairs (XQN mirrored), the RF pair, the tail mirror, the bias and replica cells, and the coupling capacitors. Every net is wired the same way. Each pin of a cell gets a via stack up to met3 at a site on its own wire (or on a short extension of a narrow wire past its end) that keeps its spacing from the cell's other metal, and a met3 column runs from there to the net's met4 trunk. Trunks lie between the two capacitor arrays, which are the only cells that draw met3 and met4, so columns and trunks pass over every other cell. Nets of the small cells are routed first, since their pins have few sites, and the supplies last. Each supply has four trunks, for the DAC's sinks with the integrator capacitors, the DAC's inverters, its switches and the core, which no single trunk can reach together, and a met3 strap past the block's edge joins them (VSS on the left, VDD on the right). The top cell holds only these wires, vias and labels; `make check-composition` holds it to that, and `make check-rings` finds every placed pair, mirror and diode, the DAC's 16 sink rows among them, inside its ring.
+The block is drawn compact around its outputs. From the top, the rows are the integrator capacitors, the DAC's reference resistor in two arrays, the DAC's sink array, the loads, one strip with everything else on OUTP and OUTN, the DAC's inverters, the gate resistors, the RF pair, the tail mirror, the bias and replica cells, and the coupling capacitors. The strip holds the six OUTP switches, the two quad pairs with the integrator resistors between them, and the six OUTN switches, so the outputs' trunks run in the gap between the loads and the strip and each spans only its own side of the strip. Both sides of the strip hold the same cells, so the quad pairs are mirror images about the block's axis. Each inverter sits in the row below, half a switch pitch to the right of the OUTN switch that it drives, where its columns pass between the switches' columns. The loads' two groups are drawn turned by half a turn about the row's centre, so OUTP leaves the load array at the top and OUTN at the bottom and the two never run side by side; in the first layout their tracks coupled by 7.5 fF.
 
-The block is 62,987 um2 as signoff measures it, six times the 10,000 um2 stretch row. The coupling capacitors (two 6.1 pF groups in an array whose ring of 20 dummy units is larger than its 16 active ones), the DAC's 16 sink rows of 8 um long units and the integrator capacitors set most of its size.
+The RF pair has short gate fingers, each contacted above and below the diffusion. Above it A's pads sit on A's met2 row and B's jog up to B's, below it the other way round, and met1 columns beyond the dummies join each half's two rows. A first trial of the old 13.1 um fingers contacted at one end put 2.23 kOhm of poly behind each, and with rc on the gate nets the bandwidth at ss_cold_rchigh fell by 15 percent.
+
+The DAC's 80 units (16 reference, 63 bit units and one that is off) form one mirror array in 16 rows inside one ring. Every row holds the same number of reference units, which ties each row's gates to DACG through its own diode, and the other units fill point-symmetric pairs of slots about the array's centre, so every bit but bit 0 has its centroid there. Each net leaves every row on its own met2 track to a met1 column beyond the rows' ends. `make check-rings` finds the array, like every pair and mirror, inside its ring.
+
+Every net is routed by one met4 trunk that spans only its own pins, with a met3 column from each pin's via stack. Each supply has a trunk for the DAC's array and resistor, one for the inverters, one for the switch strip, one for the capacitors and one for the core, joined by a met3 strap past the block's edge. A column meets its trunk beside the capacitors' top plates, never over one. A via3 on a plate contacts the plate rather than the met3 under it, which had joined the integrator capacitor's dummy ring to VSS only through the dummies' top plates, and the LEF check did not count that metal as VSS.
+
+The block is 51,633 um2 as signoff measures it (`signoff run signoff/correlator.toml --only drc,lvs,pex,lef`). The outputs carry 42.4 fF (OUTP) and 44.6 fF (OUTN) of extracted wiring (`make check-wiring`), against 58.9 and 62.6 fF on the first layout and the 15 fF that the bandwidth budget asks; about 14 fF of it couples to the quad sources.
+
+Sign-off judges the block on our own rc netlist (`make rc-extract`). On it the bandwidth at ss_cold_rchigh is 1.0834 GHz against 1.1000 GHz with capacitance only, a loss of 1.5 percent to wiring resistance (`signoff sim signoff/correlator.toml small_signal --corner ss_cold_rchigh`, with and without `-D extracted=`); the first layout lost 15.6 percent there (0.8435 against 0.9997 GHz).
 
 ## Results
 
-From `make signoff-correlator` and `make temperature-study` of commit cc04b0b on 2026-12-20: signoff/correlator.toml on our own rc netlist (build/signoff/correlator/spec/values.csv), and the temperature study on the same netlist at the hot and cold corners with the loads' coefficient applied (doc/temperature_study.rst):
+From `signoff run signoff/correlator.toml --only spec` on branch c24, on our own reduced rc netlist of the compact layout (build/signoff/correlator/spec/values.csv). The temperature study has not run on the compact layout yet.
 
-| Row | Limit | Sign-off worst | Temperature study worst |
-|---|---|---|---|
-| gain | 2.0 V/V | 2.177 V/V at ff_hot_rclow | 1.973 V/V at ff_hot_rclow (listed) |
-| linear_range | 100 mVpp | 201.3 mVpp at ss_cold_rchigh | 198.7 mVpp at ss_cold_rchigh |
-| supply_current | 1.5 mA | 1.330 mA at ff_hot_rclow | 1.345 mA at ff_hot_rclow |
-| rf_bandwidth | 1.0 GHz | 0.844 GHz at ss_cold_rchigh (listed) | 0.775 GHz at ss_cold_rchigh (listed) |
-| trim_range_up, trim_range_down | 30 mV | 52.6 and 54.2 mV at ss_hot_rclow | 51.7 and 53.3 mV at ss_hot_rclow |
-| trim_step | 2 mV | 1.84 mV at ff_hot_rchigh | 1.84 mV at ff_cold_rchigh |
-| trim_monotonic | 0.3 mV | 1.62 mV at ss_hot_rclow | 1.58 mV at ss_hot_rclow |
-| trim rows in 40 mismatch samples | as above | largest step 1.970 mV (ss_cold_rchigh sample 25), smallest 1.40 mV, range 52.1 and 53.7 mV | |
-| trimmed_offset, trimmed_offset_worst | 5 mV | 1.47 mV in 3 sigma (upper end), 0.85 mV at worst (40 samples at tt) | 1.58 mV in 3 sigma, 0.75 mV at worst (20 samples at each of two corners) |
-| untrimmed_offset (stretch) | 15 mV | 3 sigma from -16.98 to +14.21 mV (missed) | 21.5 mV in 3 sigma (missed) |
-| noise_figure (stretch) | 15 dB | 12.99 dB at ff_hot_rclow | 13.0 dB at ff_hot_rclow |
-| area (stretch) | 10,000 um2 | 62,987 um2 | |
-| correlation_peak | 10 ps | 55.3 ps at ff_cold_rclow (listed) | not rerun |
-| correlation_sign_changes | 25 ps | 61.3 ps at ff_cold_rclow (listed) | not rerun |
-| correlation_shape | 10 % | 16.1 % at ff_cold_rclow (listed) | not rerun |
+| Row | Limit | Sign-off worst |
+|---|---|---|
+| gain | 2.0 V/V | 2.522 V/V at ff_hot_rclow |
+| linear_range | 100 mVpp | 205.1 mVpp at ss_cold_rchigh |
+| supply_current | 1.5 mA | 1.333 mA at ff_hot_rclow |
+| rf_bandwidth | 1.0 GHz | 1.083 GHz at ss_cold_rchigh |
+| trim_range_up, trim_range_down | 30 mV | 32.7 and 33.8 mV at ss_cold_rclow |
+| trim_step | 2 mV | 1.133 mV at ff_hot_rchigh |
+| trim_monotonic | 0.3 mV | 1.03 mV at ss_cold_rclow |
+| trim rows in 40 mismatch samples at two corners | as above | largest step 1.391 mV, smallest monotonic step 0.746 mV, range 32.8 and 33.9 mV, all at ss_cold_rchigh |
+| trimmed_offset, trimmed_offset_worst | 5 mV | 1.01 mV in 3 sigma, 0.53 mV at worst (40 samples at tt) |
+| untrimmed_offset (stretch) | 15 mV | 16.31 mV in 3 sigma (missed) |
+| noise_figure (stretch) | 15 dB | 10.27 dB at ss_hot_rclow |
+| area (stretch) | 10,000 um2 | 51,633 um2 (missed) |
 
-On the capacitance-only netlist the same layout met the correlation rows (3.4 ps, 7.0 ps and 2.8 % at worst, CI run of 15750f6) and read 0.9997 GHz at ss_cold_rchigh. With wiring resistance the RF gate fingers (2.23 kOhm of poly each from their contacts) take the bandwidth at ss_cold_rchigh to 0.844 GHz, and the same poly delays the RF path: the path skew reads +45.5 ps at tt on our rc netlist against +0.75 ps with capacitance only, and +43.9 ps with rc on the RF gate nets alone (small_signal at tt, one run each). The correlation peak moves with it, to 47.1 ps at tt. The compact redraw with the RF fingers contacted at both ends is the fix (issue 24).
+The path skew (RF-to-OUT against LO-to-OUT group delay at 0.7 GHz) on the same netlist reads +5.97 ps at tt, +2.74 ps at ss_hot_rchigh and +8.93 ps at ff_cold_rclow, past the 5 ps budget at tt and ff_cold_rclow (listed in test_path_skew_within_budget); elsewhere it runs from -1.45 ps (ff_cold_rchigh) to +15.8 ps (ss_hot_rclow).
 
-On the capacitance-only netlist the path skew (RF-to-OUT against LO-to-OUT group delay at 0.7 GHz) read +0.75 ps at tt, -2.35 ps at ss_hot_rchigh and +3.26 ps at ff_cold_rclow, within the 5 ps budget at the three corners where it is held; elsewhere it runs from -8.5 ps (ff_cold_rchigh) to +11.0 ps (ss_hot_rclow).
+test_trim_step holds the static bench's step at rest at tt to the hand step, the unit current through the reference string times the differential resistance at rest that the same bench measures. The offset bench calibrated every one of the 40 samples inside the trim range, at codes 20 to 43.
 
-The static bench's step at rest at tt, 1.383 mV at its largest and 1.380 mV on average, agrees within 0.1 percent with the unit current by hand times the differential resistance at rest that the same bench measures: (1.8 V - 0.855 V) over the 48 kOhm reference string and 16 units is 1.231 uA, times 1122 Ohm is 1.380 mV (test_trim_step). The offset bench calibrated every one of the 40 samples inside the trim range, at codes 23 to 37.
-
-The correlation bench (`benches/correlation.sp` with its post script) moves a 5th-derivative Gaussian pulse against a template that is the same pulse hard-limited to ±300 mV on LO, integrates for 7 ns and compares INTP - INTN, less a rest run, with the numpy correlation of the same samples. TRIM sits at code 32. On our rc netlist (sign-off of cc04b0b) and, for comparison, on the capacitance-only netlist (CI run of 15750f6):
+The correlation bench (`benches/correlation.sp` with its post script) moves a 5th-derivative Gaussian pulse against a template that is the same pulse hard-limited to ±300 mV on LO, integrates for 7 ns and compares INTP - INTN, less a rest run, with the numpy correlation of the same samples. TRIM sits at code 32:
 
 | Corner | Peak delay (10 ps) | Sign-change error (25 ps) | Shape error (10 %) |
 |---|---|---|---|
-| tt | 47.07 ps (3.40) | 52.19 ps (6.99) | 13.66 % (2.13) |
-| ss_hot_rchigh | 39.68 ps (7.46) | 44.39 ps (10.49) | 11.52 % (2.42) |
-| ff_cold_rclow | 55.34 ps (0.09) | 61.27 ps (4.73) | 16.09 % (2.76) |
+| tt | 4.87 ps | 8.77 ps | 2.29 % |
+| ss_hot_rchigh | 11.18 ps (listed) | 14.69 ps | 3.33 % |
+| ff_cold_rclow | 1.55 ps | 5.96 ps | 2.80 % |
 
 The block inverts: INT falls for a matched pulse, and the post script takes the polarity from its fit (it prints polarity = -1). The integrator's 20 ns leak counts against the block, since numpy integrates ideally. `doc/correlation.svg` plots both curves (`benches/correlation_plot.py`), and `doc/trim.svg` the trim curves and the offsets before and after calibration (`benches/trim_plot.py`).
 
@@ -104,6 +107,7 @@ The sizing's own bandwidth check, with the coefficient applied, misses at ss_col
 
 ## Wiring resistance
 
-`make rc-extract` writes our own rc netlist, and sign-off judges it (`extracted` in signoff/correlator.toml): Magic's extresist meshes every net but VDD and VSS, the capacitors of the capacitance-only extraction are spread over each mesh, and `python -m mazetta.extraction.reduce` drops the shorted dummies, eliminates the mesh nodes faster than 5 ps and merges the resistors under 1 ohm, which leaves 1,167 nodes of the mesh's 4,287. The temperature study and `make mc` run on it too. Run beside a run on the capacitance-only netlist under the same load, a static run took 1.03 times, a small_signal run 0.86 to 1.25 times and a correlation run 1.21 times the processor time (one run each at tt and ss_cold_rchigh, 2026-12-20). Against Magic's full rc extraction at tt it reads the supply current 2.46 percent high (1.2926 against 1.2616 mA) and at ff_hot_rclow the switched-state gain 0.42 percent low (3.324 against 3.338 V/V), past the 2 and 0.3 percent allowed: the full extraction also has the supplies' wiring, whose drop at the tail mirror lowers the tail current.
+`make rc-extract` writes our own rc netlist: Magic's extresist meshes every net but VDD and VSS, the capacitors of the capacitance-only extraction are spread over each mesh, and `python -m mazetta.extraction.reduce` drops the shorted dummies, eliminates the mesh nodes faster than 5 ps and merges the resistors under 1 ohm, which leaves 1,277 nodes of the compact layout's 3,644. Sign-off, the temperature study and `make mc` run on it. The spec group on it took 30 minutes of wall time and 84 of processor time at `-j 3`. Run beside a run on the capacitance-only netlist of the first layout under the same load, a static run took 1.03 times, a small_signal run 0.86 to 1.25 times and a correlation run 1.21 times the processor time (one run each at tt and ss_cold_rchigh, 2026-12-20). Its supplies have capacitance only. On the first layout it read the supply current at tt 2.46 percent above Magic's full rc extraction (1.2926 against 1.2616 mA) and the switched-state gain at ff_hot_rclow 0.42 percent below it (3.324 against 3.338 V/V), past the 2 and 0.3 percent allowed, because the full extraction also has the supplies' wiring, whose drop at the tail mirror lowers the tail current (extraction:correlator:supplies).
 
-`make rc-extract RC_SUPPLIES="VSS VDD"` meshes the supplies too. VSS is Magic's substrate node, and its mesh (80,547 nodes and 138,723 resistors, mostly tap diffusion) would make every run many times as long, so the reduction treats a meshed supply apart. Its sub-ohm metal is never merged, its tap-diffusion resistors of 300 ohm or more that are not needed to keep it connected are pruned, and the nodes that only bodies, gates and capacitor plates touch are eliminated with their pins moved to the nearest node that is left. That leaves 1,535 nodes and 4,020 resistors in all. At tt it reads the supply current 0.19 percent and the output common mode 0.06 percent from Magic's full rc extraction (1.2641 against 1.2616 mA, 1.3322 against 1.3330 V), and unreduced the same mesh matches the full extraction to five digits. At ff_hot_rclow the switched-state gain at 10 MHz reads 3.345 against 3.338 V/V (+0.21 percent), where the netlist without supply resistance reads 3.324 (-0.42 percent). The conversion-gain transient on the full extraction does not finish in an hour, so the switched-state gain stands in for it. On our three netlists the conversion gain is 0.6548 of the switched-state gain to four digits. The cost is 1.1 (small_signal) to 2.2 (static) times the processor time of a run on the netlist without supply resistance (one run each, on a loaded machine), about 80 to 100 minutes more of CI processor time in all, against a budget of 120 that sign-off on the netlist without supply resistance already nearly fills. The static bench's 68 operating points each reorder the larger matrix, which takes most of that time; with KLU in place of Sparse the static run took longer still. Sign-off therefore stays on the netlist without supply resistance, and the miss is listed (extraction:correlator:supplies).
+`make rc-extract RC_SUPPLIES="VSS VDD"` meshes the supplies too. VSS is Magic's substrate node, and its mesh (80,547 nodes and 138,723 resistors, mostly tap diffusion) would make every run many times as long, so the reduction treats a meshed supply apart. Its sub-ohm metal is never merged, its tap-diffusion resistors of 300 ohm or more that are not needed to keep it connected are pruned, and the nodes that only bodies, gates and capacitor plates touch are eliminated with their pins moved to the nearest node that is left. That leaves 1,535 nodes and 4,020 resistors in all. At tt it reads the supply current 0.19 percent and the output common mode 0.06 percent from Magic's full rc extraction (1.2641 against 1.2616 mA, 1.3322 against 1.3330 V), and unreduced the same mesh matches the full extraction to five digits. At ff_hot_rclow the switched-state gain at 10 MHz reads 3.345 against 3.338 V/V (+0.21 percent), where the netlist without supply resistance reads 3.324 (-0.42 percent). The conversion-gain transient on the full extraction does not finish in an hour, so the switched-state gain stands in for it. On our three netlists the conversion gain is 0.6548 of the switched-state gain to four digits. The cost is 1.1 (small_signal) to 2.2 (static) times the processor time of a run on the netlist without supply resistance (one run each, on a loaded machine), about 80 to 100 minutes more of CI processor time in all, against a budget of 120 that sign-off on the netlist without supply resistance already nearly fills. The static bench's 68 operating points each reorder the larger matrix, which takes most of that time; with KLU in place of Sparse the static run took 114 s against 51 s. Sign-off therefore stays on the netlist without supply resistance, and the miss is listed. These figures are the first layout's; the compact layout has not been measured this way.
+
