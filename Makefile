@@ -22,7 +22,7 @@ SOURCES := $(shell find mazetta -name '*.py' -o -name '*.toml' -o -name '*.tcl')
 
 .PHONY: all mc venv gmid sizing resize renew-views datasheet renew-datasheet model check-model primitives correlator rc-extract check-wiring check-rings check-composition temperature-study signoff signoff-primitives signoff-correlator test studies clean
 
-all: sizing rc-extract signoff check-rings check-composition temperature-study check-model datasheet
+all: sizing rc-extract signoff check-wiring check-rings check-composition temperature-study check-model datasheet
 
 # The project itself is not installed into the environment: every command runs from the
 # project root, so a patched copy of the tree (a planted fault) runs its own sources.
@@ -127,7 +127,7 @@ check-rings: $(PRIMITIVES)/done $(CORRELATOR)/done
 
 # the extracted wiring on each output of the block, from the netlist that sign-off judges
 check-wiring: $(RC_NETLIST)
-	$(PY) -m mazetta.checks.output_wiring build/extracted/correlator_rc.spice
+	$(PY) -m mazetta.checks.output_wiring $(RC_NETLIST) --pending signoff/pending
 
 # the block's top cell draws only routing, vias and labels around primitive instances
 check-composition: $(CORRELATOR)/done

@@ -49,3 +49,21 @@ def test_a_garbled_line_fails(capsys):
 def test_a_missing_netlist_fails(tmp_path, capsys):
     assert output_wiring.main([str(tmp_path / "none.spice")]) == 1
     assert "no netlist" in capsys.readouterr().out
+
+
+def test_a_listed_miss_is_open(capsys):
+    assert output_wiring.main([str(CASES / "just_over.spice"), "--pending", str(CASES / "pending_listed")]) == 0
+    assert "OPEN" in capsys.readouterr().out
+
+
+def test_a_miss_listed_under_another_key_fails():
+    assert output_wiring.main([str(CASES / "just_over.spice"), "--pending", str(CASES / "pending_other")]) == 1
+
+
+def test_a_listed_missing_net_still_fails():
+    assert output_wiring.main([str(CASES / "missing_net.spice"), "--pending", str(CASES / "pending_listed")]) == 1
+
+
+@pytest.mark.parametrize("pending", ["pending_garbled", "no_such_list"])
+def test_a_garbled_or_missing_pending_list_fails(pending):
+    assert output_wiring.main([str(CASES / "just_over.spice"), "--pending", str(CASES / pending)]) == 1

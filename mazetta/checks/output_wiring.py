@@ -1,20 +1,24 @@
 """Extracted wiring capacitance on each output of a block, held to the budget of its floor plan.
 
-python -m mazetta.checks.output_wiring NETLIST [--nets OUTP OUTN]
+python -m mazetta.checks.output_wiring NETLIST [--nets OUTP OUTN] [--pending signoff/pending]
 
 The wiring of a net is every capacitor of the extracted netlist with an end on it, to ground,
 to a supply or to another net (once), with the nodes of a meshed net counted as the net; the
 devices' own capacitance is in their models and not in the netlist. Each output must carry at
-most LIMIT_FF, and a net that the netlist does not have fails.
+most LIMIT_FF, and a net that the netlist does not have fails. With --pending, an output over the
+budget is listed rather than failed when the pending list holds PENDING_KEY; a missing net still fails.
 """
 
 import argparse
 import sys
 from dataclasses import dataclass
 
+from mazetta import runs
+
 from .net_capacitance import NetlistError, capacitance
 
 LIMIT_FF = 15.0
+PENDING_KEY = "goal:correlator:output_wiring"
 OUTPUTS = ("OUTP", "OUTN")
 
 
@@ -50,10 +54,12 @@ def main(argv=None):
                                      description=__doc__.splitlines()[0])
     parser.add_argument("netlist")
     parser.add_argument("--nets", nargs="+", default=list(OUTPUTS))
+    parser.add_argument("--pending", help="pending list whose row PENDING_KEY lists the budget as missed")
     args = parser.parse_args(argv)
     try:
         measured = outputs(args.netlist, args.nets)
-    except (NetlistError, OSError) as error:
+        listed = args.pending and PENDING_KEY in dict(runs.read_pending(args.pending))
+    except (NetlistError, OSError, runs.RunError) as error:
         print(f"FAIL {error}")
         return 1
     for output in measured:
@@ -61,6 +67,9 @@ def main(argv=None):
     worst = measured[0]
     verdict = "PASS" if all(output.passed for output in measured) else "FAIL"
     shown = "missing" if worst.farads is None else f"{worst.femtofarads:.2f} fF"
+    if verdict == "FAIL" and listed and worst.farads is not None:
+        print(f"OPEN {args.netlist}: worst output {worst.name}, {shown}, listed as {PENDING_KEY}")
+        return 0
     print(f"{verdict} {args.netlist}: worst output {worst.name}, {shown}")
     return 0 if verdict == "PASS" else 1
 

@@ -16,7 +16,8 @@ make correlator         # the block's cell list, netlist, GDS and LEF from the s
 make signoff-correlator # signoff run signoff/correlator.toml
 make check-rings        # the guard-ring check on every built GDS
 make check-composition  # the block's top cell holds only routing, vias and labels
-make rc-extract         # our own extraction of the block with wiring resistance, reduced, in build/extracted/correlator_rc.spice
+make rc-extract         # our own extraction of the block with wiring resistance, reduced, in build/extracted/correlator_rc.spice, which sign-off judges
+make check-wiring       # the extracted wiring on OUTP and OUTN against the floor plan's 15 fF, a listed miss printed as OPEN
 make temperature-study  # the loads' temperature coefficient at the hot and cold corners, on our own rc netlist
 make check-model        # the Verilog-A model, compiled by OpenVAF, against the last sign-off run
 make datasheet          # regenerates the datasheet and fails if doc/datasheet.md differs
