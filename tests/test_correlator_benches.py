@@ -1,5 +1,6 @@
 import math
 import re
+import shutil
 import tomllib
 from pathlib import Path
 
@@ -446,3 +447,80 @@ def test_refuses_a_netlist_without_the_rf_pair(cases):
     text = (cases / "correlator_rf_pair.spice").read_text().replace("XRF ", "XRX ")
     with pytest.raises(ValueError):
         finger_paths(text)
+
+
+# U1: the coupling capacitors' division and the high-pass corner, by hand and on the signed-off tt run
+
+RECORD = ROOT / "mazetta" / "sizing" / "record.toml"
+# the hand corner leaves out the wiring on the RF gate nets, which only lowers the corner
+CORNER_RATIO = (0.85, 1.0)
+DIVISION_TOLERANCE = 0.02
+
+
+def record_tt():
+    try:
+        return tomllib.loads(RECORD.read_text())["estimate"]["tt"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        pytest.fail(f"no tt estimate in {RECORD}: {error}")
+
+
+def hand_corner_mhz(ohms, coupling_f, input_f):
+    return 1 / (2 * math.pi * ohms * (coupling_f + input_f)) / 1e6
+
+
+def corner_ratio(bench_mhz, hand_mhz, bounds=CORNER_RATIO):
+    ratio = bench_mhz / hand_mhz
+    if not bounds[0] <= ratio <= bounds[1]:
+        raise AssertionError(f"the bench's high-pass corner {bench_mhz:.4g} MHz is {ratio:.3f} of the hand "
+                             f"figure {hand_mhz:.4g} MHz, outside {bounds[0]} to {bounds[1]}")
+    return ratio
+
+
+def test_corner_by_hand():
+    # 3.19 MOhm over 50 pF: 1 / (2 pi 3.19e6 50e-12) = 0.998 kHz
+    assert hand_corner_mhz(3.19e6, 49.9e-12, 0.1e-12) == pytest.approx(0.000998, rel=1e-3)
+
+
+@pytest.mark.parametrize("bench", [0.84, 1.01])
+def test_corner_check_fails_just_outside(bench):
+    with pytest.raises(AssertionError):
+        corner_ratio(bench, 1.0)
+
+
+def test_high_pass_corner_against_the_bench():
+    values = record_tt()
+    bench = figure(spec_log("tt"), "rf_low_mhz", "small_signal at tt")
+    print(f"high-pass corner: bench {bench:.4g} MHz, hand {values['rf_low_mhz']:.4g} MHz")
+    corner_ratio(bench, values["rf_low_mhz"])
+
+
+def division_deck(run_sp):
+    """The signed-off small_signal deck with its analyses replaced by one AC point at 100 MHz."""
+    head = run_sp.split("\n.control", 1)
+    assert len(head) == 2, "the small_signal deck has no control section"
+    return head[0] + ("\n.control\nop\nac lin 1 100e6 100e6\n"
+                      "let division = mag(v(xdut.grp) - v(xdut.grn)) / mag(v(rfp) - v(rfn))\n"
+                      "print division\n.endc\n.end\n")
+
+
+@pytest.mark.xfail(reason="listed miss U1: at tt on our rc netlist of the compact layout the RF gate nets take 0.9491 "
+                          "of the pins' signal at 100 MHz against the sizing's 0.9725, an input of about 280 fF "
+                          "against its 146 fF, since the sizing counts no wiring on the RF gate nets (signoff run "
+                          "--only spec, branch c24)", strict=True, raises=AssertionError)
+def test_coupling_division_against_a_second_simulation(tmp_path):
+    run = SPEC_RUN / "small_signal" / "tt"
+    if not (run / "run.sp").is_file():
+        pytest.fail(f"no small_signal run at {run}; run make signoff")
+    (tmp_path / "run.sp").write_text(division_deck((run / "run.sp").read_text()))
+    shutil.copy(run / "cells.spice", tmp_path / "cells.spice")
+    found = runs.parse_figures(runs.ngspice(tmp_path, "run.sp").log, tmp_path / "run.log")
+    division, hand = runs.single(found, "division"), record_tt()["loss_coupling"]
+    print(f"coupling division at 100 MHz: ngspice {division:.4f}, sizing {hand:.4f}")
+    assert abs(division - hand) <= DIVISION_TOLERANCE
+
+
+def test_division_deck_keeps_the_circuit():
+    deck = division_deck("* t\nvsup vdd 0 1.8\n.control\nop\nac dec 10 1 1e9\n.endc\n.end\n")
+    assert deck.startswith("* t\nvsup vdd 0 1.8\n.control\nop\nac lin 1 100e6 100e6\n")
+    with pytest.raises(AssertionError):
+        division_deck("* t\nvsup vdd 0 1.8\n.end\n")
