@@ -109,5 +109,18 @@ The sizing's own bandwidth check, with the coefficient applied, misses at ss_col
 
 `make rc-extract` writes our own rc netlist: Magic's extresist meshes every net but VDD and VSS, the capacitors of the capacitance-only extraction are spread over each mesh, and `python -m mazetta.extraction.reduce` drops the shorted dummies, eliminates the mesh nodes faster than 5 ps and merges the resistors under 1 ohm, which leaves 1,277 nodes of the compact layout's 3,644. Sign-off, the temperature study and `make mc` run on it. The spec group on it took 30 minutes of wall time and 84 of processor time at `-j 3`. Run beside a run on the capacitance-only netlist of the first layout under the same load, a static run took 1.03 times, a small_signal run 0.86 to 1.25 times and a correlation run 1.21 times the processor time (one run each at tt and ss_cold_rchigh, 2026-12-20). Its supplies have capacitance only. On the first layout it read the supply current at tt 2.46 percent above Magic's full rc extraction (1.2926 against 1.2616 mA) and the switched-state gain at ff_hot_rclow 0.42 percent below it (3.324 against 3.338 V/V), past the 2 and 0.3 percent allowed, because the full extraction also has the supplies' wiring, whose drop at the tail mirror lowers the tail current (extraction:correlator:supplies).
 
+On the compact layout the loss to wiring resistance is spread over the nets. With rc on one group of nets at a time (`python -m mazetta.extraction.rc --resistive NET ...`, then the reduction, and the signed-off small_signal deck at ss_cold_rchigh, one run each, 2026-12-20), the bandwidth reads:
+
+| Nets with wiring resistance | rf_bw_ghz | path_skew_ps |
+|---|---|---|
+| none (capacitance only) | 1.1004 | -5.54 |
+| grp, grn (RF gates) | 1.1083 | -1.66 |
+| OUTP, OUTN | 1.1218 | -10.70 |
+| sp, sn, tail | 1.1267 | -7.75 |
+| gp, gn (quad gates) | 1.1343 | -15.55 |
+| every signal net (the sign-off netlist) | 1.0837 | -1.25 |
+
+Each group alone raises the bandwidth a little: its resistance parts the capacitance that couples to it from the capacitance that the outputs see. All together they take 1.5 percent, against the 15 percent that rc on grp and grn alone took on the first layout.
+
 `make rc-extract RC_SUPPLIES="VSS VDD"` meshes the supplies too. VSS is Magic's substrate node, and its mesh (80,547 nodes and 138,723 resistors, mostly tap diffusion) would make every run many times as long, so the reduction treats a meshed supply apart. Its sub-ohm metal is never merged, its tap-diffusion resistors of 300 ohm or more that are not needed to keep it connected are pruned, and the nodes that only bodies, gates and capacitor plates touch are eliminated with their pins moved to the nearest node that is left. That leaves 1,535 nodes and 4,020 resistors in all. At tt it reads the supply current 0.19 percent and the output common mode 0.06 percent from Magic's full rc extraction (1.2641 against 1.2616 mA, 1.3322 against 1.3330 V), and unreduced the same mesh matches the full extraction to five digits. At ff_hot_rclow the switched-state gain at 10 MHz reads 3.345 against 3.338 V/V (+0.21 percent), where the netlist without supply resistance reads 3.324 (-0.42 percent). The conversion-gain transient on the full extraction does not finish in an hour, so the switched-state gain stands in for it. On our three netlists the conversion gain is 0.6548 of the switched-state gain to four digits. The cost is 1.1 (small_signal) to 2.2 (static) times the processor time of a run on the netlist without supply resistance (one run each, on a loaded machine), about 80 to 100 minutes more of CI processor time in all, against a budget of 120 that sign-off on the netlist without supply resistance already nearly fills. The static bench's 68 operating points each reorder the larger matrix, which takes most of that time; with KLU in place of Sparse the static run took 114 s against 51 s. Sign-off therefore stays on the netlist without supply resistance, and the miss is listed. These figures are the first layout's; the compact layout has not been measured this way.
 
