@@ -40,7 +40,7 @@ Code 0 puts the whole DAC current into OUTN and code 63 into OUTP, so V(OUTP) - 
 
 ## Trim DAC
 
-The DAC moves one unit current, about 1.23 uA at tt, from one output to the other for each code. Its reference is a res_xhigh_po string of 16 load units from VDD into the diode-connected reference units, so the unit current is (VDD - VGS) over 16 load units and the step is a ratio of the same resistor times a diode drop. That keeps the step within 1.25 to 1.46 mV at rest over the nine corners, where a fixed current would follow the loads' 1.7 to 1 spread. At rest each output sees the load beside the drains of two quads, so the differential resistance is 1123 Ohm at tt against the loads' 1500. The sizing counts that drain conductance. Its first DAC record left it out and sized 27 units, which gave 28.5 mV of range at tt and missed the 30 mV rows, and its second counted half of it (each quad's source is not held by its partner when the outputs move apart) and sized 21, which met sign-off but left 29.9 mV in the temperature study. In the switched state the RF pair holds the quads' sources, so the step is larger there: 1.78 mV at tt against 1.38 mV at rest. The static bench therefore sweeps the 64 codes on the mean of the two switched LO states, the state that the loop and the integrator see, in one dc sweep of the code, and prints the sweep at rest beside it under rest_ names. The trim rows take the switched sweep, where the step in mismatch samples reaches 2.011 mV (ss_cold_rchigh sample 19), just past its 2 mV row; the sizing of the first DAC counted the step at rest. The calibration loop uses the switched step for its first guess.
+The DAC moves one unit current, about 0.71 uA at tt, from one output to the other for each code. Its reference is a res_xhigh_po string of 28 load units in two arrays (89.6 kOhm) from VDD into the 16 diode-connected reference units, so the unit current is (VDD - VGS) over the string and 16, and the step is a ratio of the same resistor times a diode drop: (1.8 - 0.776 V) / 89.6 kOhm / 16 is 0.714 uA at tt, times the 1182 Ohm of differential resistance at rest that the static bench measures is 0.844 mV, against 0.840 mV on the bench's sweep at rest (test_trim_step; make signoff-correlator of 8535be4, 2026-12-20). That keeps the step within 0.75 to 0.91 mV at rest and 1.06 to 1.13 mV in the switched state over the nine corners, where a fixed current would follow the loads' 1.7 to 1 spread. At rest each output sees the load beside the drains of two quads, so the differential resistance is below twice the load's. In the switched state the RF pair holds the quads' sources, so the step is larger there: 1.11 mV at tt against 0.84 mV at rest. The static bench therefore sweeps the 64 codes on the mean of the two switched LO states, the state that the loop and the integrator see, in one dc sweep of the code, and prints the sweep at rest beside it under rest_ names. The trim rows take the switched sweep. The sizing now sizes the step on the switched state: the largest step in the 80 mismatch samples is 1.39 mV (ss_cold_rchigh sample 2) against the 2 mV row, and the range 32.7 mV at ss_cold_rclow against 30. The first layout's DAC, sized on the step at rest, reached 2.011 mV in mismatch samples on the capacitance-only netlist. The calibration loop uses the switched step for its first guess.
 
 The calibration loop (`python -m mazetta.calibration`, one ngspice session per sample) trims the mean output with the template clock running and RF quiet, because that is what the integrator accumulates. It starts with a successive approximation on the mean of the two switched LO states, two operating points per code. That mean misses part of the offset: at the edges both quads of a pair conduct, which carries about a fifth of the offset at rest into the running mean, so sample 35 at tt reads -5.9 mV with the template running at the code where its switched-state mean is zero. The loop therefore reads the running mean at code 32, which is also the untrimmed figure, moves the approximation's code by the difference it finds there, and walks from that code on running means until the sign changes, keeping the smaller of the two codes that bracket the change. Each running mean comes from a transient of 1.75 template periods at 20 ps steps, averaged over the last period, with OUTP, OUTN, INTP and INTN started at the switched-state levels plus the difference seen at the last code read. Without that start the integrator's 20 ns leak would take over 100 ns to settle. These short transients agree within 0.011 mV with references run for 150 periods from the plain operating point (seeds 1, 35 and 40 at tt and seed 35 at ss_hot_rclow and ss_cold_rchigh, `python -m mazetta.calibration.template`), and a sample takes about 8 s of one core with two or three transients.
 
