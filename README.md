@@ -2,7 +2,7 @@
 
 mazetta is the coherent correlator front end of a wearable IR-UWB tag, designed on SKY130 with 1.8 V devices. It has two layers. The primitives layer is a Python library of layout primitives (matched pairs, mirrors, resistor and capacitor arrays, rings and inverters), drawn with our own templates and placed with laygo2 on our own grids. The blocks layer is built only from those primitives: first a Gilbert-cell correlator with integrate-and-dump and a 6-bit offset trim, then a charge-pump PLL for the template clock.
 
-Today the repository holds the technology module, the gm/ID tables of nfet_01v8 and pfet_01v8, the sizing of the correlator, the primitives signed off on their own (the common-centroid ABBA pair, the NMOS mirror and diode, the res_xhigh_po array, the cap_mim_m3_1 array, the inverter, the transmission gate and the p-tap guard ring around the pairs and mirrors), and the correlator block drawn from them and judged by sign-off on our own extraction with wiring resistance (`make rc-extract`: every signal net meshed, the supplies with capacitance only) on its gain, linear range, supply current, bandwidth, trim, offset and correlation rows, of which the bandwidth and the three correlation rows are not met yet: the RF pair's long gate fingers, contacted at one end, slow and delay the RF path. The temperature study and `make mc` run on the same netlist. The block carries a 6-bit current-steering trim DAC, and `mazetta/calibration` is the Python loop that sets its code from the mean output with the template clock running, one ngspice session per sample: a successive approximation on the mean of the two switched LO states, then a walk on short transients with the template running. It has its static (with the 64-code trim sweep in the switched state), offset, small-signal, large-signal and correlation benches, a temperature study, and the hand-over LEF, symbol, Verilog-A model and datasheet (`doc/datasheet.md`). The sizing writes the record that the block is drawn from (`mazetta/sizing/record.toml`) and a design note (`doc/sizing.rst`). The primitives are described in `doc/primitives.md`, the block in `doc/correlator.md`, and the temperature study's last report is `doc/temperature_study.rst`. What is not built or not met yet is listed in `signoff/pending`.
+Today the repository holds the technology module, the gm/ID tables of nfet_01v8 and pfet_01v8, the sizing of the correlator, the primitives signed off on their own (the common-centroid ABBA pair, the NMOS mirror and diode, the res_xhigh_po array, the cap_mim_m3_1 array, the inverter, the transmission gate and the p-tap guard ring around the pairs and mirrors), and the correlator block drawn from them and judged by sign-off on our own extraction with wiring resistance (`make rc-extract`: every signal net meshed, the supplies with capacitance only) on its gain, linear range, supply current, bandwidth, trim, offset and correlation rows, of which the correlation peak at ss_hot_rchigh is not met yet (11.18 against 10 ps). The block is drawn compact around its outputs, with the RF pair's short fingers contacted at both ends and the DAC's sinks as one common-centroid array in one ring. The temperature study and `make mc` run on the same netlist; with the loads' temperature coefficient the bandwidth at ss_cold_rchigh falls to 0.977 GHz, below its row. The block carries a 6-bit current-steering trim DAC, and `mazetta/calibration` is the Python loop that sets its code from the mean output with the template clock running, one ngspice session per sample: a successive approximation on the mean of the two switched LO states, then a walk on short transients with the template running. It has its static (with the 64-code trim sweep in the switched state), offset, small-signal, large-signal and correlation benches, a temperature study, and the hand-over LEF, symbol, Verilog-A model and datasheet (`doc/datasheet.md`). The sizing writes the record that the block is drawn from (`mazetta/sizing/record.toml`) and a design note (`doc/sizing.rst`). The primitives are described in `doc/primitives.md`, the block in `doc/correlator.md`, and the temperature study's last report is `doc/temperature_study.rst`. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Building on a fresh machine
 

@@ -66,22 +66,24 @@ Sign-off judges the block on our own rc netlist (`make rc-extract`). On it the b
 
 ## Results
 
-From `signoff run signoff/correlator.toml --only spec` on branch c24, on our own reduced rc netlist of the compact layout (build/signoff/correlator/spec/values.csv). The temperature study has not run on the compact layout yet.
+From `make signoff-correlator` and `make temperature-study` of commit 8535be4 on 2026-12-20 (the layout of this note): signoff/correlator.toml on our own reduced rc netlist of the compact layout (build/signoff/correlator/spec/values.csv), and the temperature study on the same netlist at the hot and cold corners with the loads' coefficient applied (doc/temperature_study.rst):
 
-| Row | Limit | Sign-off worst |
-|---|---|---|
-| gain | 2.0 V/V | 2.522 V/V at ff_hot_rclow |
-| linear_range | 100 mVpp | 205.1 mVpp at ss_cold_rchigh |
-| supply_current | 1.5 mA | 1.333 mA at ff_hot_rclow |
-| rf_bandwidth | 1.0 GHz | 1.083 GHz at ss_cold_rchigh |
-| trim_range_up, trim_range_down | 30 mV | 32.7 and 33.8 mV at ss_cold_rclow |
-| trim_step | 2 mV | 1.133 mV at ff_hot_rchigh |
-| trim_monotonic | 0.3 mV | 1.03 mV at ss_cold_rclow |
-| trim rows in 40 mismatch samples at two corners | as above | largest step 1.391 mV, smallest monotonic step 0.746 mV, range 32.8 and 33.9 mV, all at ss_cold_rchigh |
-| trimmed_offset, trimmed_offset_worst | 5 mV | 1.01 mV in 3 sigma, 0.53 mV at worst (40 samples at tt) |
-| untrimmed_offset (stretch) | 15 mV | 16.31 mV in 3 sigma (missed) |
-| noise_figure (stretch) | 15 dB | 10.27 dB at ss_hot_rclow |
-| area (stretch) | 10,000 um2 | 51,633 um2 (missed) |
+| Row | Limit | Sign-off worst | Temperature study worst |
+|---|---|---|---|
+| gain | 2.0 V/V | 2.522 V/V at ff_hot_rclow | 2.29 V/V at ff_hot_rclow |
+| linear_range | 100 mVpp | 205.1 mVpp at ss_cold_rchigh | 200.4 mVpp at ss_cold_rchigh |
+| supply_current | 1.5 mA | 1.333 mA at ff_hot_rclow | 1.345 mA at ff_hot_rclow |
+| rf_bandwidth | 1.0 GHz | 1.083 GHz at ss_cold_rchigh | 0.977 GHz at ss_cold_rchigh (listed) |
+| trim_range_up, trim_range_down | 30 mV | 32.7 and 33.8 mV at ss_cold_rclow | 32.9 and 34.0 mV at ss_cold_rclow |
+| trim_step | 2 mV | 1.133 mV at ff_hot_rchigh | 1.132 mV at ff_hot_rchigh |
+| trim_monotonic | 0.3 mV | 1.03 mV at ss_cold_rclow | 1.03 mV at ss_hot_rclow |
+| trim rows in 40 mismatch samples at two corners | as above | largest step 1.391 mV, smallest monotonic step 0.746 mV, range 32.8 and 33.9 mV, all at ss_cold_rchigh | |
+| trimmed_offset, trimmed_offset_worst | 5 mV | 1.01 mV in 3 sigma, 0.53 mV at worst (40 samples at tt) | 1.06 mV in 3 sigma, 0.52 mV at worst (20 samples at each of two corners) |
+| untrimmed_offset (stretch) | 15 mV | 3 sigma from -17.36 to +16.31 mV (missed) | 21.5 mV in 3 sigma (missed) |
+| noise_figure (stretch) | 15 dB | 10.27 dB at ss_hot_rclow | 10.31 dB at ss_hot_rclow |
+| area (stretch) | 10,000 um2 | 51,633 um2 (missed) | |
+
+All five faults are caught on this netlist, long_quad_device among them (make signoff-correlator of 8535be4).
 
 The path skew (RF-to-OUT against LO-to-OUT group delay at 0.7 GHz) on the same netlist reads +5.97 ps at tt, +2.74 ps at ss_hot_rchigh and +8.93 ps at ff_cold_rclow, past the 5 ps budget at tt and ff_cold_rclow (listed in test_path_skew_within_budget); elsewhere it runs from -1.45 ps (ff_cold_rchigh) to +15.8 ps (ss_hot_rclow).
 
