@@ -224,9 +224,12 @@ from that run, as reported in Sizing of the correlator.
        limit 0.3). With VSS and VDD meshed too (make rc-extract RC_SUPPLIES="VSS VDD", 1,535 nodes)
        both are met, +0.19 and +0.21 percent, but a run costs 1.1 to 2.2 times as much, about 80 to
        100 minutes more of CI processor time against the budget of 120, so sign-off stays without
-       supply resistance and the miss is listed (extraction:correlator:supplies). Planned with the
-       compact correlator: the RF pair's fingers contacted at both ends, and the supplies'
-       resistance once a run affords it.
+       supply resistance and the miss is listed (extraction:correlator:supplies). The compact
+       correlator (issue 24) contacts the RF pair's fingers at both ends: on it sign-off reads
+       1.083 GHz at ss_cold_rchigh, 1.5 percent below its capacitance-only netlist, and the
+       correlation peak 11.18 ps at ss_hot_rchigh (listed), 4.87 ps at tt (make
+       signoff-correlator of 8535be4, 2026-12-20). The supplies' resistance waits for a run that
+       CI affords.
    * - T2
      - The trimmed offset fails once the template runs: sample 35 trimmed to -0.018 mV on the
        switched-state mean reads -5.92 mV with the template running.
@@ -244,33 +247,45 @@ from that run, as reported in Sizing of the correlator.
      - medium
      - The static bench sweeps the 64 codes on the mean of the two switched states and prints the
        rest sweep beside it.
-     - The trim rows take their figures from the switched sweep (one dc sweep of the code): the
-       step is 1.78 mV at tt, 1.82 mV at worst nominally, and trim_step_mismatch misses at 2.011 mV
-       (ss_cold_rchigh sample 19, pending); the sweep at rest is printed under rest_ names and the
-       hand calculation of the step at rest holds (test_trim_step).
+     - The trim rows take their figures from the switched sweep (one dc sweep of the code), and the
+       compact correlator's DAC is sized on it: 1.11 mV at tt against 0.84 mV at rest, 1.391 mV
+       at worst in the 80 mismatch samples (ss_cold_rchigh sample 2) against the 2 mV row (make
+       signoff-correlator of 8535be4, 2026-12-20). The first layout's DAC, sized at rest, reached
+       2.011 mV there. The sweep at rest is printed under rest_ names and the hand calculation of
+       the step at rest holds (test_trim_step).
    * - T4
      - The gain has no margin with wiring resistance and the coefficient together.
      - medium
      - The temperature study runs on the rc netlist, and the compact redraw keeps 10 percent of gain
        margin there.
-     - The temperature study on our reduced rc netlist reads 1.973 V/V at ff_hot_rclow, below the
-       2.0 V/V row (temperature:correlator:gain, pending); planned: the compact correlator.
+     - The temperature study runs on our reduced rc netlist. On the first layout it read 1.973 V/V
+       at ff_hot_rclow, below the row; on the compact correlator 2.29 V/V there (make
+       temperature-study of 8535be4, 2026-12-20), met but under the 2.2 V/V of 10 percent margin,
+       while sign-off reads 2.522 V/V (test_worst_corner_gain_has_margin passes on sign-off's
+       figures). Its bandwidth at ss_cold_rchigh is 0.977 GHz with the coefficient
+       (temperature:correlator:rf_bandwidth, pending).
    * - U1
      - A 5 percent coupling loss breaks the gain row, and the bandwidth is read against the gain at
        10 MHz, which the low corner lifts.
      - high
      - The sizing counts the coupling division; the small_signal bench takes the -3 dB point
        against the passband maximum.
-     - The bench now reads against the passband maximum: 0.9997 GHz at ss_cold_rchigh on the
-       capacitance-only netlist, below the row (correlator:spec:rf_bandwidth, pending). The coupling
-       division in the sizing is planned with the compact correlator.
+     - The bench reads against the passband maximum. The sizing counts the coupling division (0.9725
+       at tt for 5.2 pF against a 146 fF input) and a res_xhigh_po bias resistor for the high-pass
+       corner. On the signed-off tt run the corner reads 1.118 MHz against the sizing's 1.199 MHz
+       (test_high_pass_corner_against_the_bench), and an AC point at 100 MHz on the same netlist
+       reads the division 0.9491, past the 0.02 allowed: the RF gate nets carry about 280 fF, as
+       the sizing counts no wiring there (test_coupling_division_against_a_second_simulation, a
+       listed miss).
    * - U2
      - 20 fF of output wiring does not close the bandwidth while wiring resistance takes 16 percent.
      - high
      - At most 15 fF of wiring on each output and 8 percent of bandwidth lost to wiring resistance.
-     - Planned with the compact correlator. The per-net breakdown on the present layout puts the
-       loss on the RF gate nets: 0.876 GHz with resistance on grp and grn alone, 1.010 GHz on all
-       63 others (own rc netlist, ss_cold_rchigh, 2026-12-20).
+     - The compact correlator: 42.4 fF on OUTP and 44.6 fF on OUTN (make check-wiring, a listed
+       miss of the 15 fF goal: goal:correlator:output_wiring, with its attempts), and 1.5 percent of
+       bandwidth lost to wiring resistance at ss_cold_rchigh, within the 8 percent. The per-net
+       breakdown on it spreads the loss over the nets (the correlator note, "Wiring resistance");
+       on the first layout rc on grp and grn alone took it from 1.010 to 0.876 GHz.
    * - U3
      - The VCO's gain is eight to eleven times what the loop filter assumes.
      - high
