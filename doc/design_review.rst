@@ -284,7 +284,7 @@ from that run, as reported in Sizing of the correlator.
      - The compact correlator: 42.4 fF on OUTP and 44.6 fF on OUTN (make check-wiring, a listed
        miss of the 15 fF goal: goal:correlator:output_wiring, with its attempts), and 1.5 percent of
        bandwidth lost to wiring resistance at ss_cold_rchigh, within the 8 percent. The per-net
-       breakdown on it spreads the loss over the nets (the correlator note, "Wiring resistance");
+       breakdown on it spreads the loss over the nets ("Correlator block", section "Wiring resistance");
        on the first layout rc on grp and grn alone took it from 1.010 to 0.876 GHz.
    * - U3
      - The VCO's gain is eight to eleven times what the loop filter assumes.
