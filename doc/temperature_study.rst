@@ -10,18 +10,18 @@ The command benches ran 20 mismatch samples (seeds 1 to 20) at ss_cold_rchigh an
 ====================  ===========  =======================  ===============
 Row                   Limit        Worst value (corner)     Verdict
 ====================  ===========  =======================  ===============
-gain                  >= 2 V/V     1.973 (ff_hot_rclow)     unmet (pending)
+gain                  >= 2 V/V     2.29 (ff_hot_rclow)      met
 supply_current        <= 1.5 mA    1.345 (ff_hot_rclow)     met
-rf_bandwidth          >= 1 GHz     0.7749 (ss_cold_rchigh)  unmet (pending)
-trimmed_offset        <= 5 mV      1.583 (ss_cold_rchigh)   met
-trimmed_offset_worst  <= 5 mV      0.7524 (ss_hot_rclow)    met
-trim_range_up         >= 30 mV     51.7 (ss_hot_rclow)      met
-trim_range_down       >= 30 mV     53.28 (ss_hot_rclow)     met
-trim_step             <= 2 mV      1.839 (ff_cold_rchigh)   met
-trim_monotonic        >= 0.3 mV    1.58 (ss_hot_rclow)      met
-linear_range          >= 100 mVpp  198.7 (ss_cold_rchigh)   met
-noise_figure          <= 15 dB     13 (ff_hot_rclow)        met
-untrimmed_offset      <= 15 mV     21.53 (ss_cold_rchigh)   unmet (stretch)
+rf_bandwidth          >= 1 GHz     0.9769 (ss_cold_rchigh)  unmet (pending)
+trimmed_offset        <= 5 mV      1.06 (ss_cold_rchigh)    met
+trimmed_offset_worst  <= 5 mV      0.5167 (ss_hot_rclow)    met
+trim_range_up         >= 30 mV     32.93 (ss_cold_rclow)    met
+trim_range_down       >= 30 mV     33.96 (ss_cold_rclow)    met
+trim_step             <= 2 mV      1.132 (ff_hot_rchigh)    met
+trim_monotonic        >= 0.3 mV    1.033 (ss_hot_rclow)     met
+linear_range          >= 100 mVpp  200.4 (ss_cold_rchigh)   met
+noise_figure          <= 15 dB     10.31 (ss_hot_rclow)     met
+untrimmed_offset      <= 15 mV     21.51 (ss_cold_rchigh)   unmet (stretch)
 ====================  ===========  =======================  ===============
 
 Before any bench, one bare unit of each size was simulated through the wrapper and compared with the libs.tech/ngspice generic device, and each had to agree within 2 percent:

@@ -59,35 +59,31 @@ Each row gives the worst value over its corners and its margin to the limit, in 
 
 | Row | Limit | Sign-off worst | Margin | Temperature study worst | Margin |
 |---|---|---|---|---|---|
-| gain | at least 2 V/V | 2.177 at ff_hot_rclow | +0.177 (+8.8 %) | 1.973 at ff_hot_rclow | -0.0270 (-1.3 %) |
-| supply_current | at most 1.5 mA | 1.330 at ff_hot_rclow | +0.170 (+11 %) | 1.345 at ff_hot_rclow | +0.155 (+10 %) |
-| rf_bandwidth | at least 1 GHz | 0.8443 at ss_cold_rchigh | -0.156 (-16 %) | 0.7749 at ss_cold_rchigh | -0.225 (-23 %) |
-| trimmed_offset | at most 5 mV | 1.473 (tt, 3sigma of 40 samples) | +3.53 (+71 %) | 1.583 at ss_cold_rchigh | +3.42 (+68 %) |
-| trimmed_offset_worst | at most 5 mV | 0.8511 (tt sample 29) | +4.15 (+83 %) | 0.7524 at ss_hot_rclow | +4.25 (+85 %) |
-| trim_range_up | at least 30 mV | 52.59 at ss_hot_rclow | +22.6 (+75 %) | 51.70 at ss_hot_rclow | +21.7 (+72 %) |
-| trim_range_down | at least 30 mV | 54.21 at ss_hot_rclow | +24.2 (+81 %) | 53.28 at ss_hot_rclow | +23.3 (+78 %) |
-| trim_step | at most 2 mV | 1.840 at ff_hot_rchigh | +0.160 (+8.0 %) | 1.839 at ff_cold_rchigh | +0.161 (+8.1 %) |
-| trim_monotonic | at least 0.3 mV | 1.620 at ss_hot_rclow | +1.32 (+440 %) | 1.580 at ss_hot_rclow | +1.28 (+427 %) |
-| linear_range | at least 100 mVpp | 201.3 at ss_cold_rchigh | +101 (+101 %) | 198.7 at ss_cold_rchigh | +98.7 (+99 %) |
-| trim_step_mismatch | at most 2 mV | 1.970 (ss_cold_rchigh sample 25) | +0.0299 (+1.5 %) | not run |  |
-| trim_monotonic_mismatch | at least 0.3 mV | 1.397 (ss_hot_rclow sample 18) | +1.10 (+366 %) | not run |  |
-| trim_range_up_mismatch | at least 30 mV | 52.09 (ss_hot_rclow sample 30) | +22.1 (+74 %) | not run |  |
-| trim_range_down_mismatch | at least 30 mV | 53.72 (ss_hot_rclow sample 30) | +23.7 (+79 %) | not run |  |
-| correlation_peak | at most 10 ps | 55.34 at ff_cold_rclow | -45.3 (-453 %) | not run |  |
-| correlation_sign_changes | at most 25 ps | 61.27 at ff_cold_rclow | -36.3 (-145 %) | not run |  |
-| correlation_shape | at most 10 % | 16.09 at ff_cold_rclow | -6.09 (-61 %) | not run |  |
+| gain | at least 2 V/V | 2.522 at ff_hot_rclow | +0.522 (+26 %) | 2.290 at ff_hot_rclow | +0.290 (+15 %) |
+| supply_current | at most 1.5 mA | 1.333 at ff_hot_rclow | +0.167 (+11 %) | 1.345 at ff_hot_rclow | +0.155 (+10 %) |
+| rf_bandwidth | at least 1 GHz | 1.083 at ss_cold_rchigh | +0.0834 (+8.3 %) | 0.9769 at ss_cold_rchigh | -0.0231 (-2.3 %) |
+| trimmed_offset | at most 5 mV | 1.007 (tt, 3sigma of 40 samples) | +3.99 (+80 %) | 1.060 at ss_cold_rchigh | +3.94 (+79 %) |
+| trimmed_offset_worst | at most 5 mV | 0.5304 (tt sample 2) | +4.47 (+89 %) | 0.5167 at ss_hot_rclow | +4.48 (+90 %) |
+| trim_range_up | at least 30 mV | 32.74 at ss_cold_rclow | +2.74 (+9.1 %) | 32.93 at ss_cold_rclow | +2.93 (+9.8 %) |
+| trim_range_down | at least 30 mV | 33.77 at ss_cold_rclow | +3.77 (+13 %) | 33.96 at ss_cold_rclow | +3.96 (+13 %) |
+| trim_step | at most 2 mV | 1.133 at ff_hot_rchigh | +0.867 (+43 %) | 1.132 at ff_hot_rchigh | +0.868 (+43 %) |
+| trim_monotonic | at least 0.3 mV | 1.028 at ss_cold_rclow | +0.728 (+243 %) | 1.033 at ss_hot_rclow | +0.733 (+244 %) |
+| linear_range | at least 100 mVpp | 205.1 at ss_cold_rchigh | +105 (+105 %) | 200.4 at ss_cold_rchigh | +100 (+100 %) |
+| trim_step_mismatch | at most 2 mV | 1.391 (ss_cold_rchigh sample 2) | +0.609 (+30 %) | not run |  |
+| trim_monotonic_mismatch | at least 0.3 mV | 0.7458 (ss_cold_rchigh sample 4) | +0.446 (+149 %) | not run |  |
+| trim_range_up_mismatch | at least 30 mV | 32.85 (ss_cold_rchigh sample 38) | +2.85 (+9.5 %) | not run |  |
+| trim_range_down_mismatch | at least 30 mV | 33.90 (ss_cold_rchigh sample 35) | +3.90 (+13 %) | not run |  |
+| correlation_peak | at most 10 ps | 11.18 at ss_hot_rchigh | -1.18 (-12 %) | not run |  |
+| correlation_sign_changes | at most 25 ps | 14.69 at ss_hot_rchigh | +10.3 (+41 %) | not run |  |
+| correlation_shape | at most 10 % | 3.333 at ss_hot_rchigh | +6.67 (+67 %) | not run |  |
 
 ### Stretch rows
 
 | Row | Limit | Sign-off worst | Margin | Temperature study worst | Margin |
 |---|---|---|---|---|---|
-| noise_figure | at most 15 dB | 12.99 at ff_hot_rclow | +2.01 (+13 %) | 13.00 at ff_hot_rclow | +2.00 (+13 %) |
-| area | at most 10,000 um2 | 62,987 (the bounding box of correlator) | -52,987 (-530 %) | not run |  |
-| untrimmed_offset | at most 15 mV | not measured |  | 21.53 at ss_cold_rchigh | -6.53 (-44 %) |
-
-These rows have no value yet, for the reason the sign-off run gives:
-
-- untrimmed_offset: untrimmed_mv is -16.98, at most 15 by its sign alone (a source's current, an earlier edge, an offset with no abs?); if it is right, give the [[bench]] as_printed = ["untrimmed_mv"]
+| noise_figure | at most 15 dB | 10.27 at ss_hot_rclow | +4.73 (+32 %) | 10.31 at ss_hot_rclow | +4.69 (+31 %) |
+| area | at most 10,000 um2 | 51,633 (the bounding box of correlator) | -41,633 (-416 %) | not run |  |
+| untrimmed_offset | at most 15 mV | 16.31 (tt, 3sigma of 40 samples) | -1.31 (-8.8 %) | 21.51 at ss_cold_rchigh | -6.51 (-43 %) |
 
 ### Definitions
 
@@ -112,7 +108,7 @@ These rows have no value yet, for the reason the sign-off run gives:
 | correlation_shape | RMS difference from the numpy curve after scaling, relative to its peak | at tt, ss_hot_rchigh, ff_cold_rclow |
 | noise_figure | DSB noise figure, LO held switched, 100 ohm differential source | at every corner |
 | area | 0.01 mm2 | the bounding box of correlator |
-| untrimmed_offset | differential output offset before calibration, 3 sigma | at every corner, over 40 mismatch samples |
+| untrimmed_offset | differential output offset before calibration, 3 sigma | tt, 3sigma of 40 samples, over 40 mismatch samples |
 
 ## Plots
 
