@@ -59,17 +59,22 @@ def drop_shorted(devices):
     return kept, len(devices) - len(kept)
 
 
-def prune(resistors, supplies, from_ohms=PRUNE_OHMS):
-    """Resistors less those of a supply of from_ohms or more outside its spanning tree of least
-    resistance, and how many went."""
-    parent = {}
-
+def finder(parent):
+    """The root of a node in the union-find forest parent (child to parent), halving paths on the way."""
     def find(node):
         parent.setdefault(node, node)
         while parent[node] != node:
             parent[node] = parent[parent[node]]
             node = parent[node]
         return node
+    return find
+
+
+def prune(resistors, supplies, from_ohms=PRUNE_OHMS):
+    """Resistors less those of a supply of from_ohms or more outside its spanning tree of least
+    resistance, and how many went."""
+    parent = {}
+    find = finder(parent)
 
     tree = set()
     for index, (_, a, b, _) in sorted(enumerate(resistors), key=lambda item: (item[1][3], item[0])):
@@ -100,13 +105,7 @@ def quiet_nodes(devices, supplies):
 def merge(resistors, capacitors, devices, below_ohms, supplies=()):
     """Join the nodes of every resistor under below_ohms but a supply's; a named node outlives a mesh node."""
     parent = {}
-
-    def find(node):
-        parent.setdefault(node, node)
-        while parent[node] != node:
-            parent[node] = parent[parent[node]]
-            node = parent[node]
-        return node
+    find = finder(parent)
 
     for _, a, b, ohms in resistors:
         if ohms < below_ohms and net_of(a) not in supplies:
