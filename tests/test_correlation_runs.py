@@ -4,18 +4,25 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 
 import numpy as np
 import pytest
 
 from conftest import ROOT
 from mazetta import runs
+from mazetta.extraction.reduce import net_of
 
 sys.path.insert(0, str(ROOT / "benches"))
 import correlation_post  # noqa: E402
 import correlation_pulse  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "correlator" / "spec" / "correlation" / "ss_hot_rchigh"
+# the correlation rows' limits, by the figure that the correlation bench prints
+LIMITS = {row["figure"].split(".", 1)[1]: row["max"]
+          for row in tomllib.loads((ROOT / "signoff" / "correlator.limits.toml").read_text())["spec"]
+          if row["figure"].startswith("correlation.")}
+PEAK_LIMIT_PS = LIMITS["peak_delay_abs_ps"]
 POST = ROOT / "benches" / "correlation_post.py"
 GATES = ("gp", "gn")
 
@@ -27,7 +34,7 @@ def shorted(cells):
     for line in cells.splitlines():
         words = line.split()
         if words and words[0].upper().startswith("X") and "res_xhigh_po" in line and \
-                any(net.lower().split("__")[0] in GATES for net in words[1:3]):
+                any(net_of(net).lower() in GATES for net in words[1:3]):
             out.append(f"R{words[0][1:]}short {words[1]} {words[2]} 0.01")
             count += 1
         else:
@@ -68,7 +75,7 @@ def test_the_signed_off_peak_is_within_its_row():
         pytest.fail(f"no correlation run at {RUN}; run make signoff")
     peak, delays = peak_delay_ps(RUN)
     assert len(delays) == 61
-    assert peak <= 10, f"the signed-off peak sits {peak:.2f} ps from numpy's"
+    assert peak <= PEAK_LIMIT_PS, f"the signed-off peak sits {peak:.2f} ps from numpy's"
 
 
 @pytest.mark.xfail(reason="listed miss: the signed-off peak at ss_hot_rchigh is already 11.18 ps off on our rc netlist "
@@ -80,7 +87,7 @@ def test_shorting_the_quad_gate_resistors_moves_the_peak(tmp_path):
         pytest.fail(f"no correlation run at {RUN}; run make signoff")
     # a peak already past its row shows nothing about the gate resistors
     signed_off, _ = peak_delay_ps(RUN)
-    assert signed_off <= 10, f"the signed-off peak sits {signed_off:.2f} ps from numpy's"
+    assert signed_off <= PEAK_LIMIT_PS, f"the signed-off peak sits {signed_off:.2f} ps from numpy's"
     (tmp_path / "run.sp").write_text(near_peak((RUN / "run.sp").read_text()))
     text, count = shorted((RUN / "cells.spice").read_text())
     assert count == 2, f"found {count} resistors on the quad gates, expected one on each"
@@ -88,7 +95,7 @@ def test_shorting_the_quad_gate_resistors_moves_the_peak(tmp_path):
     runs.parse_figures(runs.ngspice(tmp_path, "run.sp").log, tmp_path / "run.log")
     shorted_peak, delays = peak_delay_ps(tmp_path)
     assert list(delays) == [50.0 * (step - 30) for step in range(*NEAR_STEPS)]
-    assert shorted_peak > 10, f"with the gate resistors shorted the peak sits at {shorted_peak:.1f} ps"
+    assert shorted_peak > PEAK_LIMIT_PS, f"with the gate resistors shorted the peak sits at {shorted_peak:.1f} ps"
 
 
 def test_the_cut_sweep_reads_the_full_sweep_peak(tmp_path):
@@ -128,7 +135,6 @@ def test_the_short_finds_gate_resistors_on_mesh_nodes():
 # R3: the rows hold with TRIM at code 0, where the switched-state offset is about 56 mV at tt
 
 TT_RUN = ROOT / "build" / "signoff" / "correlator" / "spec" / "correlation" / "tt"
-LIMITS = {"peak_delay_abs_ps": 10, "crossing_error_ps": 25, "shape_error_pct": 10}
 
 
 def at_code_zero(run_sp):
