@@ -83,9 +83,9 @@ rc-extract: $(CORRELATOR)/done
 	$(PY) -m mazetta.extraction.rc --gds $(CORRELATOR)/correlator.gds --cell correlator --magicrc $(MAGICRC) \
 	  --reference build/extracted/correlator.spice --out build/extracted/correlator_mesh.spice --work build/rcx/correlator \
 	  $(if $(strip $(RC_SUPPLIES)),--mesh-supplies $(RC_SUPPLIES))
-	$(PY) -m mazetta.extraction.reduce build/extracted/correlator_mesh.spice build/extracted/correlator_rc.spice \
+	$(PY) -m mazetta.extraction.reduce build/extracted/correlator_mesh.spice $(RC_NETLIST) \
 	  $(if $(strip $(RC_SUPPLIES)),--supplies $(RC_SUPPLIES))
-	$(PY) -m mazetta.checks.net_capacitance build/extracted/correlator_rc.spice --reference build/extracted/correlator.spice
+	$(PY) -m mazetta.checks.net_capacitance $(RC_NETLIST) --reference build/extracted/correlator.spice
 
 # `make rc-extract` always extracts, as a planted fault needs; the targets that only read the
 # netlist go by its date
@@ -136,7 +136,7 @@ check-composition: $(CORRELATOR)/done
 # the loads' temperature coefficient at the hot and cold corners, on our own rc netlist; 20 offset
 # samples at each corner where sign-off runs 40, for the time CI has
 temperature-study: $(RC_NETLIST)
-	$(PY) -m mazetta.studies.temperature --netlist build/extracted/correlator_rc.spice \
+	$(PY) -m mazetta.studies.temperature --netlist $(RC_NETLIST) \
 	  --limits signoff/correlator.limits.toml --pending signoff/pending \
 	  --bench static=benches/static.sp --bench small_signal=benches/small_signal.sp \
 	  --bench large_signal=benches/large_signal.sp \
@@ -146,7 +146,7 @@ temperature-study: $(RC_NETLIST)
 
 # the offset bench over 500 mismatch samples at tt on our own rc netlist, with its report
 mc: $(RC_NETLIST)
-	$(PY) -m mazetta.calibration.mc --netlist build/extracted/correlator_rc.spice --samples 500 --jobs $(JOBS) \
+	$(PY) -m mazetta.calibration.mc --netlist $(RC_NETLIST) --samples 500 --jobs $(JOBS) \
 	  --out build/mc --report build/mc/report.rst
 
 signoff: signoff-primitives signoff-correlator
