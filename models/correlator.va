@@ -29,7 +29,7 @@ module correlator(RFP, RFN, LOP, LON, LOCM, OUTP, OUTN, INTP, INTN, DUMP,
     parameter real trim_step = 1.18e-3 from [0:inf);
     // the compact layout's own output offset at code 32 with the LO at LOCM, less the half step that
     // the DAC's offset binary leaves there: -1.160 less -0.553 mV at tt (static bench, make
-    // signoff-correlator of 8535be4, 2026-12-20); mismatch samples spread about it
+    // signoff-correlator of 8535be4, 2026-12-20)
     parameter real offset = -0.607e-3;
 
     // conditions the figures are given at

@@ -11,7 +11,7 @@ fitted to an AC figure and judged on a transient one, so the check tests its swi
 corner instead of comparing a figure with its own copy. A model fixed at tt would be up to 42
 percent off (at ff_hot_rclow on the layout of 2026-12-19), and the check prints that spread. The
 trim step is the mean step of the static bench's 64-code sweep at the same corner, and the
-offset keeps its default, the layout's own offset at tt, about which the mismatch samples spread.
+offset keeps its default, the layout's own offset at code 32 at tt less the DAC's half step.
 """
 
 import argparse
