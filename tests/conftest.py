@@ -1,4 +1,6 @@
 import os
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -93,3 +95,15 @@ def case_cells(folder, name):
             cells[cell] = stock[cell]
             wanted += [ref["cell"] for ref in cells[cell].get("refs", [])]
     return cells
+
+
+@pytest.fixture
+def osdi(tmp_path):
+    """The hand-over Verilog-A model, compiled by OpenVAF."""
+    if shutil.which("openvaf") is None:
+        pytest.fail("openvaf is not installed")
+    path = tmp_path / "correlator.osdi"
+    result = subprocess.run(["openvaf", str(ROOT / "models" / "correlator.va"), "-o", str(path)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return path

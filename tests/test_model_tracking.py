@@ -1,5 +1,4 @@
 import shutil
-import subprocess
 
 import pytest
 
@@ -173,17 +172,6 @@ def test_missing_or_garbled_model_fails(cases, run, capsys, case):
 
 
 # the model itself
-
-@pytest.fixture
-def osdi(tmp_path, cases):
-    if shutil.which("openvaf") is None:
-        pytest.fail("openvaf is not installed")
-    path = tmp_path / "correlator.osdi"
-    result = subprocess.run(["openvaf", str(cases.parent.parent / "models" / "correlator.va"), "-o", str(path)],
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return path
-
 
 TT = {"gain": 4.7, "bandwidth": 1.3e9, "idd": 1.0125e-3, "out_cm": 1.4189, "locm": 1.3469, "rload": 799.5}
 
