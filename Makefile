@@ -20,7 +20,7 @@ JOBS ?= $(shell nproc)
 # what the primitives and the block are written from; a stamp older than any of these is rebuilt
 SOURCES := $(shell find mazetta -name '*.py' -o -name '*.toml' -o -name '*.tcl')
 
-.PHONY: all mc venv gmid sizing resize renew-views datasheet renew-datasheet model check-model primitives correlator rc-extract check-wiring check-rings check-composition temperature-study signoff signoff-primitives signoff-correlator test studies clean
+.PHONY: all mc venv gmid sizing resize renew-views datasheet renew-datasheet model renew-model check-model primitives correlator rc-extract check-wiring check-rings check-composition temperature-study signoff signoff-primitives signoff-correlator test studies clean
 
 all: sizing rc-extract signoff check-wiring check-rings check-composition temperature-study check-model datasheet
 
@@ -92,8 +92,9 @@ rc-extract: $(CORRELATOR)/done
 $(RC_NETLIST): $(CORRELATOR)/done
 	$(MAKE) --no-print-directory rc-extract
 
-# the Verilog-A model, compiled by OpenVAF, and its tracking of the last sign-off run
-$(MODEL)/correlator.osdi: models/correlator.va
+# the Verilog-A model, compiled by OpenVAF; its tracking of the last sign-off run, and its defaults
+# held to that run's tt figures
+$(MODEL)/correlator.osdi: models/correlator.va models/correlator_tt.vams
 	mkdir -p $(MODEL)
 	openvaf models/correlator.va -o $@
 
@@ -104,6 +105,12 @@ check-model: venv model
 	  --limits signoff/correlator.limits.toml --out $(MODEL)
 	$(PY) -m mazetta.checks.model_tracking --signoff build/signoff/correlator --model $(MODEL)/figures.json \
 	  --limits signoff/correlator.limits.toml --pending signoff/pending
+	$(PY) -m mazetta.views.model_defaults --signoff build/signoff/correlator --out $(MODEL)/correlator_tt.vams
+	diff -u models/correlator_tt.vams $(MODEL)/correlator_tt.vams
+
+# rewrite the model's committed defaults from the last sign-off run
+renew-model: venv
+	$(PY) -m mazetta.views.model_defaults --signoff build/signoff/correlator --out models/correlator_tt.vams
 
 # the datasheet from the last sign-off run; fails when the committed one differs
 datasheet: venv

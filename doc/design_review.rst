@@ -4,10 +4,10 @@ Design review
 Two design reviews of the plan came before any block was drawn. The first found nine faults
 (R1 to R9), each fixed in the plan. The second raised three cases (S1 to S3) from reading the plan
 and the specification, and a reading of the changes for those added S4 and S5. A review of the
-built block found T1 to T4, and one of the revised plan with the PLL U1 to U5. This table follows
-each one to the test or run that covers it. "Planned" means that the test lands with the part it
-tests, and the part has a row in the pending list until then. Figures marked "make sizing" come
-from that run, as reported in Sizing of the correlator.
+built block found T1 to T4, one of the revised plan with the PLL U1 to U5, and a reading of the
+hand-over views V1. This table follows each one to the test or run that covers it. "Planned" means
+that the test lands with the part it tests, and the part has a row in the pending list until then.
+Figures marked "make sizing" come from that run, as reported in Sizing of the correlator.
 
 .. list-table::
    :header-rows: 1
@@ -303,3 +303,8 @@ from that run, as reported in Sizing of the correlator.
        timed first.
      - Planned with the PLL (unbuilt:pll:lock, unbuilt:pll:acquire); doc/ci.md holds the budget
        it must fit.
+   * - V1
+     - The model ships the first layout's defaults: 0.772 of the block's switched-state gain at tt.
+     - medium
+     - Defaults written from the tt sign-off run (make renew-model); make check-model fails on a difference.
+     - test_defaults_track_the_signed_off_block_at_tt: 6.008 against 6.018 V/V (2026-12-21).

@@ -1,11 +1,12 @@
 // Behavioural model of the mazetta correlator: a Gilbert multiplier whose LO switches as a
 // tanh, with resistive loads, an output pole, the RC integrator with its dump switch and the
-// current-steering trim. The corner-dependent figures are parameters. Their defaults are the
-// extracted block's figures at tt (signoff sim of the static, small_signal and large_signal
-// benches on the layout of commit 70270bb); the trim step is the sizing record's tt estimate.
+// current-steering trim. The corner-dependent figures are parameters. Their defaults, in
+// correlator_tt.vams, are the extracted block's figures at tt, written by `make renew-model` from
+// the last sign-off run; `make check-model` fails when they differ from that run.
 
 `include "constants.vams"
 `include "disciplines.vams"
+`include "correlator_tt.vams"
 
 module correlator(RFP, RFN, LOP, LON, LOCM, OUTP, OUTN, INTP, INTN, DUMP,
                   TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, IBIAS, VDD, VSS);
@@ -18,19 +19,19 @@ module correlator(RFP, RFN, LOP, LON, LOCM, OUTP, OUTN, INTP, INTN, DUMP,
     // corner figures
     // gain is |OUTP - OUTN| over the differential RF input with the LO held switched, read at
     // gain_frequency with the integrator attached, as the small_signal bench reads it
-    parameter real gain = 4.656 from (0:inf);
-    parameter real bandwidth = 1.301e9 from (0:inf);
-    parameter real idd = 1.0125e-3 from (0:inf);
-    parameter real out_cm = 1.4189 from (0:inf);
-    parameter real locm = 1.3469 from (0:inf);
-    parameter real rload = 799.5 from (0:inf);
+    parameter real gain = `CORRELATOR_GAIN from (0:inf);
+    parameter real bandwidth = `CORRELATOR_BANDWIDTH from (0:inf);
+    parameter real idd = `CORRELATOR_IDD from (0:inf);
+    parameter real out_cm = `CORRELATOR_OUT_CM from (0:inf);
+    parameter real locm = `CORRELATOR_LOCM from (0:inf);
+    parameter real rload = `CORRELATOR_RLOAD from (0:inf);
+    // the RF gates' bias resistor, which with the coupling sets the low -3 dB corner
+    parameter real rf_bias = `CORRELATOR_RF_BIAS from (0:inf);
 
-    // trim and offset
-    parameter real trim_step = 1.18e-3 from [0:inf);
-    // the compact layout's own output offset at code 32 with the LO at LOCM, less the half step that
-    // the DAC's offset binary leaves there: -1.160 less -0.553 mV at tt (static bench, make
-    // signoff-correlator of 8535be4, 2026-12-20)
-    parameter real offset = -0.607e-3;
+    // trim and offset: the mean step of the static bench's 64-code sweep, and the output offset at
+    // code 32 with the LO at LOCM less the half step that the DAC's offset binary leaves there
+    parameter real trim_step = `CORRELATOR_TRIM_STEP from [0:inf);
+    parameter real offset = `CORRELATOR_OFFSET;
 
     // conditions the figures are given at
     parameter real vdd_nominal = 1.8 from (0:inf);
@@ -43,7 +44,6 @@ module correlator(RFP, RFN, LOP, LON, LOCM, OUTP, OUTN, INTP, INTN, DUMP,
     parameter real logic_threshold = 0.9;
     parameter real logic_width = 0.05 from (0:inf);
     parameter real rf_cm = 1.0465;
-    parameter real rf_bias = 18.9e3 from (0:inf);
     parameter real coupling = 4.64e-12 from (0:inf);
     parameter real rint = 40e3 from (0:inf);
     parameter real cint = 0.5e-12 from (0:inf);

@@ -173,7 +173,9 @@ def test_missing_or_garbled_model_fails(cases, run, capsys, case):
 
 # the model itself
 
-TT = {"gain": 4.7, "bandwidth": 1.3e9, "idd": 1.0125e-3, "out_cm": 1.4189, "locm": 1.3469, "rload": 799.5}
+# every corner figure given, so that the case does not follow the model's defaults
+TT = {"gain": 4.7, "bandwidth": 1.3e9, "idd": 1.0125e-3, "out_cm": 1.4189, "locm": 1.3469, "rload": 799.5,
+      "rf_bias": 18.9e3, "trim_step": 1.18e-3}
 
 
 def test_model_meets_its_parameters(tmp_path, osdi):

@@ -19,7 +19,8 @@ make check-composition  # the block's top cell holds only routing, vias and labe
 make rc-extract         # our own extraction of the block with wiring resistance, reduced, in build/extracted/correlator_rc.spice, which sign-off judges
 make check-wiring       # the extracted wiring on OUTP and OUTN against the floor plan's 15 fF, a listed miss printed as OPEN
 make temperature-study  # the loads' temperature coefficient at the hot and cold corners, on our own rc netlist
-make check-model        # the Verilog-A model, compiled by OpenVAF, against the last sign-off run
+make check-model        # the Verilog-A model, compiled by OpenVAF, against the last sign-off run, and its defaults against that run's tt figures
+make renew-model        # rewrites the model's defaults (models/correlator_tt.vams) from the last sign-off run
 make datasheet          # regenerates the datasheet and fails if doc/datasheet.md differs
 make test               # runs the tests, one worker per core (pytest-xdist), the slow ones first
 make mc                 # the offset bench over 500 mismatch samples on our own rc netlist, with its report in build/mc
@@ -62,8 +63,8 @@ The Python packages come from PyPI and are pinned in `pyproject.toml`: laygo2, g
 | `mazetta/blocks/correlator` | the correlator's description, schematic and layout |
 | `mazetta/calibration` | the trim loop, the offset bench, `make mc` and the transient check with the template running |
 | `mazetta/studies` | the resistor study and the temperature study |
-| `mazetta/views` | the datasheet generator and the runs of the Verilog-A model |
-| `models` | the Verilog-A model of the correlator |
+| `mazetta/views` | the datasheet generator, the runs of the Verilog-A model and the writer of its defaults |
+| `models` | the Verilog-A model of the correlator, with its defaults at tt written from the last sign-off run |
 | `views` | the committed hand-over views: the LEF and the xschem symbol |
 | `benches` | ngspice decks |
 | `signoff` | sign-off configurations, the locked limits and the pending list |
