@@ -20,7 +20,7 @@ JOBS ?= $(shell nproc)
 # what the primitives and the block are written from; a stamp older than any of these is rebuilt
 SOURCES := $(shell find mazetta -name '*.py' -o -name '*.toml' -o -name '*.tcl')
 
-.PHONY: all mc venv gmid sizing resize renew-views datasheet renew-datasheet model renew-model check-model primitives correlator rc-extract check-wiring check-rings check-composition temperature-study signoff signoff-primitives signoff-correlator test studies clean
+.PHONY: all mc venv gmid sizing resize renew-views datasheet renew-datasheet model renew-model check-model primitives correlator rc-extract check-wiring check-rings check-composition temperature-study temperature-correlation signoff signoff-primitives signoff-correlator test studies clean
 
 all: sizing rc-extract signoff check-wiring check-rings check-composition temperature-study check-model datasheet
 
@@ -150,6 +150,15 @@ temperature-study: $(RC_NETLIST)
 	  --post static="$(PY) benches/static_post.py" \
 	  --command offset="$(PY) -m mazetta.calibration" --sample-corners ss_hot_rclow,ss_cold_rchigh --samples 20 \
 	  --out build/studies/temperature --report build/studies/temperature/temperature_study.rst --jobs $(JOBS)
+
+# the correlation bench with the loads' temperature coefficient at the hot and cold corners, on our
+# own rc netlist; outside CI, for its eight runs of 12 to 14 minutes each on 2026-12-21
+temperature-correlation: $(RC_NETLIST)
+	$(PY) -m mazetta.studies.temperature --netlist $(RC_NETLIST) \
+	  --limits signoff/correlator.limits.toml --pending signoff/pending \
+	  --bench correlation=benches/correlation.sp --post correlation="$(PY) benches/correlation_post.py" \
+	  --out build/studies/temperature_correlation \
+	  --report build/studies/temperature_correlation/temperature_study.rst --jobs $(JOBS)
 
 # the offset bench over 500 mismatch samples at tt on our own rc netlist, with its report
 mc: $(RC_NETLIST)

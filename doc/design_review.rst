@@ -1,13 +1,14 @@
 Design review
 =============
 
-Two design reviews of the plan came before any block was drawn. The first found nine faults
-(R1 to R9), each fixed in the plan. The second raised three cases (S1 to S3) from reading the plan
-and the specification, and a reading of the changes for those added S4 and S5. A review of the
-built block found T1 to T4, one of the revised plan with the PLL U1 to U5, and a reading of the
-hand-over views V1. This table follows each one to the test or run that covers it. "Planned" means
-that the test lands with the part it tests, and the part has a row in the pending list until then.
-Figures marked "make sizing" come from that run, as reported in Sizing of the correlator.
+Two design reviews of the plan came before any block was drawn. The first found nine faults (R1 to
+R9), each fixed in the plan. The second raised three cases (S1 to S3) from reading the plan and the
+specification, and a reading of the changes for those added S4 and S5. A review of the built block
+found T1 to T4, one of the revised plan with the PLL U1 to U5, and a reading of the hand-over views
+V1 and of the documents V2. This table follows each one to the test or run that covers it.
+"Planned" means that the test lands with the part it tests, and the part has a row in the pending
+list until then. Figures marked "make sizing" come from that run, as reported in Sizing of the
+correlator.
 
 .. list-table::
    :header-rows: 1
@@ -226,10 +227,11 @@ Figures marked "make sizing" come from that run, as reported in Sizing of the co
        100 minutes more of CI processor time against the budget of 120, so sign-off stays without
        supply resistance and the miss is listed (extraction:correlator:supplies). The compact
        correlator (issue 24) contacts the RF pair's fingers at both ends: on it sign-off reads
-       1.083 GHz at ss_cold_rchigh, 1.5 percent below its capacitance-only netlist, and the
-       correlation peak 11.18 ps at ss_hot_rchigh (listed), 4.87 ps at tt (make
-       signoff-correlator of 8535be4, 2026-12-20). The supplies' resistance waits for a run that
-       CI affords.
+       1.083 GHz at ss_cold_rchigh, 1.5 percent below its capacitance-only netlist (make
+       signoff-correlator of 8535be4, 2026-12-20), and the correlation peak, judged at all nine
+       corners since the locked file of 2026-12-21, 13.73 ps at ff_hot_rchigh and 4.87 ps at tt
+       (listed; make signoff-correlator of 6856b7f, 2026-12-21). The supplies' resistance waits for
+       a run that CI affords.
    * - T2
      - The trimmed offset fails once the template runs: sample 35 trimmed to -0.018 mV on the
        switched-state mean reads -5.92 mV with the template running.
@@ -308,3 +310,8 @@ Figures marked "make sizing" come from that run, as reported in Sizing of the co
      - medium
      - Defaults written from the tt sign-off run (make renew-model); make check-model fails on a difference.
      - test_defaults_track_the_signed_off_block_at_tt: 6.008 against 6.018 V/V (2026-12-21).
+   * - V2
+     - The datasheet leaves out the template swing and the DUMP time that every row assumes.
+     - medium
+     - Both stated under Operating conditions; correlation rows judged at all nine corners.
+     - benches/dump_reset.sp at every corner: 5.92 ns at ss_cold_rchigh (2026-12-21).

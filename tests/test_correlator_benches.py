@@ -524,3 +524,28 @@ def test_division_deck_keeps_the_circuit():
     assert deck.startswith("* t\nvsup vdd 0 1.8\n.control\nop\nac lin 1 100e6 100e6\n")
     with pytest.raises(AssertionError):
         division_deck("* t\nvsup vdd 0 1.8\n.end\n")
+
+
+# the datasheet's DUMP time against the dump switch's resistance
+
+def test_dump_time_against_the_switch_resistance(tmp_path):
+    """The residual falls as exp(-t / tau), tau the switch's resistance times the two integrator
+    capacitors in series, so 1 percent takes tau ln(100). The wiring and the capacitors' plates add
+    capacitance that the hand figure leaves out: the transient took 1.23 times it at tt and 1.35
+    times at ss_cold_rchigh on the compact layout (benches/dump_reset.sp, 2026-12-21)."""
+    from mazetta.views import datasheet
+
+    run = SPEC_RUN / "static" / datasheet.DUMP_WORST_CORNER
+    if not (run / "run.sp").is_file():
+        pytest.fail(f"no static run at {run}; run make signoff-correlator")
+    header = (run / "run.sp").read_text().split(".include cells.spice\n")[0]
+    shutil.copy(run / "cells.spice", tmp_path / "cells.spice")
+    body = (ROOT / "tests" / "cases" / "dump_switch.sp").read_text().split("\n", 1)[1]
+    deck = header + ".include cells.spice\n" + body
+    found = runs.parse_figures(runs.ngspice(tmp_path, "run.sp", deck).log, tmp_path / "run.log")
+    ohms = runs.single(found, "dump_ohm")
+    record = tomllib.loads((ROOT / "mazetta" / "sizing" / "record.toml").read_text())
+    farads = record["capacitor"]["integrator_cap"]["farads"]
+    hand_ns = ohms * farads / 2 * math.log(100) * 1e9
+    assert 0.8 <= datasheet.DUMP_HOLD_NS / hand_ns <= 1.6, f"{datasheet.DUMP_HOLD_NS} ns against {hand_ns:.2f} ns by hand"
+

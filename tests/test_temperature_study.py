@@ -95,6 +95,15 @@ def test_deck_body_drops_title_models_and_end():
     assert study.deck_body(deck) == "xdut a b res_load\n.control\nop\n.endc\n"
 
 
+def test_deck_body_writes_in_a_file_from_the_bench_folder(tmp_path):
+    (tmp_path / "table.inc").write_text(".param record_centre=3n\nbpulse pulse 0 v=0\n")
+    deck = "* a bench\n.include table.inc\n.include other.inc\nxdut a b res_load\n.end\n"
+    assert study.deck_body(deck, tmp_path) == \
+        ".param record_centre=3n\nbpulse pulse 0 v=0\n.include other.inc\nxdut a b res_load\n"
+    # without the bench's folder the line stays, for ngspice to find or fail on
+    assert study.deck_body(deck).startswith(".include table.inc\n")
+
+
 def test_rows_out_of_scope_are_listed():
     _, rows = runs.read_limits(LIMITS)
     figures = {bench: {name: {} for name in CORNERS} for bench in study.BENCHES}

@@ -252,6 +252,33 @@ def test_garbled_study_fails(tmp_path, capsys, old, new):
     assert "study" in capsys.readouterr().err
 
 
+def study_argv(tmp_path, *studies):
+    paths = {name: DATASHEET_CASES / file for name, file in
+             (("values", "values.csv"), ("report", "report.json"), ("limits", "limits.toml"))}
+    return [f"--{name}={path}" for name, path in paths.items()] + \
+        ["--study", *(str(DATASHEET_CASES / study) for study in studies), f"--out={tmp_path / 'sheet.md'}"]
+
+
+def test_a_second_study_fills_the_rows_it_judges(tmp_path):
+    from mazetta.views import datasheet
+
+    assert datasheet.main(study_argv(tmp_path, "study.rst", "study_correlation.rst")) == 0
+    text = (tmp_path / "sheet.md").read_text()
+    # 20.1 ps against at most 10: 10.1 ps past it, 101 percent of the limit
+    row = next(line for line in text.splitlines() if line.startswith("| correlation_peak |"))
+    assert row.endswith("| 20.10 at ss_hot | -10.1 (-101 %) |")
+    assert "| 1.216 at ss_hot |" in next(line for line in text.splitlines() if line.startswith("| supply_current |"))
+    assert text.count("The temperature study was run with") == 2
+
+
+def test_a_row_judged_by_two_studies_fails(tmp_path, capsys):
+    from mazetta.views import datasheet
+
+    assert datasheet.main(study_argv(tmp_path, "study.rst", "study.rst")) == 1
+    assert "judged in an earlier report too" in capsys.readouterr().err
+    assert not (tmp_path / "sheet.md").exists()
+
+
 def test_symbol_unlike_the_configuration_fails(tmp_path):
     from mazetta.views import datasheet
 
@@ -271,6 +298,11 @@ def test_bench_conditions_match_the_decks():
         text = (ROOT / "benches" / f"{deck}.sp").read_text()
         assert re.search(rf"^cloadp outp 0 {datasheet.LOAD_FF}f$", text, re.M), deck
         assert re.search(rf"^cloadn outn 0 {datasheet.LOAD_FF}f$", text, re.M), deck
+    # the template's swing: the held split, the square wave and the limited pulse
+    volts = datasheet.TEMPLATE_MV / 1000
+    assert re.search(rf"^\.param lo_split={volts:g} ", (ROOT / "benches/small_signal.sp").read_text(), re.M)
+    assert re.search(rf"^elo lo split square 0 {volts:g}$", (ROOT / "benches/large_signal.sp").read_text(), re.M)
+    assert re.search(rf"^TEMPLATE_V = {volts:g}$", (ROOT / "benches/correlation_pulse.py").read_text(), re.M)
 
 
 def test_both_ends_of_a_3sigma_row_are_read_and_the_upper_one_is_worst():

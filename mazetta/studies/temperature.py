@@ -202,15 +202,24 @@ def parameters(corner):
     return text
 
 
-def deck_body(text):
-    """A bench deck without its title, .end and model lines, as signoff drops them."""
+def deck_body(text, folder=None):
+    """A bench deck without its title, .end and model lines, as signoff drops them.
+
+    A file that the deck includes from its own folder is written in, as signoff writes it, so that
+    the run folder holds it for a post script (the correlation bench's pulse table).
+    """
     lines = text.splitlines()[1:]
     kept = []
     for line in lines:
-        word = line.split()[0].lower() if line.split() else ""
+        words = line.split()
+        word = words[0].lower() if words else ""
         if word == ".end" or word == ".lib":
             continue
         if word in (".include", ".inc") and ("sky130" in line or "PDK_ROOT" in line):
+            continue
+        if word in (".include", ".inc") and folder is not None and len(words) == 2 \
+                and (Path(folder) / words[1]).is_file():
+            kept += (Path(folder) / words[1]).read_text().splitlines()
             continue
         kept.append(line)
     return "\n".join(kept) + "\n"
@@ -343,7 +352,7 @@ def read_inputs(netlist, benches, units):
     bodies = {}
     for bench, deck in benches.items():
         try:
-            bodies[bench] = deck_body(Path(deck).read_text())
+            bodies[bench] = deck_body(Path(deck).read_text(), Path(deck).parent)
         except OSError as error:
             raise StudyError(f"cannot read the deck of bench {bench}: {error}") from None
     return bodies

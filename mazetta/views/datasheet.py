@@ -1,4 +1,4 @@
-"""The correlator's datasheet, written from a sign-off run and the temperature study's report."""
+"""The correlator's datasheet, written from a sign-off run and the temperature study's reports."""
 
 import argparse
 import csv
@@ -17,6 +17,15 @@ GENERATOR = "python -m mazetta.views.datasheet"
 # bench conditions behind every sign-off figure; test_views holds them equal to the decks
 IBIAS_UA = 20
 LOAD_FF = 50
+# the template's differential swing, each way about LOCM
+TEMPLATE_MV = 300
+
+# DUMP high this long leaves under 1 percent of the integrated value at the slowest of the nine
+# corners: 5.92 ns at ss_cold_rchigh, 2.62 ns at tt (DUMP_RUN)
+DUMP_HOLD_NS = 6
+DUMP_WORST_CORNER = "ss_cold_rchigh"
+DUMP_RUN = ("The DUMP time comes from benches/dump_reset.sp, run by hand once at each corner on the header and "
+            "netlist of the sign-off run's static bench, on 2026-12-21.")
 
 DESCRIPTIONS = {
     "RFP": "RF input, AC-coupled through the coupling capacitors",
@@ -194,6 +203,19 @@ def study_limit_text(row):
     return ", ".join(parts)
 
 
+def read_studies(paths, rows, corners):
+    """Every report's judged rows as one table, and each report's run line; a row judged twice fails."""
+    study, study_runs = {}, []
+    for path in paths:
+        judged, _, run = read_study(path, rows, corners)
+        twice = sorted(set(judged) & set(study))
+        if twice:
+            raise DatasheetError(f"{path}: rows {', '.join(twice)} are judged in an earlier report too")
+        study |= judged
+        study_runs.append(run)
+    return study, study_runs
+
+
 def read_study(path, rows, corners):
     """The study's worst value, corner and verdict by row, the rows it skips, and its run line."""
     lines = read_text(path, "temperature study report").splitlines()
@@ -342,7 +364,7 @@ def spec_lines(rows, values, reasons, study, corner_names):
     return table(["Row", "Limit", "Sign-off worst", "Margin", "Temperature study worst", "Margin"], body), unmeasured
 
 
-def datasheet(pins, extraction, corners, rows, values, report, study, study_run, plot):
+def datasheet(pins, extraction, corners, rows, values, report, study, study_runs, plot):
     binding = [row for row in rows if not row.get("stretch")]
     stretch = [row for row in rows if row.get("stretch")]
     reasons = unmeasured_reasons(report)
@@ -372,6 +394,11 @@ def datasheet(pins, extraction, corners, rows, values, report, study, study_run,
         ["temperature", f"{number(temps[0], 2)} to {number(temps[-1], 3)} C"],
         ["bias", f"{IBIAS_UA} uA from VDD into IBIAS"],
         ["load", f"{LOAD_FF} fF from each of OUTP and OUTN to ground"],
+        ["template", f"LOP - LON switched between +{TEMPLATE_MV} and -{TEMPLATE_MV} mV about LOCM "
+                     f"({2 * TEMPLATE_MV} mVpp differential), from an ideal source in every bench; a driver's "
+                     "output resistance adds to the quad gate resistors and delays the template"],
+        ["DUMP", f"high for at least {DUMP_HOLD_NS} ns before each window, which leaves under 1 percent of the "
+                 f"integrated value at {DUMP_WORST_CORNER}, the slowest corner"],
     ])
     out += ["", "Every figure below is taken over these corners, on the netlist extracted from the layout "
             f"({extraction}):", ""]
@@ -389,7 +416,8 @@ def datasheet(pins, extraction, corners, rows, values, report, study, study_run,
             "the static, small_signal and large_signal benches at the hot and cold corners, and a command bench "
             "such as the offset bench over mismatch samples at two of them, on the netlist that its run below "
             "names, with the load resistors' temperature coefficient applied, which sign-off does not see, and "
-            "holds each figure to the same limit.", ""]
+            "holds each figure to the same limit. Its runs are named under Source runs, each "
+            "with the benches it reruns.", ""]
     out += binding_table + ["", "### Stretch rows", ""] + stretch_table + [""]
 
     unmeasured = binding_unmeasured + stretch_unmeasured
@@ -421,9 +449,10 @@ def datasheet(pins, extraction, corners, rows, values, report, study, study_run,
 
     out += ["## Source runs", "",
             f"The sign-off values come from the signoff {report['version']} run of the {report['name']} "
-            f"configuration, whose verdict was {report['verdict']}. Its report gives no date.", "",
-            f"The temperature study was run with `{study_run['command']}` on {study_run['date']} "
-            f"with {study_run['simulator']}.", ""]
+            f"configuration, whose verdict was {report['verdict']}. Its report gives no date.", ""]
+    for run in study_runs:
+        out += [f"The temperature study was run with `{run['command']}` on {run['date']} with {run['simulator']}.", ""]
+    out += [DUMP_RUN, ""]
     return "\n".join(out)
 
 
@@ -431,7 +460,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR)
     parser.add_argument("--values", default="build/signoff/correlator/spec/values.csv")
     parser.add_argument("--report", default="build/signoff/correlator/report.json")
-    parser.add_argument("--study", default="doc/temperature_study.rst")
+    parser.add_argument("--study", nargs="+", default=["doc/temperature_study.rst", "doc/temperature_correlation.rst"],
+                        help="the temperature study's reports, each judging rows that no other judges")
     parser.add_argument("--limits", default="signoff/correlator.limits.toml")
     parser.add_argument("--config", default="signoff/correlator.toml")
     parser.add_argument("--symbol", default="views/correlator.sym")
@@ -445,13 +475,13 @@ def main(argv=None):
         corners, rows = read_limits(args.limits)
         values = read_values(args.values, rows, corners)
         report = read_report(args.report)
-        study, _, study_run = read_study(args.study, rows, corners)
+        study, study_runs = read_studies(args.study, rows, corners)
         if not Path(args.plot).is_file():
             raise DatasheetError(f"no plot at {args.plot}")
         trim_plot = Path(args.plot).with_name(TRIM_PLOT)
         if not trim_plot.is_file():
             raise DatasheetError(f"no plot at {trim_plot}")
-        text = datasheet(pins, extraction, corners, rows, values, report, study, study_run, Path(args.plot))
+        text = datasheet(pins, extraction, corners, rows, values, report, study, study_runs, Path(args.plot))
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

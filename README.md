@@ -2,7 +2,7 @@
 
 mazetta is the coherent correlator front end of a wearable IR-UWB tag, designed on SKY130 with 1.8 V devices. It has two layers. The primitives layer is a Python library of layout primitives (matched pairs, mirrors, resistor and capacitor arrays, rings and inverters), drawn with our own templates and placed with laygo2 on our own grids. The blocks layer is built only from those primitives: first a Gilbert-cell correlator with integrate-and-dump and a 6-bit offset trim, then a charge-pump PLL for the template clock.
 
-Today the repository holds the technology module, the gm/ID tables of nfet_01v8 and pfet_01v8, the sizing of the correlator, the primitives signed off on their own (the common-centroid ABBA pair, the NMOS mirror and diode, the res_xhigh_po array, the cap_mim_m3_1 array, the inverter, the transmission gate and the p-tap guard ring around the pairs and mirrors), and the correlator block drawn from them and judged by sign-off on our own extraction with wiring resistance (`make rc-extract`: every signal net meshed, the supplies with capacitance only) on its gain, linear range, supply current, bandwidth, trim, offset and correlation rows, of which the correlation peak at ss_hot_rchigh is not met yet (11.18 against 10 ps). The block is drawn compact around its outputs, with the RF pair's short fingers contacted at both ends and the DAC's sinks as one common-centroid array in one ring. The temperature study and `make mc` run on the same netlist; with the loads' temperature coefficient the bandwidth at ss_cold_rchigh falls to 0.977 GHz, below its row. The block carries a 6-bit current-steering trim DAC, and `mazetta/calibration` is the Python loop that sets its code from the mean output with the template clock running, one ngspice session per sample: a successive approximation on the mean of the two switched LO states, then a walk on short transients with the template running. It has its static (with the 64-code trim sweep in the switched state), offset, small-signal, large-signal and correlation benches, a temperature study, and the hand-over LEF, symbol, Verilog-A model and datasheet (`doc/datasheet.md`). The sizing writes the record that the block is drawn from (`mazetta/sizing/record.toml`) and a design note (`doc/sizing.rst`). The primitives are described in `doc/primitives.md`, the block in `doc/correlator.md`, and the temperature study's last report is `doc/temperature_study.rst`. What is not built or not met yet is listed in `signoff/pending`.
+Today the repository holds the technology module, the gm/ID tables of nfet_01v8 and pfet_01v8, the sizing of the correlator, the primitives signed off on their own (the common-centroid ABBA pair, the NMOS mirror and diode, the res_xhigh_po array, the cap_mim_m3_1 array, the inverter, the transmission gate and the p-tap guard ring around the pairs and mirrors), and the correlator block drawn from them and judged by sign-off on our own extraction with wiring resistance (`make rc-extract`: every signal net meshed, the supplies with capacitance only) on its gain, linear range, supply current, bandwidth, trim, offset and correlation rows, the correlation rows at all nine corners, of which the correlation peak is not met yet at the four high-resistance corners (13.73 against 10 ps at worst, at ff_hot_rchigh). The block is drawn compact around its outputs, with the RF pair's short fingers contacted at both ends and the DAC's sinks as one common-centroid array in one ring. The temperature study and `make mc` run on the same netlist; with the loads' temperature coefficient the bandwidth at ss_cold_rchigh falls to 0.977 GHz, below its row, and the correlation peak (`make temperature-correlation`, outside CI) reaches 19.98 ps at ff_cold_rchigh. The block carries a 6-bit current-steering trim DAC, and `mazetta/calibration` is the Python loop that sets its code from the mean output with the template clock running, one ngspice session per sample: a successive approximation on the mean of the two switched LO states, then a walk on short transients with the template running. It has its static (with the 64-code trim sweep in the switched state), offset, small-signal, large-signal and correlation benches, a temperature study, and the hand-over LEF, symbol, Verilog-A model and datasheet (`doc/datasheet.md`). The sizing writes the record that the block is drawn from (`mazetta/sizing/record.toml`) and a design note (`doc/sizing.rst`). The primitives are described in `doc/primitives.md`, the block in `doc/correlator.md`, and the temperature study's last report is `doc/temperature_study.rst`. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Building on a fresh machine
 
@@ -19,6 +19,7 @@ make check-composition  # the block's top cell holds only routing, vias and labe
 make rc-extract         # our own extraction of the block with wiring resistance, reduced, in build/extracted/correlator_rc.spice, which sign-off judges
 make check-wiring       # the extracted wiring on OUTP and OUTN against the floor plan's 15 fF, a listed miss printed as OPEN
 make temperature-study  # the loads' temperature coefficient at the hot and cold corners, on our own rc netlist
+make temperature-correlation # the correlation bench with the same coefficient at the same corners, outside CI (doc/temperature_correlation.rst)
 make check-model        # the Verilog-A model, compiled by OpenVAF, against the last sign-off run, and its defaults against that run's tt figures
 make renew-model        # rewrites the model's defaults (models/correlator_tt.vams) from the last sign-off run
 make datasheet          # regenerates the datasheet and fails if doc/datasheet.md differs
@@ -27,6 +28,8 @@ make mc                 # the offset bench over 500 mismatch samples on our own 
 ```
 
 `make mc` is not part of CI: the specification asks for its 500 samples as a study, not a gate, and one run on 2026-12-20 took 27 minutes of processor time (about 3 s for each sample) when the loop read only the switched-state mean; with the short transients of the running mean a sample takes about 8 s (329 s for 40 samples of `python -m mazetta.calibration.mc --samples 40 --jobs 2`), so 500 samples take about 70 minutes. That run is summarised in `doc/design_review.rst` (R5). `python -m mazetta.calibration --header FILE --netlist FILE --dir DIR` calibrates one sample by hand.
+
+`make temperature-correlation` is not part of CI either: its eight correlation runs took 712 to 849 s each (6,259 s together), four at a time beside other runs (2026-12-21). Its last report is `doc/temperature_correlation.rst`, which the datasheet reads beside `doc/temperature_study.rst`.
 
 Both targets make their own Python environment in `build/venv`. Continuous integration runs `bash .ci/run`, which installs the packages it needs, calls the targets of `make` one at a time and then `make test`, and prints the wall and processor time of each stage at its end. `doc/ci.md` keeps that table from one run.
 

@@ -66,7 +66,7 @@ Sign-off judges the block on our own rc netlist (`make rc-extract`). On it the b
 
 ## Results
 
-From `make signoff-correlator` and `make temperature-study` of commit 8535be4 on 2026-12-20 (the layout of this note): signoff/correlator.toml on our own reduced rc netlist of the compact layout (build/signoff/correlator/spec/values.csv), and the temperature study on the same netlist at the hot and cold corners with the loads' coefficient applied (doc/temperature_study.rst):
+From `make signoff-correlator` of commit 6856b7f with the locked file of 2026-12-21, which judges the correlation rows at all nine corners, and `make temperature-study` of commit 8535be4 on 2026-12-20 (both the layout of this note): signoff/correlator.toml on our own reduced rc netlist of the compact layout (build/signoff/correlator/spec/values.csv; the rows of this table read as on 8535be4), and the temperature study on the same netlist at the hot and cold corners with the loads' coefficient applied (doc/temperature_study.rst):
 
 | Row | Limit | Sign-off worst | Temperature study worst |
 |---|---|---|---|
@@ -89,15 +89,41 @@ The path skew (RF-to-OUT against LO-to-OUT group delay at 0.7 GHz) on the same n
 
 test_trim_step holds the static bench's step at rest at tt to the hand step, the unit current through the reference string times the differential resistance at rest that the same bench measures. The offset bench calibrated every one of the 40 samples inside the trim range, at codes 20 to 43.
 
-The correlation bench (`benches/correlation.sp` with its post script) moves a 5th-derivative Gaussian pulse against a template that is the same pulse hard-limited to ±300 mV on LO, integrates for 7 ns and compares INTP - INTN, less a rest run, with the numpy correlation of the same samples. TRIM sits at code 32:
+The correlation bench (`benches/correlation.sp` with its post script) moves a 5th-derivative Gaussian pulse against a template that is the same pulse hard-limited to ±300 mV on LO, integrates for 7 ns and compares INTP - INTN, less a rest run, with the numpy correlation of the same samples. TRIM sits at code 32. Sign-off judges its three rows at all nine corners (make signoff-correlator of 6856b7f, 2026-12-21); the last column is `make temperature-correlation` of the same day, the same bench at the hot and cold corners with the loads' coefficient applied (doc/temperature_correlation.rst). The peak delay is signed, positive where the pulse reaches the pins after the template:
 
-| Corner | Peak delay (10 ps) | Sign-change error (25 ps) | Shape error (10 %) |
-|---|---|---|---|
-| tt | 4.87 ps | 8.77 ps | 2.29 % |
-| ss_hot_rchigh | 11.18 ps (listed) | 14.69 ps | 3.33 % |
-| ff_cold_rclow | 1.55 ps | 5.96 ps | 2.80 % |
+| Corner | Peak delay (10 ps) | Sign-change error (25 ps) | Shape error (10 %) | With the loads' coefficient: peak, sign change, shape |
+|---|---|---|---|---|
+| tt | +4.87 ps | 8.77 ps | 2.29 % | not run (the study runs the hot and cold corners) |
+| ss_hot_rclow | -4.86 ps | 8.54 ps | 3.26 % | -9.56 ps, 13.53 ps, 4.39 % |
+| ss_hot_rchigh | +11.18 ps (listed) | 14.69 ps | 3.33 % | +2.83 ps, 6.17 ps, 1.89 % |
+| ss_cold_rclow | -4.40 ps | 8.77 ps | 3.17 % | -0.30 ps, 4.82 ps, 2.53 % |
+| ss_cold_rchigh | +10.72 ps (listed) | 15.25 ps | 3.23 % | +17.52 ps (listed), 21.98 ps, 4.92 % |
+| ff_hot_rclow | -1.95 ps | 5.46 ps | 2.84 % | -6.53 ps, 10.34 ps, 3.78 % |
+| ff_hot_rchigh | +13.73 ps (listed) | 17.25 ps | 3.97 % | +5.54 ps, 8.94 ps, 2.20 % |
+| ff_cold_rclow | -1.55 ps | 5.96 ps | 2.80 % | +2.48 ps, 7.09 ps, 2.47 % |
+| ff_cold_rchigh | +13.28 ps (listed) | 17.81 ps | 3.86 % | +19.98 ps (listed), 24.38 ps, 5.58 % |
+
+The peak misses at the four high-resistance corners in sign-off (13.73 ps at ff_hot_rchigh at worst) and at the two cold high-resistance corners with the coefficient (19.98 ps at ff_cold_rchigh at worst), both listed; the sign-change and shape rows hold at every corner in both runs, the sign change by 0.62 ps at ff_cold_rchigh with the coefficient. The quad gate resistors' delay moves with the resistor corner and with temperature, so the peaks spread over 18.59 ps in sign-off and 29.54 ps with the coefficient, against the 20 ps between the row's bounds.
 
 The block inverts: INT falls for a matched pulse, and the post script takes the polarity from its fit (it prints polarity = -1). The integrator's 20 ns leak counts against the block, since numpy integrates ideally. `doc/correlation.svg` plots both curves (`benches/correlation_plot.py`), and `doc/trim.svg` the trim curves and the offsets before and after calibration (`benches/trim_plot.py`).
+
+## Integrator reset
+
+DUMP shorts INTP to INTN through the dump transmission gate. `benches/dump_reset.sp`, which is not a sign-off bench, integrates the correlation bench's pulse at zero delay over the same 7 ns window, raises DUMP at the end of the window and reads INTP - INTN, less a rest run, against its value at that moment. It was run by hand once at each corner on the header and our rc netlist of the sign-off run's static bench (2026-12-21):
+
+| Corner | Integrated value | Left after 1 ns | Left after 3 ns | Under 1 percent after |
+|---|---|---|---|---|
+| tt | -13.47 mV | 19.0 % | 0.50 % | 2.62 ns |
+| ss_hot_rclow | -12.15 mV | 13.1 % | 0.14 % | 2.12 ns |
+| ss_hot_rchigh | -9.67 mV | 29.6 % | 1.82 % | 3.44 ns |
+| ss_cold_rclow | -17.30 mV | 18.6 % | 0.43 % | 2.56 ns |
+| ss_cold_rchigh | -13.98 mV | 49.3 % | 10.03 % | 5.92 ns |
+| ff_hot_rclow | -11.42 mV | 6.8 % | 0.03 % | 1.66 ns |
+| ff_hot_rchigh | -9.00 mV | 17.8 % | 0.43 % | 2.54 ns |
+| ff_cold_rclow | -16.59 mV | 9.4 % | 0.07 % | 1.88 ns |
+| ff_cold_rchigh | -13.26 mV | 29.6 % | 2.11 % | 3.58 ns |
+
+The reset is slowest at ss_cold_rchigh, so the datasheet asks for DUMP high for at least 6 ns. Between INTP and INTN the closed switch reads 1,841 ohm at tt and 3,806 ohm at ss_cold_rchigh (an operating point of the same netlist); with the two 0.5 pF integrator capacitors in series that gives 1 percent after 2.13 and 4.40 ns by hand, and the transient takes 1.23 and 1.35 times as long; the hand figure leaves out the wiring and the capacitors' plate capacitance (test_dump_time_against_the_switch_resistance holds the datasheet's time to the hand figure at ss_cold_rchigh).
 
 ## How the bandwidth was recovered
 

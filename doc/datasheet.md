@@ -38,6 +38,8 @@ The ports are listed in the order of the block's subcircuit, which the xschem sy
 | temperature | -40 to 125 C |
 | bias | 20 uA from VDD into IBIAS |
 | load | 50 fF from each of OUTP and OUTN to ground |
+| template | LOP - LON switched between +300 and -300 mV about LOCM (600 mVpp differential), from an ideal source in every bench; a driver's output resistance adds to the quad gate resistors and delays the template |
+| DUMP | high for at least 6 ns before each window, which leaves under 1 percent of the integrated value at ss_cold_rchigh, the slowest corner |
 
 Every figure below is taken over these corners, on the netlist extracted from the layout (our own extraction: wiring resistance on every signal net, VDD and VSS with capacitance only):
 
@@ -55,7 +57,7 @@ Every figure below is taken over these corners, on the netlist extracted from th
 
 ## Specification
 
-Each row gives the worst value over its corners and its margin to the limit, in the row's unit and as a share of the limit. A negative margin means the row is not met. The temperature study reruns the static, small_signal and large_signal benches at the hot and cold corners, and a command bench such as the offset bench over mismatch samples at two of them, on the netlist that its run below names, with the load resistors' temperature coefficient applied, which sign-off does not see, and holds each figure to the same limit.
+Each row gives the worst value over its corners and its margin to the limit, in the row's unit and as a share of the limit. A negative margin means the row is not met. The temperature study reruns the static, small_signal and large_signal benches at the hot and cold corners, and a command bench such as the offset bench over mismatch samples at two of them, on the netlist that its run below names, with the load resistors' temperature coefficient applied, which sign-off does not see, and holds each figure to the same limit. Its runs are named under Source runs, each with the benches it reruns.
 
 | Row | Limit | Sign-off worst | Margin | Temperature study worst | Margin |
 |---|---|---|---|---|---|
@@ -73,9 +75,9 @@ Each row gives the worst value over its corners and its margin to the limit, in 
 | trim_monotonic_mismatch | at least 0.3 mV | 0.7458 (ss_cold_rchigh sample 4) | +0.446 (+149 %) | not run |  |
 | trim_range_up_mismatch | at least 30 mV | 32.85 (ss_cold_rchigh sample 38) | +2.85 (+9.5 %) | not run |  |
 | trim_range_down_mismatch | at least 30 mV | 33.90 (ss_cold_rchigh sample 35) | +3.90 (+13 %) | not run |  |
-| correlation_peak | at most 10 ps | 11.18 at ss_hot_rchigh | -1.18 (-12 %) | not run |  |
-| correlation_sign_changes | at most 25 ps | 14.69 at ss_hot_rchigh | +10.3 (+41 %) | not run |  |
-| correlation_shape | at most 10 % | 3.333 at ss_hot_rchigh | +6.67 (+67 %) | not run |  |
+| correlation_peak | at most 10 ps | 13.73 at ff_hot_rchigh | -3.73 (-37 %) | 19.98 at ff_cold_rchigh | -9.98 (-100 %) |
+| correlation_sign_changes | at most 25 ps | 17.81 at ff_cold_rchigh | +7.19 (+29 %) | 24.38 at ff_cold_rchigh | +0.620 (+2.5 %) |
+| correlation_shape | at most 10 % | 3.966 at ff_hot_rchigh | +6.03 (+60 %) | 5.577 at ff_cold_rchigh | +4.42 (+44 %) |
 
 ### Stretch rows
 
@@ -103,9 +105,9 @@ Each row gives the worst value over its corners and its margin to the limit, in 
 | trim_monotonic_mismatch | smallest output change between adjacent codes, in every mismatch sample | ss_cold_rchigh sample 1, in each of 40 mismatch samples |
 | trim_range_up_mismatch | output shift from mid code to the top code, in every mismatch sample | ss_cold_rchigh sample 1, in each of 40 mismatch samples |
 | trim_range_down_mismatch | output shift from mid code to the bottom code, in every mismatch sample | ss_cold_rchigh sample 1, in each of 40 mismatch samples |
-| correlation_peak | distance of the interpolated correlation maximum from zero delay, after the rest run is subtracted | at tt, ss_hot_rchigh, ff_cold_rclow |
-| correlation_sign_changes | largest distance between a numpy sign change and the nearest ngspice one; a missing or extra sign change counts as the whole sweep | at tt, ss_hot_rchigh, ff_cold_rclow |
-| correlation_shape | RMS difference from the numpy curve after scaling, relative to its peak | at tt, ss_hot_rchigh, ff_cold_rclow |
+| correlation_peak | distance of the interpolated correlation maximum from zero delay, after the rest run is subtracted | at every corner |
+| correlation_sign_changes | largest distance between a numpy sign change and the nearest ngspice one; a missing or extra sign change counts as the whole sweep | at every corner |
+| correlation_shape | RMS difference from the numpy curve after scaling, relative to its peak | at every corner |
 | noise_figure | DSB noise figure, LO held switched, 100 ohm differential source | at every corner |
 | area | 0.01 mm2 | the bounding box of correlator |
 | untrimmed_offset | differential output offset before calibration, 3 sigma | tt, 3sigma of 40 samples, over 40 mismatch samples |
@@ -125,3 +127,7 @@ The static bench sweeps all 64 codes on the mean of the two switched LO states, 
 The sign-off values come from the signoff 1.6c run of the correlator configuration, whose verdict was OPEN. Its report gives no date.
 
 The temperature study was run with `python -m mazetta.studies.temperature --netlist build/extracted/correlator_rc.spice --limits signoff/correlator.limits.toml --pending signoff/pending --bench static=benches/static.sp --bench small_signal=benches/small_signal.sp --bench large_signal=benches/large_signal.sp --post 'static=build/venv/bin/python benches/static_post.py' --command 'offset=build/venv/bin/python -m mazetta.calibration' --sample-corners ss_hot_rclow,ss_cold_rchigh --samples 20 --out build/studies/temperature --report build/studies/temperature/temperature_study.rst --jobs 8` on 2026-12-20 with ngspice-45.
+
+The temperature study was run with `python -m mazetta.studies.temperature --netlist build/extracted/correlator_rc.spice --limits signoff/correlator.limits.toml --pending signoff/pending --bench correlation=benches/correlation.sp --post 'correlation=build/venv/bin/python benches/correlation_post.py' --out build/studies/temperature_correlation --report build/studies/temperature_correlation/temperature_study.rst --jobs 4` on 2026-12-21 with ngspice-45.
+
+The DUMP time comes from benches/dump_reset.sp, run by hand once at each corner on the header and netlist of the sign-off run's static bench, on 2026-12-21.

@@ -38,6 +38,8 @@ The ports are listed in the order of the block's subcircuit, which the xschem sy
 | temperature | -40 to 125 C |
 | bias | 20 uA from VDD into IBIAS |
 | load | 50 fF from each of OUTP and OUTN to ground |
+| template | LOP - LON switched between +300 and -300 mV about LOCM (600 mVpp differential), from an ideal source in every bench; a driver's output resistance adds to the quad gate resistors and delays the template |
+| DUMP | high for at least 6 ns before each window, which leaves under 1 percent of the integrated value at ss_cold_rchigh, the slowest corner |
 
 Every figure below is taken over these corners, on the netlist extracted from the layout (our own extraction: wiring resistance on every signal net, VDD and VSS with capacitance only):
 
@@ -49,7 +51,7 @@ Every figure below is taken over these corners, on the netlist extracted from th
 
 ## Specification
 
-Each row gives the worst value over its corners and its margin to the limit, in the row's unit and as a share of the limit. A negative margin means the row is not met. The temperature study reruns the static, small_signal and large_signal benches at the hot and cold corners, and a command bench such as the offset bench over mismatch samples at two of them, on the netlist that its run below names, with the load resistors' temperature coefficient applied, which sign-off does not see, and holds each figure to the same limit.
+Each row gives the worst value over its corners and its margin to the limit, in the row's unit and as a share of the limit. A negative margin means the row is not met. The temperature study reruns the static, small_signal and large_signal benches at the hot and cold corners, and a command bench such as the offset bench over mismatch samples at two of them, on the netlist that its run below names, with the load resistors' temperature coefficient applied, which sign-off does not see, and holds each figure to the same limit. Its runs are named under Source runs, each with the benches it reruns.
 
 | Row | Limit | Sign-off worst | Margin | Temperature study worst | Margin |
 |---|---|---|---|---|---|
@@ -96,3 +98,5 @@ The static bench sweeps all 64 codes on the mean of the two switched LO states, 
 The sign-off values come from the signoff 1.6c run of the correlator configuration, whose verdict was OPEN. Its report gives no date.
 
 The temperature study was run with `python -m mazetta.studies.temperature --jobs 2` on 2026-12-19 with ngspice-45.
+
+The DUMP time comes from benches/dump_reset.sp, run by hand once at each corner on the header and netlist of the sign-off run's static bench, on 2026-12-21.
