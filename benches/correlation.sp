@@ -64,6 +64,14 @@ xdut rfp rfn lop lon locm outp outn intp intn dump trim_high trim_low trim_low t
 * 0.03 percent at most, the rest run by 0.4 uV at most and a peak of 0.09 ps by 0.003 ps.
 .nodeset v(outp)=1.37 v(outn)=1.37 v(locm)=1.33
 
+* KLU in place of ngspice's own sparse solver, for the nine runs that sign-off now makes: with the
+* machine's eight cores loaded, a whole sweep took 757 s at tt and 739 s at ff_hot_rchigh, where
+* the sign-off runs beside them with the sparse solver took 1,028 to 1,103 s. At tt the figures
+* were the same to the printed digit; at ff_hot_rchigh the peak read 13.7816 against 13.7277 ps,
+* the sign change 17.3181 against 17.2496 ps and the shape 3.98118 against 3.96587 percent
+* (2026-12-21).
+.options klu
+
 .control
 save v(intp) v(intn)
 echo "timing $&template_start $&dump_end $&window_end"
