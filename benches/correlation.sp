@@ -65,11 +65,9 @@ xdut rfp rfn lop lon locm outp outn intp intn dump trim_high trim_low trim_low t
 .nodeset v(outp)=1.37 v(outn)=1.37 v(locm)=1.33
 
 * KLU in place of ngspice's own sparse solver, for the nine runs that sign-off now makes: with the
-* machine's eight cores loaded, a whole sweep took 757 s at tt and 739 s at ff_hot_rchigh, where
-* the sign-off runs beside them with the sparse solver took 1,028 to 1,103 s. At tt the figures
-* were the same to the printed digit; at ff_hot_rchigh the peak read 13.7816 against 13.7277 ps,
-* the sign change 17.3181 against 17.2496 ps and the shape 3.98118 against 3.96587 percent
-* (2026-12-21).
+* machine's eight cores loaded, a sign-off run took 599 to 624 s against 1,028 to 1,103 s with the
+* sparse solver, and printed the same three figures at all nine corners to the last digit, the
+* rest run within 1e-6 mV (make signoff-correlator of 0c64bb9 and 028d100, 2026-12-21).
 .options klu
 
 .control

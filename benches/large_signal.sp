@@ -23,6 +23,10 @@
 * stepping then starts afresh from zero, so each operating point goes to it at once. A .nodeset
 * would converge faster, but ngspice 45 crashes in tf once one is given.
 .options noinit noopiter
+* KLU in place of ngspice's own sparse solver: by hand (one thread, 2026-12-21) conversion_gain and
+* p1db_mvpp read the same to the printed digit at ss_cold_rchigh and ff_hot_rclow, in 125 against
+* 143 s and 99 against 136 s; a planted fault reruns this bench at every corner, one run at a time.
+.options klu
 .param ibias=20u
 
 vsup vdd 0 {vdd}
