@@ -31,7 +31,7 @@ make mc                 # the offset bench over 500 mismatch samples on our own 
 
 `make temperature-correlation` is not part of CI either: its eight correlation runs took 712 to 849 s each (6,259 s together), four at a time beside other runs (2026-12-21). Its last report is `doc/temperature_correlation.rst`, which the datasheet reads beside `doc/temperature_study.rst`.
 
-Both targets make their own Python environment in `build/venv`. Continuous integration runs `bash .ci/run`, which installs the packages it needs, calls the targets of `make` one at a time, except that `make signoff-primitives` runs beside the correlator's build and sign-off, and `make temperature-study` and `make test` beside the faults of `make signoff-correlator` once its spec runs have ended, and prints the wall and processor time of each stage at its end. `doc/ci.md` keeps that table from one run.
+Both targets make their own Python environment in `build/venv`. Continuous integration runs `bash .ci/run`, which installs the packages it needs, calls the targets of `make` one at a time, except that `make signoff-primitives` runs beside the correlator's build and sign-off, and `make temperature-study` (from the start) and `make test` (once the spec runs have ended) beside `make signoff-correlator` at the lowest priority, and prints the wall and processor time of each stage at its end. `doc/ci.md` keeps that table from one run.
 
 `make` sweeps the gm/ID tables into `build/gmid` (`make gmid`, one single-threaded ngspice run per device and corner, `JOBS` at a time) and reruns the sizing into `build/sizing` (`make sizing`). A test holds the committed record and design note equal to the rebuilt ones. After a change to the sizing code, `make resize` rewrites both.
 

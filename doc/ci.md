@@ -1,10 +1,29 @@
 # CI time
 
-`bash .ci/run` runs each target of `make`'s default in turn and then `make test`, and prints the wall and processor time of each stage at its end, read with the shell's `times` (every child it waited for). Within a sign-off run, signoff's own report.json gives each check's wall time, and each fault's wall time is taken from its folder. The budget is 40 minutes on 8 cores and 120 minutes of processor time, so that a 2-core machine finishes within the hour that CI allows.
+`bash .ci/run` runs the targets of `make`'s default in turn, and prints the wall and processor time of each stage at its end, read with the shell's `times` (every child it waited for). Three stages run beside others: the primitives' sign-off beside the correlator's build and sign-off, and the temperature study (from the start) and the tests (once the spec group has written its values) beside the correlator's sign-off, both at nice 19 so that they take only the cores that sign-off leaves idle. Within a sign-off run, signoff's own report.json gives each check's wall time, and each fault's wall time is taken from its folder. The budget is 40 minutes on 8 cores and 120 minutes of processor time, so that a 2-core machine finishes within the hour that CI allows.
 
 ## The last run
 
-A clean clone of commit f128ce2 with an empty HOME, on 2026-12-20, on this 8-core machine with no other simulation running: sign-off judges our own rc netlist of the compact correlator. It was green, and took 2,702 s of wall and 9,292 s (155 minutes) of processor time, over the budget on both:
+A clean clone of commit 028d100 with an empty HOME, on 2026-12-21, on this session's 8-core machine (Intel Xeon at 2.00 GHz), which is about 1.7 times slower than the one of the run before (`make gmid` took 126 s of processor time against 74 s). The correlation rows hold at all nine corners, and the correlation deck took KLU. It ran every stage to the end, and failed at the tests, because three case files of the model's defaults were hidden by .gitignore (they are committed since). It took 3,613 s of wall and 20,293 s (338 minutes) of processor time. The temperature study and the tests ran beside the faults at normal priority then, from the spec group's end:
+
+| Stage | Wall (s) | Processor (s) |
+|---|---|---|
+| install | 4 | 4 |
+| venv | 29 | 28 |
+| gmid-tables | 40 | 122 |
+| sizing | 48 | 184 |
+| primitives | 21 | 23 |
+| correlator | 46 | 45 |
+| rc-extract | 17 | 17 |
+| signoff-correlator, with the study and the tests beside it | 3,407 | not printed: the stage failed |
+
+In the correlator's sign-off, spec took 1,907 s and the faults 1,499 s of wall time (half_tail_width 1,492 s, missing_load_unit 1,309 s, long_quad_device 1,170 s, swapped_trim_weights 614 s, shorted_load 92 s); signoff reruns each fault's bench one run at a time (`-j 1`). The spec group wrote its values after 1,912 s: its correlation runs start last, as signoff takes the benches in the order of the rows in the locked file, and the eight that share the cores took 599 to 624 s each with KLU, then the ninth ran alone. With the sparse solver, in a clean clone of 0c64bb9 the same morning, the eight took 1,028 to 1,103 s and the spec group 2,407 s. The study ended 3,004 s and the tests 3,084 s after sign-off began, both before it; beside them, the fault that reruns the large_signal bench took 1,492 s against 1,206 s in a run without them.
+
+Since then the large_signal bench took KLU too, and the study and the tests run at nice 19, the study from sign-off's start. The budget is missed on this machine on both counts (ci:budget in the pending list), and the hour that CI allows is not far off. Nothing in the design or a gate was cut to meet it.
+
+## The run before
+
+A clean clone of commit f128ce2 with an empty HOME, on 2026-12-20, on the previous session's 8-core machine with no other simulation running: sign-off judges our own rc netlist of the compact correlator. It was green, and took 2,702 s of wall and 9,292 s (155 minutes) of processor time, over the budget on both:
 
 | Stage | Wall (s) | Processor (s) |
 |---|---|---|
@@ -28,31 +47,6 @@ A clean clone of commit f128ce2 with an empty HOME, on 2026-12-20, on this 8-cor
 
 In the correlator's sign-off, spec took 834 s and the faults 809 s of wall time (half_tail_width 800 s, missing_load_unit 661 s, long_quad_device 612 s, swapped_trim_weights 265 s, shorted_load 31 s, side by side). Within spec, the run folders' times add up to 1,504 s for the 89 static runs, 1,367 s for the three correlation runs, 737 s for the nine large_signal runs, 493 s for the 40 offset samples and 67 s for the nine small_signal runs. Each fault reruns the bench of its row: half_tail_width the nine large_signal runs, long_quad_device and missing_load_unit the 40 offset samples each, swapped_trim_weights the nine nominal static runs.
 
-Against the run of d7c9649 below (capacitance-only netlist of the first layout), sign-off costs 2,685 s more processor time and the temperature study 337 s more. A correlation run takes 456 s against about 250 s, and the compact layout's rc netlist has 544 devices, 3,077 resistors and 2,870 capacitors against 479, 2,813 and 2,440 on the first layout's. Beside a run on the capacitance-only netlist of the first layout under the same load, a run on its rc netlist took 1.03 (static) to 1.25 (small_signal) times as long, so most of the rise is the larger compact netlist and the correlation runs on it.
+Against a run of d7c9649 (capacitance-only netlist of the first layout, 2026-12-20), sign-off costs 2,685 s more processor time and the temperature study 337 s more. A correlation run takes 456 s against about 250 s, and the compact layout's rc netlist has 544 devices, 3,077 resistors and 2,870 capacitors against 479, 2,813 and 2,440 on the first layout's. Beside a run on the capacitance-only netlist of the first layout under the same load, a run on its rc netlist took 1.03 (static) to 1.25 (small_signal) times as long, so most of the rise is the larger compact netlist and the correlation runs on it.
 
-The budget is missed (ci:budget in the pending list): a 2-core machine would need about 80 minutes. Nothing in the design or a gate was cut to meet it. Still to try: a shorter correlation sweep and cheaper static mismatch runs, each held to the present runs by a second simulation. The PLL has no room in this budget until then.
-
-## The run before
-
-A clean clone of commit d7c9649 with an empty HOME, on 2026-12-20, on this 8-core machine with no other simulation running for most of it, with sign-off on the capacitance-only netlist of the first layout:
-
-| Stage | Wall (s) | Processor (s) |
-|---|---|---|
-| install | 4 | 3 |
-| venv | 18 | 17 |
-| gmid-tables | 23 | 74 |
-| sizing | 32 | 124 |
-| primitives | 13 | 14 |
-| signoff-primitives | 93 | 156 |
-| correlator | 31 | 32 |
-| signoff-correlator | 960 | 3,893 |
-| rc-extract | 12 | 12 |
-| check-rings | 3 | 4 |
-| check-composition | 1 | 2 |
-| temperature-study | 183 | 1,216 |
-| check-model | 2 | 2 |
-| datasheet | 0 | 0 |
-| test | 243 | 395 |
-| all | 1,618 | 5,945 |
-
-In the correlator's sign-off, spec took 467 s and the faults 493 s of wall time (half_tail_width 485 s, long_quad_device 450 s, missing_load_unit 349 s, swapped_trim_weights 162 s, shorted_load 41 s, side by side); drc, lvs, pex and lef took 35 s together. The primitives' faults took 75 s.
+The budget was missed then too: a 2-core machine would have needed about 80 minutes.
