@@ -27,10 +27,17 @@ def test_defaults_track_the_signed_off_block_at_tt(tmp_path, osdi, bench_log):
 
 # the generator
 
+# the case run's files by where a sign-off run keeps them; the logs are kept as .out files
+CASE_FILES = {"values.csv": "spec/values.csv", "static_tt.out": "spec/static/tt/run.log",
+              "static_post_tt.out": "spec/static/tt/post.log", "small_signal_tt.out": "spec/small_signal/tt/run.log"}
+
+
 @pytest.fixture
 def run(tmp_path, cases):
     folder = tmp_path / "signoff"
-    shutil.copytree(cases / "model_defaults" / "signoff", folder)
+    for case, place in CASE_FILES.items():
+        (folder / place).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(cases / "model_defaults" / case, folder / place)
     return folder
 
 

@@ -4,22 +4,29 @@
 
 ## The last run
 
-A clean clone of commit 028d100 with an empty HOME, on 2026-12-21, on this session's 8-core machine (Intel Xeon at 2.00 GHz), which is about 1.7 times slower than the one of the run before (`make gmid` took 126 s of processor time against 74 s). The correlation rows hold at all nine corners, and the correlation deck took KLU. It ran every stage to the end, and failed at the tests, because three case files of the model's defaults were hidden by .gitignore (they are committed since). It took 3,613 s of wall and 20,293 s (338 minutes) of processor time. The temperature study and the tests ran beside the faults at normal priority then, from the spec group's end:
+A clean clone of commit 48d5bfd with an empty HOME, on 2026-12-21, on this session's 8-core machine (Intel Xeon at 2.00 GHz), which is about 1.7 times slower than the one of the run before (`make gmid` took 126 s of processor time against 74 s). The correlation rows hold at all nine corners, and the correlation and large_signal decks take KLU. It was green, and took 2,772 s of wall and 16,093 s (268 minutes) of processor time:
 
 | Stage | Wall (s) | Processor (s) |
 |---|---|---|
 | install | 4 | 4 |
-| venv | 29 | 28 |
-| gmid-tables | 40 | 122 |
-| sizing | 48 | 184 |
-| primitives | 21 | 23 |
-| correlator | 46 | 45 |
-| rc-extract | 17 | 17 |
-| signoff-correlator, with the study and the tests beside it | 3,407 | not printed: the stage failed |
+| venv | 27 | 26 |
+| gmid-tables | 42 | 122 |
+| sizing | 49 | 188 |
+| primitives | 19 | 21 |
+| correlator | 41 | 39 |
+| rc-extract | 13 | 13 |
+| signoff-correlator, with the primitives' sign-off, the study and the tests beside it | 2,568 | 15,668 |
+| check-rings | 4 | 6 |
+| check-composition | 1 | 2 |
+| check-model | 3 | 3 |
+| check-wiring, datasheet | 0 | 0 |
+| all | 2,772 | 16,093 |
 
-In the correlator's sign-off, spec took 1,907 s and the faults 1,499 s of wall time (half_tail_width 1,492 s, missing_load_unit 1,309 s, long_quad_device 1,170 s, swapped_trim_weights 614 s, shorted_load 92 s); signoff reruns each fault's bench one run at a time (`-j 1`). The spec group wrote its values after 1,912 s: its correlation runs start last, as signoff takes the benches in the order of the rows in the locked file, and the eight that share the cores took 599 to 624 s each with KLU, then the ninth ran alone. With the sparse solver, in a clean clone of 0c64bb9 the same morning, the eight took 1,028 to 1,103 s and the spec group 2,407 s. The study ended 3,004 s and the tests 3,084 s after sign-off began, both before it; beside them, the fault that reruns the large_signal bench took 1,492 s against 1,206 s in a run without them.
+In the correlator's sign-off, spec took 1,579 s and the faults 988 s of wall time (missing_load_unit 980 s, long_quad_device 927 s, half_tail_width 871 s, swapped_trim_weights 430 s, shorted_load 54 s); signoff reruns each fault's bench one run at a time (`-j 1`). Its correlation runs start last, as signoff takes the benches in the order of the rows in the locked file, so the ninth runs alone at the end of the spec group. The study ended 1,806 s and the tests 2,558 s after sign-off began. The primitives' sign-off's processor time is counted in the correlator's stage, where the shell reaped it.
 
-Since then the large_signal bench took KLU too, and the study and the tests run at nice 19, the study from sign-off's start. The budget is missed on this machine on both counts (ci:budget in the pending list), and the hour that CI allows is not far off. Nothing in the design or a gate was cut to meet it.
+Before it, a clean clone of 028d100, with the study and the tests at normal priority after the spec group and large_signal on the sparse solver, took 3,613 s of wall and 20,293 s of processor time and failed its tests on case files that .gitignore hid; there the fault that reruns large_signal took 1,492 s, against 1,206 s in a run without them beside it. With the sparse solver for the correlation deck, the spec group of a clean clone of 0c64bb9 took 2,407 s against 1,912 s with KLU.
+
+The budget is missed on this machine on both counts (ci:budget in the pending list). Nothing in the design or a gate was cut to meet it.
 
 ## The run before
 
