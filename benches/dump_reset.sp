@@ -1,6 +1,7 @@
 * correlator: how long DUMP must stay high to clear the integrated pulse
-* Not a sign-off bench: it backs the DUMP time that the datasheet states, and is run by hand at a
-* corner on the header of a sign-off run (Correlator block, section "Integrator reset").
+* Not a sign-off bench: it backs the DUMP time that the datasheet states, and is run by hand, on
+* the header of a sign-off run or through the temperature study with the loads' coefficient
+* (Correlator block, section "Integrator reset").
 * The correlation bench's pulse and template at zero delay, with its window; at the end of the
 * window DUMP rises again (50 ps edge) and stays high for dump_hold. A rest run with RF quiet comes
 * first, and the integrated value is INT = INTP - INTN of the pulse run less the rest run, both on

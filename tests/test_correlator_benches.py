@@ -530,22 +530,28 @@ def test_division_deck_keeps_the_circuit():
 
 def test_dump_time_against_the_switch_resistance(tmp_path):
     """The residual falls as exp(-t / tau), tau the switch's resistance times the two integrator
-    capacitors in series, so 1 percent takes tau ln(100). The wiring and the capacitors' plates add
-    capacitance that the hand figure leaves out: the transient took 1.23 times it at tt and 1.35
-    times at ss_cold_rchigh on the compact layout (benches/dump_reset.sp, 2026-12-21)."""
+    capacitors in series, so 1 percent takes tau ln(100). The datasheet's time holds with the loads'
+    temperature coefficient, so the switch is read on the sign-off netlist with the loads scaled as
+    the temperature study scales them. The wiring and the capacitors' plates add capacitance that
+    the hand figure leaves out, so the datasheet's time is never below the hand figure (Correlator
+    block, section Integrator reset)."""
+    from mazetta.gmid import models
+    from mazetta.studies import temperature
     from mazetta.views import datasheet
 
-    run = SPEC_RUN / "static" / datasheet.DUMP_WORST_CORNER
-    if not (run / "run.sp").is_file():
-        pytest.fail(f"no static run at {run}; run make signoff-correlator")
-    header = (run / "run.sp").read_text().split(".include cells.spice\n")[0]
-    shutil.copy(run / "cells.spice", tmp_path / "cells.spice")
-    body = (ROOT / "tests" / "cases" / "dump_switch.sp").read_text().split("\n", 1)[1]
-    deck = header + ".include cells.spice\n" + body
-    found = runs.parse_figures(runs.ngspice(tmp_path, "run.sp", deck).log, tmp_path / "run.log")
+    netlist = SPEC_RUN / "static" / datasheet.DUMP_WORST_CORNER / "cells.spice"
+    if not netlist.is_file():
+        pytest.fail(f"no static run's netlist at {netlist}; run make signoff-correlator")
+    corners, _ = runs.read_limits(LIMITS)
+    corner = next(corner for corner in corners if corner["name"] == datasheet.DUMP_WORST_CORNER)
+    units = temperature.unit_widths(models.pdk_root())
+    strays, wrapped = temperature.unwrapped_units(netlist.read_text(), units)
+    assert not strays and wrapped, f"{netlist}: {wrapped} loads scaled, not scaled: {strays}"
+    body = temperature.deck_body((ROOT / "tests" / "cases" / "dump_switch.sp").read_text())
+    found = temperature.simulate(tmp_path, temperature.bench_deck(corner, units, netlist, body))
     ohms = runs.single(found, "dump_ohm")
     record = tomllib.loads((ROOT / "mazetta" / "sizing" / "record.toml").read_text())
     farads = record["capacitor"]["integrator_cap"]["farads"]
     hand_ns = ohms * farads / 2 * math.log(100) * 1e9
-    assert 0.8 <= datasheet.DUMP_HOLD_NS / hand_ns <= 1.6, f"{datasheet.DUMP_HOLD_NS} ns against {hand_ns:.2f} ns by hand"
+    assert 1.0 <= datasheet.DUMP_HOLD_NS / hand_ns <= 1.6, f"{datasheet.DUMP_HOLD_NS} ns against {hand_ns:.2f} ns by hand"
 

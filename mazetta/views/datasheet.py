@@ -20,12 +20,13 @@ LOAD_FF = 50
 # the template's differential swing, each way about LOCM
 TEMPLATE_MV = 300
 
-# DUMP high this long leaves under 1 percent of the integrated value at the slowest of the nine
-# corners: 5.92 ns at ss_cold_rchigh, 2.62 ns at tt (DUMP_RUN)
-DUMP_HOLD_NS = 6
+# DUMP high this long leaves under 1 percent of the integrated value at the slowest corner, with
+# the loads' temperature coefficient (DUMP_RUN)
+DUMP_HOLD_NS = 10
 DUMP_WORST_CORNER = "ss_cold_rchigh"
-DUMP_RUN = ("The DUMP time comes from benches/dump_reset.sp, run by hand once at each corner on the header and "
-            "netlist of the sign-off run's static bench, on 2026-12-21.")
+DUMP_RUN = ("The DUMP time comes from benches/dump_reset.sp, run by hand on 2026-12-21 with ngspice-45 at the "
+            "hot and cold corners on our rc netlist, with the loads' temperature coefficient applied as the "
+            "temperature study applies it (Correlator block, section Integrator reset).")
 
 DESCRIPTIONS = {
     "RFP": "RF input, AC-coupled through the coupling capacitors",
@@ -398,7 +399,8 @@ def datasheet(pins, extraction, corners, rows, values, report, study, study_runs
                      f"({2 * TEMPLATE_MV} mVpp differential), from an ideal source in every bench; a driver's "
                      "output resistance adds to the quad gate resistors and delays the template"],
         ["DUMP", f"high for at least {DUMP_HOLD_NS} ns before each window, which leaves under 1 percent of the "
-                 f"integrated value at {DUMP_WORST_CORNER}, the slowest corner"],
+                 f"integrated value at {DUMP_WORST_CORNER}, the slowest corner, with the loads' temperature "
+                 "coefficient"],
     ])
     out += ["", "Every figure below is taken over these corners, on the netlist extracted from the layout "
             f"({extraction}):", ""]

@@ -1,5 +1,6 @@
 * correlator: differential resistance between INTP and INTN with DUMP high, at rest
-* Written after a sign-off run's header and netlist by test_dump_time_against_the_switch_resistance.
+* Written after the temperature study's header, with the loads scaled, and a sign-off run's netlist
+* by test_dump_time_against_the_switch_resistance.
 * The kit's start and gmin stepping, as in the large_signal bench: ngspice 45 crashes in tf once a
 * .nodeset is given.
 .options noinit noopiter

@@ -109,7 +109,7 @@ The block inverts: INT falls for a matched pulse, and the post script takes the 
 
 ## Integrator reset
 
-DUMP shorts INTP to INTN through the dump transmission gate. `benches/dump_reset.sp`, which is not a sign-off bench, integrates the correlation bench's pulse at zero delay over the same 7 ns window, raises DUMP at the end of the window and reads INTP - INTN, less a rest run, against its value at that moment. It was run by hand once at each corner on the header and our rc netlist of the sign-off run's static bench (2026-12-21):
+DUMP shorts INTP to INTN through the dump transmission gate. `benches/dump_reset.sp`, which is not a sign-off bench, integrates the correlation bench's pulse at zero delay over the same 7 ns window, raises DUMP at the end of the window and reads INTP - INTN, less a rest run, against its value at that moment. It was run by hand on 2026-12-21 in two ways: once at each corner on the header and our rc netlist of the sign-off run's static bench, which leave out the loads' temperature coefficient, and once at the hot and cold corners on the same netlist with the coefficient applied as the temperature study applies it (`python -m mazetta.studies.temperature --netlist build/extracted/correlator_rc.spice --limits signoff/correlator.limits.toml --pending signoff/pending --bench dump_reset=benches/dump_reset.sp --out build/studies/dump_reset --report build/studies/dump_reset/report.rst --jobs 8`, with ngspice-45):
 
 | Corner | Integrated value | Left after 1 ns | Left after 3 ns | Under 1 percent after |
 |---|---|---|---|---|
@@ -122,8 +122,9 @@ DUMP shorts INTP to INTN through the dump transmission gate. `benches/dump_reset
 | ff_hot_rchigh | -9.00 mV | 17.8 % | 0.43 % | 2.54 ns |
 | ff_cold_rclow | -16.59 mV | 9.4 % | 0.07 % | 1.88 ns |
 | ff_cold_rchigh | -13.26 mV | 29.6 % | 2.11 % | 3.58 ns |
+| ss_cold_rchigh, with the coefficient | -13.74 mV | 64.4 % | 23.9 % | 9.46 ns |
 
-The reset is slowest at ss_cold_rchigh, so the datasheet asks for DUMP high for at least 6 ns. Between INTP and INTN the closed switch reads 1,841 ohm at tt and 3,806 ohm at ss_cold_rchigh (an operating point of the same netlist); with the two 0.5 pF integrator capacitors in series that gives 1 percent after 2.13 and 4.40 ns by hand, and the transient takes 1.23 and 1.35 times as long; the hand figure leaves out the wiring and the capacitors' plate capacitance (test_dump_time_against_the_switch_resistance holds the datasheet's time to the hand figure at ss_cold_rchigh).
+With the coefficient the other seven hot and cold corners take 1.58 to 4.76 ns, so the reset is slowest at ss_cold_rchigh there too. The coefficient raises the loads by 11.7 percent at -40 C and res high, which lowers the integrator's common mode with DUMP high from 1.226 to 1.164 V (an operating point at ss_cold_rchigh, run by hand); there both devices of the dump gate sit near threshold. So the datasheet asks for DUMP high for at least 10 ns, which leaves 0.76 percent of the integrated value at ss_cold_rchigh with the coefficient. Between INTP and INTN the closed switch reads 1,841 ohm at tt and 3,806 ohm at ss_cold_rchigh on the sign-off run's header, and 6,168 ohm at ss_cold_rchigh with the coefficient (operating points of the same netlist); with the two 0.5 pF integrator capacitors in series that gives 1 percent after 2.13, 4.40 and 7.14 ns by hand, and the transient takes 1.23, 1.35 and 1.33 times as long; the hand figure leaves out the wiring and the capacitors' plate capacitance (test_dump_time_against_the_switch_resistance holds the datasheet's time to the hand figure at ss_cold_rchigh with the coefficient).
 
 ## How the bandwidth was recovered
 

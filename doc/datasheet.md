@@ -39,7 +39,7 @@ The ports are listed in the order of the block's subcircuit, which the xschem sy
 | bias | 20 uA from VDD into IBIAS |
 | load | 50 fF from each of OUTP and OUTN to ground |
 | template | LOP - LON switched between +300 and -300 mV about LOCM (600 mVpp differential), from an ideal source in every bench; a driver's output resistance adds to the quad gate resistors and delays the template |
-| DUMP | high for at least 6 ns before each window, which leaves under 1 percent of the integrated value at ss_cold_rchigh, the slowest corner |
+| DUMP | high for at least 10 ns before each window, which leaves under 1 percent of the integrated value at ss_cold_rchigh, the slowest corner, with the loads' temperature coefficient |
 
 Every figure below is taken over these corners, on the netlist extracted from the layout (our own extraction: wiring resistance on every signal net, VDD and VSS with capacitance only):
 
@@ -130,4 +130,4 @@ The temperature study was run with `python -m mazetta.studies.temperature --netl
 
 The temperature study was run with `python -m mazetta.studies.temperature --netlist build/extracted/correlator_rc.spice --limits signoff/correlator.limits.toml --pending signoff/pending --bench correlation=benches/correlation.sp --post 'correlation=build/venv/bin/python benches/correlation_post.py' --out build/studies/temperature_correlation --report build/studies/temperature_correlation/temperature_study.rst --jobs 4` on 2026-12-21 with ngspice-45.
 
-The DUMP time comes from benches/dump_reset.sp, run by hand once at each corner on the header and netlist of the sign-off run's static bench, on 2026-12-21.
+The DUMP time comes from benches/dump_reset.sp, run by hand on 2026-12-21 with ngspice-45 at the hot and cold corners on our rc netlist, with the loads' temperature coefficient applied as the temperature study applies it (Correlator block, section Integrator reset).
