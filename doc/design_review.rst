@@ -314,5 +314,4 @@ correlator.
      - The datasheet leaves out the template swing and the DUMP time that every row assumes.
      - medium
      - Both stated under Operating conditions; correlation rows judged at all nine corners.
-     - benches/dump_reset.sp: under 1 percent after 9.46 ns at ss_cold_rchigh with the loads'
-       coefficient (5.92 ns without), so DUMP high for 10 ns (2026-12-21).
+     - benches/dump_reset.sp with the loads' coefficient: 9.46 ns at ss_cold_rchigh (2026-12-21).
