@@ -545,9 +545,8 @@ def test_dump_time_against_the_switch_resistance(tmp_path):
     corners, _ = runs.read_limits(LIMITS)
     corner = next(corner for corner in corners if corner["name"] == datasheet.DUMP_WORST_CORNER)
     units = temperature.unit_widths(models.pdk_root())
-    strays, wrapped = temperature.unwrapped_units(netlist.read_text(), units)
-    assert not strays and wrapped, f"{netlist}: {wrapped} loads scaled, not scaled: {strays}"
-    body = temperature.deck_body((ROOT / "tests" / "cases" / "dump_switch.sp").read_text())
+    # the study's own reading: it fails on a netlist with a load unit that it does not scale
+    body = temperature.read_inputs(netlist, {"switch": ROOT / "tests" / "cases" / "dump_switch.sp"}, units)["switch"]
     found = temperature.simulate(tmp_path, temperature.bench_deck(corner, units, netlist, body))
     ohms = runs.single(found, "dump_ohm")
     record = tomllib.loads((ROOT / "mazetta" / "sizing" / "record.toml").read_text())

@@ -124,7 +124,7 @@ DUMP shorts INTP to INTN through the dump transmission gate. `benches/dump_reset
 | ff_cold_rchigh | -13.26 mV | 29.6 % | 2.11 % | 3.58 ns |
 | ss_cold_rchigh, with the coefficient | -13.74 mV | 64.4 % | 23.9 % | 9.46 ns |
 
-With the coefficient the other seven hot and cold corners take 1.58 to 4.76 ns, so the reset is slowest at ss_cold_rchigh there too. The coefficient raises the loads by 11.7 percent at -40 C and res high, which lowers the integrator's common mode with DUMP high from 1.226 to 1.164 V (an operating point at ss_cold_rchigh, run by hand); there both devices of the dump gate sit near threshold. So the datasheet asks for DUMP high for at least 10 ns, which leaves 0.76 percent of the integrated value at ss_cold_rchigh with the coefficient. Between INTP and INTN the closed switch reads 1,841 ohm at tt and 3,806 ohm at ss_cold_rchigh on the sign-off run's header, and 6,168 ohm at ss_cold_rchigh with the coefficient (operating points of the same netlist); with the two 0.5 pF integrator capacitors in series that gives 1 percent after 2.13, 4.40 and 7.14 ns by hand, and the transient takes 1.23, 1.35 and 1.33 times as long; the hand figure leaves out the wiring and the capacitors' plate capacitance (test_dump_time_against_the_switch_resistance holds the datasheet's time to the hand figure at ss_cold_rchigh with the coefficient).
+With the coefficient the other seven hot and cold corners take 1.58 to 4.76 ns, so the reset is slowest at ss_cold_rchigh there too. The coefficient raises the loads by 11.7 percent at -40 C and res high, which lowers the integrator's common mode with DUMP high from 1.226 to 1.164 V (an operating point at ss_cold_rchigh, run by hand); there both devices of the dump gate sit near threshold. So the datasheet asks for DUMP high for at least 10 ns, which leaves 0.76 percent of the integrated value at ss_cold_rchigh with the coefficient. Between INTP and INTN the closed switch reads 1,841 ohm at tt and 3,806 ohm at ss_cold_rchigh on the sign-off run's header, and 6,168 ohm at ss_cold_rchigh with the coefficient on the study's header (operating points of the same netlist); with the two 0.5 pF integrator capacitors in series that gives 1 percent after 2.13, 4.40 and 7.14 ns by hand, and the transient takes 1.23, 1.35 and 1.33 times as long; the hand figure leaves out the wiring and the capacitors' plate capacitance (test_dump_time_against_the_switch_resistance holds the datasheet's time to the hand figure at ss_cold_rchigh with the coefficient).
 
 ## How the bandwidth was recovered
 
